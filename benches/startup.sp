@@ -1,0 +1,50 @@
+LNA start-up, supply power and bias currents
+.include fixture.spice
+.param vdd=1.2
+.param code=31
+.param unit=4.6u
+
+* Mixer gate load
+Cload rfout 0 150f
+Rload rfout 0 5k
+
+* Enable rises at 1 us through 1 kOhm with a 100 ps edge
+Ven en_s 0 pulse(0 {vdd} 1u 100p 100p 1 2)
+Ren en_s en 1k
+
+* 50 Ohm source with no signal
+Rsrc rfin 0 50
+
+.control
+option method=gear reltol=1e-4
+tran 2n 15u 0 10n
+let idd = -i(vdd)
+
+* Settling of the supply current after en crosses vdd/2
+meas tran t_en when v(en)=0.6 rise=1
+meas tran idd_final avg idd from=14u to=15u
+let deviation = abs(idd/idd_final - 1)
+meas tran t_settle when deviation=0.01 cross=last
+let settle = (t_settle - t_en)*1e6
+let power = idd_final*{vdd}*1e3
+echo "settle_us = $&settle"
+echo "power_mw = $&power"
+meas tran idd_off avg idd from=0.5u to=0.9u
+let off = idd_off*1e6
+echo "idd_off_ua = $&off"
+
+* Input device current at three codes against N*I_u*(K+code)
+foreach c 0 16 31
+  alterparam code = $c
+  reset
+  tran 2n 6u 0 10n
+  meas tran im1 avg i(l.xdut.xls.l1) from=5.5u to=6u
+  let m1_ma = im1*1e3
+  let formula = 16*{unit}*(20+$c)
+  let ratio = im1/formula
+  echo "m1_code{$c}_ma = $&m1_ma"
+  echo "m1_formula_ratio_code{$c} = $&ratio"
+  destroy all
+end
+.endc
+.end

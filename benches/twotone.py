@@ -1,0 +1,144 @@
+"""Two-tone IIP3 after trim, on transistors."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from lna import trim, twotone
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_CODES = trim.DEFAULT_CODES
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+COARSE_STEP = "4p"
+FINE_STEP = "1p"
+LOAD_RESISTANCE = 5e3
+LOAD_CAPACITANCE = 150e-15
+
+# Two tones of -30 dBm available power from 50 Ohm, 20 mV EMF each
+BODY = """
+* Mixer gate load
+Cload rfout 0 150f
+Rload rfout 0 5k
+
+* Enable through 1 kOhm
+Ven en_s 0 {{vdd}}
+Ren en_s en 1k
+
+* Two tones behind 50 Ohm
+Vtone1 src tone2 dc 0 sin(0 20m 2.43g)
+Vtone2 tone2 0 dc 0 sin(0 20m 2.47g)
+Rsrc src rfin 50
+
+.control
+option method=gear reltol=1e-4
+tran {step} 120n 0 {step}
+wrdata {name}.txt v(src) v(rfout)
+.endc
+.end
+"""
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def strip_includes(text):
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def deck_text(header, code, step, name):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    top = strip_includes((ROOT / "ip" / "lna.spice").read_text())
+    fixture = strip_includes((ROOT / "benches" / "fixture.spice").read_text())
+    fixture = re.sub(r"^\.param code=\S+", f".param code={code}", fixture, flags=re.M)
+    if f".param code={code}" not in fixture:
+        raise RuntimeError("the fixture has no .param code line")
+    return "\n".join([
+        f"LNA two-tone at code {code}",
+        header,
+        f".include {netlist}",
+        top,
+        fixture,
+        BODY.format(step=step, name=name),
+    ])
+
+
+def trim_header(header):
+    """Corner header moved to the trim conditions, keeping process and mismatch."""
+    text, count_temp = re.subn(r"^\.temp\s+\S+", f".temp {TRIM_TEMP}", header, flags=re.M)
+    text, count_vdd = re.subn(r"^\.param vdd=\S+", f".param vdd={TRIM_VDD}", text, flags=re.M)
+    if count_temp != 1 or count_vdd < 1:
+        raise RuntimeError("the corner header has no single .temp line or no .param vdd line")
+    return text
+
+
+def simulate(folder, header, code, step, name):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(header, code, step, name))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "Timestep too small" in result.stdout + result.stderr:
+        raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
+    measurement = twotone.measure_file(folder / f"{name}.txt", names=["src", "rfout"])
+    log(f"{name}: IIP3 {measurement.iip3_dbm:.2f} dBm, IM3 {measurement.im3_low_dbc:.1f} dBc")
+    return measurement
+
+
+def load_current(phasor, frequency):
+    """Current into the mixer gate load for an output voltage phasor."""
+    return phasor * (1 / LOAD_RESISTANCE + 2j * math.pi * frequency * LOAD_CAPACITANCE)
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    write_spiceinit(folder)
+
+    # Find the code at 1.2 V and 27 C on this corner's process
+    log(f"trim two-tones at codes {TRIM_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C, step {COARSE_STEP}")
+    with ThreadPoolExecutor(len(TRIM_CODES)) as pool:
+        sweeps = list(pool.map(
+            lambda code: simulate(folder, trim_header(header), code, COARSE_STEP, f"trim_code{code}"),
+            TRIM_CODES))
+    f_low = 2 * twotone.F1 - twotone.F2
+    im3 = [load_current(m.y3, f_low) for m in sweeps]
+    fund = [load_current(m.y1, twotone.F1) for m in sweeps]
+
+    # Refer G3 to the matched input voltage, half the EMF
+    x1 = [m.x1 / 2 for m in sweeps]
+    x2 = [m.x2 / 2 for m in sweeps]
+    result = trim.trim_sweep(list(TRIM_CODES), im3, fund, x1, x2)
+    log(f"trim code {result.code}{' (clipped)' if result.clipped else ''}")
+
+    # Measure at the code, at the row's supply and temperature
+    final = simulate(folder, header, result.code, FINE_STEP, f"measure_code{result.code}")
+    print(f"iip3_dbm = {final.iip3_dbm:.4f}")
+    print(f"iip3_low_dbm = {final.iip3_low_dbm:.4f}")
+    print(f"iip3_high_dbm = {final.iip3_high_dbm:.4f}")
+    print(f"trim_code = {result.code}")
+    print(f"trim_clipped = {int(result.clipped)}")
+    print(f"trim_vdd = {TRIM_VDD}")
+    print(f"trim_temp = {TRIM_TEMP}")
+    for code, value, sweep in zip(result.codes, result.g3, sweeps):
+        print(f"g3_code{code} = {value:.6g}")
+        print(f"iip3_code{code}_coarse_dbm = {sweep.iip3_dbm:.4f}")
+    print(f"measure_vdd = {os.environ['SIGNOFF_VDD']}")
+    print(f"measure_temp = {os.environ['SIGNOFF_TEMP']}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,49 @@
+* LNA top level
+.include lna_coil.spice
+.include lna_ctrl.spice
+.include lna_bias.spice
+.include lna_core.spice
+.include lna_out.spice
+
+.subckt lna rfin rfout vdd vss iref en trim0 trim1 trim2 trim3 trim4
+
+* Control logic
+Xctrl en trim0 trim1 trim2 trim3 trim4 dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_ctrl
+
+* Input network and gate bias
+Xbias rfin rfc rfg rfs vb pd vss lna_bias
+
+* Gate and source coils
+* Lg resonates Cgs+Cex together with Cdc's reactance at 2.45 GHz
+Xlg rfc rfg lna_coil l=8.7n q=15
+* Ls sets Re(Zin) = 50 Ohm with gm/(Cgs+Cex)
+Xls rfs vss lna_coil l=0.9n q=10
+
+* Core with replica and DAC
+Xcore rfg rfs rfd vb vbo iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_core
+
+* Load coil
+* 1.2 nH resonates with 3.3 pF in lna_out at 2.45 GHz. A small coil and a large
+* capacitor keep rfd's impedance low at the second harmonic.
+Xld rfd vdd lna_coil l=1.2n q=10
+
+* Output stage
+Xout rfd rfout vbo vdd vss lna_out
+
+* Estimated wire loads, 0.17 fF/um
+* rfin pad to Cdc, 50 um
+Xwrfin rfin vss cparasitic c=8.5f
+* rfout from the DC block to the pin, 50 um
+Xwrfout rfout vss cparasitic c=8.5f
+* vbo from the DAC to the output replica, 200 um
+Xwvbo vbo vss cparasitic c=34f
+* pd and pdb across the macro, 300 um each
+Xwpd pd vss cparasitic c=51f
+Xwpdb pdb vss cparasitic c=51f
+* trim bits from the logic to the DAC, 150 um each
+Xwbn0 dac_bn0 vss cparasitic c=25.5f
+Xwbn1 dac_bn1 vss cparasitic c=25.5f
+Xwbn2 dac_bn2 vss cparasitic c=25.5f
+Xwbn3 dac_bn3 vss cparasitic c=25.5f
+Xwbn4 dac_bn4 vss cparasitic c=25.5f
+.ends lna

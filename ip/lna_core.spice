@@ -1,0 +1,32 @@
+* LNA core
+.include lna_dac.spice
+
+.subckt lna_core rfg rfs rfd vb vbo iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
+
+* Input device and cascode
+* 96 um puts the in-phase G3 null of the degenerated stage near 2.4 mA at
+* 27 C, about 25 uA/um. The RF model's substrate resistance grows with the
+* finger count, so 16 fingers of 6 um gave 0.9 dB less noise than 96 of 1 um.
+XM1 casc rfg rfs vss sg13_lv_nmos w=96u l=0.13u ng=16 rfmode=1
+* Cascode as wide as M1 so its source node stays low-impedance at 2.45 GHz
+XM2 rfd vdd casc vss sg13_lv_nmos w=96u l=0.13u ng=16 rfmode=1
+
+* Replica
+* One of M1's 16 fingers (N = 16), same finger width and length, source at DC ground like M1
+XMr vb vb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 rfmode=1
+
+* Bias current DAC
+Xdac iref vb vbo dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_dac
+
+* Estimated wire loads until the core is drawn, 0.17 fF/um
+* casc between M1 and M2 drains, 20 um
+Xwcasc casc vss cparasitic c=3.4f
+* rfg from the gate coil pad into 48 gate fingers, 60 um
+Xwrfg rfg vss cparasitic c=10.2f
+* rfs to the source coil pad, 60 um
+Xwrfs rfs vss cparasitic c=10.2f
+* rfd from the cascode to the load coil pad, 80 um
+Xwrfd rfd vss cparasitic c=13.6f
+* vb from the replica to the bias filter, 150 um
+Xwvb vb vss cparasitic c=25.5f
+.ends lna_core

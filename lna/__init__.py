@@ -1,0 +1,1 @@
+# LNA measurement and trim
