@@ -2,7 +2,6 @@ LNA start-up, supply power and bias currents
 .include fixture.spice
 .param vdd=1.2
 .param code=31
-.param unit=4.6u
 
 * Mixer gate load
 Cload rfout 0 150f
@@ -26,25 +25,40 @@ meas tran idd_final avg idd from=14u to=15u
 let deviation = abs(idd/idd_final - 1)
 meas tran t_settle when deviation=0.01 cross=last
 let settle = (t_settle - t_en)*1e6
-let power = idd_final*{vdd}*1e3
+meas tran vdd_final avg v(vdd) from=14u to=15u
+let power = idd_final*vdd_final*1e3
 echo "settle_us = $&settle"
 echo "power_mw = $&power"
 meas tran idd_off avg idd from=0.5u to=0.9u
 let off = idd_off*1e6
 echo "idd_off_ua = $&off"
 
-* Input device current at three codes against N*I_u*(K+code)
+* Input device current at three codes against N*I_u*(K+code), N = 16, I_u = 3.25 uA, K = 34
 foreach c 0 16 31
   alterparam code = $c
   reset
   tran 2n 6u 0 10n
   meas tran im1 avg i(l.xdut.xls.l1) from=5.5u to=6u
+  meas tran vsup avg v(vdd) from=5.5u to=6u
+  meas tran vout_drain avg v(xdut.xout.drain) from=5.5u to=6u
+  let drop = vsup - vout_drain
+  if $c = 0
+    set drop_low = "$&drop"
+  end
+  if $c = 31
+    set drop_high = "$&drop"
+  end
   let m1_ma = im1*1e3
-  let formula = 16*{unit}*(20+$c)
+  let formula = 16*3.25e-6*(34+$c)
   let ratio = im1/formula
   echo "m1_code{$c}_ma = $&m1_ma"
   echo "m1_formula_ratio_code{$c} = $&ratio"
   destroy all
 end
+
+* Output device current at code 31 over code 0, from its load drop
+let tracking = $drop_high/$drop_low
+echo "out_tracking_ratio = $&tracking"
+
 .endc
 .end

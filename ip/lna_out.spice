@@ -10,12 +10,14 @@ Xct rfd vdd cap_cmim w=47u l=47u              ; 3.3 pF, tunes rfd to 2.45 GHz wi
 Xcc rfd gate cap_cmim w=37u l=37u             ; 2 pF, large against the gate so the coupling loses little
 
 * common-source output device and load
-Xmo drain gate vss vss sg13_lv_nmos w=42u l=0.13u ng=21   ; 21 x 2 um, 2.2 mA at its Gm3 null (53 uA/um) near the tt code
+Xmo drain gate vss vss sg13_lv_nmos w=84u l=0.13u ng=42   ; 42 x 2 um, 2.2 mA at 26 uA/um, below its own Gm3 null (53 uA/um).
+*                                                            Its expansive g3 there offsets the compression that the drain
+*                                                            swing adds, and the width doubles gm at the same current.
 Xrl vdd drain vss rppd w=6u l=1.5u b=0        ; 77 Ohm, about 0 dB into the mixer gate with little drain swing
-Xcb drain rfout cap_cmim w=30u l=30u          ; 1.36 pF, large against the 150 fF mixer gate
+Xcb drain rfout cap_cmim w=45u l=45u          ; 3 pF, large against the 150 fF mixer gate and lossy enough below 1 GHz to keep mu above 1
 
 * bias replica
-Xmr vbo vbo vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; one finger of the output device, ratio 21
-Xrs vbo vss vss rppd w=0.5u l=52u b=0         ; 27 kOhm, bleeds about 25 uA to land on the null, holds the gate low when off
+Xmr vbo vbo vss vss sg13_lv_nmos w=4u l=0.13u ng=2        ; two fingers of the output device, ratio 21
+Xrs vbo vss vss rppd w=0.5u l=52u b=0         ; 27 kOhm, bleeds about 25 uA, holds the gate low when off
 Xrb vbo gate vss rppd w=0.5u l=20u b=0        ; 10 kOhm, keeps the bias node off the RF gate
 .ends lna_out

@@ -1,0 +1,44 @@
+# LNA macro
+
+PYTHON := .venv/bin/python
+CONFIG := signoff/lna.toml
+MAIN_BENCHES := ac noise stability startup function twotone
+
+.PHONY: tt check test signoff venv dac out-g3 clean
+
+# Run the main benches at the typical corner and print the table
+tt: venv
+	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --out build/tt
+	@cat build/tt/spec/table.md
+
+# Run the tests, then every sign-off configuration
+check: test signoff
+
+test: venv
+	PYTHONPATH=. $(PYTHON) -m pytest -v tests
+
+signoff: venv
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# Create the Python environment for the benches and tests
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Block benches kept outside the sign-off rows
+dac: venv
+	signoff sim $(CONFIG) dac_dc --corner tt,ss_hot,ff_cold --out build/dac
+
+out-g3: venv
+	signoff sim $(CONFIG) out_g3 --corner tt,ss_hot,ff_cold --out build/out_g3
+
+clean:
+	rm -rf build

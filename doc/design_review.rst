@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases
+through it by hand. A second review added two cases (Q1 and Q2). Each finding is
+listed with its fix as built and the bench, test or later part that covers it.
+Where a fix differs from the plan, the reason is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With only a Q 10 coil on rfd the core gain reaches about 45 dB, so each
+       tone drives the output gate at volts.
+     - serious
+     - rfd carries Ld (1.2 nH) with an rppd shunt and a 3.3 pF cap_cmim in
+       lna_out, for about 13 to 15 dB from rfin to rfd.
+     - ac bench prints gain_rfd_db with gain_db at codes 0, 16 and 31.
+   * - R2
+     - The output stage's noise does not fit behind 12 dB of core gain.
+     - serious
+     - The output stage is undegenerated, and its device is wide and runs at
+       low current density, which raises gm at a fixed current.
+     - noise bench prints NF at codes 0, 16 and 31 and the share of F-1 of M1,
+       M2, Lg, Ls, Ld and Rg.
+   * - R3
+     - The output stage cannot meet its noise and IIP3 shares together, and the
+       trim cannot absorb a large in-phase IM3 from it.
+     - serious
+     - The output device is biased from its own replica, fed by a DAC branch that
+       follows the trim code. It runs below its own Gm3 null, so its expansive g3
+       offsets the compression that its drain swing adds. Its null density is
+       recorded by benches/out_g3.sp.
+     - twotone bench (trim and IIP3 at every corner). The model's per-stage IM3
+       comes with the agreement bench, which is not built yet.
+   * - R4
+     - Trimming at the corner's supply hides the null shift from M1's lower V_DS.
+     - serious
+     - The three trim two-tones run at the corner's process with 1.2 V and 27 C,
+       and the measurement runs at the row's supply with the code held.
+     - twotone bench prints trim_code, trim_vdd, trim_temp, measure_vdd and
+       measure_temp.
+   * - R5
+     - Fixed K units switched by a trim bit give no replica current at code 0.
+     - serious if built so
+     - The K units are switched by pd alone.
+     - startup bench prints M1's current at codes 0, 16 and 31 against
+       N*I_u*(K + code).
+   * - R6
+     - Rg and Lg noise were understated.
+     - minor
+     - Rg is 10 kOhm. Lg is 8.7 nH, sized together with the 5 pF Cdc.
+     - noise bench prints f_rg and f_lg.
+   * - R7
+     - Start-up through Rf charges Cdc, Cex and Cgs too, and misses 10 us at
+       ss_hot.
+     - serious
+     - Rf*(Cf + Cdc + Cex + Cgs) is about 20 kOhm * 10.5 pF = 0.21 us.
+     - startup row at every corner.
+   * - R8
+     - A planted slip that only rescales the bias current is trimmed away.
+     - serious
+     - The model fault will leave the fixed K sources off.
+     - Not built yet: the model and its fault stand in signoff/pending.
+   * - R9
+     - A trim that returns only a code cannot show a 9/4 factor or a sign flip.
+     - serious
+     - lna/trim.py returns the signed G3 at each code, the parabola and its
+       slope, and raises a sign error when G3 rises with code.
+     - tests/test_trim.py, and five planted trim slips run as faults.
+   * - R10
+     - The combinational control logic has no timed path.
+     - serious
+     - The flow's SDC will carry a virtual clock with port delays.
+     - Not built yet: the flow stands in signoff/pending.
+   * - R11
+     - The trim range missed the fast corner with mismatch.
+     - serious
+     - Two-tone trims of the whole circuit put the null about 22% lower at ss
+       than at tt (typical null near code 12). K is 34 units of 3.25 uA, so codes
+       0 to 31 span about 0.72 to 1.38 of the tt null in steps of 2.2%.
+     - twotone bench prints the code at each corner. The make target that records
+       the spread over 20 mismatch samples is not built yet.
+   * - R12
+     - Fourteen fine two-tones do not fit CI on two cores.
+     - serious
+     - The trim two-tones use a 4 ps step and only the measurement uses 1 ps.
+     - .ci/run prints its duration.
+   * - Q1
+     - With a fixed output-stage bias, the output device misses its third-order
+       null at ss and ff and the trim cannot correct it.
+     - serious
+     - The output replica current comes from the DAC and follows the trim code,
+       so the output device moves with the trimmed input bias.
+     - startup bench prints out_tracking_ratio, held by the project's row
+       out_tracking, and row iip3 at ss_hot and ff_cold.
+   * - Q2
+     - Gain referred to the pin voltage hides up to 4.4 dB of gain lost to a poor
+       input match.
+     - serious
+     - Gain is 20*log10(abs(2*v(rfout)/Vs)), with Vs the EMF behind 50 Ohm, in
+       the ac and function benches.
+     - rows gain, function_typ and function.
