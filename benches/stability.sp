@@ -16,6 +16,9 @@ foreach c 0 16 31
   reset
   op
   sp lin 100 0.1g 10g
+
+  * Write the S-parameters as columns, because wrs2p wrote no file in this ngspice.
+  * The post script builds the Touchstone file with scikit-rf.
   wrdata sparam_code{$c}.txt s_1_1 s_1_2 s_2_1 s_2_2
   destroy all
 end

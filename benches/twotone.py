@@ -133,9 +133,10 @@ def main():
     print(f"trim_clipped = {int(result.clipped)}")
     print(f"trim_vdd = {TRIM_VDD}")
     print(f"trim_temp = {TRIM_TEMP}")
-    for code, value, sweep in zip(result.codes, result.g3, sweeps):
+    by_code = dict(zip(TRIM_CODES, sweeps))
+    for code, value in zip(result.codes, result.g3):
         print(f"g3_code{code} = {value:.6g}")
-        print(f"iip3_code{code}_coarse_dbm = {sweep.iip3_dbm:.4f}")
+        print(f"iip3_code{code}_coarse_dbm = {by_code[code].iip3_dbm:.4f}")
     print(f"measure_vdd = {os.environ['SIGNOFF_VDD']}")
     print(f"measure_temp = {os.environ['SIGNOFF_TEMP']}")
 

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete cases
-through it by hand. A second review added two cases (Q1 and Q2). Each finding is
-listed with its fix as built and the bench, test or later part that covers it.
-Where a fix differs from the plan, the reason is given.
+Before design work the plan went through a design review that worked concrete
+cases through it by reading and hand calculation, with no simulation. A second
+reading added two cases (Q1 and Q2). Each finding is listed with its fix as built
+and the bench, test or later part that covers it. Where a fix differs from the
+plan, the reason is given.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +85,8 @@ Where a fix differs from the plan, the reason is given.
      - serious
      - Two-tone trims of the whole circuit put the null about 22% lower at ss
        than at tt (typical null near code 12). K is 34 units of 3.25 uA, so codes
-       0 to 31 span about 0.72 to 1.38 of the tt null in steps of 2.2%.
+       0 to 31 span about 0.74 to 1.41 of the tt null in steps of 2.2%. The trim
+       lands at codes 3, 12 and 18 at ss_hot, tt and ff_cold.
      - twotone bench prints the code at each corner. The make target that records
        the spread over 20 mismatch samples is not built yet.
    * - R12
@@ -97,7 +99,12 @@ Where a fix differs from the plan, the reason is given.
        null at ss and ff and the trim cannot correct it.
      - serious
      - The output replica current comes from the DAC and follows the trim code,
-       so the output device moves with the trimmed input bias.
+       so the output device moves with the trimmed input bias. The case held for
+       the plan: a scratch copy with the output branch fixed at the tt code ran
+       the twotone bench, and the trim found no zero and clipped to code 0 at
+       ss_hot and to code 31 at ff_cold (IIP3 -1.08 and -2.36 dBm). With the
+       tracking branch the trim lands at codes 3 and 18 (IIP3 +0.24 and
+       -0.72 dBm, schematic).
      - startup bench prints out_tracking_ratio, held by the project's row
        out_tracking, and row iip3 at ss_hot and ff_cold.
    * - Q2
@@ -105,5 +112,6 @@ Where a fix differs from the plan, the reason is given.
        input match.
      - serious
      - Gain is 20*log10(abs(2*v(rfout)/Vs)), with Vs the EMF behind 50 Ohm, in
-       the ac and function benches.
+       the ac and function benches. The case was not simulated with the old
+       definition, because both benches were written with the EMF from the start.
      - rows gain, function_typ and function.
