@@ -1,8 +1,10 @@
 # Design failures
 
 Each entry gives what failed, the cause and the fix. Figures are from the schematic
-(transistors with estimated wire loads) at tt unless a corner is named, from the
-bench named in the entry.
+(transistors with estimated wire loads) at tt unless a corner is named. They come
+from the bench named in the entry, run with `signoff sim` on the design as it stood
+then, or from a scratch copy of a bench where the entry says so. Scratch decks are
+not kept in the project.
 
 ## Input device noise with narrow fingers
 
@@ -26,12 +28,14 @@ figure down.
 ## Quadrature IM3 from the rfd tank
 
 After the trim nulled the in-phase G3, the IIP3 at tt was still -2.76 dBm
-(twotone bench, code 3). Splitting the IM3 between rfd and rfout showed the core
-at +7 dBm and an output IM3 almost wholly in quadrature with the fundamental. M1's
+(twotone bench, code 3). A scratch copy of the bench's deck that also wrote rfd
+showed the core at +7 dBm to rfd, and an output IM3 almost wholly in quadrature
+with the fundamental (G3/G1 of -0.03 + 6.2j per V^2). M1's
 second harmonic develops a voltage on the rfd tank, which was about -j21 Ohm at
 4.9 GHz with Ld = 2.5 nH, and the output device's g2 mixes it back to 2f1-f2. The
 trim cannot null a quadrature term. Ld is now 1.2 nH with 3.3 pF, which halves the
-tank's impedance at 2f, and the IIP3 after trim rose to -0.77 dBm.
+tank's impedance at 2f. The quadrature term fell to 4.0j in the same scratch deck,
+and the IIP3 after trim rose to -0.77 dBm (twotone bench).
 
 ## Cascode on the output device
 
