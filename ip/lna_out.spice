@@ -10,10 +10,10 @@ Xct rfd vdd cap_cmim w=47u l=47u              ; 3.3 pF, tunes rfd to 2.45 GHz wi
 Xcc rfd gate cap_cmim w=37u l=37u             ; 2 pF, large against the gate so the coupling loses little
 
 * common-source output device and load
-Xmo drain gate vss vss sg13_lv_nmos w=84u l=0.13u ng=42   ; 42 x 2 um, 2.2 mA at 26 uA/um, below its own Gm3 null (53 uA/um).
-*                                                            Its expansive g3 there offsets the compression that the drain
-*                                                            swing adds, and the width doubles gm at the same current.
-Xrl vdd drain vss rppd w=6u l=1.5u b=0        ; 77 Ohm, about 0 dB into the mixer gate with little drain swing
+Xmo drain gate vss vss sg13_lv_nmos w=84u l=0.13u ng=42   ; 42 x 2 um, 2.4 mA at 29 uA/um near the tt code, below its own
+*                                                            Gm3 null (53 uA/um). Its expansive g3 there offsets the compression
+*                                                            that the drain swing adds, and the width raises gm at the same current.
+Xrl vdd drain vss rppd w=6u l=1.5u b=0        ; 77 Ohm, about +2 dB into the mixer gate with little drain swing
 Xcb drain rfout cap_cmim w=45u l=45u          ; 3 pF, large against the 150 fF mixer gate and lossy enough below 1 GHz to keep mu above 1
 
 * bias replica
