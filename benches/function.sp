@@ -17,7 +17,7 @@ Rsrc src rfin 50
 
 .control
 option method=gear reltol=1e-4
-tran 5p 180n 0 5p
+tran 5p 340n 0 5p
 
 * Gain from the matched input voltage while enabled
 meas tran out_on pp v(rfout) from=40n to=90n
@@ -25,9 +25,19 @@ meas tran src_pp pp v(src) from=40n to=90n
 let gain = db(2*out_on/src_pp)
 echo "gain_db = $&gain"
 
-* Output once en is low
-meas tran out_off pp v(rfout) from=150n to=180n
-let off = db(2*out_off/src_pp)
+* Output once en is low, as the 2.45 GHz Fourier component over 98 periods
+* The window starts 200 ns after en falls, over ten times the 15 ns of the output
+* block into the mixer load, so the drain's turn-off step has died away. Any slow
+* drift left in the window adds to the component, so the figure is an upper bound.
+let phase = 2*pi*2.45e9*time
+let rfout_cos = v(rfout)*cos(phase)
+let rfout_sin = v(rfout)*sin(phase)
+meas tran off_cos integ rfout_cos from=300n to=340n
+meas tran off_sin integ rfout_sin from=300n to=340n
+let off_amplitude = 2*sqrt(off_cos^2 + off_sin^2)/40n
+let off = db(2*off_amplitude/(src_pp/2))
 echo "off_gain_db = $&off"
+let isolation = gain - off
+echo "off_isolation_db = $&isolation"
 .endc
 .end

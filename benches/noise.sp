@@ -31,20 +31,7 @@ foreach c 0 16 31
     set nf_worst = "$&nf"
   end
 
-  * Share of F-1 by device
-  let share = excess/onoise_spectrum^2
-  let f_m1 = share*onoise_n.xdut.xcore.xm1.nsg13_lv_nmos^2
-  let f_m2 = share*onoise_n.xdut.xcore.xm2.nsg13_lv_nmos^2
-  let f_lg = share*onoise_r.xdut.xlg.r1^2
-  let f_ls = share*onoise_r.xdut.xls.r1^2
-  let f_ld = share*onoise_r.xdut.xld.r1^2
-  let f_rg = share*onoise_n.xdut.xbias.xrg.nr1^2
-  echo "f_m1_code$c = $&f_m1"
-  echo "f_m2_code$c = $&f_m2"
-  echo "f_lg_code$c = $&f_lg"
-  echo "f_ls_code$c = $&f_ls"
-  echo "f_ld_code$c = $&f_ld"
-  echo "f_rg_code$c = $&f_rg"
+  * Keep every contribution for the post script, which prints each share of F-1
   print all > noise_code{$c}.txt
   destroy all
 end

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -96,6 +95,17 @@ def load_current(phasor, frequency):
     return phasor * (1 / LOAD_RESISTANCE + 2j * math.pi * frequency * LOAD_CAPACITANCE)
 
 
+def product_g3(measurement):
+    """Complex G3 (A/V^3) of the 2f1-f2 and 2f2-f1 products, each on its fundamental's phase."""
+    tones = twotone.tone_frequencies(measurement.f1, measurement.f2)
+    current = {key: load_current(measurement.outputs[key], tones[key]) for key in tones}
+    x1, x2 = measurement.x1 / 2, measurement.x2 / 2
+    return {
+        "low": complex(trim.complex_g3(current["low"], current["f1"], x1, x2)),
+        "high": complex(trim.complex_g3(current["high"], current["f2"], x2, x1)),
+    }
+
+
 def write_spiceinit(folder):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
@@ -108,12 +118,10 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     write_spiceinit(folder)
 
-    # Find the code at 1.2 V and 27 C on this corner's process
+    # Find the code at 1.2 V and 27 C on this corner's process, one run after another
     log(f"trim two-tones at codes {TRIM_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C, step {COARSE_STEP}")
-    with ThreadPoolExecutor(len(TRIM_CODES)) as pool:
-        sweeps = list(pool.map(
-            lambda code: simulate(folder, trim_header(header), code, COARSE_STEP, f"trim_code{code}"),
-            TRIM_CODES))
+    sweeps = [simulate(folder, trim_header(header), code, COARSE_STEP, f"trim_code{code}")
+              for code in TRIM_CODES]
     f_low = 2 * twotone.F1 - twotone.F2
     im3 = [load_current(m.y3, f_low) for m in sweeps]
     fund = [load_current(m.y1, twotone.F1) for m in sweeps]
@@ -137,6 +145,13 @@ def main():
     for code, value in zip(result.codes, result.g3):
         print(f"g3_code{code} = {value:.6g}")
         print(f"iip3_code{code}_coarse_dbm = {by_code[code].iip3_dbm:.4f}")
+
+    # Print in-phase and quadrature G3 of both products, fit codes and trimmed code
+    for label, measurement in [(f"code{code}", by_code[code]) for code in TRIM_CODES] + [
+            (f"trimmed_code{result.code}", final)]:
+        for side, value in product_g3(measurement).items():
+            print(f"g3_{side}_i_{label} = {value.real:.6g}")
+            print(f"g3_{side}_q_{label} = {value.imag:.6g}")
     print(f"measure_vdd = {os.environ['SIGNOFF_VDD']}")
     print(f"measure_temp = {os.environ['SIGNOFF_TEMP']}")
 

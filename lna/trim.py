@@ -58,6 +58,17 @@ def signed_g3(im3, fund, x1, x2=None):
     return np.real(g3 * np.conj(g1)) / np.abs(g1)
 
 
+def complex_g3(im3, fund, x1, x2=None):
+    """G3 of a 2fa-fb product on the fundamental's phase: in-phase plus j times quadrature.
+
+    x1 and fund belong to the tone at fa, and x2 to the tone at fb, so the upper
+    product 2f2-f1 takes its own fundamental and the tones in the other order.
+    """
+    in_phase = signed_g3(im3, fund, x1, x2)
+    quadrature = signed_g3(-1j * np.asarray(im3, dtype=complex), fund, x1, x2)
+    return in_phase + 1j * quadrature
+
+
 def _check_sweep(codes, g3):
     if np.iscomplexobj(codes) or np.iscomplexobj(g3):
         raise ValueError("codes and G3 must be real")
