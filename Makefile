@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
 MAIN_BENCHES := ac noise stability startup function twotone
 
-.PHONY: tt check test signoff venv dac out-g3 clean
+.PHONY: tt check test signoff venv dac out-g3 trim-spread crossings clean
 
 # Run the main benches at the typical corner and print the table
 tt: venv
@@ -39,6 +39,18 @@ dac: venv
 
 out-g3: venv
 	signoff sim $(CONFIG) out_g3 --corner tt,ss_hot,ff_cold --out build/out_g3
+
+# Trim code over mismatch samples at each process, recorded in doc/trim_spread.md
+SAMPLES := 20
+PROCESSES := tt ss ff
+JOBS := 8
+
+trim-spread: venv
+	PYTHONPATH=. $(PYTHON) -m benches.trim_spread --samples $(SAMPLES) --processes '$(PROCESSES)' --jobs $(JOBS)
+
+# Shortest benches of each block at the crossings, recorded in doc/crossings.md
+crossings: venv
+	PYTHONPATH=. $(PYTHON) -m benches.crossings --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,75 @@
+# Sign-off record reader tests
+
+import pytest
+
+from benches import records
+
+CASES = records.ROOT / "tests" / "cases"
+
+
+def test_values_read_in_order():
+    values = records.read_values(CASES / "trim_spread_values.csv")
+    assert len(values) == 12
+    assert values[0] == records.Value("trim_code", "tt sample 1", 12.0, "", "schematic")
+    assert values[-1].value == pytest.approx(0.24)
+    assert values[-1].unit == "dBm"
+    assert records.netlist_words(values).startswith("schematic")
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("", "header"),
+    ("row,where,value,unit\ntrim_code,tt sample 1,12,\n", "header"),
+    ("row,where,value,unit,netlist\ntrim_code,tt sample 1,12,,schematic,extra\n", "fields"),
+    ("row,where,value,unit,netlist\ntrim_code,tt sample 1,twelve,,schematic\n", "not a number"),
+    ("row,where,value,unit,netlist\ntrim_code,tt sample 1,nan,,schematic\n", "not finite"),
+    ("row,where,value,unit,netlist\ntrim_code,tt sample 1,12,,guessed\n", "netlist"),
+    ("row,where,value,unit,netlist\n,tt sample 1,12,,schematic\n", "empty"),
+])
+def test_garbled_values_fail(tmp_path, text, complaint):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(records.RecordError, match=complaint):
+        records.read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(records.RecordError, match="no such file"):
+        records.read_values(tmp_path / "values.csv")
+
+
+def test_row_lines_give_status_and_limit():
+    rows = records.read_row_lines((CASES / "trim_spread_sim.log").read_text())
+    assert list(rows) == ["trim_code", "trim_clipped", "iip3"]
+    assert rows["trim_code"].status == "met"
+    assert rows["trim_code"].limit == "at least 0, at most 31"
+    assert rows["trim_clipped"].status == "missed"
+    assert rows["iip3"].limit == "at least -5"
+
+
+def test_unmeasured_row_keeps_its_reason():
+    text = "row nf, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: timestep too small\n"
+    row = records.read_row_lines(text)["nf"]
+    assert row.status == "not measured"
+    assert "timestep too small" in row.text
+
+
+@pytest.mark.parametrize("text", [
+    "row gain, passed on the schematic: 13.2 dB (at least 10) at tt\n",
+    "row gain, met on the schematic: 13.2 dB at tt\n",
+    "row gain, met: 13.2 dB (at least 10) at tt\nrow gain, met: 13.1 dB (at least 10) at ss\n",
+])
+def test_garbled_row_lines_fail(text):
+    with pytest.raises(records.RecordError):
+        records.read_row_lines(text)
+
+
+def test_no_values_have_no_netlist():
+    with pytest.raises(records.RecordError):
+        records.netlist_words([])
+
+
+def test_table_escapes_bars_and_checks_width():
+    table = records.markdown_table(["A", "B"], [("x|y", 1)])
+    assert table.splitlines() == ["| A | B |", "|---|---|", r"| x\|y | 1 |"]
+    with pytest.raises(ValueError):
+        records.markdown_table(["A", "B"], [("x",)])
