@@ -17,16 +17,4 @@ XMr vb vb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 rfmode=1
 
 * Bias current DAC
 Xdac iref vb vbo dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_dac
-
-* Estimated wire loads until the core is drawn, 0.17 fF/um
-* casc between M1 and M2 drains, 20 um
-Xwcasc casc vss cparasitic c=3.4f
-* rfg from the gate coil pad into 48 gate fingers, 60 um
-Xwrfg rfg vss cparasitic c=10.2f
-* rfs to the source coil pad, 60 um
-Xwrfs rfs vss cparasitic c=10.2f
-* rfd from the cascode to the load coil pad, 80 um
-Xwrfd rfd vss cparasitic c=13.6f
-* vb from the replica to the bias filter, 150 um
-Xwvb vb vss cparasitic c=25.5f
 .ends lna_core
