@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
 MAIN_BENCHES := ac noise stability startup function twotone
 
-.PHONY: tt check test signoff venv dac out-g3 clean
+.PHONY: tt check test signoff venv dac out-g3 layout layout-png clean
 
 # Run the main benches at the typical corner and print the table
 tt: venv
@@ -39,6 +39,15 @@ dac: venv
 
 out-g3: venv
 	signoff sim $(CONFIG) out_g3 --corner tt,ss_hot,ff_cold --out build/out_g3
+
+# Draw the core with the kit's PCells, and its picture for the documents
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/lna_core_png.py
 
 clean:
 	rm -rf build
