@@ -223,7 +223,7 @@ def ordered_bank(members, pitch):
     return [[dummy(kind)] + chain(fingers[i:i + per_row]) + [dummy(kind)] for i in range(0, len(fingers), per_row)]
 
 
-# Layout and the kit's PCells
+# Open the layout and the kit's PCells
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -371,7 +371,7 @@ for row in rows:
 
 # Order the tracks of the shared channel so that no drop from below meets one from above
 
-def drops_of(row, flipped):
+def drops_of(row):
     found = []
     for segment in row["placed"]:
         for net, (a, b) in zip(segment["stripes"], segment["pcell"]["stripes"]):
@@ -384,7 +384,7 @@ def merged_order(low, high):
     shared = sorted(below & above)
     only_below = sorted(below - above, key=lambda n: (n not in RF_NETS, n))
     only_above = sorted(above - below, key=lambda n: (n in RF_NETS, n))
-    low_drops, high_drops = drops_of(low, False), drops_of(high, True)
+    low_drops, high_drops = drops_of(low), drops_of(high)
     for middle in itertools.permutations(shared):
         order = only_below + list(middle) + only_above
         rank = {net: i for i, net in enumerate(order)}
@@ -417,7 +417,7 @@ for band in bands:
         band["base"] = y + (0.0 if flipped else reach)
         y = band["base"] + row["w"] + (reach if flipped else 0.0)
 
-# A PMOS row needs the NWell band, so leave room between the two wells
+# Leave room between the substrate rows and the NWell
 first_pmos = next((i for i, b in enumerate(bands) if b.get("kind") == "pmos" and b["type"] == "tap"), None)
 if first_pmos is not None and first_pmos > 0:
     lift = 2.0
@@ -487,7 +487,7 @@ for index, band in enumerate(bands):
     def at(local):
         return base + row["w"] - local if flipped else base + local
 
-    # one pSD over the row, since the PCells' own implants sit closer than their spacing
+    # cover the row with one pSD, since the PCells' own implants sit closer than their spacing rule
     if row["kind"] == "pmos":
         first, last = row["placed"][0], row["placed"][-1]
         box("psd", first["x"] - 0.18, at(-0.3), last["x"] + last["pcell"]["width"] + 0.18, at(row["w"] + 0.3))
@@ -499,7 +499,7 @@ for index, band in enumerate(bands):
         else:
             top.insert(db.DCellInstArray(cell["cell"].cell_index(), db.DTrans(x, base)))
 
-        # gate bar with its contacts
+        # draw the gate bar and its contacts
         left = x + cell["gates"][0][0]
         right = x + cell["gates"][-1][1]
         if right - left < 0.3:
@@ -515,7 +515,7 @@ for index, band in enumerate(bands):
         box("metal1", pad_left, at(-0.25), pad_right, at(-0.51))
         drop(segment["gate"], pad_left, pad_right, at(-0.51), gates_to)
 
-        # source and drain stripes
+        # drop each source and drain stripe
         for net, (a, b) in zip(segment["stripes"], cell["stripes"]):
             drop(net, x + a, x + b, at(row["w"]), stripes_to)
 
@@ -523,14 +523,14 @@ for band in bands:
     if band["type"] == "channel":
         draw_pads(band)
 
-# NWell over the PMOS rows
+# Cover the PMOS rows with one NWell
 pmos_bands = [b for b in bands if b.get("kind") == "pmos" or (b["type"] == "row" and b["row"]["kind"] == "pmos")]
 if pmos_bands:
     nwell_bottom = min(b["y"] if b["type"] == "tap" else b["base"] for b in pmos_bands) - 0.5
     box("nwell", -1.0, nwell_bottom, largest + 1.0, height)
 
 
-# Spines on Metal3 join each net's tracks
+# Join each net's tracks with a Metal3 spine
 
 count_of = {}
 for net, places in connections.items():
@@ -594,5 +594,8 @@ for net in ports:
     top.shapes(layer["metal2.text"]).insert(db.DText(net, db.DTrans(db.DVector(snap(x0 + 0.5), snap(track_y)))))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+options = db.SaveLayoutOptions()
+options.write_context_info = False
+options.gds2_write_timestamps = False
+layout.write(OUTPUT, options)
 print(f"lna_core.py: {total_width:.1f} x {height:.1f} um, {len(spine_nets)} spines, wrote {OUTPUT}")
