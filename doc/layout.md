@@ -116,8 +116,9 @@ each other between the two rows. vb is the longest spine in the block.
 
 signoff/lna.toml gives lna_core its layout, so every bench there simulates the
 extracted core. The figures below are the worst of codes 0, 16 and 31 at tt, from
-`signoff sim signoff/lna.toml ac noise --corner tt` (extracted) and the same command
-with `--schematic`.
+`signoff sim signoff/lna.toml BENCH --corner tt` for the ac, noise and stability
+benches (extracted) and the same commands with `--schematic` (the core's schematic,
+which no longer carries estimated wire loads).
 
 | Figure | Extracted core | Schematic core |
 |---|---|---|
@@ -125,13 +126,22 @@ with `--schematic`.
 | Gain to rfd (dB) | 13.94 | 13.42 |
 | S11, 2.40 to 2.50 GHz (dB) | -15.28 | -16.09 |
 | Noise figure (dB) | 3.24 | 3.83 |
+| Smallest mu, 0.1 to 10 GHz | 1.025 | 1.025 |
 
 The extracted netlist simulates M1 and M2 finger by finger, with the drawn junction
-areas (pre_layout=0), and this lowers the noise figure. A scratch copy of the
-schematic deck with M1 and M2 written as 16 single-finger devices gave 3.52 dB and
-13.82 dB of gain, so the split alone accounts for about half of the difference.
+areas (pre_layout=0), and this lowers the noise figure. Scratch copies of the
+schematic noise and ac decks with M1 and M2 written as 16 single-finger devices gave
+3.52 dB and 13.82 dB of gain, so the split alone accounts for about half of the
+difference in noise figure.
 
 The noise bench's lines that report M1's and M2's share of the noise name the
 schematic's devices, which the extracted netlist does not have. On the extracted core
 ngspice reports them as errors, so the noise figure above was read from the run's
 log, and `signoff` does not accept that run.
+
+The startup bench stops on the extracted core with "Timestep too small" at 0.34 us,
+while en is still low, with the supply current as the troubled node. The stop goes
+away when the cascode's fingers are simulated without rfmode, or when the bench sets
+abstol=1e-10. A scratch copy of the startup deck with abstol=1e-10 ran to the end on
+the extracted core at tt and gave a start-up time of 1.53 us, 8.08 mW at code 31 and
+an out_tracking ratio of 1.90.
