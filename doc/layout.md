@@ -115,9 +115,9 @@ each other between the two rows. vb is the longest spine in the block.
 ## The macro with the extracted core
 
 signoff/lna.toml gives lna_core its layout, so every bench there simulates the
-extracted core. The figures below are the worst of codes 0, 16 and 31 at tt, from
-`signoff sim signoff/lna.toml BENCH --corner tt` for the ac, noise and stability
-benches (extracted) and the same commands with `--schematic` (the core's schematic,
+extracted core. The small-signal figures are the worst of codes 0, 16 and 31 at tt. All come from
+`signoff sim signoff/lna.toml BENCH --corner tt` for the ac, noise, stability and
+function benches (extracted) and the same commands with `--schematic` (the core's schematic,
 which no longer carries estimated wire loads).
 
 | Figure | Extracted core | Schematic core |
@@ -127,6 +127,7 @@ which no longer carries estimated wire loads).
 | S11, 2.40 to 2.50 GHz (dB) | -15.28 | -16.09 |
 | Noise figure (dB) | 3.24 | 3.83 |
 | Smallest mu, 0.1 to 10 GHz | 1.025 | 1.025 |
+| Gain in a transient at code 14 (dB) | 17.53 | 17.06 |
 
 The extracted netlist simulates M1 and M2 finger by finger, with the drawn junction
 areas (pre_layout=0), and this lowers the noise figure. Scratch copies of the
