@@ -115,10 +115,10 @@ each other between the two rows. vb is the longest spine in the block.
 ## The macro with the extracted core
 
 signoff/lna.toml gives lna_core its layout, so every bench there simulates the
-extracted core. The small-signal figures are the worst of codes 0, 16 and 31 at tt. All come from
-`signoff sim signoff/lna.toml BENCH --corner tt` for the ac, noise, stability and
-function benches (extracted) and the same commands with `--schematic` (the core's schematic,
-which no longer carries estimated wire loads).
+extracted core. The small-signal figures are the worst of codes 0, 16 and 31 at tt.
+All come from `signoff sim signoff/lna.toml BENCH --corner tt` for the ac, noise,
+stability and function benches (extracted) and the same commands with `--schematic`
+(the core's schematic, which no longer carries estimated wire loads).
 
 | Figure | Extracted core | Schematic core |
 |---|---|---|
