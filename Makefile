@@ -4,10 +4,10 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
 MAIN_BENCHES := ac noise stability startup function twotone
 
-.PHONY: tt check test signoff venv dac out-g3 trim-spread crossings clean
+.PHONY: tt check test signoff venv dac out-g3 trim-spread crossings layout layout-png clean
 
 # Run the main benches at the typical corner and print the table
-tt: venv
+tt: venv layout
 	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --out build/tt
 	@cat build/tt/spec/table.md
 
@@ -17,7 +17,7 @@ check: test signoff
 test: venv
 	PYTHONPATH=. $(PYTHON) -m pytest -v tests
 
-signoff: venv
+signoff: venv layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -34,10 +34,10 @@ venv: .venv/done
 	touch $@
 
 # Block benches kept outside the sign-off rows
-dac: venv
+dac: venv layout
 	signoff sim $(CONFIG) dac_dc --corner tt,ss_hot,ff_cold --out build/dac
 
-out-g3: venv
+out-g3: venv layout
 	signoff sim $(CONFIG) out_g3 --corner tt,ss_hot,ff_cold --out build/out_g3
 
 # Trim code over mismatch samples at each process, recorded in doc/trim_spread.md
@@ -45,12 +45,20 @@ SAMPLES := 20
 PROCESSES := tt ss ff
 JOBS := 8
 
-trim-spread: venv
+trim-spread: venv layout
 	PYTHONPATH=. $(PYTHON) -m benches.trim_spread --samples $(SAMPLES) --processes '$(PROCESSES)' --jobs $(JOBS)
 
 # Shortest benches of each block at the crossings, recorded in doc/crossings.md
-crossings: venv
+crossings: venv layout
 	PYTHONPATH=. $(PYTHON) -m benches.crossings --jobs $(JOBS)
+# Draw the core with the kit's PCells, and its picture for the documents
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/lna_core_png.py
 
 clean:
 	rm -rf build
