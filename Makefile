@@ -51,6 +51,7 @@ trim-spread: venv layout
 # Shortest benches of each block at the crossings, recorded in doc/crossings.md
 crossings: venv layout
 	PYTHONPATH=. $(PYTHON) -m benches.crossings --jobs $(JOBS)
+
 # Draw the core with the kit's PCells, and its picture for the documents
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
