@@ -49,7 +49,7 @@ foreach c 0 16 31
     set drop_high = "$&drop"
   end
   let m1_ma = im1*1e3
-  let formula = 16*3.25e-6*(34+$c)
+  let formula = 8*4.875e-6*(42+$c)
   let ratio = im1/formula
   echo "m1_code{$c}_ma = $&m1_ma"
   echo "m1_formula_ratio_code{$c} = $&ratio"

@@ -11,9 +11,11 @@ XM1 casc rfg rfs vss sg13_lv_nmos w=96u l=0.13u ng=16 rfmode=1
 * Cascode as wide as M1 so its source node stays low-impedance at 2.45 GHz
 XM2 rfd vdd casc vss sg13_lv_nmos w=96u l=0.13u ng=16 rfmode=1
 
-* Replica
-* One of M1's 16 fingers (N = 16), same finger width and length, source at DC ground like M1
-XMr vb vb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 rfmode=1
+* Replica and its cascode
+* Two of M1's 16 fingers (N = 8) under two of M2's. The replica's gate is taken from
+* the top of its cascode, so its drain sits at vdd less a cascode V_GS, as M1's does.
+XMr vbc vb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
+XMrc vb vdd vbc vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 
 * Bias current DAC
 Xdac iref vb vbo dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_dac

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-DEFAULT_CODES = (4, 14, 24)
+DEFAULT_CODES = (2, 15, 28)
 CODE_MIN = 0
 CODE_MAX = 31
 
