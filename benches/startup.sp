@@ -33,7 +33,7 @@ meas tran idd_off avg idd from=0.5u to=0.9u
 let off = idd_off*1e6
 echo "idd_off_ua = $&off"
 
-* Input device current at three codes against N*I_u*(K+code), N = 8, I_u = 3.9 uA, K = 60
+* Input device current at three codes against N*I_u*(K+code), N = 8, I_u = 3.9 uA, K = 64
 foreach c 0 16 31
   alterparam code = $c
   reset
@@ -49,7 +49,7 @@ foreach c 0 16 31
     set drop_high = "$&drop"
   end
   let m1_ma = im1*1e3
-  let formula = 8*3.9e-6*(60+$c)
+  let formula = 8*3.9e-6*(64+$c)
   let ratio = im1/formula
   echo "m1_code{$c}_ma = $&m1_ma"
   echo "m1_formula_ratio_code{$c} = $&ratio"

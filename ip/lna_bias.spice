@@ -17,7 +17,7 @@ XCf vbf vss cap_cmim w=57.5u l=57.5u
 
 * Gate feed
 * 10 kOhm keeps Rg's noise at the gate below 0.05 in noise factor
-XRg vbf rfg vss rppd w=0.5u l=19u b=0
+XRg vbf rfg vss rppd w=0.5u l=38u b=0
 
 * Power-down pull-down
 * Small switch, it only discharges Cf and the gate while the DAC is off

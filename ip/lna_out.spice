@@ -10,14 +10,14 @@ Xct rfd vdd cap_cmim w=47u l=47u              ; 3.3 pF, tunes rfd to 2.45 GHz wi
 Xcc rfd gate cap_cmim w=37u l=37u             ; 2 pF, large against the gate so the coupling loses little
 
 * common-source output device and load
-Xmo drain gate vss vss sg13_lv_nmos w=160u l=0.13u ng=80   ; 42 x 2 um, 2.4 mA at 29 uA/um near the tt code, below its own
+Xmo drain gate vss vss sg13_lv_nmos w=120u l=0.13u ng=60   ; 42 x 2 um, 2.4 mA at 29 uA/um near the tt code, below its own
 *                                                            Gm3 null (53 uA/um). Its expansive g3 there offsets the compression
 *                                                            that the drain swing adds, and the width raises gm at the same current.
 Xrl vdd drain vss rppd w=8u l=1.5u b=0        ; 77 Ohm, about +2 dB into the mixer gate with little drain swing
 Xcb drain rfout cap_cmim w=45u l=45u          ; 3 pF, large against the 150 fF mixer gate and lossy enough below 1 GHz to keep mu above 1
 
 * bias replica
-Xmr vbo vbo vss vss sg13_lv_nmos w=16u l=0.13u ng=8      ; four fingers of the output device, ratio 10.5
+Xmr vbo vbo vss vss sg13_lv_nmos w=12u l=0.13u ng=6      ; four fingers of the output device, ratio 10.5
 Xrs vbo vss vss rppd w=0.5u l=52u b=0         ; 27 kOhm, bleeds about 25 uA, holds the gate low when off
 Xrb vbo gate vss rppd w=0.5u l=20u b=0        ; 10 kOhm, keeps the bias node off the RF gate
 .ends lna_out
