@@ -30,11 +30,11 @@ rref iref 0 1meg
 xctrl en trim0 trim1 trim2 trim3 trim4 dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_ctrl
 xdac iref irep vbo dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_dac
 
-* replica diode loads with ammeters
+* replica diode loads with ammeters, the input replica's two fingers and the output replica's six
 virep irep irep_load 0
-xload_irep irep_load irep_load 0 0 sg13_lv_nmos w=6u l=0.13u ng=3 rfmode=1
+xload_irep irep_load irep_load 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 vvbo vbo vbo_load 0
-xload_vbo vbo_load vbo_load 0 0 sg13_lv_nmos w=3u l=0.13u ng=3 rfmode=1
+xload_vbo vbo_load vbo_load 0 0 sg13_lv_nmos w=12u l=0.13u ng=6
 
 .options method=gear reltol=1e-4
 

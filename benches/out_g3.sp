@@ -1,7 +1,7 @@
 Output device third-order null
 .param vdd=1.2
 
-* hold the drain at its loaded level, 1.49 mA through the 115 Ohm load
+* hold the drain at its loaded level, about 3 mA through the 57 Ohm load
 .param drop=0.17
 Vds drain 0 {vdd-drop}
 Vgs gate 0 0.6

@@ -16,7 +16,7 @@ XRf vb vbf vss rppd w=0.5u l=38u b=0
 XCf vbf vss cap_cmim w=57.5u l=57.5u
 
 * Gate feed
-* 10 kOhm keeps Rg's noise at the gate below 0.05 in noise factor
+* 20 kOhm keeps Rg's noise at the gate near 0.02 in noise factor
 XRg vbf rfg vss rppd w=0.5u l=38u b=0
 
 * Power-down pull-down

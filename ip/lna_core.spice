@@ -12,8 +12,9 @@ XM1 casc rfg rfs vss sg13_lv_nmos w=96u l=0.13u ng=16 rfmode=1
 XM2 rfd vdd casc vss sg13_lv_nmos w=96u l=0.13u ng=16 rfmode=1
 
 * Replica and its cascode
-* Two of M1's 16 fingers (N = 8) under two of M2's. The replica's gate is taken from
-* the top of its cascode, so its drain sits at vdd less a cascode V_GS, as M1's does.
+* Two of M1's 16 fingers (N = 8) below a copy of two of M2's. The replica's gate is
+* taken from the cascode copy's drain, so its own drain sits at vdd less a cascode V_GS,
+* as M1's does, and M1 follows N times the DAC current at 1.08 V too.
 XMr vbc vb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 XMrc vb vdd vbc vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 

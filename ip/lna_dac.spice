@@ -16,33 +16,34 @@ xmp_refsw pref pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8 $ copies the drop of th
 xmp_ref gref gref pref vdd sg13_lv_pmos w=64u l=4u ng=8 $ unit finger 8u/4u, weak inversion for headroom, long for output resistance
 xmp_off gref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pulls the unit gates to vdd in power-down
 
-
-* input replica current, 9.6u unit fingers of 3.9 uA
-xms_ik  nik pd      vdd vdd sg13_lv_pmos w=76.8u l=0.13u ng=64 $ 1.2u a unit finger keeps the drop near 10 mV
-xms_i0  ni0 dac_bn0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ same density as the fixed switch
-xms_i1  ni1 dac_bn1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ same density as the fixed switch
-xms_i2  ni2 dac_bn2 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 $ same density as the fixed switch
-xms_i3  ni3 dac_bn3 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8 $ same density as the fixed switch
+* input replica current, one 9.6u finger of 3.9 uA a step
+xms_ik  nik pd      vdd vdd sg13_lv_pmos w=76.8u l=0.13u ng=64 $ 1.2u a 3.9 uA finger keeps the drop near 10 mV, as in the reference
+xms_i0  ni0 dac_bn0 vdd vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ same density as the fixed switch
+xms_i1  ni1 dac_bn1 vdd vdd sg13_lv_pmos w=2.4u  l=0.13u ng=2  $ same density as the fixed switch
+xms_i2  ni2 dac_bn2 vdd vdd sg13_lv_pmos w=4.8u  l=0.13u ng=4  $ same density as the fixed switch
+xms_i3  ni3 dac_bn3 vdd vdd sg13_lv_pmos w=9.6u  l=0.13u ng=8  $ same density as the fixed switch
 xms_i4  ni4 dac_bn4 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=16 $ same density as the fixed switch
-xmp_ik  irep gref nik vdd sg13_lv_pmos w=614.4u l=4u ng=64 $ K = 64 steps of 3.9 uA
-xmp_i0  irep gref ni0 vdd sg13_lv_pmos w=9.6u l=4u ng=1 $ weight 1
-xmp_i1  irep gref ni1 vdd sg13_lv_pmos w=19.2u l=4u ng=2 $ weight 2
-xmp_i2  irep gref ni2 vdd sg13_lv_pmos w=38.4u l=4u ng=4 $ weight 4
-xmp_i3  irep gref ni3 vdd sg13_lv_pmos w=76.8u l=4u ng=8 $ weight 8
+xmp_ik  irep gref nik vdd sg13_lv_pmos w=614.4u l=4u ng=64 $ K = 64 steps of 3.9 uA, set for M1's noise at code 0
+xmp_i0  irep gref ni0 vdd sg13_lv_pmos w=9.6u   l=4u ng=1  $ weight 1
+xmp_i1  irep gref ni1 vdd sg13_lv_pmos w=19.2u  l=4u ng=2  $ weight 2
+xmp_i2  irep gref ni2 vdd sg13_lv_pmos w=38.4u  l=4u ng=4  $ weight 4
+xmp_i3  irep gref ni3 vdd sg13_lv_pmos w=76.8u  l=4u ng=8  $ weight 8
 xmp_i4  irep gref ni4 vdd sg13_lv_pmos w=153.6u l=4u ng=16 $ weight 16
 
-* output stage bias current, a floor of 34 and a step of one 13.2u finger of 5.36 uA
-xms_ok  nok pd      vdd vdd sg13_lv_pmos w=56.1u l=0.13u ng=34 $ 1.65u a finger, the same drop as the input switches
-xms_o0  no0 dac_bn0 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=1 $ same density as the fixed switch
-xms_o1  no1 dac_bn1 vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=2 $ same density as the fixed switch
-xms_o2  no2 dac_bn2 vdd vdd sg13_lv_pmos w=6.6u l=0.13u ng=4 $ same density as the fixed switch
-xms_o3  no3 dac_bn3 vdd vdd sg13_lv_pmos w=13.2u l=0.13u ng=8 $ same density as the fixed switch
-xms_o4  no4 dac_bn4 vdd vdd sg13_lv_pmos w=26.4u l=0.13u ng=16 $ same density as the fixed switch
-xmp_ok  vbo gref nok vdd sg13_lv_pmos w=448.8u l=4u ng=34 $ floor of 34 steps
-xmp_o0  vbo gref no0 vdd sg13_lv_pmos w=13.2u l=4u ng=1 $ weight 1
-xmp_o1  vbo gref no1 vdd sg13_lv_pmos w=26.4u l=4u ng=2 $ weight 2
-xmp_o2  vbo gref no2 vdd sg13_lv_pmos w=52.8u l=4u ng=4 $ weight 4
-xmp_o3  vbo gref no3 vdd sg13_lv_pmos w=105.6u l=4u ng=8 $ weight 8
+* output stage bias current, a floor of 34 steps and one 13.2u finger of 5.36 uA a step
+* The floor places the whole circuit's G3 null in the code range, because the null
+* follows the output device's current far more than M1's.
+xms_ok  nok pd      vdd vdd sg13_lv_pmos w=56.1u  l=0.13u ng=34 $ 1.65u a 5.36 uA finger, the same drop as the input switches
+xms_o0  no0 dac_bn0 vdd vdd sg13_lv_pmos w=1.65u  l=0.13u ng=1  $ same density as the fixed switch
+xms_o1  no1 dac_bn1 vdd vdd sg13_lv_pmos w=3.3u   l=0.13u ng=2  $ same density as the fixed switch
+xms_o2  no2 dac_bn2 vdd vdd sg13_lv_pmos w=6.6u   l=0.13u ng=4  $ same density as the fixed switch
+xms_o3  no3 dac_bn3 vdd vdd sg13_lv_pmos w=13.2u  l=0.13u ng=8  $ same density as the fixed switch
+xms_o4  no4 dac_bn4 vdd vdd sg13_lv_pmos w=26.4u  l=0.13u ng=16 $ same density as the fixed switch
+xmp_ok  vbo gref nok vdd sg13_lv_pmos w=448.8u l=4u ng=34 $ floor of 34 steps of 5.36 uA
+xmp_o0  vbo gref no0 vdd sg13_lv_pmos w=13.2u  l=4u ng=1  $ weight 1
+xmp_o1  vbo gref no1 vdd sg13_lv_pmos w=26.4u  l=4u ng=2  $ weight 2
+xmp_o2  vbo gref no2 vdd sg13_lv_pmos w=52.8u  l=4u ng=4  $ weight 4
+xmp_o3  vbo gref no3 vdd sg13_lv_pmos w=105.6u l=4u ng=8  $ weight 8
 xmp_o4  vbo gref no4 vdd sg13_lv_pmos w=211.2u l=4u ng=16 $ weight 16
 
 .ends lna_dac

@@ -2,7 +2,7 @@
 .subckt lna_out rfd rfout vbo vdd vss
 
 * trim the rfd tank
-Xrp rfd vdd vss rppd w=4u l=6u b=0            ; 213 Ohm, with the 1.2 nH coil's loss gives |Z(rfd)| near 100 Ohm
+Xrp rfd vdd vss rppd w=4u l=6u b=0            ; 406 Ohm, with the 1.2 nH coil's loss gives |Z(rfd)| near 130 Ohm
 Xct rfd vdd cap_cmim w=47u l=47u              ; 3.3 pF, tunes rfd to 2.45 GHz with Ld. The large C keeps rfd near -j10 Ohm at 2f,
 *                                               so M1's second harmonic mixes less into the output device
 
@@ -10,14 +10,15 @@ Xct rfd vdd cap_cmim w=47u l=47u              ; 3.3 pF, tunes rfd to 2.45 GHz wi
 Xcc rfd gate cap_cmim w=37u l=37u             ; 2 pF, large against the gate so the coupling loses little
 
 * common-source output device and load
-Xmo drain gate vss vss sg13_lv_nmos w=120u l=0.13u ng=60   ; 42 x 2 um, 2.4 mA at 29 uA/um near the tt code, below its own
+Xmo drain gate vss vss sg13_lv_nmos w=120u l=0.13u ng=60   ; 60 x 2 um, 3.1 mA at 26 uA/um near the tt code, below its own
 *                                                            Gm3 null (53 uA/um). Its expansive g3 there offsets the compression
-*                                                            that the drain swing adds, and the width raises gm at the same current.
-Xrl vdd drain vss rppd w=8u l=1.5u b=0        ; 77 Ohm, about +2 dB into the mixer gate with little drain swing
+*                                                            that the drain swing adds. A wider device had more g2 and more
+*                                                            quadrature IM3 from M1's second harmonic on rfd.
+Xrl vdd drain vss rppd w=8u l=1.5u b=0        ; 57 Ohm, little drain swing. A lower load flattens G3 against the code.
 Xcb drain rfout cap_cmim w=45u l=45u          ; 3 pF, large against the 150 fF mixer gate and lossy enough below 1 GHz to keep mu above 1
 
 * bias replica
-Xmr vbo vbo vss vss sg13_lv_nmos w=12u l=0.13u ng=6      ; four fingers of the output device, ratio 10.5
-Xrs vbo vss vss rppd w=0.5u l=52u b=0         ; 27 kOhm, bleeds about 25 uA, holds the gate low when off
+Xmr vbo vbo vss vss sg13_lv_nmos w=12u l=0.13u ng=6      ; six fingers of the output device, ratio 10
+Xrs vbo vss vss rppd w=0.5u l=52u b=0         ; 27 kOhm, bleeds about 22 uA, holds the gate low when off
 Xrb vbo gate vss rppd w=0.5u l=20u b=0        ; 10 kOhm, keeps the bias node off the RF gate
 .ends lna_out

@@ -15,7 +15,7 @@ from the complex IM3 at three codes.
      (Cdc, Cex, Rf, Cf, │      ┌─ rfs                          ▲
       Rg, pull-down)    └──────┤                                │ vbo (follows the code)
                                └─ Ls 0.9n (Q 10) ─ vss          │
-            Rg ◄─ Rf·Cf ◄─ vb ◄─ replica Mr (1/16 of M1) ◄─ lna_dac ◄─ iref 20 µA
+            Rg ◄─ Rf·Cf ◄─ vb ◄─ replica Mr (1/8 of M1)  ◄─ lna_dac ◄─ iref 20 µA
  en, trim[4:0] ─► lna_ctrl (kit standard cells) ─► dac_bn[4:0], pd, pdb
 ```
 
@@ -58,16 +58,19 @@ stand in signoff/pending with every other open item, and CI prints that list.
 
 ## Trimming the bias
 
-Run a two-tone test at 2.43 and 2.47 GHz at codes 4, 14 and 24, at 27 C and 1.2 V, and
+Run a two-tone test at 2.43 and 2.47 GHz at codes 2, 15 and 28, at 27 C and 1.2 V, and
 give `python -m lna.trim FILE` the output phasors of the 2f1-f2 product and of the f1
 fundamental with the input tone phasors. It forms the signed in-phase G3 at each code,
 fits a parabola through the three points and prints the rounded zero crossing as
 `trim_code`, clipped to 0..31 and flagged when clipped. A G3 that rises with code is
 reported as a sign error. Hold the code over supply and temperature.
 
-The DAC gives the input replica 3.25 uA x (34 + code), so the 32 codes span about 0.74
-to 1.41 of the typical null current in steps of 2.2%. The output stage's bias follows
-the same code.
+The DAC gives the input replica 3.9 uA x (64 + code) and the output replica's branch
+5.36 uA x (34 + code), so a step is 1.6 to 1.3% of the input replica's current and
+2.9 to 1.5% of the output branch's. The whole circuit's null follows the output device's
+current far more than M1's, and the output floor places the nulls of the ss, tt and ff
+processes near codes 7, 18 and 23, with at least 4 sigma of mismatch spread free on
+each side (see Bias currents, Trim range and mismatch).
 
 ## Running
 

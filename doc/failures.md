@@ -53,3 +53,66 @@ current (26 uA/um). There its own g3 is expansive and offsets the drain-swing
 compression, the tt trim code moved to 12, and gm rose, which raised the worst-code
 gain from 11.4 to 13.5 dB and lowered the worst-code noise figure from 4.18 to
 3.84 dB.
+
+## Replica V_DS at the low supply
+
+At ss_hot M1 ran 11 to 16% under N times the replica current (startup bench,
+m1_formula_ratio 0.89, 0.86 and 0.84 at codes 0, 16 and 31), because the diode
+replica sat at V_DS = V_GS, about 0.62 V, while M1 sat near 0.44 V under its
+cascode. A cascode copy with its gate on vdd cannot sit under a diode-connected
+replica, so the replica's gate is now taken from the drain of a cascode copy of two
+of M2's fingers. The replica's drain then sits at vdd less a cascode V_GS, 0.40 V
+against M1's 0.44 V at ss_hot and code 0 (scratch transient of the whole macro). The
+ratio is now 0.98, 0.98 and 0.97 at ss_hot and 1.01, 0.99 and 0.98 at tt (startup
+bench). Kept.
+
+## Output bias floor with the first output device
+
+The output branch got a fixed floor of 43 steps of 5.36 uA with one step a code, which
+raised the output device from 1.7 to 2.5 mA at code 0, and Xrp went from 213 to
+406 Ohm. The noise figure at ss_hot and code 0 fell from 5.01 to 4.19 dB (noise bench),
+but the in-phase G3 at tt was compressive at every fit code (-0.33, -1.05 and
+-1.89 A/V^3 at codes 4, 14 and 24), so the trim clipped at code 0 and the IIP3 was
+-2.21 dBm (twotone bench, tt). The extra output current made the output device less
+expansive, and its drain swing compression took over. Dropped.
+
+## Rfd shunt
+
+With the floor above, Xrp of 212, 342, 406 and 536 Ohm (4 um wide, 3, 5, 6 and 8 um
+long) gave 4.60, 4.27, 4.19 and 4.09 dB at ss_hot and code 0 (noise bench). The gain
+to rfd rises with Xrp, and so does the quadrature IM3. With the 160 um output device
+below, a scratch copy of the twotone deck at tt and code 17 gave a quadrature G3 of
+18.4 per V^2 of the fundamental at 277 Ohm against 20.4 at 406 Ohm, which is 0.45 dB of
+IIP3 for 0.18 dB of noise figure at ss_hot (noise bench). Xrp stays at 406 Ohm.
+
+## Wider output device
+
+The output device went from 84 to 160 um at the same current, with a 57 Ohm drain
+load (Xrl 8 um wide), K = 60 steps of 3.9 uA and an output floor of 37 steps. The
+noise figure at ss_hot and code 0 was 4.04 dB (noise bench), and the trims landed at
+codes 17, 8 and 22 at tt, ss and ff. The IIP3 was -2.49 dBm at tt, only 0.5 dB above
+the limit, and -2.94 dBm at ff_cold (twotone bench). The quadrature term of the lower
+product set both, and scratch copies of the twotone deck at tt put it at 20.4, 18.5 and
+17.2 per V^2 of the fundamental for devices of 160, 120 and 100 um, each at its own null.
+The wider device's larger g2 mixes more of M1's second harmonic on rfd. The device is
+now 120 um, and K = 64 with Rg at 20 kOhm recovered the noise: 3.98 dB at ss_hot
+(noise bench) and -1.54 dBm at tt (twotone bench).
+
+## Lower drain load
+
+Xrl at 45 Ohm (10 um wide) lowered the quadrature term by about 10% at its null, but
+the in-phase G3 then fell by only 0.047 A/V^3 a code at tt against 0.061 at 57 Ohm
+(scratch copies of the twotone deck, 120 um device, K = 64). The nulls spread from
+code 6.1 at ss to 25.6 at ff, which leaves less than 3 sigma of codes above the ff null.
+Dropped.
+
+## Input DAC range
+
+The review asked for a lower K, which would center the nulls but take M1's current
+down at code 0. Scratch copies of the twotone deck with one replica narrowed by 5%
+showed that the null hardly follows M1: 5% more M1 current moves it by 0.0, -0.1 and
+-0.3 codes at ss, tt and ff, and 5% more output current by -2.2, -2.6 and -2.8 codes.
+The output floor therefore places the nulls, and K sets M1's current for noise. With
+K = 42 steps of 4.875 uA (1.67 mA at code 0) the noise figure at ss_hot and code 0
+was 4.23 dB (noise bench, 160 um output device, floor 38). K = 60 steps of 3.9 uA
+gave 4.03 dB at nearly the same code-31 current. K is now 64 steps of 3.9 uA.
