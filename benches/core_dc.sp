@@ -57,8 +57,8 @@ let branch = i(vvbo)*1e6
 echo "m1_code31_ma = $&drain"
 echo "vbo_code31_ua = $&branch"
 
-* M1's current from code 0 to 31 against the DAC's step count, K = 34 fixed units
-let k_units = 34
+* M1's current from code 0 to 31 against the DAC's step count, K = 64 fixed units
+let k_units = 64
 let tracking = 100*(drain/$drain0/((k_units+31)/k_units) - 1)
 echo "tracking_error_pct = $&tracking"
 .endc
