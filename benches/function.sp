@@ -16,7 +16,9 @@ Vsrc src 0 dc 0 sin(0 20m 2.45g)
 Rsrc src rfin 50
 
 .control
-option method=gear reltol=1e-4
+* KLU solves the extracted core's matrix faster, and only the measured nodes are kept
+option method=gear reltol=1e-4 klu
+save v(rfout) v(src)
 tran 5p 340n 0 5p
 
 * Gain from the matched input voltage while enabled

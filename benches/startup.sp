@@ -16,7 +16,7 @@ Rsrc rfin 0 50
 
 .control
 * A tight abstol keeps the extracted cascode fingers' RF model from stalling while en is low
-option method=gear reltol=1e-4 abstol=1e-10
+option method=gear reltol=1e-4 abstol=1e-10 klu
 tran 2n 15u 0 10n
 let idd = -i(vdd)
 

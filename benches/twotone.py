@@ -36,7 +36,8 @@ Vtone2 tone2 0 dc 0 sin(0 20m 2.47g)
 Rsrc src rfin 50
 
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
+save v(src) v(rfout)
 tran {step} 120n 0 {step}
 wrdata {name}.txt v(src) v(rfout)
 .endc

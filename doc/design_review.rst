@@ -3,7 +3,8 @@ Design review
 
 Before design work the plan went through a design review that worked concrete
 cases through it by reading and hand calculation, with no simulation. A second
-reading added two cases (Q1 and Q2). Each finding is listed with its fix as built
+reading added two cases (Q1 and Q2). After the first whole circuit was built, a
+review of its netlists, benches and CI logs added S1 to S5. Each finding is listed with its fix as built
 and the bench, test or later part that covers it. Where a fix differs from the
 plan, the reason is given.
 
@@ -115,3 +116,52 @@ plan, the reason is given.
        the ac and function benches. The case was not simulated with the old
        definition, because both benches were written with the EMF from the start.
      - rows gain, function_typ and function.
+   * - S1
+     - At the trimmed code the in-phase G3 is zero and a quadrature G3 sets the
+       IIP3 (0.27 A/V^3 on the lower product, 0.13 on the upper, at tt). A model
+       with no quadrature passes the rows at codes 0 and 31 and is unbounded where
+       the trim lands.
+     - serious
+     - The twotone bench prints the in-phase and quadrature G3 of both products,
+       each on its own fundamental's phase, at the fit codes and at the trimmed
+       code. The model and its row at the trimmed code come with the model.
+     - twotone bench (g3_low_i, g3_low_q, g3_high_i, g3_high_q) and
+       tests/test_g3.py. The model's row is not built yet and stands in
+       signoff/pending.
+   * - S2
+     - NF at ss_hot and code 0 is 5.01 dB, because the output branch tracks the
+       code at 1.9:1, the rfd shunt and the output stage hold about half of F-1,
+       and M1 runs 11 to 16% under N*I_rep at 1.08 V.
+     - serious
+     - The output branch has a floor of 34 steps and one step a code (1.77:1),
+       the rfd shunt is 406 Ohm, Rg is 20 kOhm, K is 64, the output device is
+       120 um, and the replica sits under a cascode copy whose drain feeds its
+       gate, so M1 follows N*I_rep within 3% at ss_hot. The attempts are in
+       doc/failures.md.
+     - row nf at every corner, row out_tracking, and row noise_unassigned on
+       the noise bench's share of every source.
+   * - S3
+     - The trim range below the slow null is narrower than the mismatch spread,
+       so about 60% of 20-sample runs at ss would clip.
+     - moderate
+     - The replica has two fingers (N = 8), the output replica six. The output
+       branch, not M1, places the null (5% more output current moves it by 2.2
+       to 2.8 codes, 5% more M1 current by at most 0.3), so its floor sets the
+       range and K was raised for noise instead of lowered. The fit codes are
+       2, 15 and 28.
+     - make trim-spread, recorded in doc/trim_spread.md.
+   * - S4
+     - The function bench's power-down figure reads +3.7 dB with en low, because
+       the output drain's turn-off step passes through the output block.
+     - minor
+     - The bench takes the 2.45 GHz Fourier component of rfout over 98 periods,
+       starting 200 ns after en falls (over ten times the 15 ns of the output
+       block into the mixer load).
+     - function bench, off_isolation_db, held by the project's row power_down.
+   * - S5
+     - Checked with no fault: the smallest mu lies at 0.1 GHz, and the DAC's
+       mirror cascode has 0.14 V of headroom at ss_hot.
+     - none
+     - none
+     - stability row at every corner, and make crossings (slow and cold),
+       recorded in doc/crossings.md.
