@@ -116,3 +116,35 @@ The output floor therefore places the nulls, and K sets M1's current for noise. 
 K = 42 steps of 4.875 uA (1.67 mA at code 0) the noise figure at ss_hot and code 0
 was 4.23 dB (noise bench, 160 um output device, floor 38). K = 60 steps of 3.9 uA
 gave 4.03 dB at nearly the same code-31 current. K is now 64 steps of 3.9 uA.
+
+## Transient time with the extracted core
+
+The first extracted core simulated 511 devices, because the extraction gives every
+finger its own device and the DAC's switches and NMOS mirror had one finger a unit.
+The function bench then took 15.5 minutes at tt against about one minute on the
+schematic, and one coarse two-tone took 7 minutes (`signoff sim`, extracted). Three
+changes brought it down. The switches and the NMOS mirror now have a few wide fingers
+(324 devices), since they carry only DC and their current ratios stay the same. The
+transient benches solve with KLU, which took a 20 ns run of the function deck from 69
+to 42 s (scratch copy of the extracted deck). The fine two-tone at the trimmed code
+uses a 2 ps step. At tt and code 18 on the schematic, scratch copies of the twotone
+deck gave IIP3 -1.56 dBm at 1 ps and -1.48 dBm at 2 ps on the lower product, and +2.29
+and +2.20 dBm on the upper. The 20-sample trim spread runs on the schematic core,
+because on the extracted core it would need about 30 core-hours.
+
+## Quadrature IM3 at the trimmed code
+
+At tt and code 18 the lower product's G3 is almost wholly in quadrature. Scratch
+copies of the twotone deck (schematic, 2 ps step) that also wrote rfd and the output
+gate give H3/G1 of 1.4 + 0.6j per V^2 at rfd, an IIP3 of +9.5 dBm for the core alone,
+but -1.7 + 18.7j at rfout, so the output stage makes nearly all of the quadrature.
+Its drain carries 14.6 mV at the difference frequency and 13.1 mV at the sum against
+91.7 mV of fundamental at rfout, so the output device's second-order products are
+large, and they mix back through its capacitive drain load. With the mixer gate's
+150 fF removed the quadrature fell to 13.1j and the lower IIP3 rose to 0.0 dBm. With
+0.22 pF more on the drain it rose to 25.2j and the IIP3 fell to -2.78 dBm. The
+narrower output devices tried above lower it only a little (18.5 to 17.2 from 120 to
+100 um) at a cost in noise. This sets the trimmed IIP3 at tt, and the +3 dBm stretch
+goal is not reached. It needs the drain's capacitance tuned out, which takes a fourth
+coil that the architecture does not have, or an output stage whose even-order
+products cancel, such as a complementary NMOS and PMOS pair. Neither was tried.
