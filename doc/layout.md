@@ -82,67 +82,47 @@ All figures below come from `signoff run signoff/lna_core.toml` on the extracted
 
 | Check | Result |
 |---|---|
-| Size | 128.8 um x 328.7 um, 42,475 um2 |
+| Size | 128.8 um x 525.0 um, 67,847 um2 |
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (Magic and netgen) | match |
-| Extraction | capacitance only, 2,821 fF of wiring in total |
+| Extraction | capacitance only, 3,375 fF of wiring in total, 324 devices |
 | Planted fault layout_spine_pitch | caught by LVS (vdd and vss shorted) |
 
 The core's own row compares M1's current at code 31 over code 0 with the ideal
-(K + 31)/K, with iref at 20 uA, rfs at ground and rfd at vdd. The schematic figures
-come from `signoff sim signoff/lna_core.toml core_dc --corner tt,ss_hot,ff_cold --schematic`.
+(K + 31)/K, with iref at 20 uA, rfs at ground and rfd at vdd.
 
-| Corner | Limit (%) | Extracted (%) | Schematic (%) |
-|---|---|---|---|
-| tt | -10 to 10 | -5.75 | -5.75 |
-| ss_hot | -10 to 10 | -4.57 | -4.57 |
-| ff_cold | -10 to 10 | -6.30 | -6.30 |
+| Corner | Limit (%) | Extracted (%) |
+|---|---|---|
+| tt | -10 to 10 | -1.68 |
+| ss_hot | -10 to 10 | -0.71 |
+| ff_cold | -10 to 10 | -3.15 |
 
 The extracted capacitance on the RF and bias nets, summed over every capacitor on the
-net, from `signoff extract signoff/lna_core.toml lna_core`:
+net, from the netlist of the same run:
 
 | Net | Extracted (fF) | Former estimate (fF) |
 |---|---|---|
-| rfg | 6.7 | 10.2 |
-| rfs | 17.1 | 10.2 |
+| rfg | 6.8 | 10.2 |
+| rfs | 17.8 | 10.2 |
 | rfd | 15.5 | 13.6 |
-| casc | 33.6 | 3.4 |
-| vb | 208 | 25.5 |
+| casc | 36.1 | 3.4 |
+| vb | 278 | 25.5 |
 
-casc carries 14 fF to rfd and 13 fF to rfs, mostly from the drops that run beside
+casc carries most of its capacitance to rfd and rfs, from the drops that run beside
 each other between the two rows. vb is the longest spine in the block.
 
 ## The macro with the extracted core
 
 signoff/lna.toml gives lna_core its layout, so every bench there simulates the
-extracted core. The small-signal figures are the worst of codes 0, 16 and 31 at tt.
-All come from `signoff sim signoff/lna.toml BENCH --corner tt` for the ac, noise,
-stability and function benches (extracted) and the same commands with `--schematic`
-(the core's schematic, which no longer carries estimated wire loads).
+extracted core, and the README gives the figures of the three corners. The extracted
+netlist simulates M1 and M2 finger by finger, with the drawn junction areas
+(pre_layout=0), and this lowers the noise figure. At tt the worst-code noise figure is
+2.47 dB with the extracted core and 3.07 dB with the schematic core (noise bench,
+`signoff sim signoff/lna.toml noise --corner tt`, with and without `--schematic`).
+Scratch copies of the schematic noise deck with M1 and M2 written as 16 single-finger
+devices account for about half of that difference.
 
-| Figure | Extracted core | Schematic core |
-|---|---|---|
-| Gain to rfout (dB) | 14.51 | 13.99 |
-| Gain to rfd (dB) | 13.94 | 13.42 |
-| S11, 2.40 to 2.50 GHz (dB) | -15.28 | -16.09 |
-| Noise figure (dB) | 3.24 | 3.83 |
-| Smallest mu, 0.1 to 10 GHz | 1.025 | 1.025 |
-| Gain in a transient at code 14 (dB) | 17.53 | 17.06 |
-
-The extracted netlist simulates M1 and M2 finger by finger, with the drawn junction
-areas (pre_layout=0), and this lowers the noise figure. Scratch copies of the
-schematic noise and ac decks with M1 and M2 written as 16 single-finger devices gave
-3.52 dB and 13.82 dB of gain, so the split alone accounts for about half of the
-difference in noise figure.
-
-The noise bench's lines that report M1's and M2's share of the noise name the
-schematic's devices, which the extracted netlist does not have. On the extracted core
-ngspice reports them as errors, so the noise figure above was read from the run's
-log, and `signoff` does not accept that run.
-
-The startup bench stops on the extracted core with "Timestep too small" at 0.34 us,
-while en is still low, with the supply current as the troubled node. The stop goes
-away when the cascode's fingers are simulated without rfmode, or when the bench sets
-abstol=1e-10. A scratch copy of the startup deck with abstol=1e-10 ran to the end on
-the extracted core at tt and gave a start-up time of 1.53 us, 8.08 mW at code 31 and
-an out_tracking ratio of 1.90.
+Every finger is its own device in the extracted netlist, so the DAC's switches and
+NMOS mirror have a few wide fingers each, and the transient benches solve with KLU.
+The startup bench sets abstol=1e-10, because the extracted cascode fingers' RF model
+otherwise stops it with "Timestep too small" while en is low.
