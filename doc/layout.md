@@ -117,7 +117,7 @@ signoff/lna.toml gives lna_core its layout, so every bench there simulates the
 extracted core, and the README gives the figures of the three corners. The extracted
 netlist simulates M1 and M2 finger by finger, with the drawn junction areas
 (pre_layout=0), and this lowers the noise figure. At tt the worst-code noise figure is
-2.47 dB with the extracted core and 3.07 dB with the schematic core (noise bench,
+2.47 dB with the extracted core and 3.06 dB with the schematic core (noise bench,
 `signoff sim signoff/lna.toml noise --corner tt`, with and without `--schematic`).
 Scratch copies of the schematic noise deck with M1 and M2 written as 16 single-finger
 devices account for about half of that difference.
