@@ -178,13 +178,17 @@ def document(corners, results, reference, netlist, unmeasured):
     return "\n".join(lines)
 
 
-def run_corner(arguments, out, log):
-    """Run signoff sim into an empty folder and return its values by place and its row lines."""
-    shutil.rmtree(ROOT / out, ignore_errors=True)
-    text, _ = records.run_signoff([*arguments, "--out", out], ROOT / log)
+def run_corner(arguments, out, log, reuse=False):
+    """Run signoff sim into an empty folder, or read an earlier run, and return its values by
+    place, its row lines, its values and its printed text."""
+    if reuse:
+        text = (ROOT / log).read_text(errors="replace")
+    else:
+        shutil.rmtree(ROOT / out, ignore_errors=True)
+        text, _ = records.run_signoff([*arguments, "--out", out], ROOT / log)
     row_lines = records.read_row_lines(text)
     values = records.read_values(ROOT / out / "spec" / "values.csv")
-    return by_place(values), row_lines, values
+    return by_place(values), row_lines, values, text
 
 
 def main(argv=None):
@@ -192,6 +196,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.md")
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the record from the runs already in --out, running nothing")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("give 1 or more jobs")
@@ -203,11 +209,13 @@ def main(argv=None):
         wanted = (*JUDGED, *TYPICAL_ONLY, *(row for _, _, row, _ in BLOCK_FIGURES), DAC_LOW, DAC_HIGH)
 
         # Run every block bench at one crossing at a time
-        results, every, unmeasured = {}, [], []
+        results, every, unmeasured, printed = {}, [], [], []
         for number, name in enumerate(names, start=1):
             print(f"crossings: {name} ({number} of {len(names)})", flush=True)
-            values, row_lines, read = run_corner(
-                [CONFIG, *BENCHES, "--corner", name, "-j", args.jobs], out / name, out / f"{name}.log")
+            values, row_lines, read, text = run_corner(
+                [CONFIG, *BENCHES, "--corner", name, "-j", args.jobs], out / name, out / f"{name}.log",
+                args.reuse)
+            printed.append(text)
             if missing := [row for row in wanted if row not in row_lines]:
                 raise records.RecordError(f"{name}: signoff printed no line for row {', '.join(missing)}")
             for row in wanted:
@@ -220,15 +228,16 @@ def main(argv=None):
 
         # Run the DAC bench at the locked corners for reference
         print(f"crossings: DAC reference at {', '.join(REFERENCE)}", flush=True)
-        reference, row_lines, read = run_corner(
+        reference, row_lines, read, text = run_corner(
             [CONFIG, "dac_dc", "--corner", ",".join(REFERENCE), "-j", args.jobs], out / "reference",
-            out / "reference.log")
+            out / "reference.log", args.reuse)
+        printed.append(text)
         for row in (DAC_LOW, DAC_HIGH):
             for name in REFERENCE:
                 if (row, name) not in reference:
                     raise records.RecordError(f"row {row} has no value at {name}")
         every += read
-        netlist = records.netlist_words(every)
+        netlist = records.netlist_words(every, "\n".join(printed), records.library_cells(ROOT / CONFIG))
     except records.RecordError as error:
         print(f"crossings FAILED: {error}", flush=True)
         return 1

@@ -6,6 +6,7 @@ import re
 import shlex
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +15,7 @@ ROW_LINE = re.compile(
 ROW_FIGURE = re.compile(r"^(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limit>[^()]*)\) at (?P<where>.+)$")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 ROOT = Path(__file__).resolve().parent.parent
-NETLISTS = {"schematic": "schematic (transistors with estimated wire loads)", "layout": "extracted layout", "configured": "configured netlists"}
+NETLISTS = {"schematic": "schematic of every block (transistors, with estimated wire loads at the top level)", "layout": "extracted layout", "configured": "configured netlists"}
 
 
 class RecordError(ValueError):
@@ -88,12 +89,42 @@ def read_row_lines(text):
     return rows
 
 
-def netlist_words(values):
-    """Which netlists the values come from, in words for a document."""
+def library_cells(path):
+    """The [library] cells of a configuration, through its include."""
+    path = Path(path)
+    with open(path, "rb") as stream:
+        config = tomllib.load(stream)
+    if "library" in config and "cells" in config["library"]:
+        return list(config["library"]["cells"])
+    if "include" in config:
+        return library_cells(ROOT / config["include"])
+    raise RecordError(f"{path} lists no [library] cells")
+
+
+SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of ([^;]+); runs in", re.M)
+
+
+def netlist_words(values, text, cells):
+    """Which netlists the values come from, in words for a document.
+
+    signoff sim labels every value of a configuration of kind models 'schematic', so
+    the cells that it simulated from their layouts are those missing from its
+    'Schematic of ...' lines.
+    """
     kinds = sorted({value.netlist for value in values})
     if not kinds:
         raise RecordError("no values, so the netlist is unknown")
-    return " and ".join(NETLISTS[kind] for kind in kinds)
+    if kinds != ["schematic"]:
+        return " and ".join(NETLISTS[kind] for kind in kinds)
+    listed = SCHEMATIC_LINE.findall(text)
+    if not listed:
+        raise RecordError("signoff printed no 'Schematic of' line, so the netlist is unknown")
+    schematic = {name.strip() for line in listed for name in line.split(",")}
+    extracted = [cell for cell in cells if cell not in schematic]
+    if not extracted:
+        return NETLISTS["schematic"]
+    return (f"the extracted layout of {', '.join(extracted)} (capacitance only) with the schematics "
+            f"of {', '.join(cell for cell in cells if cell in schematic)}")
 
 
 def markdown_table(header, rows):

@@ -151,6 +151,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--out", default="build/trim_spread")
     parser.add_argument("--doc", default="doc/trim_spread.md")
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the record from the runs already in --out, running nothing")
     args = parser.parse_args(argv)
     processes = args.processes.split()
     if args.samples < 2 or not processes or args.jobs < 1:
@@ -159,13 +161,18 @@ def main(argv=None):
 
     # Run every sample of every process in one simulation job
     out = ROOT / args.out
-    shutil.rmtree(out, ignore_errors=True)
+    log = out.parent / f"{out.name}.log"
     total = args.samples * len(processes)
-    print(f"trim spread: {args.samples} samples at {', '.join(processes)}, {total} runs, {args.jobs} at a time",
-          flush=True)
-    text, _ = records.run_signoff(
-        [CONFIG, BENCH, "--corner", ",".join(processes), "--samples", args.samples, "-j", args.jobs, "--out", args.out],
-        out.parent / f"{out.name}.log", watch=Progress(out, total))
+    if args.reuse:
+        print(f"trim spread: writing the record from {log}", flush=True)
+        text = log.read_text(errors="replace")
+    else:
+        shutil.rmtree(out, ignore_errors=True)
+        print(f"trim spread: {args.samples} samples at {', '.join(processes)}, {total} runs, {args.jobs} at a time",
+              flush=True)
+        text, _ = records.run_signoff(
+            [CONFIG, BENCH, "--corner", ",".join(processes), "--samples", args.samples, "-j", args.jobs,
+             "--out", args.out], log, watch=Progress(out, total))
 
     # Write the record only when every sample gave every figure
     try:
@@ -176,7 +183,7 @@ def main(argv=None):
         if unmeasured := [row for row in ROWS if row_lines[row].status == "not measured"]:
             raise records.RecordError(f"row {unmeasured[0]} was not measured: {row_lines[unmeasured[0]].text}")
         samples = samples_of(values, processes, args.samples)
-        netlist = records.netlist_words(values)
+        netlist = records.netlist_words(values, text, records.library_cells(ROOT / CONFIG))
     except records.RecordError as error:
         print(f"trim spread FAILED: {error}", flush=True)
         return 1

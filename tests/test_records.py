@@ -13,7 +13,8 @@ def test_values_read_in_order():
     assert values[0] == records.Value("trim_code", "tt sample 1", 12.0, "", "schematic")
     assert values[-1].value == pytest.approx(0.24)
     assert values[-1].unit == "dBm"
-    assert records.netlist_words(values).startswith("schematic")
+    printed = "Not a sign-off. Schematic of lna_ctrl, lna_core; runs in build/x/spec\n"
+    assert records.netlist_words(values, printed, ["lna_core", "lna_ctrl"]).startswith("schematic")
 
 
 @pytest.mark.parametrize("text, complaint", [
@@ -65,7 +66,29 @@ def test_garbled_row_lines_fail(text):
 
 def test_no_values_have_no_netlist():
     with pytest.raises(records.RecordError):
-        records.netlist_words([])
+        records.netlist_words([], "", ["lna_core"])
+
+
+def test_extracted_cell_is_named():
+    print("checking that a listed cell missing from the Schematic line reads as extracted")
+    values = [records.Value("gain", "tt", 16.8, "dB", "schematic")]
+    printed = "Not a sign-off. Schematic of lna_ctrl, lna_out; runs in build/x/spec\n"
+    words = records.netlist_words(values, printed, ["lna_core", "lna_out", "lna_ctrl"])
+    assert words.startswith("the extracted layout of lna_core")
+    assert "schematics of lna_out, lna_ctrl" in words
+
+
+def test_missing_schematic_line_fails():
+    print("checking that output with no Schematic line leaves the netlist unknown")
+    values = [records.Value("gain", "tt", 16.8, "dB", "schematic")]
+    with pytest.raises(records.RecordError):
+        records.netlist_words(values, "row gain, met\n", ["lna_core"])
+
+
+def test_library_cells_follow_the_include():
+    print("checking the crossings configuration's cells through its include")
+    cells = records.library_cells(records.ROOT / "benches" / "crossings.toml")
+    assert cells[0] == "lna_core" and "lna_ctrl" in cells
 
 
 def test_table_escapes_bars_and_checks_width():

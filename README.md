@@ -83,8 +83,10 @@ The DAC gives the input replica 3.9 uA x (64 + code) and the output replica's br
 5.36 uA x (34 + code), so a step is 1.6 to 1.3% of the input replica's current and
 2.9 to 1.5% of the output branch's. The whole circuit's null follows the output device's
 current far more than M1's, and the output floor places the nulls of the ss, tt and ff
-processes near codes 7, 18 and 23, with at least 4 sigma of mismatch spread free on
-each side (see Bias currents, Trim range and mismatch).
+processes near codes 7, 17 and 23. On 20 mismatch samples at each process (`make
+trim-spread`, schematic) the codes average 6.65, 16.70 and 22.55 with a sigma of 1.60,
+2.11 and 2.24, so 4.2 sigma stay free below the ss null and 3.8 sigma above the ff null,
+and no sample clipped (see Trim code spread).
 
 ## Running
 
