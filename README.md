@@ -34,14 +34,14 @@ corner's process with 1.2 V and 27 C, and then at the corner's supply.
 | Gain from the matched input voltage (dB) | at least 10 | 16.81 | 14.18 | 16.61 |
 | Noise figure (dB) | at most 4.5 | 2.47 | 3.30 | 1.96 |
 | S11, 2.40 to 2.50 GHz (dB) | at most -8 | -15.6 | -20.1 | -11.4 |
-| IIP3 after trim (dBm) | at least -3 tt, -5 corners | @IIP3_TT@ | @IIP3_SS@ | @IIP3_FF@ |
-| Trim code | | @CODE_TT@ | @CODE_SS@ | @CODE_FF@ |
+| IIP3 after trim (dBm) | at least -3 tt, -5 corners | -2.26 | +0.41 | -2.24 |
+| Trim code | | 17 | 7 | 23 |
 | Supply power at code 31 (mW) | at most 10, tt | 8.91 | | |
 | Function, gain in a transient at code 14 (dB) | at least 10 | 19.1 | 16.3 | 19.1 |
 | Smallest mu, 0.1 to 10 GHz | at least 1 | 1.019 | 1.024 | 1.014 |
 | Start-up (us) | at most 10 | 2.07 | 2.39 | 1.78 |
 | Noise figure, stretch (dB) | at most 3, tt | 2.47 (met) | | |
-| IIP3 after trim, stretch (dBm) | at least +3, tt | @IIP3_TT@ (missed) | | |
+| IIP3 after trim, stretch (dBm) | at least +3, tt | -2.26 (missed) | | |
 
 The project adds four rows of its own, all met at the three corners in the same runs:
 the output device's current at code 31 over code 0 (out_tracking, at least 1.5, 1.77
