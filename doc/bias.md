@@ -74,8 +74,13 @@ The spread comes from 20 mismatch samples of the startup bench at each process w
 M1's current over N x I_u x (K + code) has a sigma of 3.9%, and the output device's
 current one of 3.2%, with a correlation of 0.1 between them. Each sample's pair of
 deviations was scaled by the null sensitivities above, and the table gives the
-sigma of the resulting null shift. This is an estimate from DC currents. The trim
-itself has not been run on mismatch samples.
+sigma of the resulting null shift. This is an estimate from DC currents.
+
+The trim itself on 20 fixed-seed mismatch samples at each process (`make trim-spread`,
+schematic core, recorded in Trim code spread) gives trim codes with a mean of 6.65,
+16.70 and 22.55 and a sigma of 1.60, 2.11 and 2.24 codes at ss, tt and ff. That is
+4.2 sigma free below the ss mean and 3.8 sigma above the ff mean, a little wider than
+the estimate, and no sample clipped.
 
 The trim fits its parabola through codes 2, 15 and 28, which bracket every null and
 its 3 sigma spread (codes 3.2 to 28.7).
