@@ -15,8 +15,9 @@ Ren en_s en 1k
 Rsrc rfin 0 50
 
 .control
-* A tight abstol keeps the extracted cascode fingers' RF model from stalling while en is low
-option method=gear reltol=1e-4 abstol=1e-10 klu
+* A tight abstol keeps the extracted cascode fingers' RF model from stalling while en is low.
+* KLU is left off here, because with it the slow and cold crossing stalls before en rises.
+option method=gear reltol=1e-4 abstol=1e-10
 tran 2n 15u 0 10n
 let idd = -i(vdd)
 

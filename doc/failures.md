@@ -148,3 +148,11 @@ narrower output devices tried above lower it only a little (18.5 to 17.2 from 12
 goal is not reached. It needs the drain's capacitance tuned out, which takes a fourth
 coil that the architecture does not have, or an output stage whose even-order
 products cancel, such as a complementary NMOS and PMOS pair. Neither was tried.
+
+## Start-up bench at the slow and cold crossing
+
+At ss, 1.08 V and -40 C the startup bench on the extracted core stopped with
+"Timestep too small" at 0.96 us, on the supply's branch current, while en was still
+low (`make crossings`). Scratch copies of that run's deck reached 2 us without KLU,
+or with KLU and gmin at 1e-15. The bench now runs without KLU, which it does not need
+for speed, and the project's row startup_cold keeps that crossing in the sign-off.
