@@ -153,6 +153,10 @@ products cancel, such as a complementary NMOS and PMOS pair. Neither was tried.
 
 At ss, 1.08 V and -40 C the startup bench on the extracted core stopped with
 "Timestep too small" at 0.96 us, on the supply's branch current, while en was still
-low (`make crossings`). Scratch copies of that run's deck reached 2 us without KLU,
-or with KLU and gmin at 1e-15. The bench now runs without KLU, which it does not need
-for speed, and the project's row startup_cold keeps that crossing in the sign-off.
+low (`make crossings`). Without KLU its first transient at code 31 runs through and
+gives a start-up time of 2.33 us and 7.49 mW (`signoff sim benches/crossings.toml
+startup --corner ss_cold`, extracted), so the bench now runs without KLU. Its loop
+over codes 0, 16 and 31, which reruns the transient after `alterparam` and `reset`,
+still stops at 0.96 us at every code. Scratch copies of that loop stopped at the same
+time with rshunt at 1e12 Ohm, with gmin at 1e-15 and with KLU, so the cause is not
+found yet, and the case stands in the pending list.
