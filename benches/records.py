@@ -123,7 +123,7 @@ def netlist_words(values, text, cells):
     extracted = [cell for cell in cells if cell not in schematic]
     if not extracted:
         return NETLISTS["schematic"]
-    return (f"the extracted layout of {', '.join(extracted)} (capacitance only) with the schematics "
+    return (f"extracted layout of {', '.join(extracted)} (capacitance only) with the schematics "
             f"of {', '.join(cell for cell in cells if cell in schematic)}")
 
 

@@ -74,7 +74,7 @@ def test_extracted_cell_is_named():
     values = [records.Value("gain", "tt", 16.8, "dB", "schematic")]
     printed = "Not a sign-off. Schematic of lna_ctrl, lna_out; runs in build/x/spec\n"
     words = records.netlist_words(values, printed, ["lna_core", "lna_out", "lna_ctrl"])
-    assert words.startswith("the extracted layout of lna_core")
+    assert words.startswith("extracted layout of lna_core")
     assert "schematics of lna_out, lna_ctrl" in words
 
 
