@@ -43,6 +43,11 @@ corner's process with 1.2 V and 27 C, and then at the corner's supply.
 | Noise figure, stretch (dB) | at most 3, tt | 2.47 (met) | | |
 | IIP3 after trim, stretch (dBm) | at least +3, tt | -2.26 (missed) | | |
 
+`signoff run` prints each row as "met on the schematic", because the other four
+blocks stay schematics. Its notes list lna_ctrl, lna_bias, lna_coil and lna_out as
+simulated from their SPICE netlists, so lna_core is the extracted one. The CI run that
+signed off these figures took 989 s on 8 cores and gave the same figures.
+
 The project adds four rows of its own, all met at the three corners in the same runs:
 the output device's current at code 31 over code 0 (out_tracking, at least 1.5, 1.77
 at tt), the share of F-1 that no printed noise source holds (noise_unassigned, at most
