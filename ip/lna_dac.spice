@@ -4,7 +4,7 @@
 
 * reference input, 20 uA in from the pin
 xmn_refc iref iref nref vss sg13_lv_nmos w=192u l=1u ng=6 $ self-cascode top, wide and long so the bottom drain sits near 0.23 V
-xmn_ref nref iref vss vss sg13_lv_nmos w=12u l=4u ng=3 $ 6.7 uA a finger, long channel for the 3:4 ratio
+xmn_ref nref iref vss vss sg13_lv_nmos w=12u l=4u ng=3 $ 6.5 uA a finger, long channel for the 3:4 ratio
 xmn_mirc nmirc iref nmir vss sg13_lv_nmos w=256u l=1u ng=8 $ holds the mirror drain at the reference drain voltage
 xmn_mir nmir iref vss vss sg13_lv_nmos w=16u l=4u ng=4 $ 4/3 of the 19.6 uA left after the source's 1 MOhm is the 26 uA of eight PMOS units
 xmn_cut gref pdb nmirc vss sg13_lv_nmos w=2u l=0.13u ng=1 $ cuts the reference leg in power-down, a few mV drop
