@@ -1,5 +1,6 @@
 """Two-tone IIP3 after trim, on transistors."""
 
+import argparse
 import math
 import os
 import re
@@ -9,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import model_trim
 from lna import trim, twotone
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,12 +116,8 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    write_spiceinit(folder)
-
-    # Find the code at 1.2 V and 27 C on this corner's process, one run after another
+def transistor_trim(folder, header):
+    """Trim from coarse two-tones at the fit codes, as before the model existed."""
     log(f"trim two-tones at codes {TRIM_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C, step {COARSE_STEP}")
     sweeps = [simulate(folder, trim_header(header), code, COARSE_STEP, f"trim_code{code}")
               for code in TRIM_CODES]
@@ -131,6 +129,49 @@ def main():
     x1 = [m.x1 / 2 for m in sweeps]
     x2 = [m.x2 / 2 for m in sweeps]
     result = trim.trim_sweep(list(TRIM_CODES), im3, fund, x1, x2)
+    by_code = dict(zip(TRIM_CODES, sweeps))
+    for code in TRIM_CODES:
+        print(f"iip3_code{code}_coarse_dbm = {by_code[code].iip3_dbm:.4f}")
+        for side, value in product_g3(by_code[code]).items():
+            print(f"g3_{side}_i_code{code} = {value.real:.6g}")
+            print(f"g3_{side}_q_code{code} = {value.imag:.6g}")
+    return result
+
+
+def model_trim_code(folder, header):
+    """Trim from the model's IM3 at the fit codes, in one ngspice session."""
+    log(f"model IM3 at codes {TRIM_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C")
+    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    sample = model_trim.Sample(folder, header, netlist_text)
+    try:
+        result, fits = model_trim.trim_code(sample, TRIM_CODES)
+    finally:
+        status = sample.close()
+    if status != 0:
+        raise RuntimeError("the model's ngspice session ended with an error")
+    for code, (intermod, _) in fits.items():
+        print(f"model_iip3_code{code}_dbm = {intermod.iip3()['iip3_dbm']:.4f}")
+        for side, value in intermod.g3(LOAD_RESISTANCE, LOAD_CAPACITANCE).items():
+            print(f"model_g3_{side}_i_code{code} = {value.real:.6g}")
+            print(f"model_g3_{side}_q_code{code} = {value.imag:.6g}")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Two-tone IIP3 after trim, on transistors.")
+    parser.add_argument("--trim", choices=("model", "transistors"), default="model",
+                        help="take the three IM3 values from the model or from coarse two-tones")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    write_spiceinit(folder)
+
+    # Find the code at 1.2 V and 27 C on this corner's process
+    if args.trim == "model":
+        result = model_trim_code(folder, header)
+    else:
+        result = transistor_trim(folder, header)
     log(f"trim code {result.code}{' (clipped)' if result.clipped else ''}")
 
     # Measure at the code, at the row's supply and temperature
@@ -142,17 +183,13 @@ def main():
     print(f"trim_clipped = {int(result.clipped)}")
     print(f"trim_vdd = {TRIM_VDD}")
     print(f"trim_temp = {TRIM_TEMP}")
-    by_code = dict(zip(TRIM_CODES, sweeps))
     for code, value in zip(result.codes, result.g3):
         print(f"g3_code{code} = {value:.6g}")
-        print(f"iip3_code{code}_coarse_dbm = {by_code[code].iip3_dbm:.4f}")
 
-    # Print in-phase and quadrature G3 of both products, fit codes and trimmed code
-    for label, measurement in [(f"code{code}", by_code[code]) for code in TRIM_CODES] + [
-            (f"trimmed_code{result.code}", final)]:
-        for side, value in product_g3(measurement).items():
-            print(f"g3_{side}_i_{label} = {value.real:.6g}")
-            print(f"g3_{side}_q_{label} = {value.imag:.6g}")
+    # Print in-phase and quadrature G3 of both products at the trimmed code
+    for side, value in product_g3(final).items():
+        print(f"g3_{side}_i_trimmed_code{result.code} = {value.real:.6g}")
+        print(f"g3_{side}_q_trimmed_code{result.code} = {value.imag:.6g}")
     print(f"measure_vdd = {os.environ['SIGNOFF_VDD']}")
     print(f"measure_temp = {os.environ['SIGNOFF_TEMP']}")
 

@@ -1,0 +1,383 @@
+"""Model trim and IIP3 of one mismatch sample."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lna import model, trim
+from lna.session import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+LOAD_RESISTANCE = 5e3
+LOAD_CAPACITANCE = 150e-15
+OUTPUT = "rfout"
+
+# Sweep of each nominal copy about the circuit's terminal voltages, span and points
+GRID = {"g": (0.04, 9), "d": (0.1, 5), "s": (0.04, 5)}
+
+
+@dataclass(frozen=True)
+class ModelDevice:
+    """A device of the macro, its schematic instance and its nodes in the model's deck."""
+    name: str
+    cell: str
+    instance: str
+    gate: str
+    drain: str
+    source: str
+    inject: tuple
+    sense: str
+
+    def nodes(self):
+        return {"g": self.gate, "d": self.drain, "s": self.source}
+
+
+# Nodes are seen from the top of the model's deck, with the macro as xdut. None is an AC ground.
+DEVICES = (
+    ModelDevice("m1", "lna_core", "XM1", "xdut.rfg", "xdut.xcore.casc", "xdut.rfs",
+                ("lna_core", "casc", "rfs"), "i(v.xdut.vsense_m1)"),
+    ModelDevice("m2", "lna_core", "XM2", None, "xdut.rfd", "xdut.xcore.casc",
+                ("lna_core", "rfd", "casc"), "i(v.xdut.vsense_m1)"),
+    ModelDevice("mo", "lna_out", "Xmo", "xdut.xout.gate", "xdut.xout.drain", None,
+                ("lna_out", "drain", "vss"), "i(v.xdut.xout.vsense_mo)"),
+)
+GATE_SUPPLY = {"m2": "vdd"}
+MAIN_TITLE = "LNA model sample"
+COPIES_TITLE = "LNA model device copies"
+
+BODY = """
+* Mixer gate load
+Cload rfout 0 150f
+Rload rfout 0 5k
+
+* Enable through 1 kOhm
+Ven en_s 0 {vdd}
+Ren en_s en 1k
+
+* Tone source behind 50 Ohm
+Vsrc src 0 dc 0 ac 1
+Rsrc src rfin 50
+"""
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def strip_includes(text):
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def replace_once(pattern, replacement, text, what):
+    result, count = re.subn(pattern, replacement, text, count=1, flags=re.M | re.I)
+    if count != 1:
+        raise RuntimeError(f"the netlist has no {what}")
+    return result
+
+
+def subckt_span(text, cell):
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise RuntimeError(f"the netlist has no subcircuit {cell}")
+    return match
+
+
+def add_to_subckt(text, cell, lines):
+    match = subckt_span(text, cell)
+    body = match.group(0)
+    end = body.rfind("\n.ends") if "\n.ends" in body else body.lower().rfind("\n.ends")
+    body = body[:end] + "\n" + "\n".join(lines) + body[end:]
+    return text[:match.start()] + body + text[match.end():]
+
+
+def subckt_nodes(text, cell):
+    body = subckt_span(text, cell).group(0)
+    nodes = set()
+    for line in body.splitlines()[1:]:
+        if line.strip() and line[0] not in "*.+":
+            nodes.update(line.split()[1:])
+    nodes.update(body.splitlines()[0].split()[2:])
+    return nodes
+
+
+def schematic_instance(device):
+    """Model and parameters of a device from its block's schematic."""
+    text = (ROOT / "ip" / f"{device.cell}.spice").read_text()
+    for line in text.splitlines():
+        words = re.split(r"[;$]", line)[0].split()
+        if words and words[0].lower() == device.instance.lower():
+            return words[5], [word for word in words[6:] if "=" in word]
+    raise RuntimeError(f"ip/{device.cell}.spice has no instance {device.instance}")
+
+
+def copy_lines(device):
+    """A nominal copy of the device on its own sources, bulk on ground."""
+    model_name, parameters = schematic_instance(device)
+    parameters = [word for word in parameters if not word.lower().startswith("mm_ok")]
+    prefix = f"c_{device.name}"
+    return [
+        f"* Nominal copy of {device.instance} in {device.cell}",
+        f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {model_name} {' '.join(parameters)} mm_ok=0",
+        f"V{prefix}_g {prefix}_g 0 0.5",
+        f"V{prefix}_d {prefix}_d 0 0.5",
+        f"V{prefix}_s {prefix}_s 0 0",
+    ]
+
+
+def deck_text(header, netlist_text, code):
+    """The whole macro with test sources across each device, and the nominal copies."""
+    cells = netlist_text
+    for device in DEVICES:
+        cell, drain, source = device.inject
+        missing = {drain, source} - subckt_nodes(cells, cell)
+        if missing:
+            raise RuntimeError(f"subcircuit {cell} has no node {', '.join(sorted(missing))}")
+        cells = add_to_subckt(cells, cell, [f"Iinj_{device.name} {drain} {source} dc 0 ac 0"])
+
+    # Sense the output device's current in its source lead
+    out_match = subckt_span(cells, "lna_out")
+    out_body = replace_once(r"^(Xmo\s+\S+\s+\S+\s+)vss(\s)", r"\1mo_source\2", out_match.group(0),
+                            "output device Xmo with its source on vss")
+    out_body = add_to_subckt(out_body, "lna_out", ["Vsense_mo mo_source vss 0"])
+    cells = cells[:out_match.start()] + out_body + cells[out_match.end():]
+
+    # Sense M1's current in the source coil's lead
+    top = strip_includes((ROOT / "ip" / "lna.spice").read_text())
+    top = replace_once(r"^(Xls\s+)rfs(\s)", r"\1rfs_sense\2", top, "source coil Xls on rfs")
+    top = add_to_subckt(top, "lna", ["Vsense_m1 rfs rfs_sense 0"])
+
+    fixture = strip_includes((ROOT / "benches" / "fixture.spice").read_text())
+    fixture = replace_once(r"^\.param code=\S+", f".param code={code}", fixture, ".param code line")
+    return "\n".join([MAIN_TITLE, header, cells, top, fixture, BODY, ".end", ""])
+
+
+def copies_text(header):
+    """Nominal copies of the devices alone, so that their sweeps solve a small circuit."""
+    copies = [line for device in DEVICES for line in copy_lines(device)]
+    return "\n".join([COPIES_TITLE, header] + copies + [".end", ""])
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def read_prints(output, names):
+    values = {}
+    for name in names:
+        match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, flags=re.M | re.I)
+        if not match:
+            raise RuntimeError(f"ngspice printed no value of {name}")
+        values[name] = float(match.group(1))
+        if not math.isfinite(values[name]):
+            raise RuntimeError(f"{name} is not finite")
+    return values
+
+
+class Sample:
+    """The model of one mismatch sample, in one ngspice session."""
+
+    def __init__(self, folder, header, netlist_text):
+        self.folder = Path(folder)
+        write_spiceinit(self.folder)
+        deck = self.folder / "model.sp"
+        deck.write_text(deck_text(header, netlist_text, 16))
+        (self.folder / "copies.sp").write_text(copies_text(header))
+        self.session = Session(deck, self.folder)
+        self.session.run(["source copies.sp"])
+        self.circuit = COPIES_TITLE
+
+    def use(self, title):
+        """Make one of the two loaded circuits the current one."""
+        if self.circuit == title:
+            return
+        listing = self.session.run(["setcirc"])
+        numbers = re.findall(rf"^\s*(?:Current)?\s*(\d+)\s+{re.escape(title)}\s*$", listing, flags=re.M | re.I)
+        if len(numbers) != 1:
+            raise RuntimeError(f"ngspice lists no single circuit {title!r}")
+        chosen = self.session.run([f"setcirc {numbers[0]}"])
+        if title.lower() not in chosen.lower():
+            raise RuntimeError(f"setcirc did not choose {title!r}")
+        self.circuit = title
+
+    def close(self):
+        return self.session.close()
+
+    def set_conditions(self, code, vdd, temp):
+        self.use(COPIES_TITLE)
+        self.session.run([f"option temp={temp}"])
+        self.use(MAIN_TITLE)
+        self.session.run([f"alterparam code={code}", f"alterparam vdd={vdd}", "reset",
+                          f"option temp={temp}", "option klu"])
+
+    def operating_point(self):
+        nodes = {node for device in DEVICES for node in device.nodes().values() if node}
+        vectors = [f"v({node})" for node in sorted(nodes)] + ["v(vdd)"]
+        vectors += sorted({device.sense for device in DEVICES})
+        self.use(MAIN_TITLE)
+        output = self.session.run(["op", "print " + " ".join(vectors)])
+        return read_prints(output, vectors)
+
+    def sweep(self, device, point, name):
+        """Current of the nominal copy on a grid about (vg, vd, vs)."""
+        prefix = f"c_{device.name}"
+        vg, vd, vs = point
+        source_values = [vs] if device.source is None else \
+            vs + GRID["s"][0] * np.linspace(-1, 1, GRID["s"][1])
+        span_g, count_g = GRID["g"]
+        span_d, count_d = GRID["d"]
+        step_g = 2 * span_g / (count_g - 1)
+        step_d = 2 * span_d / (count_d - 1)
+        self.use(COPIES_TITLE)
+        rows = []
+        for index, value in enumerate(source_values):
+            self.session.run([f"alter v{prefix}_s = {value:.6f}"])
+            data = self.session.table(
+                f"dc v{prefix}_g {vg - span_g:.6f} {vg + span_g + step_g / 2:.6f} {step_g:.6f} "
+                f"v{prefix}_d {vd - span_d:.6f} {vd + span_d + step_d / 2:.6f} {step_d:.6f}",
+                [f"v({prefix}_g)", f"v({prefix}_d)", f"v({prefix}_s)", f"i(v{prefix}_d)"],
+                f"{name}_{index}")
+            rows.append(np.column_stack([data[f"v({prefix}_g)"], data[f"v({prefix}_d)"],
+                                         data[f"v({prefix}_s)"], -data[f"i(v{prefix}_d)"]]))
+        rows = np.vstack(rows)
+        return rows[:, :3], rows[:, 3]
+
+    def devices(self, op, label):
+        """Taylor coefficients of each device at the circuit's operating point."""
+        devices = []
+        for device in DEVICES:
+            nodes = device.nodes()
+            gate = op[f"v({GATE_SUPPLY[device.name]})"] if device.gate is None else \
+                op[f"v({device.gate})"]
+            drain = op[f"v({nodes['d']})"]
+            source = 0.0 if device.source is None else op[f"v({nodes['s']})"]
+            current = op[device.sense]
+            points, currents = self.sweep(device, (gate, drain, source), f"{label}_{device.name}")
+            coefficients, offset = model.taylor_at_current(points, currents, (gate, drain, source), current)
+            devices.append(model.Device(device.name, nodes, coefficients))
+            log(f"{label} {device.name}: {current * 1e3:.3f} mA, vds {drain - source:.3f} V, "
+                f"copy gate {offset * 1e3:+.2f} mV from the circuit's, "
+                f"gm {coefficients[(1, 0, 0)] * 1e3:.2f} mS")
+        return devices
+
+    def network(self, label):
+        """Transfer impedances from the tone source and each device's test current."""
+        nodes = sorted({node for device in DEVICES for node in device.nodes().values() if node} | {OUTPUT})
+        vectors = [f"v({node})" for node in nodes]
+        analyses = {
+            "band": ("ac lin 7 2.39g 2.51g", {(2, -1): 2.39e9, (1, 0): 2.43e9, (0, 1): 2.47e9, (-1, 2): 2.51e9}),
+            "second": ("ac lin 5 4.86g 4.94g", {(2, 0): 4.86e9, (0, 2): 4.94e9}),
+            "beat": ("ac lin 1 40meg 40meg", {(-1, 1): 40e6}),
+        }
+        sources = {"input": "@vsrc[acmag]"}
+        sources.update({device.name: f"@i.xdut.x{'core' if device.inject[0] == 'lna_core' else 'out'}"
+                        f".iinj_{device.name}[acmag]" for device in DEVICES})
+        self.use(MAIN_TITLE)
+        z = {}
+        for source, parameter in sources.items():
+            self.session.run([f"alter {other} = {1 if other == parameter else 0}"
+                              for other in sources.values()])
+            for part, (analysis, keys) in analyses.items():
+                data = self.session.table(analysis, vectors, f"{label}_{source}_{part}")
+                for key, value in keys.items():
+                    index = int(np.argmin(np.abs(data["scale"] - value)))
+                    if abs(data["scale"][index] - value) > 1.0:
+                        raise RuntimeError(f"no .ac point at {value:.6g} Hz")
+                    for node, vector in zip(nodes, vectors):
+                        z.setdefault((node, source), {})[key] = complex(data[vector][index])
+        self.session.run([f"alter {parameter} = {1 if source == 'input' else 0}"
+                          for source, parameter in sources.items()])
+        return model.Network(z)
+
+    def intermod(self, code, vdd, temp):
+        label = f"code{code}_{vdd:g}V_{temp:g}C"
+        self.set_conditions(code, vdd, temp)
+        op = self.operating_point()
+        devices = self.devices(op, label)
+        network = self.network(label)
+        result = model.intermod(devices, network, OUTPUT)
+        stages = model.stage_intermod(devices, network, OUTPUT)
+        return result, stages
+
+
+def trim_code(sample, codes):
+    """The code from the model's IM3 at the fit codes, at 1.2 V and 27 C."""
+    results = {code: sample.intermod(code, TRIM_VDD, TRIM_TEMP) for code in codes}
+    f_low = 2 * model.F1 - model.F2
+    im3, fund = [], []
+    for code in codes:
+        outputs = results[code][0].outputs
+        im3.append(outputs["low"] * (1 / LOAD_RESISTANCE + 2j * math.pi * f_low * LOAD_CAPACITANCE))
+        fund.append(outputs["f1"] * (1 / LOAD_RESISTANCE + 2j * math.pi * model.F1 * LOAD_CAPACITANCE))
+    x = model.AMPLITUDE / 2
+    return trim.trim_sweep(list(codes), im3, fund, x, x), results
+
+
+def print_g3(label, result):
+    for side, value in result.g3(LOAD_RESISTANCE, LOAD_CAPACITANCE).items():
+        print(f"g3_{side}_i_{label} = {value.real:.6g}")
+        print(f"g3_{side}_q_{label} = {value.imag:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model trim and IIP3 of one mismatch sample.")
+    parser.add_argument("--code", type=int, help="hold this code instead of trimming")
+    parser.add_argument("--codes", help="comma-separated codes to report instead of trimming")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    sample = Sample(folder, header, netlist_text)
+    try:
+        if args.codes:
+            for code in [int(word) for word in args.codes.split(",")]:
+                result, _ = sample.intermod(code, vdd, temp)
+                for name, value in result.iip3().items():
+                    print(f"model_{name}_code{code} = {value:.4f}")
+                print_g3(f"code{code}", result)
+            return 0
+
+        if args.code is None:
+            log(f"model IM3 at codes {trim.DEFAULT_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C")
+            found, fits = trim_code(sample, trim.DEFAULT_CODES)
+            code = found.code
+            print(f"trim_code = {code}")
+            print(f"trim_clipped = {int(found.clipped)}")
+            for fit_code, value in zip(found.codes, found.g3):
+                print(f"g3_code{fit_code} = {value:.6g}")
+            for fit_code, (result, _) in fits.items():
+                print_g3(f"code{fit_code}", result)
+        else:
+            code = args.code
+            print(f"held_code = {code}")
+
+        # Judge the code at the corner's supply and temperature
+        result, stages = sample.intermod(code, vdd, temp)
+        for name, value in result.iip3().items():
+            print(f"{name} = {value:.4f}")
+        print_g3("at_code", result)
+        for name, stage in stages.items():
+            print(f"iip3_{name}_alone_dbm = {stage.iip3()['iip3_dbm']:.4f}")
+        print(f"measure_vdd = {vdd}")
+        print(f"measure_temp = {temp}")
+    finally:
+        status = sample.close()
+    return 0 if status == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
