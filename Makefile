@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
 MAIN_BENCHES := ac noise stability startup function twotone
 
-.PHONY: tt check test signoff venv dac out-g3 trim-spread crossings layout layout-png clean
+.PHONY: tt check test signoff venv dac out-g3 logic flow trim-spread crossings layout layout-png clean
 
 # Run the main benches at the typical corner and print the table
 tt: venv layout
@@ -39,6 +39,13 @@ dac: venv layout
 
 out-g3: venv layout
 	signoff sim $(CONFIG) out_g3 --corner tt,ss_hot,ff_cold --out build/out_g3
+
+# Control logic in Icarus, and through the stock flow with its own corners
+logic:
+	signoff sim $(CONFIG) logic --out build/logic
+
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
 
 # Trim code over mismatch samples at each process, recorded in doc/trim_spread.md
 SAMPLES := 20
