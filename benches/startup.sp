@@ -14,10 +14,12 @@ Ren en_s en 1k
 * 50 Ohm source with no signal
 Rsrc rfin 0 50
 
-.control
 * A tight abstol keeps the extracted cascode fingers' RF model from stalling while en is low.
 * KLU is left off here, because with it the slow and cold crossing stalls before en rises.
-option method=gear reltol=1e-4 abstol=1e-10
+* The options sit in the deck, because reset drops those given by the option command.
+.options method=gear reltol=1e-4 abstol=1e-10
+
+.control
 tran 2n 15u 0 10n
 let idd = -i(vdd)
 

@@ -39,8 +39,9 @@ plan, the reason is given.
        follows the trim code. It runs below its own Gm3 null, so its expansive g3
        offsets the compression that its drain swing adds. Its null density is
        recorded by benches/out_g3.sp.
-     - twotone bench (trim and IIP3 at every corner). The model's per-stage IM3
-       comes with the agreement bench, which is not built yet.
+     - twotone bench (trim and IIP3 at every corner), and the agreement bench,
+       which prints the model's IIP3 of each device alone at codes 0, 31 and the
+       trimmed code.
    * - R4
      - Trimming at the corner's supply hides the null shift from M1's lower V_DS.
      - serious
@@ -68,8 +69,11 @@ plan, the reason is given.
    * - R8
      - A planted slip that only rescales the bias current is trimmed away.
      - serious
-     - The model fault will leave the fixed K sources off.
-     - Not built yet: the model and its fault stand in signoff/pending.
+     - The fault wires the switches of the fixed DAC units (K and the output
+       floor) to pdb. With only the K units off, the trim clipped at code 31 and
+       the model's IIP3 stayed at -4.60 dBm, so the fault takes both banks, which
+       gives -7.53 and -10.21 dBm (doc/model.md).
+     - [[fault]] fixed_units_off on row iip3_mismatch.
    * - R9
      - A trim that returns only a code cannot show a 9/4 factor or a sign flip.
      - serious
@@ -79,8 +83,10 @@ plan, the reason is given.
    * - R10
      - The combinational control logic has no timed path.
      - serious
-     - The flow's SDC will carry a virtual clock with port delays.
-     - Not built yet: the flow stands in signoff/pending.
+     - The flow's SDC carries a virtual clock with input and output delays on
+       every port, and the flow command fails when no path is constrained.
+     - rows flow_setup and flow_hold, and tests/test_flow_figures.py, whose
+       unconstrained report must fail.
    * - R11
      - The trim range missed the fast corner with mismatch.
      - serious
@@ -93,7 +99,9 @@ plan, the reason is given.
    * - R12
      - Fourteen fine two-tones do not fit CI on two cores.
      - serious
-     - The trim two-tones use a 4 ps step and only the measurement uses 1 ps.
+     - The model gives the three IM3 values in one ngspice session a sample, and
+       only the measurement at the trimmed code runs a transistor two-tone, with
+       a 2 ps step.
      - .ci/run prints its duration.
    * - Q1
      - With a fixed output-stage bias, the output device misses its third-order
@@ -124,10 +132,11 @@ plan, the reason is given.
      - serious
      - The twotone bench prints the in-phase and quadrature G3 of both products,
        each on its own fundamental's phase, at the fit codes and at the trimmed
-       code. The model and its row at the trimmed code come with the model.
-     - twotone bench (g3_low_i, g3_low_q, g3_high_i, g3_high_q) and
-       tests/test_g3.py. The model's row is not built yet and stands in
-       signoff/pending.
+       code. The model carries the quadrature through the 2f and Δf
+       terminations of all three devices from .ac, and the agreement bench
+       compares model and transistors on both products at the trimmed code.
+     - project row model_trimmed_code (0.47 dB at tt), the agreement bench's G3
+       table, and tests/test_model.py.
    * - S2
      - NF at ss_hot and code 0 is 5.01 dB, because the output branch tracks the
        code at 1.9:1, the rfd shunt and the output stage hold about half of F-1,

@@ -158,5 +158,10 @@ gives a start-up time of 2.33 us and 7.49 mW (`signoff sim benches/crossings.tom
 startup --corner ss_cold`, extracted), so the bench now runs without KLU. Its loop
 over codes 0, 16 and 31, which reruns the transient after `alterparam` and `reset`,
 still stops at 0.96 us at every code. Scratch copies of that loop stopped at the same
-time with rshunt at 1e12 Ohm, with gmin at 1e-15 and with KLU, so the cause is not
-found yet, and the case stands in the pending list.
+time with rshunt at 1e12 Ohm, with gmin at 1e-15 and with KLU.
+
+The cause was the `reset` itself: it drops every option given by the `option`
+command, so the loop ran with the trapezoidal method and the default abstol. The
+options now sit in a `.options` card of the deck, and the whole bench runs through
+at the slow and cold crossing: 2.33 us, 7.49 mW and an output tracking ratio of
+1.84 (`signoff sim benches/crossings.toml startup --corner ss_cold`, extracted).
