@@ -108,6 +108,27 @@ def subckt_nodes(text, cell):
     return nodes
 
 
+def name_cascode_node(text):
+    """Call M1's drain net casc in the core, whatever the extraction named it."""
+    match = subckt_span(text, "lna_core")
+    body = match.group(0)
+    drains = set()
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "xXmM" and words[5].lower() == "sg13_lv_nmos" \
+                and words[2] == "rfg" and words[3] == "rfs":
+            drains.add(words[1])
+    if len(drains) != 1:
+        raise RuntimeError(f"M1's fingers in lna_core have drains on {sorted(drains) or 'no net'}")
+    drain = drains.pop()
+    if drain == "casc":
+        return text
+    if "casc" in subckt_nodes(text, "lna_core"):
+        raise RuntimeError(f"lna_core has a net casc apart from M1's drain {drain}")
+    body = re.sub(rf"(?<=\s){re.escape(drain)}(?=\s|$)", "casc", body, flags=re.M)
+    return text[:match.start()] + body + text[match.end():]
+
+
 def schematic_instance(device):
     """Model and parameters of a device from its block's schematic."""
     text = (ROOT / "ip" / f"{device.cell}.spice").read_text()
@@ -134,7 +155,7 @@ def copy_lines(device):
 
 def deck_text(header, netlist_text, code):
     """The whole macro with test sources across each device, and the nominal copies."""
-    cells = netlist_text
+    cells = name_cascode_node(netlist_text)
     for device in DEVICES:
         cell, drain, source = device.inject
         missing = {drain, source} - subckt_nodes(cells, cell)
@@ -225,7 +246,7 @@ class Sample:
         vectors = [f"v({node})" for node in sorted(nodes)] + ["v(vdd)"]
         vectors += sorted({device.sense for device in DEVICES})
         self.use(MAIN_TITLE)
-        output = self.session.run(["op", "print " + " ".join(vectors)])
+        output = self.session.run(["op", "print " + " ".join(vectors), "destroy all"])
         return read_prints(output, vectors)
 
     def sweep(self, device, point, name):

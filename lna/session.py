@@ -72,7 +72,8 @@ class Session:
         """Run an analysis and return the listed vectors as columns (complex for .ac)."""
         path = self.folder / f"{name}.txt"
         path.unlink(missing_ok=True)
-        self.run([analysis, f"wrdata {path.name} " + " ".join(vectors)])
+        # Drop the plot once written, since ngspice keeps every node of every analysis
+        self.run([analysis, f"wrdata {path.name} " + " ".join(vectors), "destroy all"])
         if not path.is_file():
             raise SessionError(f"ngspice wrote no {path.name}")
         data = np.loadtxt(path, ndmin=2)
