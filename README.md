@@ -21,48 +21,62 @@ from the complex IM3 at three codes.
 
 ## Results
 
-Every row of the specification that has a bench is met at the three corners, with the
-drawn core extracted (capacitance only) and the other blocks as transistors. The figures
-come from `signoff sim signoff/lna.toml BENCH --corner CORNER` runs of the ac, noise,
-stability, startup, function and twotone benches at tt, ss_hot and ff_cold, on the same
+Every row of the specification is met at the corners that it names, with the drawn
+core extracted (capacitance only) and the other blocks as transistors. The figures come
+from `signoff sim signoff/lna.toml BENCH --corner CORNER` runs of each bench, on the same
 benches and netlists that `make check` signs off. Gain, noise figure and S11 are the
-worst of codes 0, 16 and 31. IIP3 is measured at the code that the trim returns at each
-corner's process with 1.2 V and 27 C, and then at the corner's supply.
+worst of codes 0, 16 and 31. IIP3 is measured by a transistor two-tone at the code that
+the trim returns from the model's IM3 at the corner's process with 1.2 V and 27 C, and
+then at the corner's supply.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Gain from the matched input voltage (dB) | at least 10 | 16.81 | 14.18 | 16.61 |
 | Noise figure (dB) | at most 4.5 | 2.47 | 3.30 | 1.96 |
 | S11, 2.40 to 2.50 GHz (dB) | at most -8 | -15.6 | -20.1 | -11.4 |
-| IIP3 after trim (dBm) | at least -3 tt, -5 corners | -2.26 | +0.41 | -2.24 |
-| Trim code | | 17 | 7 | 23 |
+| IIP3 after trim (dBm) | at least -3 tt, -5 corners | -1.97 | +0.18 | -1.71 |
+| Trim code | | 19 | 8 | 26 |
 | Supply power at code 31 (mW) | at most 10, tt | 8.91 | | |
 | Function, gain in a transient at code 14 (dB) | at least 10 | 19.1 | 16.3 | 19.1 |
 | Smallest mu, 0.1 to 10 GHz | at least 1 | 1.019 | 1.024 | 1.014 |
 | Start-up (us) | at most 10 | 2.07 | 2.39 | 1.78 |
 | Noise figure, stretch (dB) | at most 3, tt | 2.47 (met) | | |
-| IIP3 after trim, stretch (dBm) | at least +3, tt | -2.26 (missed) | | |
+| IIP3 after trim, stretch (dBm) | at least +3, tt | -1.97 (missed) | | |
 
-`signoff run` prints each row as "met on the schematic", because the other four
-blocks stay schematics. Its notes list lna_ctrl, lna_bias, lna_coil and lna_out as
-simulated from their SPICE netlists, so lna_core is the extracted one. The CI run that
-signed off these figures took 989 s on 8 cores and gave the same figures.
+The model's rows run at tt, the mismatch rows on 20 fixed-seed samples (see Model):
 
-The project adds four rows of its own, all met at the three corners in the same runs:
-the output device's current at code 31 over code 0 (out_tracking, at least 1.5, 1.77
-at tt), the share of F-1 that no printed noise source holds (noise_unassigned, at most
-0.02, under 1e-10), the isolation in power-down (power_down, at least 30 dB, 80.6 to
-85.1 dB) and, in signoff/lna_core.toml, M1's current tracking over the code on the core
-alone (bias_tracking, within 10%, -0.7 to -3.2%). The gain to rfd is 16.6 dB at tt
-(ac bench, worst code).
+| Row | Limit | Figure |
+|---|---|---|
+| Model IIP3 after trim over 20 samples, 27 C (dBm) | at least -5 | -2.32 worst |
+| Model IIP3 with the 27 C code held at -40 and 85 C (dBm) | at least -8 | -3.00 worst |
+| Model against transistors at code 0 (dB) | at most 2 | 1.13 |
+| Model against transistors at code 31 (dB) | at most 2 | 0.10 |
+
+The control logic's rows are met too (see Control logic): no failure and no unknown
+output in Icarus on the RTL, the flow's netlist and the SPICE netlist's cells, and the
+routed logic has 4.70 ns of setup slack, 4.26 ns of hold slack and no route violation.
+
+`signoff run` prints each transistor row as "met on the schematic", because the other
+four blocks stay schematics. Its notes list lna_ctrl, lna_bias, lna_coil and lna_out as
+simulated from their SPICE netlists, so lna_core is the extracted one.
+
+The project adds rows of its own, met at the three corners in the same runs: the output
+device's current at code 31 over code 0 (out_tracking, at least 1.5, 1.77 at tt), the
+share of F-1 that no printed noise source holds (noise_unassigned, at most 0.02, under
+1e-10), the isolation in power-down (power_down, at least 30 dB, 80.6 to 85.1 dB), the
+model against the transistors at the trimmed code on both products (model_trimmed_code,
+at most 2 dB, 0.47 at tt) and, in signoff/lna_core.toml, M1's current tracking over the
+code on the core alone (bias_tracking, within 10%, -0.7 to -3.2%). The gain to rfd is
+16.6 dB at tt (ac bench, worst code).
 
 The schematic core gives a higher noise figure, 3.06 dB at tt (`--schematic`), because
 the extracted netlist simulates M1 and M2 finger by finger (see Core layout). The
-stretch IIP3 of +3 dBm is missed: at the trimmed code a quadrature IM3 from the output
-stage sets the IIP3 (see Design failures, "Quadrature IM3 at the trimmed code").
+stretch IIP3 of +3 dBm is missed: at the trimmed code a quadrature IM3 sets the IIP3
+(see Design failures, "Quadrature IM3 at the trimmed code", and the model's figures of
+each device alone in Model).
 
-The rows that the model and the control logic's RTL and flow will judge are not built
-yet. They stand in signoff/pending with every other open item, and CI prints that list.
+doc/datasheet.md gives every row with its source, the untrimmed IIP3 beside the
+trimmed one, and the plots.
 
 ## Pins
 
@@ -84,19 +98,46 @@ fits a parabola through the three points and prints the rounded zero crossing as
 `trim_code`, clipped to 0..31 and flagged when clipped. A G3 that rises with code is
 reported as a sign error. Hold the code over supply and temperature.
 
+In sign-off the three IM3 values come from the model (see Model), so the twotone bench
+runs only one transistor two-tone, at the returned code. The model's trim lands on
+codes 8, 19 and 26 at ss_hot, tt and ff_cold.
+
 The DAC gives the input replica 3.9 uA x (64 + code) and the output replica's branch
 5.36 uA x (34 + code), so a step is 1.6 to 1.3% of the input replica's current and
 2.9 to 1.5% of the output branch's. The whole circuit's null follows the output device's
 current far more than M1's, and the output floor places the nulls of the ss, tt and ff
-processes near codes 7, 17 and 23. On 20 mismatch samples at each process (`make
-trim-spread`, schematic) the codes average 6.65, 16.70 and 22.55 with a sigma of 1.60,
+processes near codes 7, 17 and 23 when the trim takes coarse transistor two-tones.
+On 20 mismatch samples at each process (`make trim-spread`, which still trims from
+transistor two-tones, schematic) the codes average 6.65, 16.70 and 22.55 with a sigma of 1.60,
 2.11 and 2.24, so 4.2 sigma stay free below the ss null and 3.8 sigma above the ff null,
 and no sample clipped (see Trim code spread).
 
+## Model
+
+lna/model.py forms the cascade's third-order Volterra IM3 by the method of nonlinear
+currents. It fits the cubic Taylor expansion of Ids(vg, vd, vs), cross terms included,
+of M1, the cascode and the output device to DC sweeps of nominal copies at each
+device's operating point in the whole circuit, and takes the transfer impedances at
+the tones, their harmonics and their beat from `.ac` of the whole circuit. Every run
+of a mismatch sample is one ngspice session. At tt it is within 1.13 dB of the
+transistor two-tones at code 0, 0.10 dB at code 31 and 0.47 dB at the trimmed code
+(`signoff sim signoff/lna.toml agreement --corner tt`, extracted core). doc/model.md
+gives its equations, its G3 beside the transistors' and what it leaves out. Noise
+shares (lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from `.sp`
+through scikit-rf, which writes a Touchstone file of each code.
+
+## Control logic
+
+rtl/lna_ctrl.sv gives dac_bn[i] = !(trim[i] & en), pd = !en and pdb = en, and
+ip/lna_ctrl.spice builds the same function from kit cells. doc/logic.md describes the
+Icarus testbench, which runs the RTL, the flow's netlist and the SPICE netlist's cells,
+and the stock OpenROAD flow with its virtual clock.
+
 ## Running
 
-You need the `signoff` command with Magic and netgen, ngspice 45, KLayout, the IHP
-SG13G2 kit under `$PDK_ROOT` and Python 3 with venv. `signoff` is the project's
+You need the `signoff` command with Magic and netgen, ngspice 45, KLayout, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2
+kit under `$PDK_ROOT` and Python 3 with venv. `signoff` is the project's
 sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
@@ -110,8 +151,8 @@ macro, signoff/lna_core.toml for the drawn core's DRC, LVS and extraction):
     make check
 
 Both create the Python environment in `.venv` on first use and draw the core into
-build/layout/lna_core.gds with `make layout`. The two-tone bench runs about 15 minutes
-a corner on the extracted core, so `make` takes about 20 minutes.
+build/layout/lna_core.gds with `make layout`. The two-tone bench runs about 10 minutes
+a corner on the extracted core, so `make` takes about 15 minutes.
 
 Longer runs are make targets whose results are committed beside the command:
 
@@ -121,6 +162,7 @@ Longer runs are make targets whose results are committed beside the command:
 | `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.08 V, and passives against transistors | doc/crossings.md |
 | `make dac`, `make out-g3` | The DAC's currents and the output device's third-order null at the three corners | doc/bias.md, doc/lna_out.md |
 | `make layout-png` | The picture of the drawn core | doc/lna_core_layout.png |
+| `make logic`, `make flow` | The control logic's Icarus benches and its OpenROAD flow | doc/logic.md |
 
 ## Files
 
@@ -128,8 +170,9 @@ Longer runs are make targets whose results are committed beside the command:
 |---|---|
 | ip/ | Block subcircuits and the top level `lna` |
 | layout/ | The klayout.db script that draws lna_core, and its picture script |
-| benches/ | ngspice decks, the two-tone bench command, and the spread and crossings runs |
-| lna/ | Trim, two-tone measurement, noise shares and S-parameter stability |
+| benches/ | ngspice decks, the two-tone, model trim, agreement and logic bench commands, and the spread and crossings runs |
+| lna/ | Volterra model, trim, two-tone measurement, noise shares and S-parameter stability |
+| rtl/, flow/ | The control logic in SystemVerilog with its testbench, and its OpenROAD flow |
 | signoff/ | Sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest cases, their inputs (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | Design review, design failures, bias, output-stage and layout notes, records |
