@@ -4,7 +4,8 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
 MAIN_BENCHES := ac noise stability startup function twotone
 
-.PHONY: tt check test signoff venv dac out-g3 trim-spread crossings layout layout-png clean
+.PHONY: tt check test signoff venv dac out-g3 trim-spread crossings layout layout-png clean \
+	datasheet datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-write
 
 # Run the main benches at the typical corner and print the table
 tt: venv layout
@@ -51,6 +52,20 @@ trim-spread: venv layout
 # Shortest benches of each block at the crossings, recorded in doc/crossings.md
 crossings: venv layout
 	PYTHONPATH=. $(PYTHON) -m benches.crossings --jobs $(JOBS)
+
+# Datasheet runs, plots and tables, recorded in doc/datasheet.md and doc/datasheet/
+DATASHEET := PYTHONPATH=. MPLCONFIGDIR=build/mpl $(PYTHON) -m benches.datasheet
+DATASHEET_OPTIONS :=
+
+datasheet: venv layout
+	$(DATASHEET) run rows sweeps iip3 held model
+	$(DATASHEET) write
+
+datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model: datasheet-%: venv layout
+	$(DATASHEET) run $*
+
+datasheet-write: venv
+	$(DATASHEET) write $(DATASHEET_OPTIONS)
 
 # Draw the core with the kit's PCells, and its picture for the documents
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
