@@ -157,3 +157,9 @@ def test_codes_of_the_two_products_must_agree(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(DatasheetError, match="same codes"):
         datasheet.code_list("sheet.toml")
+
+
+def test_conditions_in_words():
+    assert datasheet.conditions_text({"temp": 27}) == "27 C"
+    assert datasheet.conditions_text({"temp": [-40, 85]}) == "-40 C and 85 C"
+    assert datasheet.conditions_text({"vdd": 1.08, "temp": 27}) == "1.08 V, 27 C"
