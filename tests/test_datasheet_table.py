@@ -48,7 +48,7 @@ def test_rows_take_the_worst_at_each_corner(config, values, text):
     assert rows["power"].cells == {"tt": "8.91"}
     assert rows["bias_tracking"].limit == "-10 to 10 %"
     assert rows["bias_tracking"].cells["ff_cold"] == "-3.15"
-    assert rows["iip3_mismatch"].cells == {corner: "open" for corner in CORNERS}
+    assert rows["iip3_mismatch"].cells == {"tt": "open"}
     assert rows["iip3_mismatch"].source == "model"
     assert rows["iip3_mismatch"].status == "open"
 
@@ -159,3 +159,12 @@ def test_limits_in_words():
     assert table.limit_text({"min": -3, "unit": "dBm"}) == "at least -3 dBm"
     assert table.limit_text({"max": 0.02}) == "at most 0.02"
     assert table.limit_text({"min": -10, "max": 10, "unit": "%"}) == "-10 to 10 %"
+
+
+def test_sample_rows_take_the_typical_corner(config):
+    rows = {row["name"]: row for row in config.rows}
+    assert table.row_corners(rows["iip3_mismatch"], config) == ("tt",)
+    assert table.row_corners(rows["power"], config) == ("tt",)
+    assert table.row_corners(rows["gain"], config) == CORNERS
+    with pytest.raises(DatasheetError, match="no corner tt"):
+        table.row_corners(rows["iip3_mismatch"], table.Config("lna", ("ss_hot",), config.rows, ()))
