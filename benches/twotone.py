@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import model_trim
+from benches.model_trim import strip_includes, write_spiceinit
 from lna import trim, twotone
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,10 +50,6 @@ wrdata {name}.txt v(src) v(rfout)
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
-
-
-def strip_includes(text):
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
 def deck_text(header, code, step, name):
@@ -107,13 +104,6 @@ def product_g3(measurement):
         "low": complex(trim.complex_g3(current["low"], current["f1"], x1, x2)),
         "high": complex(trim.complex_g3(current["high"], current["f2"], x2, x1)),
     }
-
-
-def write_spiceinit(folder):
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def transistor_trim(folder, header):
