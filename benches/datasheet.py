@@ -532,7 +532,7 @@ def write(without_model=False):
         f"    {command_text('rows')}",
         f"    {command_text('core')}",
         "",
-        f"Every figure comes from the {records.netlist_words(row_values, row_text, records.library_cells(ROOT / CONFIG))}. "
+        f"Every figure comes from the {records.netlist_words(table.circuit_values(row_values), row_text, records.library_cells(ROOT / CONFIG))}. "
         "Each cell holds the worst value at that corner, and the status is the one that `signoff sim` printed "
         "for the row over its corners. It prints the rows of signoff/lna.toml as met on the schematic, because "
         "that configuration also simulates the other blocks from their schematics.",

@@ -63,46 +63,35 @@ noise_unassigned, power_down and, on the core alone, bias_tracking).
 | nf | Noise figure at 2.45 GHz | at most 4.5 dB | 2.47 | 3.298 | 1.96 | extracted core | met |
 | s11 | S11, worst from 2.40 to 2.50 GHz | at most -8 dB | -15.59 | -20.12 | -11.36 | extracted core | met |
 | nf_stretch | Noise figure at 2.45 GHz, stretch goal | at most 3 dB | 2.47 |  |  | extracted core | met (stretch) |
-| iip3_typ | IIP3 after trim, two-tone transient at 2.43 and 2.47 GHz | at least -3 dBm | -2.256 |  |  | extracted core | met |
-| iip3 | IIP3 after trim at every process and supply corner, 27 C | at least -5 dBm | -2.256 | 0.4082 | -2.239 | extracted core | met |
-| iip3_stretch | IIP3 after trim, stretch goal | at least 3 dBm | -2.256 |  |  | extracted core | missed (stretch) |
-| iip3_mismatch | IIP3 after trim on 20 fixed-seed mismatch samples at 27 C, from the model | at least -5 dBm | open |  |  | model | open |
-| iip3_held | IIP3 at -40 C and 85 C with the 27 C code held, on the same samples, from the model | at least -8 dBm | open |  |  | model | open |
-| model_code0 | Model IIP3 against the transistor two-tone at code 0 | at most 2 dB | open |  |  | model against transistors | open |
-| model_code31 | Model IIP3 against the transistor two-tone at code 31 | at most 2 dB | open |  |  | model against transistors | open |
+| iip3_typ | IIP3 after trim, two-tone transient at 2.43 and 2.47 GHz | at least -3 dBm | -1.974 |  |  | extracted core | met |
+| iip3 | IIP3 after trim at every process and supply corner, 27 C | at least -5 dBm | -1.974 | 0.1824 | -1.714 | extracted core | met |
+| iip3_stretch | IIP3 after trim, stretch goal | at least 3 dBm | -1.974 |  |  | extracted core | missed (stretch) |
+| iip3_mismatch | IIP3 after trim on 20 fixed-seed mismatch samples at 27 C, from the model | at least -5 dBm | -2.317 |  |  | model, extracted core | met |
+| iip3_held | IIP3 at -40 C and 85 C with the 27 C code held, on the same samples, from the model | at least -8 dBm | -3.001 |  |  | model, extracted core | met |
+| model_code0 | Model IIP3 against the transistor two-tone at code 0 | at most 2 dB | 1.135 |  |  | model against transistors, extracted core | met |
+| model_code31 | Model IIP3 against the transistor two-tone at code 31 | at most 2 dB | 0.1008 |  |  | model against transistors, extracted core | met |
 | power | Supply current times supply at code 31 | at most 10 mW | 8.907 |  |  | extracted core | met |
 | function_typ | Whole macro with its logic, 2.45 GHz tone in a transient, gain | at least 10 dB | 19.1 |  |  | extracted core | met |
 | function | Whole macro with its logic, 2.45 GHz tone in a transient, gain at every corner | at least 10 dB | 19.1 | 16.25 | 19.14 | extracted core | met |
 | stability | Smallest Edwards-Sinsky mu factor from 0.1 to 10 GHz | at least 1 | 1.019 | 1.024 | 1.014 | extracted core | met |
 | startup | Time from en rising until the supply current stays within 1% of its final value | at most 10 us | 2.065 | 2.389 | 1.775 | extracted core | met |
-| logic_bench | Mismatches of the control logic against its reference model | at most 0 | open |  |  | RTL in Icarus | open |
-| logic_reset | Unknown outputs with en low and the trim pins unknown | at most 0 | open |  |  | RTL in Icarus | open |
-| flow_setup | Worst setup slack of the routed control logic, slow and fast corners | at least 0 ns | open |  |  | routed logic | open |
-| flow_hold | Worst hold slack of the routed control logic, slow and fast corners | at least 0 ns | open |  |  | routed logic | open |
-| flow_routed | Detailed-route violations of the control logic | at most 0 | open |  |  | routed logic | open |
+| logic_bench | Mismatches of the control logic against its reference model | at most 0 | 0 |  |  | Icarus, RTL and gate-level | met |
+| logic_reset | Unknown outputs with en low and the trim pins unknown | at most 0 | 0 |  |  | Icarus, RTL and gate-level | met |
+| flow_setup | Worst setup slack of the routed control logic, slow and fast corners | at least 0 ns | 4.696 |  |  | routed logic | met |
+| flow_hold | Worst hold slack of the routed control logic, slow and fast corners | at least 0 ns | 4.261 |  |  | routed logic | met |
+| flow_routed | Detailed-route violations of the control logic | at most 0 | 0 |  |  | routed logic | met |
 | out_tracking | Output device current at code 31 over code 0, so that its bias follows the trimmed input bias | at least 1.5 | 1.773 |  |  | extracted core | met |
 | noise_unassigned | Part of F-1 that no printed noise share holds, worst of codes 0, 16 and 31, as a share of F-1 | at most 0.02 | 3.806e-11 | 2.317e-11 | 3.001e-11 | extracted core | met |
 | power_down | Gain while enabled less the gain 200 ns after en falls, from the 2.45 GHz Fourier component of rfout | at least 30 dB | 82.62 | 80.57 | 85.1 | extracted core | met |
+| model_trimmed_code | Model IIP3 against the transistor two-tone at the trimmed code, worse of the 2f1-f2 and 2f2-f1 products | at most 2 dB | 0.4732 |  |  | model against transistors, extracted core | met |
 | bias_tracking | Input device current at code 31 over code 0, against (K + 31)/K | -10 to 10 % | -1.677 | -0.7074 | -3.152 | extracted core | met |
 
-This table is generated by `make datasheet-write DATASHEET_OPTIONS=--without-model` from two runs of `make datasheet-rows`:
+This table is generated by `make datasheet` from two runs of `make datasheet-rows`:
 
-    signoff sim benches/datasheet.toml ac noise twotone startup function stability -j 3 --out build/datasheet/rows
-    signoff sim signoff/lna_core.toml core_dc -j 3 --out build/datasheet/core
+    signoff sim benches/datasheet.toml ac noise twotone trim agreement startup function stability logic flow -j 8 --out build/datasheet/rows
+    signoff sim signoff/lna_core.toml core_dc -j 8 --out build/datasheet/core
 
-Every figure comes from the extracted layout of lna_core (capacitance only) with the schematics of lna_bias, lna_out, lna_coil, lna_ctrl. Each cell holds the worst value at that corner, and the status is the one that `signoff sim` printed for the row over its corners. It prints the rows of signoff/lna.toml as met on the schematic, because that configuration also simulates the other blocks from their schematics. Rows iip3_typ, iip3 and iip3_stretch run at 27 C with each corner's process and supply.
-
-Open rows have no figure yet:
-
-- iip3_mismatch: the Python model and its trim bench with 20 mismatch samples are not built yet
-- iip3_held: the Python model and its trim bench with the code held at -40 and 85 C are not built yet
-- model_code0: the agreement bench (model against the transistor two-tone) is not built yet
-- model_code31: the agreement bench (model against the transistor two-tone) is not built yet
-- logic_bench: the control logic's SystemVerilog and its self-checking Icarus bench are not built yet
-- logic_reset: the control logic's Icarus reset test is not built yet
-- flow_setup: the control logic's OpenROAD flow script is not built yet
-- flow_hold: the control logic's OpenROAD flow script is not built yet
-- flow_routed: the control logic's OpenROAD flow script is not built yet
+Every figure comes from the extracted layout of lna_core (capacitance only) with the schematics of lna_bias, lna_out, lna_coil, lna_ctrl. Each cell holds the worst value at that corner, and the status is the one that `signoff sim` printed for the row over its corners. It prints the rows of signoff/lna.toml as met on the schematic, because that configuration also simulates the other blocks from their schematics. Rows iip3_typ, iip3 and iip3_stretch run at 27 C with each corner's process and supply. Row iip3_held run at -40 C and 85 C with each corner's process and supply.
 <!-- end generated by benches/datasheet.py: rows -->
 
 ## Linearity with and without the trim
@@ -114,18 +103,18 @@ temperature, which shows what the IIP3 does when the code is not trimmed for the
 process. Both use the fine two-tone (2 ps step).
 
 <!-- begin generated by benches/datasheet.py: linearity -->
-| Corner | Trim code | Trimmed, 2f1-f2 | Trimmed, 2f2-f1 | Code 17, 2f1-f2 | Code 17, 2f2-f1 | Code 17, model | Code 17, model, lowest of 20 samples |
+| Corner | Trim code | Trimmed, 2f1-f2 | Trimmed, 2f2-f1 | Code 19, 2f1-f2 | Code 19, 2f2-f1 | Code 19, model | Code 19, model, lowest of 20 samples |
 |---|---|---|---|---|---|---|---|
-| tt | 17 | -2.26 | 1.50 | -2.26 | 1.50 | open | open |
-| ss_hot | 7 | 0.41 | 6.45 | -3.10 | -2.88 | open | open |
-| ff_cold | 23 | -2.24 | 1.61 | -4.61 | -2.54 | open | open |
+| tt | 19 | -1.97 | 1.00 | -1.97 | 1.00 | -2.19 | -3.40 |
+| ss_hot | 8 | 0.18 | 3.48 | -3.67 | -3.49 | -3.40 | -4.35 |
+| ff_cold | 26 | -1.71 | 1.34 | -3.96 | -1.28 | -4.93 | -6.05 |
 
-All figures are IIP3 in dBm. The trimmed columns come from `signoff sim benches/datasheet.toml ac noise twotone startup function stability -j 3 --out build/datasheet/rows` (the twotone bench, extracted core). The code 17 columns come from `signoff sim benches/datasheet.toml twotone_held -D held_code=17 -j 3 --out build/datasheet/held` with the fine two-tone (extracted core).
+All figures are IIP3 in dBm. The trimmed columns come from `signoff sim benches/datasheet.toml ac noise twotone trim agreement startup function stability logic flow -j 8 --out build/datasheet/rows` (the twotone bench, extracted core). The code 19 columns come from `signoff sim benches/datasheet.toml twotone_held -D held_code=19 -j 8 --out build/datasheet/held` with the fine two-tone (extracted core) and from `signoff sim benches/datasheet.toml model_held --corner tt,ss_hot,ff_cold --samples 20 -D held_code=19 -j 8 --out build/datasheet/model_held` (model).
 <!-- end generated by benches/datasheet.py: linearity -->
 
-At the trimmed code the in-phase G3 is zero, and a quadrature IM3 from the output
-stage sets the IIP3 (see Design failures, "Quadrature IM3 at the trimmed code"). The
-sweet spot is therefore shallow, as the plot of IIP3 against code below shows, and the
+At the trimmed code the in-phase G3 is zero, and a quadrature IM3 sets the IIP3 (see
+Design failures, "Quadrature IM3 at the trimmed code"). The model puts most of it in
+the cascode and the output device (doc/model.md). The sweet spot is therefore shallow, as the plot of IIP3 against code below shows, and the
 +3 dBm stretch goal is not reached.
 
 ## Trimming the bias
@@ -133,7 +122,8 @@ sweet spot is therefore shallow, as the plot of IIP3 against code below shows, a
 Trim each part once, at 27 C and 1.2 V:
 
 1. Set trim[4:0] to 2, 15 and 28 in turn, and run a two-tone test at 2.43 and
-   2.47 GHz at each code.
+   2.47 GHz at each code. In sign-off the model gives these three IM3 values
+   (doc/model.md).
 2. Give `python -m lna.trim FILE` the output phasors of the 2f1-f2 product and of the
    f1 fundamental, with the input tone phasors, at the three codes.
 3. Program the printed `trim_code` and hold it over supply and temperature.
@@ -143,9 +133,11 @@ three points and returns the rounded zero crossing. It clips the code to 0..31 a
 flags a clipped code. A G3 that rises with code is reported as a sign error, because
 the null must fall with code.
 
-The nulls of the slow, typical and fast processes lie near codes 7, 17 and 23. Over 20
-mismatch samples at each process the codes spread with a sigma of 1.6 to 2.2 codes, and
-no sample clipped (see Trim code spread, `make trim-spread`, schematic core).
+The model's trim lands on codes 8, 19 and 26 at ss_hot, tt and ff_cold (twotone bench,
+extracted core). Trims from coarse transistor two-tones put the nulls of the slow,
+typical and fast processes near codes 7, 17 and 23. Over 20 mismatch samples at each
+process those codes spread with a sigma of 1.6 to 2.2 codes, and no sample clipped
+(see Trim code spread, `make trim-spread`, schematic core).
 
 ## Power-down
 
@@ -163,7 +155,7 @@ falls from the 2.45 GHz component at rfout (function bench).
 | ss_hot | 0.022 | 80.6 | 2.39 |
 | ff_cold | 0.008 | 85.1 | 1.78 |
 
-From `signoff sim benches/datasheet.toml ac noise twotone startup function stability -j 3 --out build/datasheet/rows` (startup and function benches, extracted core).
+From `signoff sim benches/datasheet.toml ac noise twotone trim agreement startup function stability logic flow -j 8 --out build/datasheet/rows` (startup and function benches, extracted core).
 <!-- end generated by benches/datasheet.py: power -->
 
 ## Start-up
@@ -172,8 +164,8 @@ After en rises, the bias filter, the input DC block and M1's gate charge through
 20 kOhm filter resistor, a time constant near 0.2 us. Start-up is the time from en
 crossing vdd/2 until the supply current stays within 1% of its final value, at
 code 31 (startup bench, row startup). The figures at the three corners are in the
-table above. At the crossing of the slow process with 1.08 V and -40 C the startup
-bench does not finish, and that case stands open (see Crossings).
+table above. At the crossing of the slow process with 1.08 V and -40 C it is 2.33 us
+(doc/crossings.md, `make crossings`, extracted core).
 
 ## Plots
 
@@ -199,7 +191,7 @@ two-tones use the coarse 4 ps step of the trim's own two-tones, so they read a l
 apart from the fine two-tone at the trimmed code.
 
 <!-- begin generated by benches/datasheet.py: iip3 -->
-The transistor points come from `signoff sim benches/datasheet.toml twotone_code -j 3 --out build/datasheet/iip3` (extracted core), one coarse two-tone a code. The model's points are open, because this file was written by `make datasheet-write DATASHEET_OPTIONS=--without-model` before benches/model_trim.py existed.
+The transistor points come from `signoff sim benches/datasheet.toml twotone_code -j 3 --out build/datasheet/iip3` (extracted core), one coarse two-tone a code. The model's points come from `signoff sim benches/datasheet.toml model_codes -D codes=0,4,9,13,18,22,27,31 --out build/datasheet/model_codes`.
 <!-- end generated by benches/datasheet.py: iip3 -->
 
 ![IIP3 against code](datasheet/iip3_code.png)
@@ -232,6 +224,4 @@ run one after another on one core.
 
 `make datasheet-write` redraws everything from the runs already made. Each part
 reruns only its own simulations, but the held and model parts take the code from the
-last `make datasheet-rows`. Until benches/model_trim.py exists, `make datasheet` stops
-at the model part, and `make datasheet-write DATASHEET_OPTIONS=--without-model` writes
-the datasheet with the model's figures open.
+last `make datasheet-rows`.
