@@ -48,9 +48,7 @@ def main():
             if compared not in models or (vdd, temp) != (model_trim.TRIM_VDD, model_trim.TRIM_TEMP):
                 models[compared], stages[compared] = sample.intermod(compared, vdd, temp)
     finally:
-        status = sample.close()
-    if status != 0:
-        raise RuntimeError("the model's ngspice session ended with an error")
+        sample.close()
 
     # Run the transistor two-tones on the same corner
     transistor.write_spiceinit(folder)

@@ -232,7 +232,9 @@ class Sample:
         self.circuit = title
 
     def close(self):
-        return self.session.close()
+        status = self.session.close()
+        if status != 0:
+            raise RuntimeError(f"the model's ngspice session ended with status {status}")
 
     def set_conditions(self, code, vdd, temp):
         self.use(COPIES_TITLE)
@@ -334,12 +336,9 @@ class Sample:
 def trim_code(sample, codes):
     """The code from the model's IM3 at the fit codes, at 1.2 V and 27 C."""
     results = {code: sample.intermod(code, TRIM_VDD, TRIM_TEMP) for code in codes}
-    f_low = 2 * model.F1 - model.F2
-    im3, fund = [], []
-    for code in codes:
-        outputs = results[code][0].outputs
-        im3.append(outputs["low"] * (1 / LOAD_RESISTANCE + 2j * math.pi * f_low * LOAD_CAPACITANCE))
-        fund.append(outputs["f1"] * (1 / LOAD_RESISTANCE + 2j * math.pi * model.F1 * LOAD_CAPACITANCE))
+    currents = [results[code][0].load_currents(LOAD_RESISTANCE, LOAD_CAPACITANCE) for code in codes]
+    im3 = [current["low"] for current in currents]
+    fund = [current["f1"] for current in currents]
     x = model.AMPLITUDE / 2
     return trim.trim_sweep(list(codes), im3, fund, x, x), results
 
@@ -396,8 +395,8 @@ def main(argv=None):
         print(f"measure_vdd = {vdd}")
         print(f"measure_temp = {temp}")
     finally:
-        status = sample.close()
-    return 0 if status == 0 else 1
+        sample.close()
+    return 0
 
 
 if __name__ == "__main__":

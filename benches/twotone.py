@@ -136,9 +136,7 @@ def model_trim_code(folder, header):
     try:
         result, fits = model_trim.trim_code(sample, TRIM_CODES)
     finally:
-        status = sample.close()
-    if status != 0:
-        raise RuntimeError("the model's ngspice session ended with an error")
+        sample.close()
     for code, (intermod, _) in fits.items():
         print(f"model_iip3_code{code}_dbm = {intermod.iip3()['iip3_dbm']:.4f}")
         for side, value in intermod.g3(LOAD_RESISTANCE, LOAD_CAPACITANCE).items():
