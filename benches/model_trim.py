@@ -116,8 +116,8 @@ def name_cascode_node(text):
     for line in body.splitlines()[1:]:
         words = line.split()
         if len(words) > 5 and words[0][0] in "xXmM" and words[5].lower() == "sg13_lv_nmos" \
-                and words[2] == "rfg" and words[3] == "rfs":
-            drains.add(words[1])
+                and words[2] == "rfg" and "rfs" in (words[1], words[3]):
+            drains.add(words[3] if words[1] == "rfs" else words[1])
     if len(drains) != 1:
         raise RuntimeError(f"M1's fingers in lna_core have drains on {sorted(drains) or 'no net'}")
     drain = drains.pop()
@@ -129,24 +129,33 @@ def name_cascode_node(text):
     return text[:match.start()] + body + text[match.end():]
 
 
-def schematic_instance(device):
-    """Model and parameters of a device from its block's schematic."""
+def instance_pattern(device):
+    """The device's instance, or its numbered parallel instances (Xmo0, Xmo1, ...)."""
+    return rf"{re.escape(device.instance)}\d*"
+
+
+def schematic_instances(device):
+    """Model and parameters of each instance of a device in its block's schematic."""
     text = (ROOT / "ip" / f"{device.cell}.spice").read_text()
+    found = []
     for line in text.splitlines():
         words = re.split(r"[;$]", line)[0].split()
-        if words and words[0].lower() == device.instance.lower():
-            return words[5], [word for word in words[6:] if "=" in word]
-    raise RuntimeError(f"ip/{device.cell}.spice has no instance {device.instance}")
+        if words and re.fullmatch(instance_pattern(device), words[0], flags=re.I):
+            found.append((words[5], [word for word in words[6:] if "=" in word]))
+    if not found:
+        raise RuntimeError(f"ip/{device.cell}.spice has no instance {device.instance}")
+    return found
 
 
 def copy_lines(device):
     """A nominal copy of the device on its own sources, bulk on ground."""
-    model_name, parameters = schematic_instance(device)
-    parameters = [word for word in parameters if not word.lower().startswith("mm_ok")]
     prefix = f"c_{device.name}"
-    return [
-        f"* Nominal copy of {device.instance} in {device.cell}",
-        f"X{prefix} {prefix}_d {prefix}_g {prefix}_s 0 {model_name} {' '.join(parameters)} mm_ok=0",
+    lines = [f"* Nominal copy of {device.instance} in {device.cell}"]
+    for index, (model_name, parameters) in enumerate(schematic_instances(device)):
+        parameters = [word for word in parameters if not word.lower().startswith("mm_ok")]
+        lines.append(f"X{prefix}_{index} {prefix}_d {prefix}_g {prefix}_s 0 {model_name} "
+                     f"{' '.join(parameters)} mm_ok=0")
+    return lines + [
         f"V{prefix}_g {prefix}_g 0 0.5",
         f"V{prefix}_d {prefix}_d 0 0.5",
         f"V{prefix}_s {prefix}_s 0 0",
@@ -163,16 +172,19 @@ def deck_text(header, netlist_text, code):
             raise RuntimeError(f"subcircuit {cell} has no node {', '.join(sorted(missing))}")
         cells = add_to_subckt(cells, cell, [f"Iinj_{device.name} {drain} {source} dc 0 ac 0"])
 
-    # Sense the output device's current in its source lead
+    # Sense the output device's current in the source lead of all its instances
     out_match = subckt_span(cells, "lna_out")
-    out_body = replace_once(r"^(Xmo\s+\S+\s+\S+\s+)vss(\s)", r"\1mo_source\2", out_match.group(0),
-                            "output device Xmo with its source on vss")
+    output_device = next(device for device in DEVICES if device.name == "mo")
+    out_body, count = re.subn(rf"^({instance_pattern(output_device)}\s+\S+\s+\S+\s+)vss(\s)",
+                              r"\1mo_source\2", out_match.group(0), flags=re.M | re.I)
+    if count != len(schematic_instances(output_device)):
+        raise RuntimeError(f"lna_out has {count} output device instances with their source on vss")
     out_body = add_to_subckt(out_body, "lna_out", ["Vsense_mo mo_source vss 0"])
     cells = cells[:out_match.start()] + out_body + cells[out_match.end():]
 
-    # Sense M1's current in the source coil's lead
+    # Sense M1's current in the source lead
     top = strip_includes((ROOT / "ip" / "lna.spice").read_text())
-    top = replace_once(r"^(Xls\s+)rfs(\s)", r"\1rfs_sense\2", top, "source coil Xls on rfs")
+    top = replace_once(r"^(Xlws\s+)rfs(\s)", r"\1rfs_sense\2", top, "source wire Xlws on rfs")
     top = add_to_subckt(top, "lna", ["Vsense_m1 rfs rfs_sense 0"])
 
     fixture = strip_includes((ROOT / "benches" / "fixture.spice").read_text())

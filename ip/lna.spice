@@ -14,10 +14,12 @@ Xctrl en trim0 trim1 trim2 trim3 trim4 dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 p
 Xbias rfin rfc rfg rfs vb pd vss lna_bias
 
 * Gate and source coils
-* Lg resonates Cgs+Cex together with Cdc's reactance at 2.45 GHz
-Xlg rfc rfg lna_coil l=8.7n q=15
-* Ls sets Re(Zin) = 50 Ohm with gm/(Cgs+Cex)
-Xls rfs vss lna_coil l=0.9n q=10
+* Lg resonates Cgs+Cex together with Cdc's reactance. 9.4 nH places the resonance so
+* that ss_hot and ff_cold sit on either side of the band by about the same reactance.
+Xlg rfc rfg lna_coil l=9.4n q=15
+* Ls with the rfs wire sets Re(Zin) = 50 Ohm with gm/(Cgs+Cex)
+Xls rfsl vss lna_coil l=0.9n q=10
+Xlws rfs rfsl lna_coil l=0.07n q=10
 
 * Core with replica and DAC
 Xcore rfg rfs rfd vb vbo iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_core
@@ -30,9 +32,19 @@ Xld rfd vdd lna_coil l=1.2n q=10
 * Output stage
 Xout rfd rfout vbo vdd vss lna_out
 
-* Estimated wire loads, 0.17 fF/um
+* Estimated wire loads, 0.17 fF/um, lengths from the floorplan
 * rfin pad to Cdc, 50 um
 Xwrfin rfin vss cparasitic c=8.5f
+* Cdc to Lg, 80 um
+Xwrfc rfc vss cparasitic c=13.6f
+* Lg to the core with Cex and Rg, 150 um
+Xwrfg rfg vss cparasitic c=25.5f
+* the core to Ls with Cex, 100 um, ahead of the wire's inductance Xlws
+Xwrfs rfs vss cparasitic c=17f
+* the core to Rf, 100 um
+Xwvb vb vss cparasitic c=17f
+* the core to Ld, Ct and Cc, 150 um
+Xwrfd rfd vss cparasitic c=25.5f
 * rfout from the DC block to the pin, 50 um
 Xwrfout rfout vss cparasitic c=8.5f
 * vbo from the DAC to the output replica, 200 um
