@@ -15,6 +15,9 @@ Vsrc src 0 dc 0 ac 1
 Rsrc src rfin 50 noisy=0
 
 .control
+* List every device as simulated, so the post script counts sources that print nothing
+listing expand > devices.txt
+
 set nf_worst = -1e9
 foreach c 0 16 31
   alterparam code = $c

@@ -1,10 +1,11 @@
-"""Share of the noise factor held by each noise source, from ngspice's .noise."""
+"""Noise shares and missing noise sources, from ngspice's .noise."""
 
 import argparse
 import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 # Sources whose share is printed alone; the rest are summed into one printed share
@@ -12,6 +13,24 @@ PRINT_THRESHOLD = 1e-3
 
 # Names may hold spaces, as in "onoise_n.x1.nr1_body thermal noise"
 LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")
+
+# Lines of ngspice's 'listing expand', as in "  1303 : n.xdut.xout.xrp.nr1 ..."
+LISTING_LINE = re.compile(r"^\s*\d+ : (.*)$")
+LISTING_FILE = "devices.txt"
+
+# A transistor is an RF transistor when one of its terminals is on the signal path below,
+# whatever model or rfmode it has. The nets come from the netlist alone, so a device that
+# prints no noise is still judged, and the set is the same at every code and corner.
+RF_NETS = {"xdut.rfg", "xdut.rfs", "xdut.xcore.casc", "xdut.rfd", "xdut.xout.gate", "xdut.xout.drain"}
+
+# Model types of the kit's OSDI devices
+TRANSISTOR_MODELS = ("psp103va", "pspnqs103va")
+RESISTOR_MODELS = ("r3_cmc",)
+
+# Noise terms that each kind of source must hold above zero
+TRANSISTOR_TERMS = ("rgate", "rbulk")
+WELL_TERM = "rwell"
+RESISTOR_TERMS = {"r": "thermal", "r3_cmc": "body thermal noise"}
 
 
 class NoiseError(ValueError):
@@ -70,7 +89,7 @@ def contributions(values):
 
 
 def shares(values):
-    """F-1, each source's share of it, and the part that no share holds."""
+    """F-1 and each source's share of it."""
     for name in ("excess", "onoise_spectrum"):
         if name not in values:
             raise NoiseError(f"no {name} in the noise file")
@@ -80,12 +99,129 @@ def shares(values):
         raise NoiseError(f"excess {excess} and output noise {total} must be positive")
     scale = excess / total
     by_source = {source: power * scale for source, power in contributions(values).items()}
-    unassigned = excess - sum(by_source.values())
-    return excess, by_source, unassigned
+    return excess, by_source
+
+
+@dataclass(frozen=True)
+class Device:
+    """A primitive of the expanded netlist, as ngspice names it (n.xdut.xout.xmo.nsg13_lv_nmos)."""
+    name: str
+    kind: str
+    nodes: tuple
+    model_type: str
+
+    @property
+    def in_macro(self):
+        return self.name.split(".")[1:2] == ["xdut"]
+
+    @property
+    def is_rf(self):
+        return self.kind == "transistor" and any(node in RF_NETS for node in self.nodes)
+
+
+def read_listing(path):
+    """Transistors and resistors of an ngspice 'listing expand' file."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such device listing")
+    models = {}
+    cards = []
+    ended = False
+    lines = path.read_text(errors="replace").splitlines()
+    for number, line in enumerate(lines, 1):
+        # Skip the title and blank lines
+        if not line.strip() or (number == 1 and line.strip().startswith("*")):
+            continue
+        match = LISTING_LINE.match(line)
+        if not match:
+            raise NoiseError(f"{path}:{number}: not a listing line: {line.strip()[:80]!r}")
+        words = match.group(1).split()
+        if not words:
+            raise NoiseError(f"{path}:{number}: empty listing line")
+        first = words[0].lower()
+        if first == ".end":
+            ended = True
+        elif first == ".model":
+            if len(words) < 3:
+                raise NoiseError(f"{path}:{number}: .model without a type")
+            models[words[1].lower()] = words[2].lower()
+        elif not first.startswith((".", "*")):
+            cards.append((number, [word.lower() for word in words]))
+    if not ended:
+        raise NoiseError(f"{path}: the listing has no .end, so it may be cut short")
+
+    devices = []
+    for number, words in cards:
+        letter = words[0][0]
+        if letter not in "mnr":
+            continue
+        fields = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            fields.append(word)
+        if letter == "r":
+            if len(fields) < 2:
+                raise NoiseError(f"{path}:{number}: resistor {words[0]} has no two nodes")
+            devices.append(Device(words[0], "resistor", tuple(fields[:2]), "r"))
+            continue
+
+        # MOS and OSDI devices name their model after the nodes
+        if len(fields) < 5:
+            raise NoiseError(f"{path}:{number}: {words[0]} has no four nodes and a model")
+        model = fields[-1]
+        model_type = "mos" if letter == "m" else models.get(model)
+        if model_type is None:
+            raise NoiseError(f"{path}:{number}: {words[0]} uses model {model}, which the listing does not define")
+        if letter == "m" or model_type in TRANSISTOR_MODELS:
+            devices.append(Device(words[0], "transistor", tuple(fields[:4]), model_type))
+        elif model_type in RESISTOR_MODELS:
+            devices.append(Device(words[0], "resistor", tuple(fields[:-1]), model_type))
+        elif words[0].split(".")[1:2] == ["xdut"]:
+            raise NoiseError(f"{path}:{number}: {words[0]} has model type {model_type}, "
+                             "which is neither a transistor nor a resistor that the count knows")
+
+    # Refuse a listing in which the count would find nothing to judge
+    macro = [device for device in devices if device.in_macro]
+    if not any(device.is_rf for device in macro):
+        raise NoiseError(f"{path}: no transistor of the macro has a terminal on {', '.join(sorted(RF_NETS))}")
+    if not any(device.kind == "resistor" for device in macro):
+        raise NoiseError(f"{path}: the macro has no resistor")
+    return devices
+
+
+def missing_terms(device, values):
+    """Noise terms that the device lacks or holds at zero."""
+    def term(part):
+        return values.get(f"onoise_{device.name}_{part}")
+
+    if device.kind == "transistor":
+        parts = list(TRANSISTOR_TERMS)
+        if term(WELL_TERM) is not None:
+            parts.append(WELL_TERM)
+    else:
+        parts = [RESISTOR_TERMS[device.model_type]]
+    return [part for part in parts if not (term(part) or 0.0) > 0.0]
+
+
+def missing_sources(devices, values):
+    """{device name: missing terms} over the macro's RF transistors and resistors."""
+    missing = {}
+    for device in devices:
+        if not device.in_macro or not (device.is_rf or device.kind == "resistor"):
+            continue
+        parts = missing_terms(device, values)
+        if parts:
+            missing[device.name] = parts
+    return missing
 
 
 def block_of(source):
     return source.split("_")[0]
+
+
+def log(message):
+    print(f"lna.noise: {message}", file=sys.stderr, flush=True)
 
 
 def report(folder):
@@ -93,11 +229,15 @@ def report(folder):
                    key=lambda path: int(re.sub(r"\D", "", path.stem)))
     if not files:
         raise NoiseError(f"{folder}: no noise_code*.txt files")
-    lines = []
-    worst_unassigned = 0.0
+    devices = read_listing(Path(folder) / LISTING_FILE)
+    macro = [device for device in devices if device.in_macro]
+    lines = [f"rf_transistors = {sum(device.is_rf for device in macro)}",
+             f"macro_resistors = {sum(device.kind == 'resistor' for device in macro)}"]
+    worst_missing = 0
     for path in files:
         code = int(re.sub(r"\D", "", path.stem))
-        excess, by_source, unassigned = shares(read_print(path))
+        values = read_print(path)
+        excess, by_source = shares(values)
         lines.append(f"excess_code{code} = {excess:.6g}")
 
         # Print the large sources, then the rest as one share
@@ -115,18 +255,24 @@ def report(folder):
             blocks[block_of(source)] = blocks.get(block_of(source), 0.0) + share
         for block, share in sorted(blocks.items()):
             lines.append(f"block_{block}_code{code} = {share:.6g}")
-        lines.append(f"f_unassigned_code{code} = {unassigned:.6g}")
-        worst_unassigned = max(worst_unassigned, abs(unassigned) / excess)
-    lines.append(f"unassigned_share = {worst_unassigned:.6g}")
+
+        # Count the RF transistors and resistors whose noise the models leave out
+        missing = missing_sources(devices, values)
+        for name, parts in sorted(missing.items()):
+            log(f"code {code}: {name} has no noise from {', '.join(parts)}")
+        lines.append(f"missing_sources_code{code} = {len(missing)}")
+        worst_missing = max(worst_missing, len(missing))
+    lines.append(f"missing_sources = {worst_missing}")
     return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m lna.noise",
-        description="Share of F-1 of every noise source from the noise bench's files.")
+        description="Share of F-1 of every noise source and the count of missing sources "
+                    "from the noise bench's files.")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."),
-                        help="folder with noise_code*.txt (default $SIGNOFF_DIR)")
+                        help=f"folder with noise_code*.txt and {LISTING_FILE} (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
         lines = report(args.folder)
