@@ -147,8 +147,8 @@ plan, the reason is given.
        120 um, and the replica sits under a cascode copy whose drain feeds its
        gate, so M1 follows N*I_rep within 3% at ss_hot. The attempts are in
        doc/failures.md.
-     - row nf at every corner, row out_tracking, and row noise_unassigned on
-       the noise bench's share of every source.
+     - row nf at every corner, row out_tracking, the noise bench's share of
+       every source, and row missing_noise on the sources that it lacks.
    * - S3
      - The trim range below the slow null is narrower than the mismatch spread,
        so about 60% of 20-sample runs at ss would clip.

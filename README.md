@@ -62,12 +62,20 @@ simulated from their SPICE netlists, so lna_core is the extracted one.
 
 The project adds rows of its own, met at the three corners in the same runs: the output
 device's current at code 31 over code 0 (out_tracking, at least 1.5, 1.77 at tt), the
-share of F-1 that no printed noise source holds (noise_unassigned, at most 0.02, under
-1e-10), the isolation in power-down (power_down, at least 30 dB, 80.6 to 85.1 dB), the
-model against the transistors at the trimmed code on both products (model_trimmed_code,
-at most 2 dB, 0.47 at tt) and, in signoff/lna_core.toml, M1's current tracking over the
-code on the core alone (bias_tracking, within 10%, -0.7 to -3.2%). The gain to rfd is
-16.6 dB at tt (ac bench, worst code).
+isolation in power-down (power_down, at least 30 dB, 80.6 to 85.1 dB), the model against
+the transistors at the trimmed code on both products (model_trimmed_code, at most 2 dB,
+0.47 at tt) and, in signoff/lna_core.toml, M1's current tracking over the code on the
+core alone (bias_tracking, within 10%, -0.7 to -3.2%). The gain to rfd is 16.6 dB at tt
+(ac bench, worst code).
+
+Row missing_noise counts the noise sources that the device models leave out, and must be
+0 at every corner. The noise bench writes ngspice's expanded listing of the simulated
+netlist, and lna/noise.py counts every RF transistor without non-zero gate, bulk and well
+resistance noise, and every resistor of the macro without thermal noise. A transistor is
+an RF transistor when a terminal is on rfg, rfs, casc, rfd or the output stage's gate or
+drain, whatever its rfmode. The row is pending: the count is 1 at tt, because the output
+device Xmo still runs with rfmode=0. With rfmode=1 on Xmo and its replica Xmr the count
+is 0, and the noise figure at tt rises from 2.47 to 2.76 dB.
 
 The schematic core gives a higher noise figure, 3.06 dB at tt (`--schematic`), because
 the extracted netlist simulates M1 and M2 finger by finger (see Core layout). The
