@@ -47,6 +47,7 @@ The model's rows run at tt, the mismatch rows on 20 fixed-seed samples (see Mode
 
 | Row | Limit | Figure |
 |---|---|---|
+| Model IIP3 after trim on the nominal sample, 27 C (dBm) | at least -5 | -2.19 |
 | Model IIP3 after trim over 20 samples, 27 C (dBm) | at least -5 | -2.32 worst |
 | Model IIP3 with the 27 C code held at -40 and 85 C (dBm) | at least -8 | -3.00 worst |
 | Model against transistors at code 0 (dB) | at most 2 | 1.13 |
