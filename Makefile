@@ -2,13 +2,15 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/lna.toml
+# A Python with the klayout module, for the finger merge
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 MAIN_BENCHES := ac noise stability startup function twotone
 
-.PHONY: tt check test signoff venv dac out-g3 logic flow trim-spread crossings layout layout-png clean \
+.PHONY: tt check test signoff venv dac out-g3 logic flow trim-spread crossings layout extracted layout-png clean \
 	datasheet datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-write
 
 # Run the main benches at the typical corner and print the table
-tt: venv layout
+tt: venv extracted
 	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --out build/tt
 	@cat build/tt/spec/table.md
 
@@ -18,7 +20,7 @@ check: test signoff
 test: venv
 	PYTHONPATH=. $(PYTHON) -m pytest -v tests
 
-signoff: venv layout
+signoff: venv extracted
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -35,10 +37,10 @@ venv: .venv/done
 	touch $@
 
 # Block benches kept outside the sign-off rows
-dac: venv layout
+dac: venv extracted
 	signoff sim $(CONFIG) dac_dc --corner tt,ss_hot,ff_cold --out build/dac
 
-out-g3: venv layout
+out-g3: venv extracted
 	signoff sim $(CONFIG) out_g3 --corner tt,ss_hot,ff_cold --out build/out_g3
 
 # Control logic in Icarus, and through the stock flow with its own corners
@@ -53,22 +55,22 @@ SAMPLES := 20
 PROCESSES := tt ss ff
 JOBS := 8
 
-trim-spread: venv layout
+trim-spread: venv extracted
 	PYTHONPATH=. $(PYTHON) -m benches.trim_spread --samples $(SAMPLES) --processes '$(PROCESSES)' --jobs $(JOBS)
 
 # Shortest benches of each block at the crossings, recorded in doc/crossings.md
-crossings: venv layout
+crossings: venv extracted
 	PYTHONPATH=. $(PYTHON) -m benches.crossings --jobs $(JOBS)
 
 # Datasheet runs, plots and tables, recorded in doc/datasheet.md and doc/datasheet/
 DATASHEET := PYTHONPATH=. MPLCONFIGDIR=build/mpl $(PYTHON) -m benches.datasheet
 DATASHEET_OPTIONS :=
 
-datasheet: venv layout
+datasheet: venv extracted
 	$(DATASHEET) run rows sweeps iip3 held model
 	$(DATASHEET) write
 
-datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model: datasheet-%: venv layout
+datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model: datasheet-%: venv extracted
 	$(DATASHEET) run $*
 
 datasheet-write: venv
@@ -79,6 +81,12 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	$(KLAYOUT) -r layout/lna_core.py
+
+# Extract the drawn core and merge each PCell's fingers into one instance, the netlist
+# that signoff/lna.toml simulates
+extracted: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(KLAYOUT_PYTHON) layout/merge_fingers.py
 
 layout-png: layout
 	$(KLAYOUT) -r layout/lna_core_png.py
