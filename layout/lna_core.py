@@ -23,6 +23,16 @@ RAILS = {"nmos": "vss", "pmos": "vdd"}
 
 GRID = 0.005
 SEGMENT_GAP = 0.6
+# The most fingers in one PCell of the input row. M1 is drawn half on each side of the
+# replica, each half as PCells of at most this many fingers. The RF model counts its
+# gate-resistance offset once per PCell, so more, smaller PCells lower M1's gate resistance.
+INPUT_ROW_FINGERS = 8
+# The input and cascode rows have their gates contacted at both ends of the fingers: a
+# second poly bar beyond the stripe ends, joined to the first by a Metal1 strap at each
+# end of the segment. The drops of the stripes cross it on Metal2 jumpers.
+RF_SEGMENT_GAP = 1.4
+SIDE_STRAP = 0.4
+SECOND_BAR_REACH = 1.1
 VIA = 0.19
 VIA_SPACE = 0.22
 TRACK_SPACE = 0.4
@@ -126,13 +136,24 @@ def single(fingers):
 
 def dummy(kind):
     rail = RAILS[kind]
-    return {"gate": rail, "stripes": [rail, rail]}
+    return {"gate": rail, "stripes": [rail, rail], "dummy": True}
 
 
 # Arrange the rows
 
-def rf_row(members):
-    """Main device split in two halves around the others, a dummy at each end."""
+def pieces(terminals, count, most):
+    """count fingers on the same terminals, chained into PCells of at most `most` fingers."""
+    segments = []
+    for start in range(0, count, most or max(count, 1)):
+        segments += chain([terminals] * min(most or count, count - start))
+    return segments
+
+
+def rf_row(members, most=None):
+    """Main device split in two halves around the others, a dummy at each end.
+
+    `most` caps the fingers in one PCell, so a half may be drawn as several PCells.
+    """
     if not members:
         return None
     sizes = {(m["kind"], m["w"], m["l"]) for m in members}
@@ -144,12 +165,12 @@ def rf_row(members):
     terminals = (main["d"], main["g"], main["s"])
     left = main["fingers"] // 2
     segments = [dummy(kind)]
-    segments += chain([terminals] * left)
+    segments += pieces(terminals, left, most)
     for other in others:
-        segments += chain([(other["d"], other["g"], other["s"])] * other["fingers"])
-    segments += chain([terminals] * (main["fingers"] - left))
+        segments += pieces((other["d"], other["g"], other["s"]), other["fingers"], most)
+    segments += pieces(terminals, main["fingers"] - left, most)
     segments.append(dummy(kind))
-    return {"kind": kind, "w": width, "l": length, "segments": segments}
+    return {"kind": kind, "w": width, "l": length, "segments": segments, "gap": RF_SEGMENT_GAP, "second_bar": True}
 
 
 def symmetric_slots(rows, columns):
@@ -290,7 +311,7 @@ def track_width(net):
 
 core = [d for d in devices if d["core"]]
 dac = [d for d in devices if not d["core"]]
-lower = rf_row([d for d in core if d["g"] != "vdd"])
+lower = rf_row([d for d in core if d["g"] != "vdd"], INPUT_ROW_FINGERS)
 upper = rf_row([d for d in core if d["g"] == "vdd"])
 
 banks = {}
@@ -309,12 +330,13 @@ for (kind, width, length), members in sorted(banks.items(), key=lambda item: (it
 
 def place(row):
     x, placed = 0.0, []
+    gap = row.get("gap", SEGMENT_GAP)
     for segment in row["segments"]:
         cell = pcell(row["kind"], row["w"], row["l"], len(segment["stripes"]) - 1)
         placed.append(dict(segment, x=x, pcell=cell))
-        x += cell["width"] + SEGMENT_GAP
+        x += cell["width"] + gap
     row["placed"] = placed
-    row["width"] = x - SEGMENT_GAP
+    row["width"] = x - gap
 
 
 for row in [r for r in (lower, upper) if r] + rows:
@@ -414,8 +436,9 @@ for band in bands:
     else:
         row, flipped = band["row"], band["flipped"]
         reach = GATE_REACH + 0.1
-        band["base"] = y + (0.0 if flipped else reach)
-        y = band["base"] + row["w"] + (reach if flipped else 0.0)
+        far = SECOND_BAR_REACH if row.get("second_bar") else 0.0
+        band["base"] = y + (far if flipped else reach)
+        y = band["base"] + row["w"] + (reach if flipped else far)
 
 # Leave room between the substrate rows and the NWell
 first_pmos = next((i for i, b in enumerate(bands) if b.get("kind") == "pmos" and b["type"] == "tap"), None)
@@ -499,25 +522,48 @@ for index, band in enumerate(bands):
         else:
             top.insert(db.DCellInstArray(cell["cell"].cell_index(), db.DTrans(x, base)))
 
-        # draw the gate bar and its contacts
+        # draw the gate bar and its contacts, and on the RF rows a second bar beyond the stripe ends
         left = x + cell["gates"][0][0]
         right = x + cell["gates"][-1][1]
         if right - left < 0.3:
             middle = (left + right) / 2
             left, right = middle - 0.15, middle + 0.15
-        box("poly", left, at(-0.12), right, at(-0.6))
         count = max(1, int((right - left - 0.14 + 0.18) // 0.34))
         start = (left + right) / 2 - (count * 0.16 + (count - 1) * 0.18) / 2
-        for i in range(count):
-            cx = snap(start + i * 0.34)
-            box("cont", cx, at(-0.3), cx + 0.16, at(-0.46))
         pad_left, pad_right = snap(start - 0.05), snap(start + count * 0.34 - 0.18 + 0.05)
-        box("metal1", pad_left, at(-0.25), pad_right, at(-0.51))
+        second = row.get("second_bar") and not segment.get("dummy")
+        bars = [0.0, row["w"]] if second else [0.0]
+        for edge in bars:
+            outward = -1 if edge == 0.0 else 1
+            box("poly", left, at(edge + outward * 0.12), right, at(edge + outward * 0.6))
+            for i in range(count):
+                cx = snap(start + i * 0.34)
+                box("cont", cx, at(edge + outward * 0.3), cx + 0.16, at(edge + outward * 0.46))
+        if not second:
+            box("metal1", pad_left, at(-0.25), pad_right, at(-0.51))
+        else:
+            # Metal1 straps at both ends of the segment join the bars' pads, clear of the end
+            # stripes and their jumper vias
+            strap_left = x + cell["stripes"][0][0] - 0.025 - 0.2
+            strap_right = x + cell["stripes"][-1][1] + 0.025 + 0.2
+            box("metal1", strap_left - SIDE_STRAP, at(-0.25), strap_right + SIDE_STRAP, at(-0.51))
+            box("metal1", strap_left - SIDE_STRAP, at(row["w"] + 0.25), strap_right + SIDE_STRAP, at(row["w"] + 0.51))
+            box("metal1", strap_left - SIDE_STRAP, at(-0.51), strap_left, at(row["w"] + 0.51))
+            box("metal1", strap_right, at(-0.51), strap_right + SIDE_STRAP, at(row["w"] + 0.51))
         drop(segment["gate"], pad_left, pad_right, at(-0.51), gates_to)
 
-        # drop each source and drain stripe
+        # drop each source and drain stripe, across the second bar's strap on a Metal2 jumper
         for net, (a, b) in zip(segment["stripes"], cell["stripes"]):
-            drop(net, x + a, x + b, at(row["w"]), stripes_to)
+            if not second:
+                drop(net, x + a, x + b, at(row["w"]), stripes_to)
+                continue
+            middle, end = snap(x + (a + b) / 2), row["w"]
+            box("metal1", middle - 0.105, at(end - 0.36), middle + 0.105, at(end))
+            box("via1", middle - 0.095, at(end - 0.30), middle + 0.095, at(end - 0.11))
+            box("metal2", middle - 0.1, at(end - 0.35), middle + 0.1, at(end + 1.0))
+            box("via1", middle - 0.095, at(end + 0.76), middle + 0.095, at(end + 0.95))
+            box("metal1", middle - 0.105, at(end + 0.71), middle + 0.105, at(end + 1.0))
+            drop(net, x + a, x + b, at(end + 0.71), stripes_to)
 
 for band in bands:
     if band["type"] == "channel":
