@@ -16,7 +16,7 @@ Every row holds fingers of one finger width and length. From the bottom up:
 
 | Rows | Contents |
 |---|---|
-| Input row | M1 split in two halves with the replica's fingers between them, and a dummy finger at each end |
+| Input row | M1 split in two halves with the replica's fingers between them, each half drawn as PCells of at most INPUT_ROW_FINGERS fingers, and a dummy finger at each end |
 | Cascode row | M2 split the same way, mirrored over the input row, with any device whose gate is on vdd at its centre |
 | NMOS reference | A common-centroid array for each finger size of the mirror from iref and its cascodes, and a row for the cut switch |
 | PMOS switches | The unit switches in device order, where the fingers of one device share their source and drain stripes |
@@ -30,8 +30,17 @@ columns. Empty slots and both ends of every row hold dummy fingers with all term
 on the rail (vss for NMOS, vdd for PMOS). The unit-source arrays are at most 90 um wide.
 
 M1, M2 and the replica are multi-finger PCells, in which neighbouring fingers share a
-source or drain stripe. Every other device is drawn as single-finger PCells. LVS merges
-the parallel fingers and drops the shorted dummies.
+source or drain stripe. Every other device is drawn as single-finger PCells, but for the
+PMOS switches, whose fingers of one device form one PCell. LVS merges the parallel
+fingers and drops the shorted dummies.
+
+INPUT_ROW_FINGERS in layout/lna_core.py is the most fingers in one PCell of the input
+row. At its default of 8 each half of M1 is one PCell of 8 fingers. The kit's RF model
+counts its 40 Ohm gate-resistance offset once for each instance, so M1 drawn as more,
+smaller PCells (4 for 4 PCells of 4 fingers) has less gate resistance. The cascode row
+keeps its two halves of 8 whatever the constant is. The segments of the input and
+cascode rows stand 1.4 um apart (0.6 um in the other rows) to leave room for the gate
+straps.
 
 ## Wiring
 
@@ -40,6 +49,14 @@ above it for sources and drains, with one track per net. A Metal1 drop runs stra
 from each source or drain stripe, or from each segment's gate bar, to its net's track
 and lands on Via1. Because each drop stays on its own stripe's x position, drops never
 cross each other, and they cross other nets' tracks only on another layer.
+
+The kit's model takes the gates as contacted at both ends of the fingers (ngcon = 2), so
+each segment of the input and cascode rows, dummies aside, has a second contacted poly
+bar beyond the far ends of its fingers, on the stripe side. A Metal1 ring joins the two
+bars' contacts: a strap over each bar and a 0.4 um strap up each end of the segment,
+clear of the end stripes. The source and drain drops cross the far strap on short Metal2
+jumpers, from a Via1 at the top of each stripe to one above the strap, so that every
+finger is contacted at both ends through Metal1 alone.
 
 A net that appears in more than one channel gets a vertical Metal3 spine to the right
 of the rows, and its tracks run out to it. vdd and vss have 2 um spines. A substrate
@@ -61,7 +78,10 @@ You need KLayout with the kit's PCells and `signoff`. Draw the core:
 
     make layout
 
-This writes build/layout/lna_core.gds in about 3 s. `make layout-png` redraws the
+This writes build/layout/lna_core.gds in about 3 s. `make extracted` draws the core,
+extracts it (`signoff extract signoff/lna_core.toml lna_core`) and merges its fingers
+(below) into build/extracted/lna_core.merged.spice in about 10 s; `make tt`, `make check`
+and every target that simulates the macro build it first. `make layout-png` redraws the
 picture. Run DRC, LVS, extraction, the core's own row and its planted fault:
 
     signoff run signoff/lna_core.toml
@@ -113,16 +133,68 @@ each other between the two rows. vb is the longest spine in the block.
 
 ## The macro with the extracted core
 
-signoff/lna.toml gives lna_core its layout, so every bench there simulates the
-extracted core, and the README gives the figures of the three corners. The extracted
-netlist simulates M1 and M2 finger by finger, with the drawn junction areas
-(pre_layout=0), and this lowers the noise figure. At tt the worst-code noise figure is
-2.47 dB with the extracted core and 3.06 dB with the schematic core (noise bench,
-`signoff sim signoff/lna.toml noise --corner tt`, with and without `--schematic`).
-Scratch copies of the schematic noise deck with M1 and M2 written as 16 single-finger
-devices account for about half of that difference.
+Magic extracts every finger of a multi-finger PCell as its own ng = 1 instance, and the
+kit's RF model (rfmode = 1) counts its gate-resistance offset and its bulk and well
+resistances once per instance and adds charge length for ng < 3, so the split device
+has far less gate resistance and more gate capacitance than the PCell as drawn.
+layout/merge_fingers.py therefore writes build/extracted/lna_core.merged.spice from
+Magic's netlist: each drawn MOS PCell becomes one instance with ng set to its finger
+count, w summed and ad, as, pd and ps summed on each terminal net (a finger whose source
+and drain are the other way round adds its areas to the other side), with l, the model
+and the other parameters as extracted. Every capacitor and every other line is copied
+as extracted, under the same subcircuit, ports and net names. signoff/lna.toml names
+this netlist in the `extracted` key of lna_core, so every bench there simulates the
+PCells as drawn.
 
-Every finger is its own device in the extracted netlist, so the DAC's switches and
-NMOS mirror have a few wide fingers each, and the transient benches solve with KLU.
-The startup bench sets abstol=1e-10, because the extracted cascode fingers' RF model
-otherwise stops it with "Timestep too small" while en is low.
+The script groups fingers by position, not by terminals, since LVS merges parallel
+devices and cannot see a wrong grouping: M1's two PCells share all their terminals, and
+the replica's fingers sit in M1's row. It reads:
+
+- the netlist that `signoff extract` writes, with the final net names;
+- Magic's flat.spice from the same run (build/signoff/lna_core.extract.lna_core/cells/lna_core/),
+  whose devices follow the netlist's one for one, with Magic's net names. The script
+  checks name, model, w, l, areas and perimeters of each pair, and that every Magic net
+  stands for one final net and back, which gives the map between the two sets of names;
+- Magic's flat.ext from the same run, with each device's position, terminals and, where
+  Magic gives them, the junction areas of each terminal. Its devices come in another
+  order than flat.spice's (Magic writes flat.spice from a hash table), so each is paired
+  with a netlist instance that has the same model, w, l, nets and given areas. A finger
+  of a multi-finger PCell whose possible partners differ in any value stops the script;
+- the UNIT that extract.log prints, which must equal flat.ext's own scale;
+- the GDS: each instance in the top cell with gates (poly over active) is a MOS PCell,
+  with its box, its gate count and its kind (pSD for PMOS).
+
+Each finger must lie in the box of exactly one PCell and on one of its gates, each
+PCell must hold as many fingers as it has gates, and the fingers of one PCell must
+share model, w, l, gate, bulk, the pair of source and drain nets and every other
+parameter. The script stops with a message and a non-zero exit when any of this fails
+or a line of any input can't be read. The merged instance keeps the name of its finger
+that comes first in the netlist, with the source on the bulk where one terminal is,
+else the side that most fingers face, else that finger's. It runs with a Python that has
+the klayout module (`$PYTHON_EXE`, as the Makefile's KLAYOUT_PYTHON). tests/test_merge_fingers.py
+runs it on a made-up cell in tests/cases/merge_fingers, whose layout tests/merge_layout.py
+draws.
+
+On the layout as it is now, with the second gate bars, the script merges 57 fingers of
+11 multi-finger PCells (M1 and M2 as two PCells of 8 fingers each, the replica and its
+cascode, and five PMOS switches) and keeps the other 267 instances and all 230
+capacitors. These runs at tt, each with `--corner tt`, give the worst code of each figure:
+
+| Netlist of the core | Gain (dB) | S11 (dB) | NF (dB) |
+|---|---|---|---|
+| Magic's, one bar, before this change | 16.81 | -15.59 | 2.47 |
+| Merged, one bar | 16.94 | -11.88 | 2.64 |
+| Merged, both bars (INPUT_ROW_FINGERS = 8) | 16.90 | -12.91 | 2.65 |
+| Merged, both bars, M1 as 4 PCells of 4 (INPUT_ROW_FINGERS = 4) | 16.91 | -13.76 | 2.53 |
+
+Each row is `signoff sim signoff/lna.toml ac` and `... noise` after `make extracted`
+(the first with the configuration before the `extracted` key). INPUT_ROW_FINGERS = 4
+also passes `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, bias_tracking and
+its planted fault). The figures of the Results section and of the README still come from
+the layout before this change.
+
+The DAC's switches and NMOS mirror have a few wide fingers each, and the transient
+benches solve with KLU. The startup bench sets abstol=1e-10, because the extracted
+cascode fingers' RF model otherwise stopped it with "Timestep too small" while en was
+low; that was seen on the finger-by-finger netlist, and the transient benches have not
+been run on the merged one yet.
