@@ -150,8 +150,10 @@ macro, signoff/lna_core.toml for the drawn core's DRC, LVS and extraction):
 
     make check
 
-Both create the Python environment in `.venv` on first use and draw the core into
-build/layout/lna_core.gds with `make layout`. The two-tone bench runs about 10 minutes
+Both create the Python environment in `.venv` on first use, draw the core into
+build/layout/lna_core.gds with `make layout` and, with `make extracted`, extract it and
+merge the fingers of each drawn PCell into build/extracted/lna_core.merged.spice, the
+core netlist that signoff/lna.toml simulates (see doc/layout.md). The two-tone bench runs about 10 minutes
 a corner on the extracted core, so `make` takes about 15 minutes.
 
 Longer runs are make targets whose results are committed beside the command:
@@ -170,7 +172,7 @@ Longer runs are make targets whose results are committed beside the command:
 | Folder | Contents |
 |---|---|
 | ip/ | Block subcircuits and the top level `lna` |
-| layout/ | The klayout.db script that draws lna_core, and its picture script |
+| layout/ | The klayout.db script that draws lna_core, its picture script and the finger merge of its extracted netlist |
 | benches/ | ngspice decks, the two-tone, model trim, agreement and logic bench commands, and the spread and crossings runs |
 | lna/ | Volterra model, trim, two-tone measurement, noise shares and S-parameter stability |
 | rtl/, flow/ | The control logic in SystemVerilog with its testbench, and its OpenROAD flow |
