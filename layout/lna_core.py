@@ -26,7 +26,7 @@ SEGMENT_GAP = 0.6
 # The most fingers in one PCell of the input row. M1 is drawn half on each side of the
 # replica, each half as PCells of at most this many fingers. The RF model counts its
 # gate-resistance offset once per PCell, so more, smaller PCells lower M1's gate resistance.
-INPUT_ROW_FINGERS = 8
+INPUT_ROW_FINGERS = 4
 # The input and cascode rows have their gates contacted at both ends of the fingers: a
 # second poly bar beyond the stripe ends, joined to the first by a Metal1 strap at each
 # end of the segment. The drops of the stripes cross it on Metal2 jumpers.
@@ -636,8 +636,10 @@ for net in ports:
     if not found:
         fail(f"port {net} has no wire")
     x0, x1, track_y, half = max(found, key=lambda e: e[1] - e[0])
-    box("metal2.pin", x0, track_y - half, x0 + 1.0, track_y + half)
-    top.shapes(layer["metal2.text"]).insert(db.DText(net, db.DTrans(db.DVector(snap(x0 + 0.5), snap(track_y)))))
+    # keep the pin and its label on the track, which is shorter than 1 um where one drop lands
+    pin_end = min(x0 + 1.0, x1)
+    box("metal2.pin", x0, track_y - half, pin_end, track_y + half)
+    top.shapes(layer["metal2.text"]).insert(db.DText(net, db.DTrans(db.DVector(snap((x0 + pin_end) / 2), snap(track_y)))))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 options = db.SaveLayoutOptions()
