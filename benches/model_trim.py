@@ -385,10 +385,18 @@ def main(argv=None):
 
         if args.code is None:
             log(f"model IM3 at codes {trim.DEFAULT_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C")
-            found, fits = trim_code(sample, trim.DEFAULT_CODES)
+            # Report a trim that finds no falling zero as a figure, since a production part
+            # would fail there too. No IIP3 is printed, so the IIP3 rows read it as unmeasured.
+            try:
+                found, fits = trim_code(sample, trim.DEFAULT_CODES)
+            except trim.SignError as error:
+                log(f"the trim failed: {error}")
+                print("trim_failed = 1")
+                return 0
             code = found.code
             print(f"trim_code = {code}")
             print(f"trim_clipped = {int(found.clipped)}")
+            print(f"trim_failed = {int(found.clipped)}")
             for fit_code, value in zip(found.codes, found.g3):
                 print(f"g3_code{fit_code} = {value:.6g}")
             for fit_code, (result, _) in fits.items():

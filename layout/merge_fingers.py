@@ -1,27 +1,4 @@
-"""Merge the fingers of each drawn MOS PCell of an extracted netlist into one instance.
-
-Magic extracts every finger of a multi-finger PCell as its own ng=1 instance. This
-script groups the fingers by where they sit in the layout and writes each drawn
-PCell as one instance with ng set to its finger count, w summed, and the junction
-areas and perimeters summed per terminal net. Capacitors and every other line are
-copied as extracted.
-
-Inputs, all from one `signoff extract` run after `make layout`:
-- the netlist that signoff writes (build/extracted/CELL.spice), with the final net names;
-- Magic's flat.spice and flat.ext in build/signoff/CONFIG.extract.CELL/cells/CELL/: flat.spice
-  has the same devices in the same order as the netlist, with Magic's net names, and
-  flat.ext has each device's position, in another order;
-- extract.log there, which prints Magic's length unit (UNIT);
-- the GDS (build/layout/CELL.gds): each MOS PCell instance in the top cell, its box and
-  its gate count (poly over active).
-
-Run with a Python that has the klayout module ($PYTHON_EXE):
-
-    python3 layout/merge_fingers.py [--cell lna_core] [--config lna_core] [--output PATH]
-
-It stops with a non-zero exit and a message when a line can't be read, when the inputs
-don't correspond device by device, or when the fingers don't group into the PCells.
-"""
+# Finger merge of the extracted core
 
 import argparse
 import os
@@ -574,7 +551,7 @@ def run(netlist_path, flat_spice, flat_ext, log_path, gds_path, output):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Merge the fingers of each drawn MOS PCell of an extracted netlist into one instance.")
     parser.add_argument("--cell", default="lna_core", help="the extracted cell (default lna_core)")
     parser.add_argument("--config", default=None, help="the signoff configuration's name (default: the cell)")
     parser.add_argument("--netlist", help="default build/extracted/CELL.spice")
