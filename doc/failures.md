@@ -165,3 +165,68 @@ command, so the loop ran with the trapezoidal method and the default abstol. The
 options now sit in a `.options` card of the deck, and the whole bench runs through
 at the slow and cold crossing: 2.33 us, 7.49 mW and an output tracking ratio of
 1.84 (`signoff sim benches/crossings.toml startup --corner ss_cold`, extracted).
+
+## Noise figure on the drawn PCells
+
+Simulated finger by finger, as Magic extracts it, the core looked quieter than it is
+drawn, because the RF model adds its 40 Ohm gate offset and its substrate resistances
+once per instance. With the fingers merged back into the drawn PCells
+(layout/merge_fingers.py), the RF model on the output device and its replica, and the
+floorplan's wire loads, the noise figure at ss_hot and code 0 was 4.02 dB (noise
+bench). These first figures come from a scratch merge that grouped M1's and M2's
+fingers by their terminals into PCells of the drawn size, since the layout merge was
+written at the same time. They were taken in three steps.
+
+| Step | Output device | M1 | NF at ss_hot, code 0 (dB) |
+|---|---|---|---|
+| 1 | one PCell of 60 fingers | two PCells of 8 | 4.02 |
+| 1 | two PCells of 30 | two PCells of 8 | 3.84 |
+| 1 | four PCells of 15 | two PCells of 8 | 3.74 |
+| 1 | six PCells of 10 | two PCells of 8 | 3.70 |
+| 2 | four PCells of 15 | four PCells of 4 | 3.62 |
+| 2 | four PCells of 15 | eight PCells of 2 | 3.70 |
+
+The output device's share of F-1 was 0.42 as one PCell, against 0.17 without the RF
+model, because its gate offset then sits on rfd. It is now four PCells of 15 fingers,
+since six gave only 0.04 dB more. M1 is drawn as four PCells of four fingers
+(INPUT_ROW_FINGERS in layout/lna_core.py). Eight PCells of two fingers were worse,
+because the model adds charge length below three fingers.
+
+In step 3 the match was centred again (next entry). On the drawn layout, with both gate
+bars and M1 as four PCells, the merged netlist gives 2.75, 3.81 and 2.13 dB at tt,
+ss_hot and ff_cold (`signoff sim signoff/lna.toml ac noise stability startup function
+--corner tt,ss_hot,ff_cold`, extracted core with merged fingers).
+
+## Input match on the drawn PCells
+
+With the merged core, the wire loads and the wire inductance of 0.07 nH in the rfs lead,
+S11 was -14.0, -19.8 and -10.0 dB at tt, ss_hot and ff_cold with Lg at 8.7 nH (ac bench,
+scratch merge). Zin showed a real part of 43 to 64 Ohm over the corners and codes, close
+to centred, but the reactance ran from -1 to +5 Ohm at ss_hot and from -35 to -19 Ohm at
+ff_cold across the band, so the resonance sat too high. A larger Lg shifts both corners
+together.
+
+| Lg (nH) | tt (dB) | ss_hot (dB) | ff_cold (dB) |
+|---|---|---|---|
+| 8.7 | -14.0 | -19.8 | -10.0 |
+| 9.3 | -17.9 | -16.0 | -12.0 |
+| 9.4 | -18.7 | -15.3 | -12.3 |
+| 9.6 | -20.2 | -13.9 | -13.0 |
+
+Lg is now 9.4 nH, which costs about 0.1 dB of noise figure at ss_hot in its loss. On the
+drawn layout with the layout merge, S11 is -20.1, -13.3 and -14.1 dB (run named in the
+entry above), because the second gate bar and the smaller M1 PCells moved the match
+towards ff.
+
+## Model fault at the nominal sample
+
+The DAC fault with its fixed units off was aimed at row iip3_mismatch, which reruns the
+model on 20 samples. On the nominal sample alone, before this design's changes, it
+gave a trimmed IIP3 of -4.21 dBm at code 4, which passes a -5 dBm row, and its faulted
+layout failed LVS, because the pd net then reached a single gate and its port label
+was placed past the end of its short track. With the label kept on the track, the
+model's G3 at the nominal sample rises through zero at code 0.98, so the trim stops
+with a sign error, and a crash is not a catch. The trim bench now prints trim_failed = 1
+for a sign error or a clipped code, and row trim_found holds it to 0 at the nominal tt
+sample. The faulted copy fails it (`signoff sim signoff/lna.toml trim --corner tt
+--samples 0`, extracted core with merged fingers), in one run of about 2 minutes.
