@@ -7,7 +7,8 @@ KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 MAIN_BENCHES := ac noise stability startup function twotone
 
 .PHONY: tt check test signoff venv dac out-g3 logic flow trim-spread crossings layout extracted layout-png clean \
-	datasheet datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-write
+	datasheet datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-compression \
+	datasheet-write
 
 # Run the main benches at the typical corner and print the table
 tt: venv extracted
@@ -67,10 +68,10 @@ DATASHEET := PYTHONPATH=. MPLCONFIGDIR=build/mpl $(PYTHON) -m benches.datasheet
 DATASHEET_OPTIONS :=
 
 datasheet: venv extracted
-	$(DATASHEET) run rows sweeps iip3 held model
+	$(DATASHEET) run rows sweeps iip3 held model compression
 	$(DATASHEET) write
 
-datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model: datasheet-%: venv extracted
+datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-compression: datasheet-%: venv extracted
 	$(DATASHEET) run $*
 
 datasheet-write: venv

@@ -83,3 +83,36 @@ def iip3_code(path, transistor, model, trim_code, note):
     axis.legend(fontsize=7)
     axis.set_title(note, fontsize=8)
     _save(figure, path)
+
+
+def iip3_power(path, pins, levels, note):
+    """Output fundamental and IM3 against input power, and IIP3 of both products, in two panels."""
+    figure, (level_axis, iip3_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    styles = {"low": ("tab:blue", "2f1-f2", "f1"), "high": ("tab:orange", "2f2-f1", "f2")}
+    for product, (color, label, tone) in styles.items():
+        level_axis.plot(pins, levels[f"fund_{product}"], "o-", color=color, label=tone)
+        level_axis.plot(pins, levels[f"im3_{product}"], "s--", color=color, fillstyle="none", label=label)
+        iip3_axis.plot(pins, levels[f"iip3_{product}"], "o-", color=color, label=label)
+    for axis in (level_axis, iip3_axis):
+        axis.grid(True, linewidth=0.3)
+    level_axis.set_ylabel("Output (dBV)")
+    iip3_axis.set_ylabel("IIP3 (dBm)")
+    iip3_axis.set_xlabel("Input power a tone (dBm)")
+    level_axis.legend(fontsize=7, ncol=2)
+    iip3_axis.legend(fontsize=7)
+    level_axis.set_title(note, fontsize=8)
+    _save(figure, path)
+
+
+def compression(path, pins, gains, compression_dbm, note):
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(pins, gains, "o-", color="tab:blue", label="gain")
+    axis.axhline(gains[0] - 1, **LIMIT_STYLE, label=f"1 dB below {pins[0]:g} dBm")
+    axis.axvline(compression_dbm, color="0.4", linestyle=":", linewidth=1,
+                 label=f"1 dB point {compression_dbm:.1f} dBm")
+    axis.grid(True, linewidth=0.3)
+    axis.set_xlabel("Input power (dBm)")
+    axis.set_ylabel("Gain (dB)")
+    axis.legend(fontsize=7)
+    axis.set_title(note, fontsize=8)
+    _save(figure, path)
