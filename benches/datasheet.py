@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import datasheet_power as power
 from benches import datasheet_table as table
 from benches import records
 from benches.datasheet_table import DatasheetError
@@ -48,6 +49,12 @@ CHECK_TOLERANCE_DB = 0.01
 CODE_ROWS = {"low": "sheet_code_iip3_low", "high": "sheet_code_iip3_high"}
 HELD_ROWS = {"low": "sheet_held_iip3_low", "high": "sheet_held_iip3_high"}
 TRIM_ROWS = {"low": "sheet_iip3_low", "high": "sheet_iip3_high"}
+POWER_ROWS = {
+    "fund_low": "sheet_power_fund_low", "fund_high": "sheet_power_fund_high",
+    "im3_low": "sheet_power_im3_low", "im3_high": "sheet_power_im3_high",
+    "iip3_low": "sheet_power_iip3_low", "iip3_high": "sheet_power_iip3_high",
+}
+COMPRESSION_ROWS = {"gain": "sheet_compression_gain", "late": "sheet_compression_gain_late"}
 MODEL_SAMPLES = 20
 
 FIGURE_LINE = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
@@ -227,6 +234,7 @@ RUNS = (
     Run("model", "model_codes", (CONFIG, "model_codes", "-D", "@codes")),
     Run("model", "model_held", (CONFIG, "model_held", "--corner", ",".join(CORNERS), "--samples", MODEL_SAMPLES,
                                 "-D", "@held", "-j", JOBS)),
+    Run("compression", "compression", (CONFIG, "twotone_power", "compression", "-D", "@held", "-j", JOBS)),
 )
 PARTS = tuple(dict.fromkeys(run.part for run in RUNS))
 
@@ -331,20 +339,52 @@ def sweep_figures():
     return sweeps
 
 
-def by_code(values, rows, corner="tt"):
-    """{product: {code: value}} of rows swept over code at one corner."""
+def by_condition(values, rows, name, corner="tt"):
+    """{series: {condition value: value}} of rows swept over one condition at one corner."""
     found = table.values_by_row(values)
     result = {}
-    for product, row in rows.items():
-        result[product] = {}
+    for series, row in rows.items():
+        result[series] = {}
         for place, value in found.get(row, []):
-            code = place.condition("code")
-            if place.corner != corner or code is None or place.sample is not None:
-                raise DatasheetError(f"row {row} has a value at {place}, not at one code at {corner}")
-            if code != round(code) or int(code) in result[product]:
-                raise DatasheetError(f"row {row}: code {code} is not a code or comes twice")
-            result[product][int(code)] = value
+            swept = place.condition(name)
+            if place.corner != corner or swept is None or place.sample is not None:
+                raise DatasheetError(f"row {row} has a value at {place}, not at one {name} at {corner}")
+            if swept in result[series]:
+                raise DatasheetError(f"row {row}: {name} {swept:g} comes twice")
+            result[series][swept] = value
     return result
+
+
+def by_code(values, rows, corner="tt"):
+    """{product: {code: value}} of rows swept over code at one corner."""
+    result = {}
+    for product, swept in by_condition(values, rows, "code", corner).items():
+        if any(code != round(code) for code in swept):
+            raise DatasheetError(f"row {rows[product]}: a code is not a whole number")
+        result[product] = {int(code): value for code, value in swept.items()}
+    return result
+
+
+def swept_list(rows, name, config_path=CONFIG):
+    """The values of one condition that every row of a group sweeps, rising."""
+    config = tomllib.loads((ROOT / config_path).read_text())
+    lists = [tuple(row.get("at", {}).get(name, ())) for row in config.get("spec", [])
+             if row["name"] in rows.values()]
+    if len(lists) != len(rows) or len(set(lists)) != 1 or not lists[0]:
+        raise DatasheetError(f"rows {', '.join(rows.values())} must each sweep the same {name} values")
+    values = [float(value) for value in lists[0]]
+    if values != sorted(set(values)):
+        raise DatasheetError(f"{name} values {values} must be rising")
+    return values
+
+
+def power_series(values, rows, pins):
+    """{series: [value at each input power]} at tt, checked against the configured powers."""
+    swept = by_condition(values, rows, "pin")
+    for series, found in swept.items():
+        if sorted(found) != pins:
+            raise DatasheetError(f"row {rows[series]}: input powers {sorted(found)}, expected {pins}")
+    return {series: [found[pin] for pin in pins] for series, found in swept.items()}
 
 
 def check_codes(swept, codes, what):
@@ -415,6 +455,17 @@ def held_codes_printed(code):
             raise DatasheetError(f"the held two-tone at {corner} ran at code {printed:g}, not {code}")
 
 
+def power_codes_printed(name, bench, code, pins):
+    """Check that the runs of a power sweep ran at the code, one at each input power."""
+    logs = sorted((ROOT / run_named(name).out / "spec" / bench).glob("tt*/command.log"))
+    printed = [printed_figures(log.read_text(errors="replace"), ["held_code", "pin_dbm"]) for log in logs]
+    if wrong := [log for log, figures in zip(logs, printed) if figures["held_code"] != code]:
+        raise DatasheetError(f"{wrong[0]} ran at a code other than {code}")
+    found = sorted(figures["pin_dbm"] for figures in printed)
+    if found != pins:
+        raise DatasheetError(f"the {bench} runs printed input powers {found}, expected {pins}")
+
+
 # Documents
 
 def conditions_text(conditions):
@@ -464,11 +515,13 @@ def write(without_model=False):
     sweep_values, sweep_text = read_run("sweeps")
     code_values, code_text = read_run("iip3")
     held_values, held_text = read_run("held")
+    compression_values, compression_text = read_run("compression")
     source = table.source_words(row_values, row_text, MAIN_CONFIG)
     sweep_source = table.source_words(sweep_values, sweep_text, CONFIG)
     code_source = table.source_words(code_values, code_text, CONFIG)
     held_source = table.source_words(held_values, held_text, CONFIG)
     core_source = table.source_words(core_values, core_text, CORE_CONFIG)
+    compression_source = table.source_words(compression_values, compression_text, CONFIG)
 
     sweeps = sweep_figures()
     codes = code_list()
@@ -479,6 +532,19 @@ def write(without_model=False):
     trim_codes = at_corners(row_values, "sheet_trim_code")
     trimmed = {product: at_corners(row_values, row) for product, row in TRIM_ROWS.items()}
     held = {product: at_corners(held_values, row) for product, row in HELD_ROWS.items()}
+
+    # IIP3 against input power and the compression point, at the held code
+    power_pins = swept_list(POWER_ROWS, "pin")
+    compression_pins = swept_list(COMPRESSION_ROWS, "pin")
+    power_codes_printed("compression", "twotone_power", code, power_pins)
+    power_codes_printed("compression", "compression", code, compression_pins)
+    levels = power_series(compression_values, POWER_ROWS, power_pins)
+    im3_slopes = {product: power.slopes(power_pins, levels[f"im3_{product}"]) for product in ("low", "high")}
+    fund_slopes = {product: power.slopes(power_pins, levels[f"fund_{product}"]) for product in ("low", "high")}
+    gains = power_series(compression_values, COMPRESSION_ROWS, compression_pins)
+    compression_dbm = power.compression_point(compression_pins, gains["gain"])
+    late_dbm = power.compression_point(compression_pins, gains["late"])
+    drift = max(abs(whole - late) for whole, late in zip(gains["gain"], gains["late"]))
     if without_model:
         model, model_held = None, None
         print("datasheet: the model's figures are left open (--without-model)", flush=True)
@@ -493,7 +559,11 @@ def write(without_model=False):
     plots.s11(ROOT / FIGURES / "s11.png", sweeps, limits["s11"]["max"], note)
     plots.iip3_code(ROOT / FIGURES / "iip3_code.png", transistor, model, code,
                     f"tt, 1.2 V, 27 C, untrimmed, transistors with the {code_source}")
-    for name in ("gain_nf.png", "s11.png", "iip3_code.png"):
+    power_note = f"tt, 1.2 V, 27 C, code {code} held, {compression_source}"
+    plots.iip3_power(ROOT / FIGURES / "iip3_power.png", power_pins, levels, power_note)
+    plots.compression(ROOT / FIGURES / "compression.png", compression_pins, gains["gain"], compression_dbm,
+                      f"tt, 1.2 V, 27 C, code {code} held, one tone at 2.45 GHz, {compression_source}")
+    for name in ("gain_nf.png", "s11.png", "iip3_code.png", "iip3_power.png", "compression.png"):
         check_picture(FIGURES / name)
     if not (ROOT / LAYOUT_PICTURE).is_file():
         raise DatasheetError(f"{LAYOUT_PICTURE} is missing; run make layout-png")
@@ -517,7 +587,17 @@ def write(without_model=False):
             for swept, value in sorted(values.items()):
                 record.append(("iip3_code", f"iip3 {product} model", swept, "code", f"{value:.4f}", "dBm",
                                "model", "model_codes"))
-    write_record(RECORD, command, ["sweeps", "iip3"] + ([] if model is None else ["model_codes"]), record)
+    for series, values in levels.items():
+        unit = "dBm" if series.startswith("iip3") else "dB"
+        for pin, value in zip(power_pins, values):
+            record.append(("iip3_power", series.replace("_", " "), f"{pin:g}", "dBm", f"{value:.4f}", unit,
+                           compression_source, "compression"))
+    for series, values in gains.items():
+        for pin, value in zip(compression_pins, values):
+            record.append(("compression", "gain" if series == "gain" else "gain, last 40 ns", f"{pin:g}", "dBm",
+                           f"{value:.4f}", "dB", compression_source, "compression"))
+    write_record(RECORD, command, ["sweeps", "iip3", "compression"]
+                 + ([] if model is None else ["model_codes"]), record)
     print(f"wrote {RECORD} ({len(record)} points)", flush=True)
 
     # Fill the generated blocks of the datasheet
@@ -532,7 +612,8 @@ def write(without_model=False):
         f"    {command_text('rows')}",
         f"    {command_text('core')}",
         "",
-        f"Every figure comes from the {records.netlist_words(table.circuit_values(row_values), row_text, records.library_cells(ROOT / CONFIG))}. "
+        f"Every figure comes from the {records.netlist_words(table.circuit_values(row_values), row_text, records.library_cells(ROOT / CONFIG))}, "
+        "with the fingers of each drawn PCell merged into one instance (layout/merge_fingers.py). "
         "Each cell holds the worst value at that corner, and the status is the one that `signoff sim` printed "
         "for the row over its corners. It prints the rows of signoff/lna.toml as met on the schematic, because "
         "that configuration also simulates the other blocks from their schematics.",
@@ -543,7 +624,8 @@ def write(without_model=False):
             grouped.setdefault(conditions_text(row["at"]), []).append(row["name"])
     for words, names in grouped.items():
         listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
-        notes[-1] += f" {'Rows' if len(names) > 1 else 'Row'} {listed} run at {words} with each corner's process and supply."
+        notes[-1] += (f" {'Rows' if len(names) > 1 else 'Row'} {listed} {'run' if len(names) > 1 else 'runs'} at "
+                      f"{words} with each corner's process and supply.")
     if open_rows:
         notes += ["", "Open rows have no figure yet:", ""]
         notes += [f"- {name}: {pending[f'{config}:spec:{name}']}"
@@ -597,9 +679,41 @@ def write(without_model=False):
     else:
         iip3_block += f"The model's points come from `{command_text('model_codes')}`."
 
+    power_rows = []
+    for index, pin in enumerate(power_pins):
+        slope_cells = [figure(im3_slopes[product][index]) if index < len(power_pins) - 1 else ""
+                       for product in ("low", "high")]
+        power_rows.append((f"{pin:g}", figure(levels["fund_low"][index]), figure(levels["im3_low"][index]),
+                           slope_cells[0], figure(levels["iip3_low"][index]), figure(levels["im3_high"][index]),
+                           slope_cells[1], figure(levels["iip3_high"][index])))
+    fund_range = [min(min(values) for values in fund_slopes.values()),
+                  max(max(values) for values in fund_slopes.values())]
+    compression_rows = [(f"{pin:g}", figure(whole), figure(late))
+                        for pin, whole, late in zip(compression_pins, gains["gain"], gains["late"])]
+    compression_block = "\n".join([
+        records.markdown_table(
+            ["Input power a tone (dBm)", "f1 out (dBV)", "2f1-f2 out (dBV)", "2f1-f2 slope to the next point",
+             "IIP3, 2f1-f2 (dBm)", "2f2-f1 out (dBV)", "2f2-f1 slope to the next point", "IIP3, 2f2-f1 (dBm)"],
+            power_rows),
+        "",
+        f"The two-tones and the one-tone gains below come from `{command_text('compression')}` "
+        f"({compression_source}), one fine transient at each input power with code {code} held at tt. Output "
+        "levels are the amplitudes at rfout in dB of 1 V. Each slope is the change of the product's level over the "
+        "change of input power to the next point. Over the same steps the fundamentals rise by "
+        f"{figure(fund_range[0])} to {figure(fund_range[1])} dB a dB.",
+        "",
+        records.markdown_table(["Input power (dBm)", "Gain, 20 to 120 ns (dB)", "Gain, 80 to 120 ns (dB)"],
+                               compression_rows),
+        "",
+        f"The input 1 dB compression point at tt with code {code} held is {figure(compression_dbm, 1)} dBm of "
+        f"available power, where the gain has fallen 1 dB below its value at {compression_pins[0]:g} dBm "
+        f"(interpolated in dB between the two points around it). From the last 40 ns alone it is "
+        f"{figure(late_dbm, 1)} dBm, and the two windows differ by at most {figure(drift)} dB at any point.",
+    ])
+
     text = (ROOT / DOC).read_text()
     for name, content in (("rows", rows_block), ("linearity", linearity_block), ("sweeps", sweep_block),
-                          ("power", power_block), ("iip3", iip3_block)):
+                          ("power", power_block), ("iip3", iip3_block), ("compression", compression_block)):
         text = table.replace_block(text, name, content)
     (ROOT / DOC).write_text(text)
     print(f"wrote {DOC}", flush=True)
@@ -621,7 +735,7 @@ def main(argv=None):
                 run_part(part)
         else:
             write(without_model=args.without_model)
-    except (DatasheetError, records.RecordError) as error:
+    except (DatasheetError, records.RecordError, power.PowerError) as error:
         print(f"datasheet FAILED: {error}", flush=True)
         return 1
     return 0

@@ -163,3 +163,41 @@ def test_conditions_in_words():
     assert datasheet.conditions_text({"temp": 27}) == "27 C"
     assert datasheet.conditions_text({"temp": [-40, 85]}) == "-40 C and 85 C"
     assert datasheet.conditions_text({"vdd": 1.08, "temp": 27}) == "1.08 V, 27 C"
+
+
+def _values(row, places):
+    return [datasheet.records.Value(row, where, value, "dB", "schematic") for where, value in places]
+
+
+def test_power_series_in_the_order_of_the_powers():
+    values = _values("sheet_power_im3_low", [("tt pin=-30", -70.0), ("tt pin=-40", -100.0), ("tt pin=-35", -85.0)])
+    rows = {"im3_low": "sheet_power_im3_low"}
+    assert datasheet.power_series(values, rows, [-40.0, -35.0, -30.0]) == {"im3_low": [-100.0, -85.0, -70.0]}
+
+
+@pytest.mark.parametrize("places, complaint", [
+    ([("tt pin=-40", -100.0), ("tt pin=-35", -85.0)], "expected"),
+    ([("tt pin=-40", -100.0), ("tt pin=-35", -85.0), ("ss_hot pin=-30", -70.0)], "not at one pin"),
+    ([("tt pin=-40", -100.0), ("tt pin=-35", -85.0), ("tt", -70.0)], "not at one pin"),
+    ([("tt pin=-40", -100.0), ("tt pin=-35", -85.0), ("tt pin=-30 sample 1", -70.0)], "not at one pin"),
+])
+def test_garbled_power_series_fails(places, complaint):
+    with pytest.raises(DatasheetError, match=complaint):
+        datasheet.power_series(_values("sheet_power_im3_low", places), {"im3_low": "sheet_power_im3_low"},
+                               [-40.0, -35.0, -30.0])
+
+
+def test_power_lists_of_the_datasheet_runs():
+    pins = datasheet.swept_list(datasheet.POWER_ROWS, "pin")
+    assert pins[0] == -40 and pins[-1] == -20 and len(pins) >= 5
+    pins = datasheet.swept_list(datasheet.COMPRESSION_ROWS, "pin")
+    assert pins == sorted(pins) and len(pins) >= 5
+
+
+def test_powers_of_a_group_must_agree(tmp_path, monkeypatch):
+    config = tmp_path / "sheet.toml"
+    config.write_text('[[spec]]\nname = "sheet_compression_gain"\nfigure = "a.b"\nat = {pin = [-30, -20]}\n'
+                      '[[spec]]\nname = "sheet_compression_gain_late"\nfigure = "a.c"\nat = {pin = [-30, -25]}\n')
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(DatasheetError, match="same pin"):
+        datasheet.swept_list(datasheet.COMPRESSION_ROWS, "pin", "sheet.toml")
