@@ -58,32 +58,37 @@ and 5% more M1 current by 0.0, -0.1 and -0.3 codes. The output floor therefore
 places the nulls in the code range, and K sets M1's current for the noise figure at
 code 0.
 
-The nulls of the three processes at 1.2 V and 27 C, from the trims of the twotone
-bench (`signoff sim signoff/lna.toml twotone --corner tt,ss_hot,ff_cold`,
-schematic), and their mismatch spread are:
+The model's trim on the drawn core gives each mismatch sample's code at 1.2 V and
+27 C on the process of its corner. The figures below come from the trim codes that the
+trim bench printed for the nominal sample and for each of 20 fixed-seed samples, with
+the core extracted and its fingers merged and the other blocks as schematics (model):
+`signoff sim signoff/lna.toml trim --corner ss_hot --samples 20 -j 1` and the same with
+`--corner ff_cold`, and at tt the trim bench of `make datasheet-rows` (doc/datasheet.md),
+which runs the same 20 samples.
 
-| Process | Fitted zero (code) | Trim code | Null spread, 1 sigma (codes) | Codes free below, in sigma | Codes free above, in sigma |
-|---|---|---|---|---|---|
-| ss | 7.3 | 7 | 1.4 | 5.3 | 17 |
-| tt | 17.6 | 18 | 1.7 | 10.6 | 8.1 |
-| ff | 23.4 | 23 | 1.8 | 13.1 | 4.3 |
+| Process | Nominal code | Mean code | Sigma (codes) | Range | Clipped | Sigma free to code 0 | Sigma free to code 31 |
+|---|---|---|---|---|---|---|---|
+| ss | 7 | 7.25 | 1.65 | 3 to 9 | 0 | 4.4 | 14.4 |
+| tt | 18 | 17.80 | 2.17 | 12 to 20 | 0 | 8.2 | 6.1 |
+| ff | 24 | 23.95 | 2.16 | 18 to 26 | 0 | 11.1 | 3.3 |
 
-The spread comes from 20 mismatch samples of the startup bench at each process with
-1.2 V and 27 C (`signoff sim signoff/lna.toml startup --corner ss_hot --at vdd=1.2
---at temp=27 --samples 20`, and likewise for tt and ff_cold, schematic). At code 16
-M1's current over N x I_u x (K + code) has a sigma of 3.9%, and the output device's
-current one of 3.2%, with a correlation of 0.1 between them. Each sample's pair of
-deviations was scaled by the null sensitivities above, and the table gives the
-sigma of the resulting null shift. This is an estimate from DC currents.
+The sigma is the sample standard deviation over the 20 samples, and the free codes are
+counted from the mean. 4.4 sigma stay free below the ss spread and 3.3 sigma above the
+ff spread. The samples move the code together at every process (sample 9 lowest and
+samples 5, 10, 14 and 19 highest at each), because the same seeds draw the same
+mismatch at every process.
 
-The trim itself on 20 fixed-seed mismatch samples at each process (`make trim-spread`,
-schematic core, recorded in Trim code spread) gives trim codes with a mean of 6.65,
-16.70 and 22.55 and a sigma of 1.60, 2.11 and 2.24 codes at ss, tt and ff. That is
-4.2 sigma free below the ss mean and 3.8 sigma above the ff mean, a little wider than
-the estimate, and no sample clipped.
+The trim fits its parabola through codes 2, 15 and 28. They bracket every sample's code
+above, but 3 sigma above the ff mean reaches code 30.4, where the fit extrapolates
+beyond code 28.
 
-The trim fits its parabola through codes 2, 15 and 28, which bracket every null and
-its 3 sigma spread (codes 3.2 to 28.7).
+An earlier estimate from DC currents on the schematic (20 samples of the startup bench
+at each process, M1's current with a sigma of 3.9% and the output device's with 3.2%,
+scaled by the null sensitivities above) gave a null spread of 1.4 to 1.8 codes.
+`make trim-spread` trims from coarse transistor two-tones on the schematic core, and its
+record (Trim code spread) gives means of 6.65, 16.70 and 22.55 with a sigma of 1.60, 2.11
+and 2.24 codes. It was not rerun on the drawn core, so that record still describes the
+schematic.
 
 ## DAC structure
 
