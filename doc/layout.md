@@ -22,9 +22,11 @@ Every row holds fingers of one finger width and length. From the bottom up:
 | PMOS switches | The unit switches in device order, where the fingers of one device share their source and drain stripes |
 | PMOS unit sources | One common-centroid array for each finger size |
 
-In a unit-source array each device's fingers are placed in pairs that mirror each other
-about the array's centre, the smallest weights nearest the centre, so every weight and
-the reference share one centroid. A device with an odd count takes the centre slot,
+The script builds one common-centroid array for each finger size. In it each device's
+fingers are placed in pairs that mirror each other about the array's centre, the
+smallest weights nearest the centre, so the weights of one finger size share a centroid.
+Devices of different finger sizes, such as the input and output branches and the
+reference, sit in arrays of their own and do not share one. A device with an odd count takes the centre slot,
 which is why an array with an odd number of units has an odd number of rows and
 columns. Empty slots and both ends of every row hold dummy fingers with all terminals
 on the rail (vss for NMOS, vdd for PMOS). The unit-source arrays are at most 90 um wide.
@@ -35,10 +37,12 @@ PMOS switches, whose fingers of one device form one PCell. LVS merges the parall
 fingers and drops the shorted dummies.
 
 INPUT_ROW_FINGERS in layout/lna_core.py is the most fingers in one PCell of the input
-row. At its default of 8 each half of M1 is one PCell of 8 fingers. The kit's RF model
-counts its 40 Ohm gate-resistance offset once for each instance, so M1 drawn as more,
-smaller PCells (4 for 4 PCells of 4 fingers) has less gate resistance. The cascode row
-keeps its two halves of 8 whatever the constant is. The segments of the input and
+row. It is 4, so M1 is drawn as four PCells of four fingers, two in each half. The kit's
+RF model counts its 40 Ohm gate-resistance offset once for each instance, so M1 drawn
+as more, smaller PCells has less gate resistance. Below three fingers the model adds
+charge length, so PCells of two fingers were worse (see Design failures, "Noise figure
+on the drawn PCells"). The cascode row keeps its two halves of 8 whatever the constant
+is. The segments of the input and
 cascode rows stand 1.4 um apart (0.6 um in the other rows) to leave room for the gate
 straps.
 
@@ -98,14 +102,14 @@ it again from the script as it then stands.
 ## Results
 
 All figures below come from `signoff run signoff/lna_core.toml` on the extracted core
-(capacitance only), with the netlists as they stand in ip/.
+(capacitance only), with the netlists as they stand in ip/ and INPUT_ROW_FINGERS = 4.
 
 | Check | Result |
 |---|---|
-| Size | 128.8 um x 525.0 um, 67,847 um2 |
+| Size | 129.3 um x 527.1 um, 68,132 um2 |
 | DRC (kit's KLayout deck) | 0 errors |
-| LVS (Magic and netgen) | match |
-| Extraction | capacitance only, 3,375 fF of wiring in total, 324 devices |
+| LVS (Magic and netgen) | match, 36 devices and 15 ports |
+| Extraction | capacitance only, 3,414 fF of wiring in total, 324 devices |
 | Planted fault layout_spine_pitch | caught by LVS (vdd and vss shorted) |
 
 The core's own row compares M1's current at code 31 over code 0 with the ideal
@@ -118,18 +122,20 @@ The core's own row compares M1's current at code 31 over code 0 with the ideal
 | ff_cold | -10 to 10 | -3.15 |
 
 The extracted capacitance on the RF and bias nets, summed over every capacitor on the
-net, from the netlist of the same run:
+net, from the netlist of the same run (build/signoff/lna_core/netlists/lna_core.spice):
 
 | Net | Extracted (fF) | Former estimate (fF) |
 |---|---|---|
-| rfg | 6.8 | 10.2 |
-| rfs | 17.8 | 10.2 |
-| rfd | 15.5 | 13.6 |
-| casc | 36.1 | 3.4 |
-| vb | 278 | 25.5 |
+| rfg | 23.2 | 10.2 |
+| rfs | 31.4 | 10.2 |
+| rfd | 20.7 | 13.6 |
+| casc | 49.9 | 3.4 |
+| vb | 283 | 25.5 |
 
 casc carries most of its capacitance to rfd and rfs, from the drops that run beside
-each other between the two rows. vb is the longest spine in the block.
+each other between the two rows. The second gate bars and their Metal1 rings add to
+rfg, rfs and casc. vb is the longest spine in the block. The former estimates are the
+wire loads that the core's schematic carried before it was drawn.
 
 ## The macro with the extracted core
 
@@ -175,26 +181,35 @@ the klayout module (`$PYTHON_EXE`, as the Makefile's KLAYOUT_PYTHON). tests/test
 runs it on a made-up cell in tests/cases/merge_fingers, whose layout tests/merge_layout.py
 draws.
 
-On the layout as it is now, with the second gate bars, the script merges 57 fingers of
-11 multi-finger PCells (M1 and M2 as two PCells of 8 fingers each, the replica and its
-cascode, and five PMOS switches) and keeps the other 267 instances and all 230
-capacitors. These runs at tt, each with `--corner tt`, give the worst code of each figure:
+On the layout as it is now the script merges 57 fingers into 13 instances: M1 as four
+PCells of 4 fingers, M2 as two PCells of 8, the replica and its cascode, and five PMOS
+switches. It keeps the other 267 instances and all 231 capacitors (`make extracted`).
 
-| Netlist of the core | Gain (dB) | S11 (dB) | NF (dB) |
+## Noise figure on the drawn view
+
+The first release simulated Magic's netlist finger by finger and read 2.47 dB at tt,
+against 3.06 dB for the schematic core. With M1's fingers merged into one ng = 16
+instance, as in the schematic, the extracted core read 3.08 dB (see Design review, T6),
+so the finger split accounted for all of that difference, and the extracted
+capacitance for no more than 0.02 dB. The merged netlist now carries the PCells as drawn, and
+every figure of the macro comes from it.
+
+| View of the core | Gain tt / ss_hot / ff_cold (dB) | S11 tt / ss_hot / ff_cold (dB) | NF tt / ss_hot / ff_cold (dB) |
 |---|---|---|---|
-| Magic's, one bar, before this change | 16.81 | -15.59 | 2.47 |
-| Merged, one bar | 16.94 | -11.88 | 2.64 |
-| Merged, both bars (INPUT_ROW_FINGERS = 8) | 16.90 | -12.91 | 2.65 |
-| Merged, both bars, M1 as 4 PCells of 4 (INPUT_ROW_FINGERS = 4) | 16.91 | -13.76 | 2.53 |
+| Extracted, fingers merged into the drawn PCells | 16.01 / 12.96 / 16.47 | -20.1 / -13.3 / -14.1 | 2.75 / 3.81 / 2.13 |
+| Schematic, M1 and M2 each one PCell of 16 | 15.30 / 12.22 / 15.88 | -16.4 / -11.9 / -16.7 | 3.27 / 4.41 / 2.58 |
 
-Each row is `signoff sim signoff/lna.toml ac` and `... noise` after `make extracted`
-(the first with the configuration before the `extracted` key). INPUT_ROW_FINGERS = 4
-also passes `signoff run signoff/lna_core.toml` (DRC, LVS, extraction, bias_tracking and
-its planted fault). The figures of the Results section and of the README still come from
-the layout before this change.
+Each figure is the worst of codes 0, 16 and 31. The extracted row comes from
+`signoff sim signoff/lna.toml ac noise stability startup function --corner
+tt,ss_hot,ff_cold -j 8`, the schematic row from `signoff sim signoff/lna.toml ac noise
+--corner tt,ss_hot,ff_cold --schematic -j 2`, with the other blocks as schematics in
+both. The drawn view is quieter than the schematic because M1 is drawn as four PCells,
+which carry the 40 Ohm gate offset four times in parallel. At ss_hot and code 0, M1's
+four PCells hold 0.285 of F-1 = 1.407 on the drawn view, while the schematic's single M1
+holds 0.472 of F-1 = 1.759.
 
 The DAC's switches and NMOS mirror have a few wide fingers each, and the transient
 benches solve with KLU. The startup bench sets abstol=1e-10, because the extracted
 cascode fingers' RF model otherwise stopped it with "Timestep too small" while en was
-low; that was seen on the finger-by-finger netlist, and the transient benches have not
-been run on the merged one yet.
+low. That was seen on the finger-by-finger netlist. On the merged netlist the startup
+and function benches run through at the three corners (run named above).
