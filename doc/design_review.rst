@@ -4,7 +4,9 @@ Design review
 Before design work the plan went through a design review that worked concrete
 cases through it by reading and hand calculation, with no simulation. A second
 reading added two cases (Q1 and Q2). After the first whole circuit was built, a
-review of its netlists, benches and CI logs added S1 to S5. Each finding is listed with its fix as built
+review of its netlists, benches and CI logs added S1 to S5. After the first release
+signed off, a review of its netlists, benches, layout script, model and CI logs added
+T1 to T8. Each finding is listed with its fix as built
 and the bench, test or later part that covers it. Where a fix differs from the
 plan, the reason is given.
 
@@ -73,7 +75,7 @@ plan, the reason is given.
        floor) to pdb. With only the K units off, the trim clipped at code 31 and
        the model's IIP3 stayed at -4.60 dBm, so the fault takes both banks, which
        gives -7.53 and -10.21 dBm (doc/model.md).
-     - [[fault]] fixed_units_off on row iip3_mismatch.
+     - [[fault]] fixed_units_off, now on row trim_found (see T7).
    * - R9
      - A trim that returns only a code cannot show a 9/4 factor or a sign flip.
      - serious
@@ -174,3 +176,97 @@ plan, the reason is given.
      - none
      - stability row at every corner, and make crossings (slow and cold),
        recorded in doc/crossings.md.
+   * - T1
+     - Magic's netlist gives every finger of M1, M2 and the replica its own
+       ng = 1 instance, and the RF model counts its 40 Ohm gate offset and its
+       bulk and well resistances once per instance. The signed view therefore
+       had too little gate resistance and read NF 2.47 / 3.30 / 1.96 dB at tt /
+       ss_hot / ff_cold, against 2.64 / 3.41 / 2.15 dB with the fingers merged,
+       and S11 at ff_cold moved from -11.4 to -8.9 dB.
+     - blocks a release
+     - layout/merge_fingers.py merges the fingers of each drawn PCell into one
+       instance (ng, w and junction areas summed), grouped by position in the
+       GDS with each group's count checked, and signoff/lna.toml simulates its
+       output through the ``extracted`` key. M1 and M2 have gate bars contacted
+       at both ends, M1 is drawn as four PCells of four fingers, and Lg is
+       9.4 nH to centre the match on the merged view.
+     - rows gain, nf and s11 at every corner on the merged netlist (NF 2.75 /
+       3.81 / 2.13 dB, S11 -20.1 / -13.3 / -14.1 dB), and
+       tests/test_merge_fingers.py, in which a wrong grouping fails.
+   * - T2
+     - The output device ran without the RF model (rfmode = 0), so it lacked
+       its substrate network and most of its gate-resistance noise. With
+       rfmode = 1 NF at ss_hot rose from 3.30 to 3.72 dB.
+     - blocks a release
+     - Every device on the RF path, the output device and both replicas
+       included, has rfmode = 1. The output device is four PCells of 15 fingers
+       (Xmo0 to Xmo3), because one PCell of 60 put its 40 Ohm gate offset on rfd
+       (doc/failures.md, "Noise figure on the drawn PCells").
+     - row nf at every corner, and row missing_noise, which counts an RF
+       transistor without gate and bulk resistance noise.
+   * - T3
+     - The RF nets between the blocks carried no wire load. 34 fF on each of
+       rfc, rfg, rfs, rfd and vb alone cost 0.5 dB of gain and 0.16 dB of NF at
+       ss_hot and moved S11 by 5 dB, and the output drain had none.
+     - costs margin
+     - Every net between blocks carries a wire load from the floorplan
+       (doc/floorplan.md) at 0.17 fF/um, in ip/lna.spice and ip/lna_out.spice,
+       and M1's source lead has a 0.07 nH wire inductance (Xlws).
+     - every row, with the loads in ip/lna.spice and ip/lna_out.spice.
+   * - T4
+     - Row noise_unassigned could not fail. ngspice's total noise is the sum of
+       the sources it lists, so the unassigned part read about 1e-11 whatever
+       the device models left out, as it did with the output device's RF noise
+       missing.
+     - serious
+     - Row missing_noise replaces it. lna/noise.py reads ngspice's expanded
+       listing of the simulated netlist and counts every RF transistor without
+       non-zero gate, bulk and well resistance noise and every resistor of the
+       macro without thermal noise.
+     - row missing_noise (0 at every corner), and tests/test_noise.py, where a
+       source left out or a device that prints nothing is counted.
+   * - T5
+     - The trim does not place M1 on its sweet spot, because the output stage
+       places the null and sets the trimmed IIP3. 5% more output current moves
+       the null by 2.2 to 2.8 codes, 5% more M1 current by at most 0.3. At tt
+       the model puts M1 alone at +5.88 dBm, the cascode alone at -1.43 dBm
+       and the output device alone at -0.78 dBm (trim bench of make
+       datasheet-rows, extracted core).
+     - serious
+     - Deferred to the second version, which plans an output stage whose
+       even-order products cancel, biased apart from the code, and a DAC range
+       set by M1's null. Nothing of it is built here.
+     - row iip3_stretch, still missed (+0.30 dBm at tt), and the trim bench's
+       printed IIP3 of each device alone.
+   * - T6
+     - Some statements in the documents did not match the runs: the share of
+       the noise difference owed to the finger split, the datasheet's model
+       target marked as not run, the README's input DAC step, the centroid of
+       the DAC arrays, and the ff code spread taken from schematic transistor
+       trims.
+     - minor
+     - Each statement was regenerated and names its run. The finger split
+       accounts for all of the old difference (doc/layout.md). The input DAC
+       step is 3.9 uA over 3.9 uA x (64 + code), 1.56% at code 0 and 1.05% at
+       code 31. The weights of one finger size share a centroid. The model trim
+       on the drawn core leaves 3.3 sigma above the ff spread (doc/bias.md).
+     - no automatic check; each figure names the run that made it.
+   * - T7
+     - CI took 1840 s on 8 cores, and the model fault took 839 s of it, because
+       row iip3_mismatch reran its 20 samples.
+     - moderate
+     - The fault fixed_units_off aims at row trim_found, which the trim bench
+       prints for the nominal sample at tt. The faulted copy reads trim_found 1,
+       because its G3 rises through zero at code 0.98, in one run of about
+       2 minutes.
+     - [[fault]] fixed_units_off on row trim_found, and CI's printed duration.
+   * - T8
+     - Checked with no fault: the model held against transistor two-tones where
+       its rows judge it, and the IM3 slopes from -40 to -30 dBm a tone were
+       2.97 and 2.94 at tt and code 19.
+     - none
+     - The datasheet gives IIP3 against input power from -40 to -20 dBm a tone
+       with the IM3 slope between points, and the input 1 dB compression point,
+       at tt with the trimmed code held.
+     - benches twotone_power and compression in benches/datasheet.toml (make
+       datasheet-compression), and tests/test_datasheet_power.py.
