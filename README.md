@@ -9,7 +9,7 @@ coefficient G3 of the whole amplifier crosses zero. The trim script finds that c
 from the complex IM3 at three codes.
 
 ```
- rfin ─ Cdc ─ Lg 8.7n ─┬─ rfg ─┐                          ┌─ Ld 1.2n ─ vdd
+ rfin ─ Cdc ─ Lg 9.4n ─┬─ rfg ─┐                          ┌─ Ld 1.2n ─ vdd
         (Q 15)         │       │   lna_core               │   (Q 10)
             lna_bias   Cex     └─ M1 ─ casc ─ M2 ─ rfd ───┴─ lna_out ─ rfout ─► 150 fF ∥ 5 kΩ
      (Cdc, Cex, Rf, Cf, │      ┌─ rfs                          ▲
@@ -19,73 +19,108 @@ from the complex IM3 at three codes.
  en, trim[4:0] ─► lna_ctrl (kit standard cells) ─► dac_bn[4:0], pd, pdb
 ```
 
+M1 is drawn as four PCells of four fingers, and the output device in lna_out is four
+PCells of 15 fingers (Xmo0 to Xmo3). Every RF device has the kit's RF model
+(rfmode=1), the replicas included. The rfs lead carries a 0.07 nH wire inductance
+(Xlws) in series with Ls, and every net between the blocks carries the wire load of its
+length in the floorplan (doc/floorplan.md).
+
 ## Results
 
 Every row of the specification is met at the corners that it names, with the drawn
-core extracted (capacitance only) and the other blocks as transistors. The figures come
-from `signoff sim signoff/lna.toml BENCH --corner CORNER` runs of each bench, on the same
-benches and netlists that `make check` signs off. Gain, noise figure and S11 are the
-worst of codes 0, 16 and 31. IIP3 is measured by a transistor two-tone at the code that
-the trim returns from the model's IM3 at the corner's process with 1.2 V and 27 C, and
-then at the corner's supply.
+core extracted (capacitance only, the fingers of each drawn PCell merged into one
+instance) and the other blocks as transistors. The figures come from the run of
+`make datasheet-rows` behind doc/datasheet.md, which is
+
+    signoff sim benches/datasheet.toml ac noise twotone trim agreement startup function stability logic flow -j 5 --out build/datasheet/rows
+
+on the same benches and netlists that `make check` signs off. Gain, noise figure and
+S11 are the worst of codes 0, 16 and 31. IIP3 is measured by a transistor two-tone at
+the code that the trim returns from the model's IM3 at the corner's process with 1.2 V
+and 27 C, and then at the corner's supply.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain from the matched input voltage (dB) | at least 10 | 16.81 | 14.18 | 16.61 |
-| Noise figure (dB) | at most 4.5 | 2.47 | 3.30 | 1.96 |
-| S11, 2.40 to 2.50 GHz (dB) | at most -8 | -15.6 | -20.1 | -11.4 |
-| IIP3 after trim (dBm) | at least -3 tt, -5 corners | -1.97 | +0.18 | -1.71 |
-| Trim code | | 19 | 8 | 26 |
-| Supply power at code 31 (mW) | at most 10, tt | 8.91 | | |
-| Function, gain in a transient at code 14 (dB) | at least 10 | 19.1 | 16.3 | 19.1 |
-| Smallest mu, 0.1 to 10 GHz | at least 1 | 1.019 | 1.024 | 1.014 |
+| Gain from the matched input voltage (dB) | at least 10 | 16.01 | 12.96 | 16.46 |
+| Noise figure (dB) | at most 4.5 | 2.75 | 3.81 | 2.13 |
+| S11, 2.40 to 2.50 GHz (dB) | at most -8 | -20.1 | -13.3 | -14.1 |
+| IIP3 after trim (dBm) | at least -3 tt, -5 corners | +0.30 | +1.51 | +0.69 |
+| Trim code | | 18 | 7 | 24 |
+| Supply power at code 31 (mW) | at most 10, tt | 8.90 | | |
+| Function, gain in a transient at code 14 (dB) | at least 10 | 18.2 | 15.0 | 18.9 |
+| Smallest mu, 0.1 to 10 GHz | at least 1 | 1.018 | 1.024 | 1.014 |
 | Start-up (us) | at most 10 | 2.07 | 2.39 | 1.78 |
-| Noise figure, stretch (dB) | at most 3, tt | 2.47 (met) | | |
-| IIP3 after trim, stretch (dBm) | at least +3, tt | -1.97 (missed) | | |
+| Noise figure, stretch (dB) | at most 3, tt | 2.75 (met) | | |
+| IIP3 after trim, stretch (dBm) | at least +3, tt | +0.30 (missed) | | |
 
-The model's rows run at tt, the mismatch rows on 20 fixed-seed samples (see Model):
+The model's rows run at tt in the same run, the mismatch rows on 20 fixed-seed samples
+(see Model). They take the operating points and transfer impedances from the same
+netlists.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Model IIP3 after trim on the nominal sample, 27 C (dBm) | at least -5 | -2.19 |
-| Model IIP3 after trim over 20 samples, 27 C (dBm) | at least -5 | -2.32 worst |
-| Model IIP3 with the 27 C code held at -40 and 85 C (dBm) | at least -8 | -3.00 worst |
-| Model against transistors at code 0 (dB) | at most 2 | 1.13 |
-| Model against transistors at code 31 (dB) | at most 2 | 0.10 |
+| Model IIP3 after trim on the nominal sample, 27 C (dBm), iip3_model_typ | at least -5 | -1.53 |
+| Model IIP3 after trim over 20 samples, 27 C (dBm) | at least -5 | -1.66 worst |
+| Model IIP3 with the 27 C code held at -40 and 85 C (dBm) | at least -8 | -2.44 worst |
+| Model against transistors at code 0 (dB) | at most 2 | 1.56 |
+| Model against transistors at code 31 (dB) | at most 2 | 0.37 |
+| Model against transistors at the trimmed code (dB), model_trimmed_code | at most 2 | 1.83 |
+| Model trim on the nominal sample finds a falling G3 zero, trim_found | at most 0 | 0 |
+
+The project adds rows of its own, met in the same run (bias_tracking in
+`signoff sim signoff/lna_core.toml core_dc -j 5 --out build/datasheet/core`, on the
+extracted core alone):
+
+| Row | What | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| out_tracking | Output device current at code 31 over code 0 | at least 1.5 | 1.77 | | |
+| missing_noise | Noise sources that the device models leave out | at most 0 | 0 | 0 | 0 |
+| power_down | Isolation 200 ns after en falls (dB) | at least 30 | 78.6 | 77.2 | 80.8 |
+| bias_tracking | M1's current at code 31 over code 0 against (K + 31)/K (%) | -10 to 10 | -1.68 | -0.71 | -3.15 |
 
 The control logic's rows are met too (see Control logic): no failure and no unknown
 output in Icarus on the RTL, the flow's netlist and the SPICE netlist's cells, and the
 routed logic has 4.70 ns of setup slack, 4.26 ns of hold slack and no route violation.
+The gain to rfd is 16.02, 13.08 and 16.45 dB at tt, ss_hot and ff_cold (ac bench, worst
+code).
 
-`signoff run` prints each transistor row as "met on the schematic", because the other
-four blocks stay schematics. Its notes list lna_ctrl, lna_bias, lna_coil and lna_out as
-simulated from their SPICE netlists, so lna_core is the extracted one.
+`signoff sim` and `signoff run` print each transistor row as "met on the schematic",
+because the configuration of kind models labels every value so and the other four
+blocks stay schematics. The line "Schematic of lna_bias, lna_out, lna_coil, lna_ctrl"
+that follows the rows shows that lna_core is simulated from its `extracted` netlist,
+build/extracted/lna_core.merged.spice.
 
-The project adds rows of its own, met at the three corners in the same runs: the output
-device's current at code 31 over code 0 (out_tracking, at least 1.5, 1.77 at tt), the
-isolation in power-down (power_down, at least 30 dB, 80.6 to 85.1 dB), the model against
-the transistors at the trimmed code on both products (model_trimmed_code, at most 2 dB,
-0.47 at tt) and, in signoff/lna_core.toml, M1's current tracking over the code on the
-core alone (bias_tracking, within 10%, -0.7 to -3.2%). The gain to rfd is 16.6 dB at tt
-(ac bench, worst code).
+Row missing_noise counts the noise sources that the device models leave out. The noise
+bench writes ngspice's expanded listing of the simulated netlist, and lna/noise.py
+counts every RF transistor without non-zero gate, bulk and well resistance noise, and
+every resistor of the macro without thermal noise. A transistor is an RF transistor
+when a terminal is on rfg, rfs, casc, rfd or the output stage's gate or drain, whatever
+its rfmode. The noise bench finds 10 RF transistors and 16 macro resistors, and none
+lacks a source.
 
-Row missing_noise counts the noise sources that the device models leave out, and must be
-0 at every corner. The noise bench writes ngspice's expanded listing of the simulated
-netlist, and lna/noise.py counts every RF transistor without non-zero gate, bulk and well
-resistance noise, and every resistor of the macro without thermal noise. A transistor is
-an RF transistor when a terminal is on rfg, rfs, casc, rfd or the output stage's gate or
-drain, whatever its rfmode. The row is pending: the count is 1 at tt, because the output
-device Xmo still runs with rfmode=0. With rfmode=1 on Xmo and its replica Xmr the count
-is 0, and the noise figure at tt rises from 2.47 to 2.76 dB.
+The noise figure is worst at ss_hot and code 0, where F-1 is 1.407. Of that, the noise
+bench of the same run gives each block's share:
 
-The schematic core gives a higher noise figure, 3.06 dB at tt (`--schematic`), because
-the extracted netlist simulates M1 and M2 finger by finger (see Core layout). The
+| Source | Share of F-1 at ss_hot, code 0 |
+|---|---|
+| lna_out | 0.582 (Rl 0.195, Xmo0 to Xmo3 0.284, Rp 0.091) |
+| lna_core | 0.314 (M1's four PCells 0.285) |
+| Lg | 0.240 |
+| Ld | 0.219 |
+| lna_bias | 0.027 |
+| Ls | 0.024 |
+| rfs wire inductance | 0.002 |
+
+The schematic core gives a higher noise figure, 3.27, 4.41 and 2.58 dB at tt, ss_hot
+and ff_cold (`signoff sim signoff/lna.toml ac noise --corner tt,ss_hot,ff_cold
+--schematic`), because its M1 is one PCell of 16 fingers, which carries the RF model's
+gate offset once, while the layout draws four PCells of four (see Core layout). The
 stretch IIP3 of +3 dBm is missed: at the trimmed code a quadrature IM3 sets the IIP3
 (see Design failures, "Quadrature IM3 at the trimmed code", and the model's figures of
 each device alone in Model).
 
 doc/datasheet.md gives every row with its source, the untrimmed IIP3 beside the
-trimmed one, and the plots.
+trimmed one, IIP3 against input power with the 1 dB compression point, and the plots.
 
 ## Pins
 
@@ -109,17 +144,21 @@ reported as a sign error. Hold the code over supply and temperature.
 
 In sign-off the three IM3 values come from the model (see Model), so the twotone bench
 runs only one transistor two-tone, at the returned code. The model's trim lands on
-codes 8, 19 and 26 at ss_hot, tt and ff_cold.
+codes 7, 18 and 24 at ss_hot, tt and ff_cold.
 
 The DAC gives the input replica 3.9 uA x (64 + code) and the output replica's branch
-5.36 uA x (34 + code), so a step is 1.6 to 1.3% of the input replica's current and
-2.9 to 1.5% of the output branch's. The whole circuit's null follows the output device's
-current far more than M1's, and the output floor places the nulls of the ss, tt and ff
-processes near codes 7, 17 and 23 when the trim takes coarse transistor two-tones.
-On 20 mismatch samples at each process (`make trim-spread`, which still trims from
-transistor two-tones, schematic) the codes average 6.65, 16.70 and 22.55 with a sigma of 1.60,
-2.11 and 2.24, so 4.2 sigma stay free below the ss null and 3.8 sigma above the ff null,
-and no sample clipped (see Trim code spread).
+5.36 uA x (34 + code). A step of 3.9 uA is therefore 1.56% of the input replica's
+current at code 0 and 1.05% at code 31, and a step is 2.9 to 1.5% of the output
+branch's. The whole circuit's null follows the output device's current far more than
+M1's, so the output floor places the nulls in the code range.
+
+On 20 mismatch samples at each process the model's trim on the drawn core gives codes
+with a mean of 7.25, 17.80 and 23.95 and a sigma of 1.65, 2.17 and 2.16 at ss, tt and
+ff, so 4.4 sigma stay free below the ss spread and 3.3 sigma above the ff spread, and
+no sample clipped (`signoff sim signoff/lna.toml trim --corner ss_hot --samples 20`,
+likewise at ff_cold, and the trim bench of `make datasheet-rows` at tt; see doc/bias.md).
+`make trim-spread`, which trims from transistor two-tones on the schematic core, was not
+rerun on this view, so doc/trim_spread.md still holds the schematic's spread.
 
 ## Model
 
@@ -128,9 +167,11 @@ currents. It fits the cubic Taylor expansion of Ids(vg, vd, vs), cross terms inc
 of M1, the cascode and the output device to DC sweeps of nominal copies at each
 device's operating point in the whole circuit, and takes the transfer impedances at
 the tones, their harmonics and their beat from `.ac` of the whole circuit. Every run
-of a mismatch sample is one ngspice session. At tt it is within 1.13 dB of the
-transistor two-tones at code 0, 0.10 dB at code 31 and 0.47 dB at the trimmed code
-(`signoff sim signoff/lna.toml agreement --corner tt`, extracted core). doc/model.md
+of a mismatch sample is one ngspice session. At tt it is within 1.56 dB of the
+transistor two-tones at code 0, 0.37 dB at code 31 and 1.83 dB at the trimmed code
+(agreement bench of `make datasheet-rows`, extracted core). At the trimmed code it puts
+M1 alone at +5.88 dBm, the cascode alone at -1.43 dBm and the output device alone at
+-0.78 dBm (trim bench, same run). doc/model.md
 gives its equations, its G3 beside the transistors' and what it leaves out. Noise
 shares (lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from `.sp`
 through scikit-rf, which writes a Touchstone file of each code.
@@ -173,7 +214,7 @@ Longer runs are make targets whose results are committed beside the command:
 | `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.08 V, and passives against transistors | doc/crossings.md |
 | `make dac`, `make out-g3` | The DAC's currents and the output device's third-order null at the three corners | doc/bias.md, doc/lna_out.md |
 | `make layout-png` | The picture of the drawn core | doc/lna_core_layout.png |
-| `make datasheet` | The row benches at the three corners, gain, NF and S11 against frequency, IIP3 against code from transistors and model, and the untrimmed IIP3 at the held tt code, with the plots | doc/datasheet.md, doc/datasheet/ |
+| `make datasheet` | The row benches at the three corners, gain, NF and S11 against frequency, IIP3 against code from transistors and model, the untrimmed IIP3 at the held tt code, and IIP3 and gain against input power at tt, with the plots | doc/datasheet.md, doc/datasheet/ |
 | `make logic`, `make flow` | The control logic's Icarus benches and its OpenROAD flow | doc/logic.md |
 
 ## Files
