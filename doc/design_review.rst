@@ -60,7 +60,8 @@ plan, the reason is given.
    * - R6
      - Rg and Lg noise were understated.
      - minor
-     - Rg is 10 kOhm. Lg is 8.7 nH, sized together with the 5 pF Cdc.
+     - Rg is 20 kOhm (S2). Lg is 9.4 nH, sized together with the 5 pF Cdc and
+       centred on the merged view (T1).
      - noise bench prints f_rg and f_lg.
    * - R7
      - Start-up through Rf charges Cdc, Cex and Cgs too, and misses 10 us at
@@ -137,7 +138,7 @@ plan, the reason is given.
        code. The model carries the quadrature through the 2f and Δf
        terminations of all three devices from .ac, and the agreement bench
        compares model and transistors on both products at the trimmed code.
-     - project row model_trimmed_code (0.47 dB at tt), the agreement bench's G3
+     - project row model_trimmed_code (1.83 dB at tt), the agreement bench's G3
        table, and tests/test_model.py.
    * - S2
      - NF at ss_hot and code 0 is 5.01 dB, because the output branch tracks the

@@ -67,16 +67,18 @@ runs and the copies' sweeps).
 
 ## Agreement with the transistors
 
-The agreement bench at tt (`signoff sim signoff/lna.toml agreement --corner tt`,
-extracted core) gave these IIP3 figures. The transistor two-tones at codes 0 and 31
-use the 4 ps step, and the one at the trimmed code the 2 ps step.
+The agreement bench at tt gave these IIP3 figures in the run of `make datasheet-rows`
+(`signoff sim benches/datasheet.toml ac noise twotone trim agreement startup function
+stability logic flow -j 5 --out build/datasheet/rows`, extracted core with its fingers
+merged). The transistor two-tones at codes 0 and 31 use the 4 ps step, and the one at
+the trimmed code the 2 ps step.
 
 | Code | Product | Model (dBm) | Transistors (dBm) | Difference (dB) | Limit (dB) |
 |---|---|---|---|---|---|
-| 0 | worse of the two | -8.97 | -7.84 | 1.13 | 2 |
-| 31 | worse of the two | -4.97 | -5.07 | 0.10 | 2 |
-| 19 (trimmed) | 2f1-f2 | -2.19 | -1.97 | 0.22 | 2 |
-| 19 (trimmed) | 2f2-f1 | +0.53 | +1.00 | 0.47 | 2 |
+| 0 | worse of the two | -8.04 | -6.49 | 1.56 | 2 |
+| 31 | worse of the two | -4.44 | -4.81 | 0.37 | 2 |
+| 18 (trimmed) | 2f1-f2 | -1.53 | +0.30 | 1.83 | 2 |
+| 18 (trimmed) | 2f2-f1 | +1.55 | +1.54 | 0.00 | 2 |
 
 The same run printed G3 (A/V³ of load current per matched input voltage, in-phase
 plus j quadrature) of model and transistors side by side. The fit codes and codes 0
@@ -84,32 +86,32 @@ and 31 come from the 4 ps two-tones.
 
 | Code | Product | Model | Transistors |
 |---|---|---|---|
-| 0 | 2f1-f2 | +1.470 +0.760j | +1.083 +0.718j |
-| 0 | 2f2-f1 | +1.507 -0.189j | +1.146 -0.075j |
-| 2 | 2f1-f2 | +1.337 +0.732j | +0.989 +0.695j |
-| 2 | 2f2-f1 | +1.374 -0.151j | +1.047 -0.052j |
-| 15 | 2f1-f2 | +0.333 +0.544j | +0.176 +0.508j |
-| 15 | 2f2-f1 | +0.408 +0.147j | +0.224 +0.150j |
-| 28 | 2f1-f2 | -0.766 +0.371j | -0.819 +0.302j |
-| 28 | 2f2-f1 | -0.604 +0.485j | -0.742 +0.413j |
-| 31 | 2f1-f2 | -1.023 +0.335j | -1.062 +0.256j |
-| 31 | 2f2-f1 | -0.835 +0.566j | -0.974 +0.479j |
-| 19 | 2f1-f2 | -0.000 +0.488j | -0.118 +0.450j |
-| 19 | 2f2-f1 | +0.097 +0.248j | -0.066 +0.230j |
+| 0 | 2f1-f2 | +1.087 +0.591j | +0.776 +0.406j |
+| 0 | 2f2-f1 | +1.094 -0.107j | +0.739 -0.151j |
+| 2 | 2f1-f2 | +0.978 +0.567j | +0.692 +0.381j |
+| 2 | 2f2-f1 | +0.988 -0.080j | +0.653 -0.136j |
+| 15 | 2f1-f2 | +0.187 +0.412j | +0.015 +0.213j |
+| 15 | 2f2-f1 | +0.240 +0.124j | -0.009 +0.010j |
+| 28 | 2f1-f2 | -0.644 +0.281j | -0.755 +0.064j |
+| 28 | 2f2-f1 | -0.514 +0.347j | -0.730 +0.200j |
+| 31 | 2f1-f2 | -0.834 +0.255j | -0.936 +0.035j |
+| 31 | 2f2-f1 | -0.683 +0.399j | -0.896 +0.247j |
+| 18 | 2f1-f2 | -0.004 +0.380j | -0.162 +0.190j |
+| 18 | 2f2-f1 | +0.064 +0.175j | -0.180 +0.046j |
 
-The model carries the quadrature G3 and the difference between the two products
-that set the trimmed IIP3: at code 19 its quadrature parts are within 9% of the
-transistors'. Its in-phase G3 is too expansive at low codes (1.47 against 1.08 at
-code 0), so its null lies about one code above the transistors', which is why it
-is furthest off at code 0. With the other devices kept linear, the model puts the
-cascode M2 (-1.42 dBm) and the output device (-0.87 dBm) well below M1 (+5.71 dBm)
-at code 19.
+On the merged view the model's quadrature G3 of the lower product at the trimmed code
+is twice the transistors' (0.380 against 0.190), so the model reads the trimmed IIP3
+1.83 dB low, 0.17 dB inside row model_trimmed_code. Its in-phase G3 is still too
+expansive at low codes (1.09 against 0.78 at code 0), so its null lies above the
+transistors', which sit near code 15 where the model's G3 is still +0.19. With the
+other devices kept linear, the model puts the cascode M2 (-1.43 dBm) and the output
+device (-0.78 dBm) well below M1 (+5.88 dBm) at code 18.
 
-The trim bench over 20 mismatch samples at tt (`signoff sim signoff/lna.toml trim
---corner tt --samples 20`, extracted core) gave trimmed codes 14 to 23 and a worst
-IIP3 of -2.32 dBm at 27 C (row iip3_mismatch, at least -5 dBm). With the 27 C code
-held, the worst over both temperatures was -3.00 dBm at -40 C (row iip3_held, at
-least -8 dBm).
+The trim bench over 20 mismatch samples at tt, in the same run, gave trimmed codes 12
+to 20 and a worst IIP3 of -1.66 dBm at 27 C (row iip3_mismatch, at least -5 dBm). With
+the 27 C code held, the worst over both temperatures was -2.44 dBm at -40 C (row
+iip3_held, at least -8 dBm). On the nominal sample the model's trimmed IIP3 is
+-1.53 dBm (row iip3_model_typ, at least -5 dBm).
 
 ## Noise and S-parameters
 
