@@ -677,7 +677,7 @@ def write(without_model=False):
         iip3_block += (f"The model's points are open, because this file was written by `{command}` before "
                        f"{MODEL_BENCH} existed.")
     else:
-        iip3_block += f"The model's points come from `{command_text('model_codes')}`."
+        iip3_block += f"The model's points come from `{command_text('model_codes')}` (model)."
 
     power_rows = []
     for index, pin in enumerate(power_pins):
