@@ -268,6 +268,9 @@ plan, the reason is given.
      - none
      - The datasheet gives IIP3 against input power from -40 to -20 dBm a tone
        with the IM3 slope between points, and the input 1 dB compression point,
-       at tt with the trimmed code held.
+       at tt with the trimmed code held. On the merged view at code 18 the slopes
+       from -40 to -30 dBm are 2.5 to 2.9, the IIP3 at -40 dBm is -0.36 dBm
+       against +0.30 dBm at -30 dBm, and the compression point is -13.5 dBm
+       (make datasheet-compression, extracted core).
      - benches twotone_power and compression in benches/datasheet.toml (make
        datasheet-compression), and tests/test_datasheet_power.py.

@@ -120,7 +120,10 @@ stretch IIP3 of +3 dBm is missed: at the trimmed code a quadrature IM3 sets the 
 each device alone in Model).
 
 doc/datasheet.md gives every row with its source, the untrimmed IIP3 beside the
-trimmed one, IIP3 against input power with the 1 dB compression point, and the plots.
+trimmed one, and the plots. It also gives IIP3 against input power at tt with code 18
+held. From -40 to -30 dBm a tone the IM3 slopes are 2.5 to 2.9, and the IIP3 at -40 dBm
+is -0.36 dBm on the worse product against +0.30 dBm at -30 dBm. The input 1 dB
+compression point is -13.5 dBm (`make datasheet-compression`, extracted core).
 
 ## Pins
 
@@ -171,10 +174,10 @@ of a mismatch sample is one ngspice session. At tt it is within 1.56 dB of the
 transistor two-tones at code 0, 0.37 dB at code 31 and 1.83 dB at the trimmed code
 (agreement bench of `make datasheet-rows`, extracted core). At the trimmed code it puts
 M1 alone at +5.88 dBm, the cascode alone at -1.43 dBm and the output device alone at
--0.78 dBm (trim bench, same run). doc/model.md
-gives its equations, its G3 beside the transistors' and what it leaves out. Noise
-shares (lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from `.sp`
-through scikit-rf, which writes a Touchstone file of each code.
+-0.78 dBm (trim bench, same run). doc/model.md gives its equations, its G3 beside the
+transistors' and what it leaves out. Noise shares (lna/noise.py) come from `.noise`,
+and S-parameters (lna/sparam.py) from `.sp` through scikit-rf, which writes a
+Touchstone file of each code.
 
 ## Control logic
 
