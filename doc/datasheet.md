@@ -119,8 +119,9 @@ All figures are IIP3 in dBm. The trimmed columns come from `signoff sim benches/
 
 At the trimmed code the in-phase G3 is zero, and a quadrature IM3 sets the IIP3 (see
 Design failures, "Quadrature IM3 at the trimmed code"). The model puts most of it in
-the cascode and the output device (doc/model.md). The sweet spot is therefore shallow, as the plot of IIP3 against code below shows, and the
-+3 dBm stretch goal is not reached.
+the cascode and the output device (doc/model.md). The sweet spot is therefore shallow,
+as the plot of IIP3 against code below shows, and the +3 dBm stretch goal is not
+reached.
 
 ## Linearity against input power
 
