@@ -168,3 +168,20 @@ def test_sample_rows_take_the_typical_corner(config):
     assert table.row_corners(rows["gain"], config) == CORNERS
     with pytest.raises(DatasheetError, match="no corner tt"):
         table.row_corners(rows["iip3_mismatch"], table.Config("lna", ("ss_hot",), config.rows, ()))
+
+
+def test_every_row_of_the_sign_off_has_a_source_and_corners():
+    print("checking the source and corners of every row in signoff/lna.toml")
+    config = table.load_config("signoff/lna.toml")
+    rows = {row["name"]: row for row in config.rows}
+    assert "noise_unassigned" not in rows
+    for name in ("missing_noise", "trim_found", "iip3_model_typ"):
+        assert name in rows
+    for row in config.rows:
+        bench = row["figure"].split(".")[0]
+        assert table.row_source(bench, "extracted core"), row["name"]
+        assert table.row_corners(row, config), row["name"]
+    assert table.row_source("trim", "extracted core") == "model, extracted core"
+    assert table.row_source("noise", "extracted core") == "extracted core"
+    assert table.row_corners(rows["missing_noise"], config) == CORNERS
+    assert table.row_corners(rows["trim_found"], config) == ("tt",)
