@@ -93,12 +93,12 @@ plan, the reason is given.
    * - R11
      - The trim range missed the fast corner with mismatch.
      - serious
-     - Two-tone trims of the whole circuit put the null about 22% lower at ss
-       than at tt (typical null near code 12). K is 34 units of 3.25 uA, so codes
-       0 to 31 span about 0.74 to 1.41 of the tt null in steps of 2.2%. The trim
-       lands at codes 3, 12 and 18 at ss_hot, tt and ff_cold.
-     - twotone bench prints the code at each corner. The make target that records
-       the spread over 20 mismatch samples is not built yet.
+     - The input branch now has K = 64 units of 3.9 uA, and the model trim on the
+       drawn core lands at codes 7, 18 and 24 at ss_hot, tt and ff_cold. Over 20
+       mismatch samples at each process no code clipped (doc/bias.md).
+     - twotone bench prints the code at each corner. The trim bench's samples give
+       the model's spread, and `make trim-spread` records the spread of transistor
+       trims on the schematic core.
    * - R12
      - Fourteen fine two-tones do not fit CI on two cores.
      - serious
