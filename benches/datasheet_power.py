@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -103,12 +102,7 @@ def compression_point(pins, gains, drop_db=COMPRESSION_DB):
 
 
 def two_tone_deck(header, code, pin_dbm, name):
-    text = bench.deck_text(header, code, STEP, name)
-    amplitude = f"{emf_amplitude(pin_dbm):.6g}"
-    lines = [line for line in text.splitlines() if line.startswith("Vtone")]
-    if len(lines) != 2 or any(" sin(0 20m " not in line for line in lines):
-        raise RuntimeError("the two-tone deck has no pair of 20 mV tone sources")
-    return text.replace(" sin(0 20m ", f" sin(0 {amplitude} ")
+    return bench.deck_text(header, code, STEP, name, amplitude=f"{emf_amplitude(pin_dbm):.6g}")
 
 
 def one_tone_deck(header, code, pin_dbm, name):
@@ -118,16 +112,6 @@ def one_tone_deck(header, code, pin_dbm, name):
         raise RuntimeError("the two-tone deck has no load section to replace")
     return head + ONE_TONE_BODY.format(amplitude=f"{emf_amplitude(pin_dbm):.6g}", frequency=f"{TONE:g}",
                                        step=STEP, stop=STOP, name=name)
-
-
-def run_deck(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "Timestep too small" in result.stdout + result.stderr:
-        raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
-    return folder / f"{name}.txt"
 
 
 def pin_value(text):
@@ -161,7 +145,7 @@ def main(argv=None):
 
     # Two tones at 2.43 and 2.47 GHz
     if args.tones == 2:
-        path = run_deck(folder, name, two_tone_deck(header, code, pin_dbm, name))
+        path = bench.run_deck(folder, name, two_tone_deck(header, code, pin_dbm, name))
         measurement = twotone.measure_file(path, names=["src", "rfout"], pin_dbm=pin_dbm)
         bench.log(f"IIP3 {measurement.iip3_dbm:.2f} dBm, IM3 {measurement.im3_low_dbc:.1f} dBc")
         for figure_name in ("iip3_low_dbm", "iip3_high_dbm", "p_fund_low_db", "p_fund_high_db", "p_im3_low_db",
@@ -170,7 +154,7 @@ def main(argv=None):
 
     # One tone at 2.45 GHz, over the whole window and its last 40 ns
     else:
-        path = run_deck(folder, name, one_tone_deck(header, code, pin_dbm, name))
+        path = bench.run_deck(folder, name, one_tone_deck(header, code, pin_dbm, name))
         waves = twotone.read_wrdata(path, ["src", "rfout"])
         gain = gain_db(*waves["src"], *waves["rfout"])
         late = gain_db(*waves["src"], *waves["rfout"], start=LATE_WINDOW[0], length=LATE_WINDOW[1])

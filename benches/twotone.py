@@ -34,8 +34,8 @@ Ven en_s 0 {{vdd}}
 Ren en_s en 1k
 
 * Two tones behind 50 Ohm
-Vtone1 src tone2 dc 0 sin(0 20m 2.43g)
-Vtone2 tone2 0 dc 0 sin(0 20m 2.47g)
+Vtone1 src tone2 dc 0 sin(0 {amplitude} 2.43g)
+Vtone2 tone2 0 dc 0 sin(0 {amplitude} 2.47g)
 Rsrc src rfin 50
 
 .control
@@ -52,7 +52,7 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def deck_text(header, code, step, name):
+def deck_text(header, code, step, name, amplitude="20m"):
     netlist = os.environ["SIGNOFF_NETLIST"]
     top = strip_includes((ROOT / "ip" / "lna.spice").read_text())
     fixture = strip_includes((ROOT / "benches" / "fixture.spice").read_text())
@@ -65,7 +65,7 @@ def deck_text(header, code, step, name):
         f".include {netlist}",
         top,
         fixture,
-        BODY.format(step=step, name=name),
+        BODY.format(step=step, name=name, amplitude=amplitude),
     ])
 
 
@@ -78,14 +78,20 @@ def trim_header(header):
     return text
 
 
-def simulate(folder, header, code, step, name):
+def run_deck(folder, name, text):
+    """Run one deck in batch mode and return the file that its wrdata wrote."""
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(header, code, step, name))
+    deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "Timestep too small" in result.stdout + result.stderr:
         raise RuntimeError(f"ngspice failed on {deck}; see {name}.log")
-    measurement = twotone.measure_file(folder / f"{name}.txt", names=["src", "rfout"])
+    return folder / f"{name}.txt"
+
+
+def simulate(folder, header, code, step, name):
+    path = run_deck(folder, name, deck_text(header, code, step, name))
+    measurement = twotone.measure_file(path, names=["src", "rfout"])
     log(f"{name}: IIP3 {measurement.iip3_dbm:.2f} dBm, IM3 {measurement.im3_low_dbc:.1f} dBc")
     return measurement
 
