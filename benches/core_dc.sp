@@ -27,11 +27,13 @@ Rg vb rfg 10k
 Vrfs rfs 0 0
 Vrfd rfd 0 {vdd}
 
-* Output bias into a diode load
-Vvbo vbo vbo_load 0
-Xload vbo_load vbo_load 0 0 sg13_lv_nmos w=3u l=0.13u ng=3 rfmode=1
+* Output pair bias into a diode of each kind
+Vvbn vbn vbn_load 0
+Xload_vbn vbn_load vbn_load 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+Vvbp vbp_load vbp 0
+Xload_vbp vbp_load vbp_load vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 rfmode=1
 
-Xcore rfg rfs rfd vb vbo iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_core
+Xcore rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_core
 
 .options method=gear reltol=1e-4
 
@@ -43,22 +45,26 @@ alterparam code = 0
 reset
 op
 let drain = -i(vrfd)*1e3
-let branch = i(vvbo)*1e6
+let sourced = i(vvbn)*1e6
+let sunk = i(vvbp)*1e6
 set drain0 = "$&drain"
 echo "m1_code0_ma = $&drain"
-echo "vbo_code0_ua = $&branch"
+echo "vbn_code0_ua = $&sourced"
+echo "vbp_code0_ua = $&sunk"
 
 * code 31
 alterparam code = 31
 reset
 op
 let drain = -i(vrfd)*1e3
-let branch = i(vvbo)*1e6
+let sourced = i(vvbn)*1e6
+let sunk = i(vvbp)*1e6
 echo "m1_code31_ma = $&drain"
-echo "vbo_code31_ua = $&branch"
+echo "vbn_code31_ua = $&sourced"
+echo "vbp_code31_ua = $&sunk"
 
-* M1's current from code 0 to 31 against the DAC's step count, K = 64 fixed units
-let k_units = 64
+* M1's current from code 0 to 31 against the DAC's step count, K = 36 fixed units
+let k_units = 36
 let tracking = 100*(drain/$drain0/((k_units+31)/k_units) - 1)
 echo "tracking_error_pct = $&tracking"
 .endc

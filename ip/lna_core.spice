@@ -1,11 +1,11 @@
 * LNA core
 .include lna_dac.spice
 
-.subckt lna_core rfg rfs rfd vb vbo iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
+.subckt lna_core rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
 
 * Input device and cascode
-* 96 um puts the in-phase G3 null of the degenerated stage near 2.4 mA at
-* 27 C, about 25 uA/um. The RF model's substrate resistance grows with the
+* 96 um puts the in-phase G3 null of the degenerated stage near 2.6 mA at
+* tt and 27 C, about 27 uA/um. The RF model's substrate resistance grows with the
 * finger count, so 16 fingers of 6 um gave 0.9 dB less noise than 96 of 1 um.
 XM1 casc rfg rfs vss sg13_lv_nmos w=96u l=0.13u ng=16 rfmode=1
 * Cascode as wide as M1 so its source node stays low-impedance at 2.45 GHz
@@ -19,5 +19,5 @@ XMr vbc vb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 XMrc vb vdd vbc vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 
 * Bias current DAC
-Xdac iref vb vbo dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_dac
+Xdac iref vb vbn vbp dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_dac
 .ends lna_core

@@ -1,6 +1,6 @@
 * LNA bias current DAC
 
-.subckt lna_dac iref irep vbo dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
+.subckt lna_dac iref irep vbn vbp dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
 
 * reference input, 20 uA in from the pin
 xmn_refc iref iref nref vss sg13_lv_nmos w=192u l=1u ng=6 $ self-cascode top, wide and long so the bottom drain sits near 0.23 V
@@ -16,36 +16,29 @@ xmp_refsw pref pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ copies the drop of th
 xmp_ref gref gref pref vdd sg13_lv_pmos w=64u l=4u ng=8 $ unit finger 8u/4u, weak inversion for headroom, long for output resistance
 xmp_off gref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pulls the unit gates to vdd in power-down
 
-* input replica current, one 9.6u finger of 3.9 uA a step
+* input replica current, one 16u finger of 6.5 uA a step, two reference units
 * Each switch has few wide fingers, because the extracted core simulates every finger
 * as its own device and the switches carry only DC.
-xms_ik  nik pd      vdd vdd sg13_lv_pmos w=76.8u l=0.13u ng=8  $ 1.2u for each 3.9 uA unit keeps the drop near 10 mV, as in the reference
-xms_i0  ni0 dac_bn0 vdd vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ same density as the fixed switch
-xms_i1  ni1 dac_bn1 vdd vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1  $ same density as the fixed switch
-xms_i2  ni2 dac_bn2 vdd vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1  $ same density as the fixed switch
-xms_i3  ni3 dac_bn3 vdd vdd sg13_lv_pmos w=9.6u  l=0.13u ng=1  $ same density as the fixed switch
-xms_i4  ni4 dac_bn4 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=2  $ same density as the fixed switch
-xmp_ik  irep gref nik vdd sg13_lv_pmos w=614.4u l=4u ng=64 $ K = 64 steps of 3.9 uA, set for M1's noise at code 0
-xmp_i0  irep gref ni0 vdd sg13_lv_pmos w=9.6u   l=4u ng=1  $ weight 1
-xmp_i1  irep gref ni1 vdd sg13_lv_pmos w=19.2u  l=4u ng=2  $ weight 2
-xmp_i2  irep gref ni2 vdd sg13_lv_pmos w=38.4u  l=4u ng=4  $ weight 4
-xmp_i3  irep gref ni3 vdd sg13_lv_pmos w=76.8u  l=4u ng=8  $ weight 8
-xmp_i4  irep gref ni4 vdd sg13_lv_pmos w=153.6u l=4u ng=16 $ weight 16
+xms_ik  nik pd      vdd vdd sg13_lv_pmos w=72u  l=0.13u ng=8  $ 2u for each 6.5 uA unit keeps the drop near 10 mV, as in the reference
+xms_i0  ni0 dac_bn0 vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ same density as the fixed switch
+xms_i1  ni1 dac_bn1 vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ same density as the fixed switch
+xms_i2  ni2 dac_bn2 vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=1  $ same density as the fixed switch
+xms_i3  ni3 dac_bn3 vdd vdd sg13_lv_pmos w=16u  l=0.13u ng=2  $ same density as the fixed switch
+xms_i4  ni4 dac_bn4 vdd vdd sg13_lv_pmos w=32u  l=0.13u ng=4  $ same density as the fixed switch
+xmp_ik  irep gref nik vdd sg13_lv_pmos w=576u l=4u ng=36 $ K = 36, the 1.86:1 span puts M1's null inside codes 0 to 31 at ss and ff with 3 sigma to spare
+xmp_i0  irep gref ni0 vdd sg13_lv_pmos w=16u  l=4u ng=1  $ weight 1
+xmp_i1  irep gref ni1 vdd sg13_lv_pmos w=32u  l=4u ng=2  $ weight 2
+xmp_i2  irep gref ni2 vdd sg13_lv_pmos w=64u  l=4u ng=4  $ weight 4
+xmp_i3  irep gref ni3 vdd sg13_lv_pmos w=128u l=4u ng=8  $ weight 8
+xmp_i4  irep gref ni4 vdd sg13_lv_pmos w=256u l=4u ng=16 $ weight 16
 
-* output stage bias current, a floor of 34 steps and one 13.2u finger of 5.36 uA a step
-* The floor places the whole circuit's G3 null in the code range, because the null
-* follows the output device's current far more than M1's.
-xms_ok  nok pd      vdd vdd sg13_lv_pmos w=56.1u  l=0.13u ng=6  $ 1.65u for each 5.36 uA unit, the same drop as the input switches
-xms_o0  no0 dac_bn0 vdd vdd sg13_lv_pmos w=1.65u  l=0.13u ng=1  $ same density as the fixed switch
-xms_o1  no1 dac_bn1 vdd vdd sg13_lv_pmos w=3.3u   l=0.13u ng=1  $ same density as the fixed switch
-xms_o2  no2 dac_bn2 vdd vdd sg13_lv_pmos w=6.6u   l=0.13u ng=1  $ same density as the fixed switch
-xms_o3  no3 dac_bn3 vdd vdd sg13_lv_pmos w=13.2u  l=0.13u ng=2  $ same density as the fixed switch
-xms_o4  no4 dac_bn4 vdd vdd sg13_lv_pmos w=26.4u  l=0.13u ng=3  $ same density as the fixed switch
-xmp_ok  vbo gref nok vdd sg13_lv_pmos w=448.8u l=4u ng=34 $ floor of 34 steps of 5.36 uA
-xmp_o0  vbo gref no0 vdd sg13_lv_pmos w=13.2u  l=4u ng=1  $ weight 1
-xmp_o1  vbo gref no1 vdd sg13_lv_pmos w=26.4u  l=4u ng=2  $ weight 2
-xmp_o2  vbo gref no2 vdd sg13_lv_pmos w=52.8u  l=4u ng=4  $ weight 4
-xmp_o3  vbo gref no3 vdd sg13_lv_pmos w=105.6u l=4u ng=8  $ weight 8
-xmp_o4  vbo gref no4 vdd sg13_lv_pmos w=211.2u l=4u ng=16 $ weight 16
+* NMOS replica of the output pair, 32 reference units, apart from the code
+xms_bn  nbn pd vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4  $ 1u for each 3.25 uA unit, as in the reference
+xmp_bn  vbn gref nbn vdd sg13_lv_pmos w=256u l=4u ng=32 $ 32 units of the reference, 104 uA
+
+* PMOS replica of the output pair, 16 fingers of the NMOS reference, apart from the code
+xmn_bpsw vbp pdb nbpc vss sg13_lv_nmos w=8u l=0.13u ng=4 $ opens in power-down, a few mV drop at 104 uA
+xmn_bpc nbpc iref nbp vss sg13_lv_nmos w=1024u l=1u ng=32 $ self-cascode as in the mirror, holds the sink's drain at the reference drain voltage
+xmn_bp  nbp iref vss vss sg13_lv_nmos w=64u l=4u ng=16 $ 16 fingers of the reference's 6.5 uA, 104 uA
 
 .ends lna_dac
