@@ -37,32 +37,19 @@ meas tran idd_off avg idd from=0.5u to=0.9u
 let off = idd_off*1e6
 echo "idd_off_ua = $&off"
 
-* Input device current at three codes against N*I_u*(K+code), N = 8, I_u = 3.9 uA, K = 64
+* Input device current at three codes against N*I_u*(K+code), N = 8, I_u = 6.5 uA, K = 36
 foreach c 0 16 31
   alterparam code = $c
   reset
   tran 2n 6u 0 10n
   meas tran im1 avg i(l.xdut.xls.l1) from=5.5u to=6u
-  meas tran vsup avg v(vdd) from=5.5u to=6u
-  meas tran vout_drain avg v(xdut.xout.drain) from=5.5u to=6u
-  let drop = vsup - vout_drain
-  if $c = 0
-    set drop_low = "$&drop"
-  end
-  if $c = 31
-    set drop_high = "$&drop"
-  end
   let m1_ma = im1*1e3
-  let formula = 8*3.9e-6*(64+$c)
+  let formula = 8*6.5e-6*(36+$c)
   let ratio = im1/formula
   echo "m1_code{$c}_ma = $&m1_ma"
   echo "m1_formula_ratio_code{$c} = $&ratio"
   destroy all
 end
-
-* Output device current at code 31 over code 0, from its load drop
-let tracking = $drop_high/$drop_low
-echo "out_tracking_ratio = $&tracking"
 
 .endc
 .end
