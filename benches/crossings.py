@@ -25,7 +25,8 @@ ROW_TITLES = {
 }
 BLOCK_FIGURES = (
     ("DAC and mirror cascode", "dac_dc", "dac_irep_code31", "Input replica current at code 31 (uA)"),
-    ("DAC and mirror cascode", "dac_dc", "dac_vbo_code31", "Output-stage bias current at code 31 (uA)"),
+    ("DAC and mirror cascode", "dac_dc", "dac_vbn_code31", "Output pair's NMOS bias current at code 31 (uA)"),
+    ("DAC and mirror cascode", "dac_dc", "dac_vbp_code31", "Output pair's PMOS bias current at code 31 (uA)"),
     ("Bias filter and start-up", "startup", "startup", "Start-up (us)"),
     ("Bias filter and start-up", "startup", "m1_ratio_code31", "M1 current at code 31 over the startup bench's DAC formula"),
     ("Core and output stage", "ac", "gain_rfd", "Gain to rfd, worst code (dB)"),
