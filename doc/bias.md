@@ -1,108 +1,151 @@
 # Bias currents
 
 The 20 uA reference at pin iref sets every bias current through the DAC (lna_dac in
-ip/lna_dac.spice). The input replica receives I_u x (K + code) with I_u = 3.9 uA and
-K = 64. The output replica's branch (vbo) receives 5.36 uA x (34 + code) from the
-same switches, a fixed floor of 34 steps with one step a code. M1 carries about 8
-times the replica current. The output device carries 11.6 to 13.2 times its replica's
-share of vbo after the 27 kOhm bleed, more than the finger ratio of 10, because it
-runs at a higher V_DS than the diode-connected replica.
+ip/lna_dac.spice). The input replica receives I_u x (K + code) with I_u = 6.5 uA and
+K = 36, so the span from code 0 to code 31 is 67/36 = 1.86:1. M1 carries about N = 8
+times the replica current, from about 1.85 mA at code 0 to 3.3 mA at code 31 in the
+macro. The trim code moves only M1. The output pair gets two fixed branches, apart
+from the code: vbn sources 104 uA into the pair's NMOS replica and vbp sinks 104 uA
+from its PMOS replica. Every branch is off while en is low.
 
 The input replica (two of M1's fingers) sits under a copy of two of the cascode's
 fingers, and its gate is taken from the copy's drain. Its drain then follows M1's
-drain, vdd less a cascode V_GS, so M1 runs no more than 3.1% under N x I_rep at 1.08 V as well
-(startup bench, m1_formula_ratio 0.984, 0.975 and 0.969 at ss_hot and codes 0, 16
-and 31).
+drain, vdd less a cascode V_GS, at 1.08 V as well (see Design failures, "Replica V_DS
+at the low supply").
 
-## Branch currents at tt
+## M1's null and the trim range
 
-The table comes from a transient of the whole macro at 1.2 V and 27 C, 5 us after en
-rises, with no RF. It was run once as a scratch copy of the startup bench with
-zero-volt probes in the sources of the replicas, the output device and the bleed,
-and M1's current read from the source coil (schematic, outside CI).
+The trim must land on the in-phase G3 null of the degenerated core, M1 with its
+cascode. You find that null on transistors from the core's own drain current, so that
+the output stage does not enter. The figures below come from scratch copies of the
+deck that the twotone bench builds (`signoff sim signoff/lna.toml twotone --corner
+tt`), with a 0 V probe in the core's rfd lead and the probe's current written beside
+v(rfd). Each is a two-tone at -30 dBm a tone with the 4 ps step, at 1.2 V and 27 C on
+the corner's process and passives, on the extracted core with merged fingers. G3 is
+taken on the fundamental's phase (lna.trim.complex_g3), and the null is the zero of a
+parabola through three codes. The scratch decks are not kept in the project.
 
-| Branch | Code 0 (mA) | Code 14 (mA) | Code 31 (mA) |
+On the first release's DAC (codes 0, 16 and 31, M1 from 2.0 to 3.0 mA) the core's
+null lies at these currents:
+
+| Process | M1 at the null, 2f1-f2 (mA) | M1 at the null, 2f2-f1 (mA) |
+|---|---|---|
+| ss | 2.13 | 2.15 |
+| tt | 2.64 | 2.60 |
+| ff | 3.01 | 2.91 |
+
+The ff null sits 1.41 times the ss null. The replica-to-M1 ratio has a sigma of about
+3.9% with the two-finger replica, so the input branch needs 1.41 x 1.117/0.883 = 1.79:1
+to reach both with 3 sigma to spare. K = 36 gives 1.86:1, and the 6.5 uA unit (two of
+the reference's units) places the tt null mid-range. A four-finger replica would lower
+the sigma to about 3.1% and the span needed to 1.70:1, which would raise M1's current
+at code 0 by about 2% at the same spare. It was not taken, because it doubles the
+replica current, about 0.43 mA more at code 31.
+
+The same decks on the new DAC give the null codes below, with M1's current at each
+code read from the source coil:
+
+| Process | Codes run | M1 at those codes (mA) | Null code, 2f1-f2 | Null code, 2f2-f1 | M1 at the null (mA) |
+|---|---|---|---|---|---|
+| ss | 1, 6, 12 | 1.909, 2.148, 2.433 | 5.5 | 5.9 | 2.13 |
+| tt | 8, 15, 22 | 2.292, 2.622, 2.950 | 15.1 | 14.6 | 2.63 |
+| ff | 14, 21, 28 | 2.655, 2.980, 3.304 | 21.3 | 19.0 | 2.99 |
+
+These decks carried the first release's output stage with its bias from an ideal
+source of 5.36 uA x (34 + code), since the output pair is not in place yet. The core's
+drain current hardly depends on the output stage.
+
+A sample whose replica ratio is 14.1% high still finds the ss null at code 0, and one
+whose ratio is 13.0% low finds the ff null at code 31, so 3.6 and 3.3 sigma stay free
+at the two ends. At 3 sigma the null codes run from about 0.9 (ss) to 29.9 (ff). The
+core's in-phase G3 (2f1-f2) falls by 0.018 A/V^3 a code at the tt null, from +0.151 at
+code 8 to -0.100 at code 22, against 0.010 A/V^3 a code at the null (code 20) on the
+first release's DAC, so the trim has about 1.7 times the authority over the same error
+in G3.
+
+## Core currents
+
+The core's own row, bias_tracking, runs benches/core_dc.sp on the extracted core, with
+rfs at ground, rfd at vdd, both output branches into diodes and iref at 20 uA. The
+figures come from `signoff run signoff/lna_core.toml`.
+
+| Figure | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|
-| M1 and cascode | 2.018 | 2.425 | 2.918 |
-| Input replica and its cascode | 0.250 | 0.304 | 0.371 |
-| Output device | 2.116 | 2.872 | 3.750 |
-| Output replica and bleed (vbo) | 0.181 | 0.255 | 0.345 |
-| DAC reference and logic (remainder) | 0.026 | 0.026 | 0.026 |
-| Supply total | 4.591 | 5.883 | 7.410 |
+| M1 at code 0 (mA) | 1.930 | 1.873 | 2.032 |
+| M1 at code 31 (mA) | 3.499 | 3.448 | 3.601 |
+| bias_tracking (%) | -2.55 | -1.10 | -4.81 |
+| vbn at codes 0 and 31 (uA) | 104.8 | 103.8 | 105.7 |
+| vbp at codes 0 and 31 (uA) | 104.7 | 104.3 | 105.0 |
 
-At code 31 the supply power is 8.89 mW (row power, `signoff sim signoff/lna.toml
-startup --corner tt`, schematic).
+In the macro M1 carries 3 to 5% less than in this bench, because the source coil's
+series resistance (1.5 Ohm in the coil model) degenerates it, more so at the higher
+codes. A scratch copy of the startup bench (new core, the first release's output stage
+on an ideal bias) gave 1.867, 2.626 and 3.334 mA at tt and codes 0, 16 and 31, and
+1.817, 2.586 and 3.299 mA at ss_hot. That is 0.997 to 0.957 and 0.970 to 0.947 of
+N x I_u x (K + code), of which 1.6% is the DAC's own error (below).
 
 ## DAC output currents
 
-The figures come from benches/dac_dc.sp, run at the three corners by `make dac` (schematic),
-which loads irep and vbo with NMOS diodes of the replicas' sizes and steps the code.
-The ideal irep values are 249.6, 312.0 and 370.5 uA, and the ideal vbo values 268.1
-and 348.6 uA.
+The figures come from benches/dac_dc.sp, run at the three corners by `make dac`
+(schematic), which loads irep with the replica's two fingers, vbn with an NMOS diode
+and vbp with a PMOS diode to vdd, and steps the code. The ideal irep values are 234.0,
+338.0 and 435.5 uA, and the ideal vbn and vbp values 104 uA.
 
-| Figure (uA) | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
+| Figure | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|
-| irep at code 0 | 250.0 | 247.8 | 252.0 |
-| irep at code 16 | 312.3 | 309.5 | 314.8 |
-| irep at code 31 | 370.7 | 367.3 | 373.6 |
-| vbo at code 16 | 265.8 | 263.6 | 267.4 |
-| vbo at code 31 | 345.2 | 342.3 | 347.4 |
-| Supply with en low | 0.0037 | 0.0122 | 0.0044 |
+| irep at code 0 (uA) | 230.4 | 229.0 | 231.3 |
+| irep at code 16 (uA) | 332.5 | 330.4 | 333.9 |
+| irep at code 31 (uA) | 428.1 | 425.2 | 429.9 |
+| vbn at codes 0 and 31 (uA) | 104.8 | 103.8 | 105.7 |
+| vbp at codes 0 and 31 (uA) | 104.7 | 104.3 | 105.0 |
+| vbp's voltage at code 16 (V) | 0.622 | 0.462 | 0.777 |
+| Supply at code 31 (uA) | 663.8 | 659.3 | 666.9 |
+| Supply with en low (uA) | 0.0032 | 0.0095 | 0.0036 |
 
-## Trim range and mismatch
+irep runs 1.5 to 1.7% under its ideal and vbn 0.8% over it, so a 16 um unit finger
+gives about 2.3% less than two of the reference's 8 um fingers. At the slow and cold
+crossing (ss, 1.08 V, -40 C) vbp still sinks 104.1 uA with its node at 0.41 V
+(`signoff sim benches/crossings.toml dac_dc --corner ss_cold`). The DAC draws 659 to
+667 uA at code 31, against 737 and 748 uA at ss_hot and ff_cold with the first
+release's code-following output branch (same bench), while M1 carries about 0.4 mA
+more at code 31.
 
-The whole circuit's in-phase G3 null follows the output device's current far more
-than M1's. In scratch copies of the twotone deck with one replica narrowed by 5%,
-5% more output current moves the null by -2.2, -2.6 and -2.8 codes at ss, tt and ff,
-and 5% more M1 current by 0.0, -0.1 and -0.3 codes. The output floor therefore
-places the nulls in the code range, and K sets M1's current for the noise figure at
-code 0.
+## Noise at the bottom code
 
-The model's trim on the drawn core gives each mismatch sample's code at 1.2 V and
-27 C on the process of its corner. The figures below come from the trim codes that the
-trim bench printed for the nominal sample and for each of 20 fixed-seed samples, with
-the core extracted and its fingers merged and the other blocks as schematics (model):
-`signoff sim signoff/lna.toml trim --corner ss_hot --samples 20 -j 1` and the same with
-`--corner ff_cold`, and at tt the trim bench of `make datasheet-rows` (doc/datasheet.md),
-which runs the same 20 samples.
+Less current at code 0 raises the noise figure at ss_hot and code 0, the binding row.
+A scratch copy of the noise bench at ss_hot, with the first release's output stage on
+its former bias, gave 3.93 dB with the new core (M1 at 1.817 mA) against 3.81 dB with
+the first release's core (M1 at 1.963 mA). The noise bench has not been run with the
+output pair.
 
-| Process | Nominal code | Mean code | Sigma (codes) | Range | Clipped | Sigma free to code 0 | Sigma free to code 31 |
-|---|---|---|---|---|---|---|---|
-| ss | 7 | 7.25 | 1.65 | 3 to 9 | 0 | 4.4 | 14.4 |
-| tt | 18 | 17.80 | 2.17 | 12 to 20 | 0 | 8.2 | 6.1 |
-| ff | 24 | 23.95 | 2.16 | 18 to 26 | 0 | 11.1 | 3.3 |
+## Mismatch
 
-The sigma is the sample standard deviation over the 20 samples, and the free codes are
-counted from the mean. 4.4 sigma stay free below the ss spread and 3.3 sigma above the
-ff spread. The samples move the code together at every process (sample 9 lowest and
-samples 5, 10, 14 and 19 highest at each), because the same seeds draw the same
-mismatch at every process.
-
-The trim fits its parabola through codes 2, 15 and 28. They bracket every sample's code
-above, but 3 sigma above the ff mean reaches code 30.4, where the fit extrapolates
-beyond code 28.
-
-An earlier estimate from DC currents on the schematic (20 samples of the startup bench
-at each process, M1's current with a sigma of 3.9% and the output device's with 3.2%,
-scaled by the null sensitivities above) gave a null spread of 1.4 to 1.8 codes.
-`make trim-spread` trims from coarse transistor two-tones on the schematic core, and its
-record (Trim code spread) gives means of 6.65, 16.70 and 22.55 with a sigma of 1.60, 2.11
-and 2.24 codes. It was not rerun on the drawn core, so that record still describes the
-schematic.
+The model's trim over 20 samples has not been run on the new DAC, because its null is
+the whole circuit's and takes the output pair. The trim's fit codes must bracket the
+null at every process. Codes 2, 15 and 28 bracket the nominal nulls above (5.5, 15.1
+and 21.3), and codes 0, 15 and 30 also bracket their 3 sigma spread. The record of
+`make trim-spread` (Trim code spread) still describes the first release's schematic.
 
 ## DAC structure
 
 The reference current enters a self-cascoded NMOS diode and is mirrored 4:3 into a
 PMOS reference of eight unit fingers (8 um by 4 um, 3.25 uA each). The 4/3 ratio also
-makes up for the current that the source's 1 MOhm takes from the pin. The input
-branch is built of 9.6 um by 4 um fingers of 3.9 uA and the output branch of 13.2 um
-by 4 um fingers of 5.36 uA, from the same gate line. Each weight is one PMOS device
-of several fingers with its own PMOS switch on the vdd side, at the same width per
-microamp as the reference's switch. The fixed units (64 input fingers and the 34 of
-the output floor) are switched by pd, and bit i by dac_bn[i]. The reference branch
-carries the same kind of switch, so the switch drop cancels. While en is low, pdb
-cuts the NMOS leg of the reference and pulls the PMOS gate line to vdd, and only
-leakage remains. The iref pin stays sunk by its NMOS diode.
+makes up for the current that the source's 1 MOhm takes from the pin. The input branch
+is built of 16 um by 4 um fingers of 6.5 uA, and vbn of 32 fingers of the reference's
+own size, all from the same gate line. Each weight is one PMOS device of several
+fingers with its own PMOS switch on the vdd side, at the same width per microamp as
+the reference's switch. The K = 36 fixed units and vbn are switched by pd, and bit i
+by dac_bn[i]. The reference branch carries the same kind of switch, so the switch drop
+cancels.
+
+vbp is a sink of 16 fingers of the NMOS reference's own size (4 um by 4 um, 6.5 uA
+each) under a self-cascode of 32 fingers of 32 um by 1 um, in the ratio of the
+reference's, so the sink's bottom drain sits at the reference's. An NMOS switch on pdb
+sits between the self-cascode and the vbp pin.
+
+While en is low, pdb cuts the NMOS leg of the PMOS reference and pulls the PMOS gate
+line to vdd, pd opens the PMOS switches, and pdb opens the vbp switch, so only leakage
+remains. The iref pin stays sunk by its NMOS diode.
 
 The control logic (lna_ctrl, ip/lna_ctrl.spice) is one sg13g2_inv_1, two sg13g2_inv_2
 (for pdb and pd) and five sg13g2_nand2_1 that gate each trim bit with en.

@@ -230,3 +230,16 @@ with a sign error, and a crash is not a catch. The trim bench now prints trim_fa
 for a sign error or a clipped code, and row trim_found holds it to 0 at the nominal tt
 sample. The faulted copy fails it (`signoff sim signoff/lna.toml trim --corner tt
 --samples 0`, extracted core with merged fingers), in one run of about 2 minutes.
+
+## M1's null read from the rfd voltage
+
+M1's own null was first read from the in-phase G3 of v(rfd), in scratch copies of the
+twotone deck (first release's DAC at codes 0, 16 and 31, extracted core, 4 ps step, 1.2 V
+and 27 C). That put the tt null at 2.82 mA on the lower product, and the upper product's
+in-phase G3 did not cross zero between 2.06 and 2.95 mA. The output stage adds its own
+IM3 to rfd, through its input and its gate-drain capacitance. With its devices replaced
+by a linear 150 fF capacitor, the lower product's G3 of v(rfd) at tt and code 16 moved
+from +10.8 + 0.5j to +6.9 - 8.1j V/V^3. A 0 V probe in the core's rfd lead gives the
+core's drain current, which the output stage hardly reaches, and its in-phase G3 puts the
+tt null at 2.64 mA on the lower product and 2.60 mA on the upper. The DAC is sized on
+the probe's figures (see Bias currents).

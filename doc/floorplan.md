@@ -20,7 +20,7 @@ every net between blocks, taken from the lengths below at 0.17 fF/um with the ki
   | 58x58 | | Rg |<----+            v                          |  output stage   |
   +-------+ +----+     |  +----------------------+             +-------^--------+
                 vb 100 um |      lna_core        |                     | gate 40 um
-                       +--|  129 x 525 um        |   rfd 150 um  +-----+----+ +------+
+                       +--|  120 x 432 um        |   rfd 150 um  +-----+----+ +------+
                           |  DAC and replica     |-------------->|   Cc     | |  Ct  |
                           |  M2 (cascode row)    |       |       |  37x37   | | 47x47|
                  +-----+  |  M1 (input row)      |       |       +----------+ +------+
@@ -52,7 +52,7 @@ output stage is placed between Ld and the rfout pad, with Ct and Cc on rfd besid
 | gate (lna_out) | Cc and Rb to the output gates | 40 | 6.8 | Xwgate |
 | drain (lna_out) | the output drains to Rl and Cb | 60 | 10.2 | Xwdrain |
 | rfout | Cb to the pad | 50 | 8.5 | Xwrfout |
-| vbo | the DAC to the output replica | 200 | 34.0 | Xwvbo |
+| vbn, vbp | the DAC to the output pair's replicas | 200 each | 34.0 each | Xwvbn, Xwvbp |
 | pd, pdb | the logic across the macro | 300 each | 51.0 each | Xwpd, Xwpdb |
 | dac_bn0 to dac_bn4 | the logic to the DAC | 150 each | 25.5 each | Xwbn0 to Xwbn4 |
 

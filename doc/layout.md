@@ -18,22 +18,34 @@ Every row holds fingers of one finger width and length. From the bottom up:
 |---|---|
 | Input row | M1 split in two halves with the replica's fingers between them, each half drawn as PCells of at most INPUT_ROW_FINGERS fingers, and a dummy finger at each end |
 | Cascode row | M2 split the same way, mirrored over the input row, with any device whose gate is on vdd at its centre |
-| NMOS reference | A common-centroid array for each finger size of the mirror from iref and its cascodes, and a row for the cut switch |
+| NMOS reference | A common-centroid array for each finger size of the mirror from iref, the vbp sink and their self-cascodes, and a row for the two NMOS switches |
 | PMOS switches | The unit switches in device order, where the fingers of one device share their source and drain stripes |
 | PMOS unit sources | One common-centroid array for each finger size |
+
+The DAC's arrays hold these devices:
+
+| Array | Finger | Devices and fingers | Rows x columns |
+|---|---|---|---|
+| NMOS self-cascodes | 32 um by 1 um | xmn_refc 6, xmn_mirc 8, xmn_bpc 32 | 2 x 23 |
+| NMOS reference | 4 um by 4 um | xmn_ref 3, xmn_mir 4, xmn_bp 16 | 3 x 9 |
+| PMOS reference and vbn | 8 um by 4 um | xmp_ref 8, xmp_bn 32 | 3 x 14 |
+| Input branch | 16 um by 4 um | xmp_i0 to xmp_i4 (1 to 16), xmp_ik 36 | 5 x 15 |
+
+The vbp sink copies the NMOS reference, so it shares that array's centroid, and vbn
+shares the PMOS reference's.
 
 The script builds one common-centroid array for each finger size. In it each device's
 fingers are placed in pairs that mirror each other about the array's centre, the
 smallest weights nearest the centre, so the weights of one finger size share a centroid.
-Devices of different finger sizes, such as the input and output branches and the
-reference, sit in arrays of their own and do not share one. A device with an odd count takes the centre slot,
+Devices of different finger sizes, such as the input branch and the PMOS reference,
+sit in arrays of their own and do not share one. A device with an odd count takes the centre slot,
 which is why an array with an odd number of units has an odd number of rows and
 columns. Empty slots and both ends of every row hold dummy fingers with all terminals
 on the rail (vss for NMOS, vdd for PMOS). The unit-source arrays are at most 90 um wide.
 
 M1, M2 and the replica are multi-finger PCells, in which neighbouring fingers share a
 source or drain stripe. Every other device is drawn as single-finger PCells, but for the
-PMOS switches, whose fingers of one device form one PCell. LVS merges the parallel
+switches, whose fingers of one device form one PCell. LVS merges the parallel
 fingers and drops the shorted dummies.
 
 INPUT_ROW_FINGERS in layout/lna_core.py is the most fingers in one PCell of the input
@@ -74,7 +86,7 @@ works. rfg, rfs, rfd and casc get 1 um tracks and sit next to their devices. The
 get 0.8 um tracks and every other net 0.4 um.
 
 Every port is labelled on metal in the top cell: on its Metal3 spine, or on its
-Metal2 track when it has no spine (rfg, rfs and rfd).
+Metal2 track when it has no spine (rfg, rfs, rfd and vbp).
 
 ## Building and checking
 
@@ -82,21 +94,22 @@ You need KLayout with the kit's PCells and `signoff`. Draw the core:
 
     make layout
 
-This writes build/layout/lna_core.gds in about 3 s. `make extracted` draws the core,
+This writes build/layout/lna_core.gds in about 5 s. `make extracted` draws the core,
 extracts it (`signoff extract signoff/lna_core.toml lna_core`) and merges its fingers
-(below) into build/extracted/lna_core.merged.spice in about 10 s; `make tt`, `make check`
+(below) into build/extracted/lna_core.merged.spice in about 12 s; `make tt`, `make check`
 and every target that simulates the macro build it first. `make layout-png` redraws the
 picture. Run DRC, LVS, extraction, the core's own row and its planted fault:
 
     signoff run signoff/lna_core.toml
 
-The whole run takes about 15 s. While you change the script,
+The whole run takes about 45 s, most of it DRC. While you change the script,
 `signoff extract signoff/lna_core.toml lna_core` runs LVS and writes the extracted
 netlist in a few seconds.
 
 After a resize in ip/, run `make layout` and `signoff run signoff/lna_core.toml`
 again. The deck benches/core_dc.sp holds K, the fixed unit count of the replica's
-DAC branch, and must follow it. If the planted fault's patch no longer applies, make
+DAC branch, and the startup bench's formula lines hold K and the unit current, and both
+must follow them. If the planted fault's patch no longer applies, make
 it again from the script as it then stands.
 
 ## Results
@@ -106,20 +119,20 @@ All figures below come from `signoff run signoff/lna_core.toml` on the extracted
 
 | Check | Result |
 |---|---|
-| Size | 129.3 um x 527.1 um, 68,132 um2 |
+| Size | 119.7 um x 431.9 um, 51,682 um2 |
 | DRC (kit's KLayout deck) | 0 errors |
-| LVS (Magic and netgen) | match, 36 devices and 15 ports |
-| Extraction | capacitance only, 3,414 fF of wiring in total, 324 devices |
-| Planted fault layout_spine_pitch | caught by LVS (vdd and vss shorted) |
+| LVS (Magic and netgen) | match, 29 devices and 16 ports |
+| Extraction | capacitance only, 2,877 fF of wiring in total, 296 devices |
+| Planted fault layout_spine_pitch | caught by LVS (iref, vdd and vss shorted) |
 
 The core's own row compares M1's current at code 31 over code 0 with the ideal
 (K + 31)/K, with iref at 20 uA, rfs at ground and rfd at vdd.
 
 | Corner | Limit (%) | Extracted (%) |
 |---|---|---|
-| tt | -10 to 10 | -1.68 |
-| ss_hot | -10 to 10 | -0.71 |
-| ff_cold | -10 to 10 | -3.15 |
+| tt | -10 to 10 | -2.55 |
+| ss_hot | -10 to 10 | -1.10 |
+| ff_cold | -10 to 10 | -4.81 |
 
 The extracted capacitance on the RF and bias nets, summed over every capacitor on the
 net, from the netlist of the same run (build/signoff/lna_core/netlists/lna_core.spice):
@@ -130,12 +143,16 @@ net, from the netlist of the same run (build/signoff/lna_core/netlists/lna_core.
 | rfs | 31.4 | 10.2 |
 | rfd | 20.7 | 13.6 |
 | casc | 49.9 | 3.4 |
-| vb | 283 | 25.5 |
+| vb | 272 | 25.5 |
+| vbn | 82.6 | none |
+| vbp | 1.7 | none |
 
 casc carries most of its capacitance to rfd and rfs, from the drops that run beside
 each other between the two rows. The second gate bars and their Metal1 rings add to
-rfg, rfs and casc. vb is the longest spine in the block. The former estimates are the
-wire loads that the core's schematic carried before it was drawn.
+rfg, rfs and casc. vb is the longest spine in the block. vbp reaches only the row of the
+NMOS switches, so it has no spine, and its pin sits on its Metal2 track there. The
+former estimates are the wire loads that the core's schematic carried before it was
+drawn.
 
 ## The macro with the extracted core
 
@@ -181,9 +198,10 @@ the klayout module (`$PYTHON_EXE`, as the Makefile's KLAYOUT_PYTHON). tests/test
 runs it on a made-up cell in tests/cases/merge_fingers, whose layout tests/merge_layout.py
 draws.
 
-On the layout as it is now the script merges 57 fingers into 13 instances: M1 as four
-PCells of 4 fingers, M2 as two PCells of 8, the replica and its cascode, and five PMOS
-switches. It keeps the other 267 instances and all 231 capacitors (`make extracted`).
+On the layout as it is now the script merges 58 fingers into 13 instances: M1 as four
+PCells of 4 fingers, M2 as two PCells of 8, the replica and its cascode, four PMOS
+switches and the NMOS switch of vbp. It keeps the other 238 instances and all 182
+capacitors (`make extracted`).
 
 ## Noise figure on the drawn view
 
@@ -207,6 +225,11 @@ both. The drawn view is quieter than the schematic because M1 is drawn as four P
 which carry the 40 Ohm gate offset four times in parallel. At ss_hot and code 0, M1's
 four PCells hold 0.285 of F-1 = 1.407 on the drawn view, while the schematic's single M1
 holds 0.472 of F-1 = 1.759.
+
+The figures of this section were taken with the first release's DAC (K = 64 units of
+3.9 uA) and output stage. The input and cascode rows are drawn as before, but the
+macro benches have not been rerun with the widened DAC, because they need the output
+pair (see Bias currents, "Noise at the bottom code").
 
 The DAC's switches and NMOS mirror have a few wide fingers each, and the transient
 benches solve with KLU. The startup bench sets abstol=1e-10, because the extracted
