@@ -34,6 +34,8 @@ foreach c 0 16 31
   meas ac s11_c max s11 from=2.4g to=2.5g
   echo "gain_db_code$c = $&gain_c"
   echo "gain_rfd_db_code$c = $&rfd_c"
+  let stage_c = gain_c - rfd_c
+  echo "stage_gain_db_code$c = $&stage_c"
   echo "s11_db_code$c = $&s11_c"
   if gain_c < $gain_worst
     set gain_worst = "$&gain_c"

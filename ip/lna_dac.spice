@@ -32,13 +32,13 @@ xmp_i2  irep gref ni2 vdd sg13_lv_pmos w=64u  l=4u ng=4  $ weight 4
 xmp_i3  irep gref ni3 vdd sg13_lv_pmos w=128u l=4u ng=8  $ weight 8
 xmp_i4  irep gref ni4 vdd sg13_lv_pmos w=256u l=4u ng=16 $ weight 16
 
-* NMOS replica of the output pair, 32 reference units, apart from the code
-xms_bn  nbn pd vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4  $ 1u for each 3.25 uA unit, as in the reference
-xmp_bn  vbn gref nbn vdd sg13_lv_pmos w=256u l=4u ng=32 $ 32 units of the reference, 104 uA
+* NMOS replica of the output pair, 28 reference units, apart from the code
+xms_bn  nbn pd vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4  $ 1u for each 3.25 uA unit, as in the reference
+xmp_bn  vbn gref nbn vdd sg13_lv_pmos w=224u l=4u ng=28 $ 28 units of the reference, 91 uA
 
-* PMOS replica of the output pair, 16 fingers of the NMOS reference, apart from the code
-xmn_bpsw vbp pdb nbpc vss sg13_lv_nmos w=8u l=0.13u ng=4 $ opens in power-down, a few mV drop at 104 uA
-xmn_bpc nbpc iref nbp vss sg13_lv_nmos w=1024u l=1u ng=32 $ self-cascode as in the mirror, holds the sink's drain at the reference drain voltage
-xmn_bp  nbp iref vss vss sg13_lv_nmos w=64u l=4u ng=16 $ 16 fingers of the reference's 6.5 uA, 104 uA
+* PMOS replica of the output pair, 14 fingers of the NMOS reference, apart from the code
+xmn_bpsw vbp pdb nbpc vss sg13_lv_nmos w=8u l=0.13u ng=4 $ opens in power-down, a few mV drop at 91 uA
+xmn_bpc nbpc iref nbp vss sg13_lv_nmos w=896u l=1u ng=28 $ self-cascode as in the mirror, holds the sink's drain at the reference drain voltage
+xmn_bp  nbp iref vss vss sg13_lv_nmos w=56u l=4u ng=14 $ 14 fingers of the reference's 6.5 uA, 91 uA
 
 .ends lna_dac

@@ -1,33 +1,50 @@
 * LNA output stage
-.subckt lna_out rfd rfout vbo vdd vss
+.subckt lna_out rfd rfout vbn vbp vdd vss
 
-* trim the rfd tank
-Xrp rfd vdd vss rppd w=4u l=6u b=0            ; 406 Ohm, with the 1.2 nH coil's loss gives |Z(rfd)| near 130 Ohm
-Xct rfd vdd cap_cmim w=47u l=47u              ; 3.3 pF, tunes rfd to 2.45 GHz with Ld. The large C keeps rfd near -j10 Ohm at 2f,
-*                                               so M1's second harmonic mixes less into the output device
+* rfd tank
+Xrp rfd vdd vss rppd w=4u l=6u b=0            ; 406 Ohm, lowers the gain to rfd where the pair's IM3 is referred to the input
+Xct rfd vdd cap_cmim w=47u l=47u              ; 3.3 pF with Ld. The pair's input capacitance tunes rfd near 2.3 GHz, which
+*                                               keeps the gain to rfd about 1 dB under its peak, because the pair's IM3 grows
+*                                               with the square of that gain
 
-* couple rfd to the output gate
-Xcc rfd gate cap_cmim w=37u l=37u             ; 2 pF, large against the gate so the coupling loses little
+* couple rfd to each gate
+Xccn rfd gate_n cap_cmim w=37u l=37u          ; 2 pF, large against the NMOS gates
+Xccp rfd gate_p cap_cmim w=37u l=37u          ; 2 pF, large against the PMOS gates
 
-* common-source output device and load
-* 60 x 2 um, 3.1 mA at 26 uA/um near the tt code, below its own Gm3 null (53 uA/um). Its
-* expansive g3 there offsets the compression that the drain swing adds. A wider device had
-* more g2 and more quadrature IM3 from M1's second harmonic on rfd. Four PCells of 15
-* fingers, because the RF model adds its 40 Ohm gate offset once for each instance, and one
-* 60-finger PCell put 40 Ohm of gate resistance and its noise on rfd.
-Xmo0 drain gate vss vss sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-Xmo1 drain gate vss vss sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-Xmo2 drain gate vss vss sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-Xmo3 drain gate vss vss sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
-Xrl vdd drain vss rppd w=8u l=1.5u b=0        ; 57 Ohm, little drain swing. A lower load flattens G3 against the code.
-Xcb drain rfout cap_cmim w=45u l=45u          ; 3 pF, large against the 150 fF mixer gate and lossy enough below 1 GHz to keep mu above 1
+* complementary pair, drains joined
+* The NMOS and PMOS share about 0.9 mA, so their second-order currents cancel at the
+* drain and the f2-f1 and f1+f2 products no longer mix back through the drain's
+* capacitance. The current puts the pair's own in-phase G3, gate and drain swing
+* together, near zero at tt. The pair's G3 changes by about 3 per V^2 at rfd for a
+* doubling of its current, so keep its bias ratios exact.
+Xmn0 out gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1   ; 40 um in two PCells, about 23 uA/um
+Xmn1 out gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+Xmp0 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1   ; 200 um in ten PCells, about 4.6 uA/um.
+Xmp1 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1   ; A narrower PMOS made more quadrature IM3
+Xmp2 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+Xmp3 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+Xmp4 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+Xmp5 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+Xmp6 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+Xmp7 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+Xmp8 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
+Xmp9 out gate_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 
-* bias replica
-Xmr vbo vbo vss vss sg13_lv_nmos w=12u l=0.13u ng=6 rfmode=1   ; six fingers of the output device, ratio 10
-Xrs vbo vss vss rppd w=0.5u l=52u b=0         ; 27 kOhm, bleeds about 22 uA, holds the gate low when off
-Xrb vbo gate vss rppd w=0.5u l=20u b=0        ; 10 kOhm, keeps the bias node off the RF gate
+* drain load, holds the stage's gain near 1.7
+Xrd out rdc vss rppd w=4u l=1.8u b=0          ; about 140 Ohm with its contacts
+Xcd rdc vss cap_cmim w=52u l=52u              ; 4 pF, blocks DC so the pair alone sets its drain voltage
+
+* output DC block
+Xcb out rfout cap_cmim w=45u l=45u            ; 3 pF, large against the 150 fF mixer gate
+
+* bias replicas, each 1/10 of its device, fed from the DAC apart from the code
+Xmrn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1        ; 91 uA from vbn
+Xrbn vbn gate_n vss rppd w=0.5u l=20u b=0                           ; 10 kOhm, keeps the replica's noise off the gate
+Xmrp vbp vbp vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1      ; 91 uA into vbp
+Xrbp vbp gate_p vss rppd w=0.5u l=20u b=0                           ; 10 kOhm
 
 * estimated wire loads, 0.17 fF/um
-Xwgate gate vss cparasitic c=6.8f             ; Cc and Rb to the four gates, 40 um
-Xwdrain drain vss cparasitic c=10.2f          ; the four drains to Rl and Cb, 60 um
+Xwgn gate_n vss cparasitic c=6.8f             ; Ccn and Rbn to the two NMOS gates, 40 um
+Xwgp gate_p vss cparasitic c=17f              ; Ccp and Rbp to the ten PMOS gates, 100 um
+Xwout out vss cparasitic c=17f                ; the twelve drains to Rd and Cb, 100 um
 .ends lna_out

@@ -21,7 +21,8 @@ LISTING_FILE = "devices.txt"
 # A transistor is an RF transistor when one of its terminals is on the signal path below,
 # whatever model or rfmode it has. The nets come from the netlist alone, so a device that
 # prints no noise is still judged, and the set is the same at every code and corner.
-RF_NETS = {"xdut.rfg", "xdut.rfs", "xdut.xcore.casc", "xdut.rfd", "xdut.xout.gate", "xdut.xout.drain"}
+RF_NETS = {"xdut.rfg", "xdut.rfs", "xdut.xcore.casc", "xdut.rfd", "xdut.xout.gate_n", "xdut.xout.gate_p",
+           "xdut.xout.out"}
 
 # Model types of the kit's OSDI devices
 TRANSISTOR_MODELS = ("psp103va", "pspnqs103va")
