@@ -27,11 +27,11 @@ Rg vb rfg 10k
 Vrfs rfs 0 0
 Vrfd rfd 0 {vdd}
 
-* Output pair bias into a diode of each kind
+* Output pair bias into its two replicas
 Vvbn vbn vbn_load 0
 Xload_vbn vbn_load vbn_load 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 Vvbp vbp_load vbp 0
-Xload_vbp vbp_load vbp_load vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 rfmode=1
+Xload_vbp vbp_load vbp_load vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 
 Xcore rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_core
 

@@ -30,15 +30,17 @@ rref iref 0 1meg
 xctrl en trim0 trim1 trim2 trim3 trim4 dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_ctrl
 xdac iref irep vbn vbp dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_dac
 
-* replica diode loads with ammeters, the input replica's two fingers and a diode of each kind for the output pair
+* replica diode loads with ammeters, the input replica's two fingers and the output pair's two replicas
 virep irep irep_load 0
 xload_irep irep_load irep_load 0 0 sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 vvbn vbn vbn_load 0
 xload_vbn vbn_load vbn_load 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 vvbp vbp_load vbp 0
-xload_vbp vbp_load vbp_load vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5 rfmode=1
+xload_vbp vbp_load vbp_load vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 
-.options method=gear reltol=1e-4
+* A tight abstol keeps the transient from stalling at ff_cold when en falls and vbp's
+* switch opens.
+.options method=gear reltol=1e-4 abstol=1e-10
 
 .control
 tran 10n 80u

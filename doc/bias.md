@@ -5,7 +5,7 @@ ip/lna_dac.spice). The input replica receives I_u x (K + code) with I_u = 6.5 uA
 K = 36, so the span from code 0 to code 31 is 67/36 = 1.86:1. M1 carries about N = 8
 times the replica current, from about 1.85 mA at code 0 to 3.3 mA at code 31 in the
 macro. The trim code moves only M1. The output pair gets two fixed branches, apart
-from the code: vbn sources 104 uA into the pair's NMOS replica and vbp sinks 104 uA
+from the code: vbn sources 91 uA into the pair's NMOS replica and vbp sinks 91 uA
 from its PMOS replica. Every branch is off while en is low.
 
 The input replica (two of M1's fingers) sits under a copy of two of the cascode's
@@ -51,62 +51,72 @@ code read from the source coil:
 | tt | 8, 15, 22 | 2.292, 2.622, 2.950 | 15.1 | 14.6 | 2.63 |
 | ff | 14, 21, 28 | 2.655, 2.980, 3.304 | 21.3 | 19.0 | 2.99 |
 
-These decks carried the first release's output stage with its bias from an ideal
-source of 5.36 uA x (34 + code), since the output pair is not in place yet. The core's
-drain current hardly depends on the output stage.
+These decks carried the first release's output stage, with its bias from an ideal
+source of 5.36 uA x (34 + code). A sample whose replica ratio is 14.1% high still
+finds the ss null at code 0, and one whose ratio is 13.0% low finds the ff null at code
+31, so 3.6 and 3.3 sigma stay free at the two ends.
 
-A sample whose replica ratio is 14.1% high still finds the ss null at code 0, and one
-whose ratio is 13.0% low finds the ff null at code 31, so 3.6 and 3.3 sigma stay free
-at the two ends. At 3 sigma the null codes run from about 0.9 (ss) to 29.9 (ff). The
-core's in-phase G3 (2f1-f2) falls by 0.018 A/V^3 a code at the tt null, from +0.151 at
-code 8 to -0.100 at code 22, against 0.010 A/V^3 a code at the null (code 20) on the
-first release's DAC, so the trim has about 1.7 times the authority over the same error
-in G3.
+The core's in-phase G3 (2f1-f2) falls by 0.018 A/V^3 a code at the tt null, from
++0.151 at code 8 to -0.100 at code 22, against 0.010 A/V^3 a code at the null (code
+20) on the first release's DAC, so the trim has about 1.7 times the authority over the
+same error in G3.
+
+With the output pair in its place, one deck a process at codes 15, 6 and 21 gave the
+core an in-phase G3 of +0.011, -0.005 and -0.017 A/V^3 at tt, ss and ff (2f1-f2). With
+the slope of each process that puts the null codes at 15.6, 5.8 and 19.9, so the pair
+moves the core's null by 1.4 codes at most, and 3.8 sigma stay free at each end. At
+3 sigma the null codes then run from about 1.1 (ss) to 28.3 (ff).
 
 ## Core currents
 
 The core's own row, bias_tracking, runs benches/core_dc.sp on the extracted core, with
-rfs at ground, rfd at vdd, both output branches into diodes and iref at 20 uA. The
-figures come from `signoff run signoff/lna_core.toml`.
+rfs at ground, rfd at vdd, both output branches into copies of the pair's replicas and
+iref at 20 uA. The figures come from `signoff run signoff/lna_core.toml`.
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|
 | M1 at code 0 (mA) | 1.930 | 1.873 | 2.032 |
 | M1 at code 31 (mA) | 3.499 | 3.448 | 3.601 |
 | bias_tracking (%) | -2.55 | -1.10 | -4.81 |
-| vbn at codes 0 and 31 (uA) | 104.8 | 103.8 | 105.7 |
-| vbp at codes 0 and 31 (uA) | 104.7 | 104.3 | 105.0 |
+| vbn at codes 0 and 31 (uA) | 91.7 | 90.9 | 92.5 |
+| vbp at codes 0 and 31 (uA) | 91.6 | 91.3 | 91.9 |
 
 In the macro M1 carries 3 to 5% less than in this bench, because the source coil's
 series resistance (1.5 Ohm in the coil model) degenerates it, more so at the higher
-codes. A scratch copy of the startup bench (new core, the first release's output stage
-on an ideal bias) gave 1.867, 2.626 and 3.334 mA at tt and codes 0, 16 and 31, and
-1.817, 2.586 and 3.299 mA at ss_hot. That is 0.997 to 0.957 and 0.970 to 0.947 of
-N x I_u x (K + code), of which 1.6% is the DAC's own error (below).
+codes. The startup bench gives M1's current at codes 0, 16 and 31 against
+N x I_u x (K + code), of which 1.6% is the DAC's own error (below), and the output
+pair's current, which stays within 0.01% of its code-0 value (`signoff sim
+signoff/lna.toml noise startup --corner tt,ss_hot,ff_cold`, extracted core):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| M1 at codes 0, 16, 31 (mA) | 1.867, 2.626, 3.334 | 1.817, 2.586, 3.299 | 1.960, 2.718, 3.417 |
+| Against the formula | 0.997, 0.971, 0.957 | 0.970, 0.956, 0.947 | 1.047, 1.005, 0.981 |
+| Output pair at every code (mA) | 0.941 | 0.883 | 0.996 |
 
 ## DAC output currents
 
 The figures come from benches/dac_dc.sp, run at the three corners by `make dac`
 (schematic), which loads irep with the replica's two fingers, vbn with an NMOS diode
-and vbp with a PMOS diode to vdd, and steps the code. The ideal irep values are 234.0,
-338.0 and 435.5 uA, and the ideal vbn and vbp values 104 uA.
+and vbp with a copy of the pair's PMOS replica, and steps the code. The ideal irep
+values are 234.0, 338.0 and 435.5 uA, and the ideal vbn and vbp values 91 uA.
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|
 | irep at code 0 (uA) | 230.4 | 229.0 | 231.3 |
 | irep at code 16 (uA) | 332.5 | 330.4 | 333.9 |
 | irep at code 31 (uA) | 428.1 | 425.2 | 429.9 |
-| vbn at codes 0 and 31 (uA) | 104.8 | 103.8 | 105.7 |
-| vbp at codes 0 and 31 (uA) | 104.7 | 104.3 | 105.0 |
-| vbp's voltage at code 16 (V) | 0.622 | 0.462 | 0.777 |
-| Supply at code 31 (uA) | 663.8 | 659.3 | 666.9 |
-| Supply with en low (uA) | 0.0032 | 0.0095 | 0.0036 |
+| vbn at codes 0 and 31 (uA) | 91.7 | 90.9 | 92.5 |
+| vbp at codes 0 and 31 (uA) | 91.6 | 91.3 | 91.9 |
+| vbp's voltage at code 16 (V) | 0.690 | 0.535 | 0.837 |
+| Supply at code 31 (uA) | 637.7 | 633.4 | 640.6 |
+| Supply with en low (uA) | 0.0032 | 0.0093 | 0.0035 |
 
 irep runs 1.5 to 1.7% under its ideal and vbn 0.8% over it, so a 16 um unit finger
 gives about 2.3% less than two of the reference's 8 um fingers. At the slow and cold
-crossing (ss, 1.08 V, -40 C) vbp still sinks 104.1 uA with its node at 0.41 V
-(`signoff sim benches/crossings.toml dac_dc --corner ss_cold`). The DAC draws 659 to
-667 uA at code 31, against 737 and 748 uA at ss_hot and ff_cold with the first
+crossing (ss, 1.08 V, -40 C) vbp still sinks 91.1 uA with its node at 0.47 V
+(`signoff sim benches/crossings.toml dac_dc --corner ss_cold`). The DAC draws 633 to
+641 uA at code 31, against 737 and 748 uA at ss_hot and ff_cold with the first
 release's code-following output branch (same bench), while M1 carries about 0.4 mA
 more at code 31.
 
@@ -115,15 +125,17 @@ more at code 31.
 Less current at code 0 raises the noise figure at ss_hot and code 0, the binding row.
 A scratch copy of the noise bench at ss_hot, with the first release's output stage on
 its former bias, gave 3.93 dB with the new core (M1 at 1.817 mA) against 3.81 dB with
-the first release's core (M1 at 1.963 mA). The noise bench has not been run with the
-output pair.
+the first release's core (M1 at 1.963 mA), so the wider span costs 0.12 dB there. With
+the output pair the noise bench gives 4.07 dB at ss_hot and code 0 against the
+specification's 4.5 dB, and 2.83 and 2.06 dB at tt and ff_cold, each the worst of
+codes 0, 16 and 31 (run named above).
 
 ## Mismatch
 
 The model's trim over 20 samples has not been run on the new DAC, because its null is
 the whole circuit's and takes the output pair. The trim's fit codes must bracket the
-null at every process. Codes 2, 15 and 28 bracket the nominal nulls above (5.5, 15.1
-and 21.3), and codes 0, 15 and 30 also bracket their 3 sigma spread. The record of
+null at every process. Codes 2, 15 and 28 bracket the nominal nulls above, and codes
+1, 15 and 29 also bracket their 3 sigma spread with the pair in place. The record of
 `make trim-spread` (Trim code spread) still describes the first release's schematic.
 
 ## DAC structure
@@ -131,15 +143,15 @@ and 21.3), and codes 0, 15 and 30 also bracket their 3 sigma spread. The record 
 The reference current enters a self-cascoded NMOS diode and is mirrored 4:3 into a
 PMOS reference of eight unit fingers (8 um by 4 um, 3.25 uA each). The 4/3 ratio also
 makes up for the current that the source's 1 MOhm takes from the pin. The input branch
-is built of 16 um by 4 um fingers of 6.5 uA, and vbn of 32 fingers of the reference's
+is built of 16 um by 4 um fingers of 6.5 uA, and vbn of 28 fingers of the reference's
 own size, all from the same gate line. Each weight is one PMOS device of several
 fingers with its own PMOS switch on the vdd side, at the same width per microamp as
 the reference's switch. The K = 36 fixed units and vbn are switched by pd, and bit i
 by dac_bn[i]. The reference branch carries the same kind of switch, so the switch drop
 cancels.
 
-vbp is a sink of 16 fingers of the NMOS reference's own size (4 um by 4 um, 6.5 uA
-each) under a self-cascode of 32 fingers of 32 um by 1 um, in the ratio of the
+vbp is a sink of 14 fingers of the NMOS reference's own size (4 um by 4 um, 6.5 uA
+each) under a self-cascode of 28 fingers of 32 um by 1 um, in the ratio of the
 reference's, so the sink's bottom drain sits at the reference's. An NMOS switch on pdb
 sits between the self-cascode and the vbp pin.
 

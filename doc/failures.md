@@ -243,3 +243,11 @@ from +10.8 + 0.5j to +6.9 - 8.1j V/V^3. A 0 V probe in the core's rfd lead gives
 core's drain current, which the output stage hardly reaches, and its in-phase G3 puts the
 tt null at 2.64 mA on the lower product and 2.60 mA on the upper. The DAC is sized on
 the probe's figures (see Bias currents).
+
+## DAC bench at ff_cold with the pair's PMOS replica
+
+With vbp loaded by a copy of the output pair's PMOS replica (20 um in ten fingers), the
+DAC bench stopped with "Timestep too small" on node en at 60 us at ff_cold, as en fell
+and vbp's switch opened. The figures measured before that point were printed, but those
+of the disabled state read zero (`make dac`). The deck now sets abstol=1e-10, as the
+startup bench does, and runs through at the three corners.

@@ -26,9 +26,9 @@ The DAC's arrays hold these devices:
 
 | Array | Finger | Devices and fingers | Rows x columns |
 |---|---|---|---|
-| NMOS self-cascodes | 32 um by 1 um | xmn_refc 6, xmn_mirc 8, xmn_bpc 32 | 2 x 23 |
-| NMOS reference | 4 um by 4 um | xmn_ref 3, xmn_mir 4, xmn_bp 16 | 3 x 9 |
-| PMOS reference and vbn | 8 um by 4 um | xmp_ref 8, xmp_bn 32 | 3 x 14 |
+| NMOS self-cascodes | 32 um by 1 um | xmn_refc 6, xmn_mirc 8, xmn_bpc 28 | 2 x 21 |
+| NMOS reference | 4 um by 4 um | xmn_ref 3, xmn_mir 4, xmn_bp 14 | 3 x 7 |
+| PMOS reference and vbn | 8 um by 4 um | xmp_ref 8, xmp_bn 28 | 3 x 12 |
 | Input branch | 16 um by 4 um | xmp_i0 to xmp_i4 (1 to 16), xmp_ik 36 | 5 x 15 |
 
 The vbp sink copies the NMOS reference, so it shares that array's centroid, and vbn
@@ -119,10 +119,10 @@ All figures below come from `signoff run signoff/lna_core.toml` on the extracted
 
 | Check | Result |
 |---|---|
-| Size | 119.7 um x 431.9 um, 51,682 um2 |
+| Size | 119.7 um x 445.9 um, 53,359 um2 |
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (Magic and netgen) | match, 29 devices and 16 ports |
-| Extraction | capacitance only, 2,877 fF of wiring in total, 296 devices |
+| Extraction | capacitance only, 2,854 fF of wiring in total, 282 devices |
 | Planted fault layout_spine_pitch | caught by LVS (iref, vdd and vss shorted) |
 
 The core's own row compares M1's current at code 31 over code 0 with the ideal
@@ -143,8 +143,8 @@ net, from the netlist of the same run (build/signoff/lna_core/netlists/lna_core.
 | rfs | 31.4 | 10.2 |
 | rfd | 20.7 | 13.6 |
 | casc | 49.9 | 3.4 |
-| vb | 272 | 25.5 |
-| vbn | 82.6 | none |
+| vb | 273 | 25.5 |
+| vbn | 79.1 | none |
 | vbp | 1.7 | none |
 
 casc carries most of its capacitance to rfd and rfs, from the drops that run beside
@@ -200,7 +200,7 @@ draws.
 
 On the layout as it is now the script merges 58 fingers into 13 instances: M1 as four
 PCells of 4 fingers, M2 as two PCells of 8, the replica and its cascode, four PMOS
-switches and the NMOS switch of vbp. It keeps the other 238 instances and all 182
+switches and the NMOS switch of vbp. It keeps the other 224 instances and all 181
 capacitors (`make extracted`).
 
 ## Noise figure on the drawn view
