@@ -251,3 +251,79 @@ DAC bench stopped with "Timestep too small" on node en at 60 us at ff_cold, as e
 and vbp's switch opened. The figures measured before that point were printed, but those
 of the disabled state read zero (`make dac`). The deck now sets abstol=1e-10, as the
 startup bench does, and runs through at the three corners.
+
+## Output pair at 2.3 mA
+
+The first cut of the complementary pair carried 2.3 mA (NMOS 44 um, PMOS 132 um, 2u by
+4u rppd drain load, ideal 104 uA bias sources in a scratch top level). The stage's gain
+was 2.7, and the noise figure at ss_hot and code 0 fell from 3.81 to 3.50 dB (noise
+bench). The pair was strongly compressive. Its whole-circuit G3 of the lower product at
+tt was -1.32 + 0.66j, -1.91 + 0.77j and -2.41 + 0.90j A/V^3 at codes 0, 16 and 31
+(scratch copies of the twotone deck with v(rfd) written, first release's DAC, 4 ps step,
+at -36 dBm a tone because of a wrong amplitude in the scratch script, which leaves G3
+unchanged), so no code came near a null and the IIP3 was about -5.7 dBm at code 0. The
+drain swing compresses the pair, mainly through the drain voltage's effect on the
+curvature of its transconductance (about 0.4 to 0.8 of g1 per V^3 in a Taylor fit of a
+2 um finger at 0.6 V drain), which grows with the stage's gain. Dropped.
+
+## Output pair near its own null
+
+At 0.92 mA with the same devices and drain load, the pair's in-phase G3 came near zero at
+tt, and the stage's gain was 1.8. The whole circuit's in-phase G3/G1 of the lower product
+at tt was +8.6, +3.9 and +1.2 per V^2 at codes 0, 16 and 31, with a quadrature part of
+about 16 per V^2 at every code, so the IIP3 was about -1 dBm whatever the code. At ss
+(1.2 V, 27 C) the pair turned compressive, -1.1, -5.4 and -7.6 per V^2, so the ss null
+fell below code 0 (scratch copies of the twotone deck, first release's DAC, 4 ps step).
+The noise figure at ss_hot and code 0 was 3.84 dB, with 0.49 of F - 1 in the stage.
+A wider PMOS lowered the quadrature part in a scratch bench of the stage alone (100
+fingers of 2 um instead of 66: 0.30 against 0.45 per V^2 at rfd).
+
+## Output pair with a wider PMOS
+
+With the PMOS at 200 um in ten PCells and 1.04 mA, the pair was again compressive at
+every process, by about -11 to -16 per V^2 at the input (whole-circuit in-phase G3/G1
+from -2.2 to -14.4 per V^2 over codes 0 to 31 at tt, ss and ff, 1.2 V, 27 C, scratch
+copies of the twotone deck, first release's DAC). At 0.94 mA (91 uA from each DAC
+branch), which is the stage as built, the whole circuit's null lies near code 13 at tt,
+but near 0.5 at ss and 33 at ff on the new DAC (whole-circuit in-phase G3/G1 of the
+lower product at codes 2, 15 and 28: +5.9, -0.8 and -4.3 at tt, -1.35, -7.3 and -10.2
+at ss, +10.7, +4.7 and +1.2 at ff, same scratch decks on the new DAC). The IIP3 at tt
+and code 15 is +3.9 dBm on the lower and -0.5 dBm on the upper product. This is the
+stage as built. It keeps every row of the specification met on the signed view, but
+the trim does not find M1's null (next entry).
+
+## Output stage off the trim
+
+The trim cannot find M1's null while a common-source stage of this noise and power
+follows the rfd voltage. The stage's in-phase G3/G1 at rfd changes by about 0.15 per V^2
+for 5% more current near its own zero (scratch bench of the stage alone, fed by an ideal
+linear transconductance into the rfd tank: +0.48, +0.33 and +0.18 per V^2 at 0.92, 0.96
+and 1.01 mA, 90 Ohm load), and that is multiplied by A_rfd^2, about 26 at
+tt, at the input. 5% more current in the pair therefore moves the whole circuit's
+G3/G1 by about 4 per V^2, and 5% more in M1 by about 1 per V^2, so the null follows the
+pair about four times more than M1. The pair's own G3 also moves with the process at a
+fixed current, about +0.37 per V^2 at rfd from ss to ff, which puts the null codes at
+ss and ff about 30 codes apart. The stage's noise referred to the input falls as
+1/A_rfd^2, so a lower A_rfd buys linearity only with noise, and the product of the
+stage's noise resistance and its G3/G1 at rfd was 23 to 42 Ohm per V^2 over the
+variants below, about seven times what a 4.2 dB noise figure at ss_hot and a null that
+follows M1 would need together.
+
+Variants tried on the scratch bench of the stage alone, none better:
+
+| Variant | Stage gain (dB) | In-phase and quadrature G3/G1 at rfd (per V^2) | Noise resistance (Ohm) |
+|---|---|---|---|
+| Pair, 0.92 mA, PMOS 132 um (near its own zero) | 5.0 | -0.09 + 0.50j | 93 |
+| Pair, 0.92 mA, PMOS 220 um | 5.1 | 0.00 + 0.32j | 84 |
+| Pair, 1.8 mA, NMOS 88 um, PMOS 352 um | 6.0 | +0.13 + 0.47j | 48 |
+| Pair with 60 Ohm source resistors, 1.6 mA, 300 Ohm load | 5.5 | -2.19 + 0.27j | not run |
+| Pair with 0.2 um channels, 1.15 mA | 5.2 | -1.26 + 0.33j | not run |
+| Pair in strong inversion (NMOS 16 um, PMOS 48 um, 2.3 mA) | 5.3 | -5.66 + 0.53j | not run |
+| Single NMOS with a tuned 8 nH drain coil (Q 10), 1.5 mA | 8.1 | +0.12 + 0.25j | 83 |
+
+Source degeneration, longer channels and strong inversion all made the drain swing's
+compression worse at the same gain. The single NMOS with a tuned drain coil removes the
+capacitive drain load but needs a fourth coil, and its G3 moves with its current as
+fast (+0.62 to -0.47 per V^2 from 1.0 to 1.5 mA with a 12 nH coil). The stage as built is the pair at
+0.94 mA, and rows output_cost and null_follows_m1 stand in signoff/pending with their
+best figures.
