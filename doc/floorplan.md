@@ -11,19 +11,19 @@ every net between blocks, taken from the lengths below at 0.17 fF/um with the ki
    rfin pad                                                          rfout pad
       |  50 um                                                           ^  50 um
   +---+---+  rfc 80 um   +---------------------+                  +------+------+
-  |  Cdc  |------------->|                     |                  |     Cb      |
-  | 58x58 |              |   Lg 9.4 nH, Q 15   |                  |    45x45    |
-  +-------+              |     about 340 um    |                  +------^------+
-                         |                     |          drain 60 um    |
-  +-------+ +----+       +----------+----------+             +----------+------+
-  |  Cf   | | Rf |                  | rfg 150 um               |  Xmo0..3, Rl    |
-  | 58x58 | | Rg |<----+            v                          |  output stage   |
-  +-------+ +----+     |  +----------------------+             +-------^--------+
-                vb 100 um |      lna_core        |                     | gate 40 um
-                       +--|  120 x 432 um        |   rfd 150 um  +-----+----+ +------+
-                          |  DAC and replica     |-------------->|   Cc     | |  Ct  |
-                          |  M2 (cascode row)    |       |       |  37x37   | | 47x47|
-                 +-----+  |  M1 (input row)      |       |       +----------+ +------+
+  |  Cdc  |------------->|                     |                  |  Cb 45x45   |
+  | 58x58 |              |   Lg 9.4 nH, Q 15   |                  +------^------+
+  +-------+              |     about 340 um    |                         | out 100 um
+                         |                     |          +--------------+---------+
+  +-------+ +----+       +----------+----------+          | Xmp0..9 (10 PCells)    |
+  |  Cf   | | Rf |                  | rfg 150 um          | Xmn0..1, Rd, Cd 52x52  |
+  | 58x58 | | Rg |<----+            v                     | output pair, 110x150 um|
+  +-------+ +----+     |  +----------------------+        +---^-------------^------+
+                vb 100 um |      lna_core        |  gate_n 40 um |             | gate_p 100 um
+                       +--|  120 x 446 um        |   rfd 150 um  +-----+ +-----+-+ +------+
+                          |  DAC and replica     |-------------->| Ccn | |  Ccp  | |  Ct  |
+                          |  M2 (cascode row)    |       |       |37x37| | 37x37 | | 47x47|
+                 +-----+  |  M1 (input row)      |       |       +-----+ +-------+ +------+
                  | Cex |--|                      |       v
                  |15x15|  +----------+-----------+   +---------+
                  +-----+             | rfs 100 um    | Ld 1.2n |
@@ -37,7 +37,11 @@ every net between blocks, taken from the lengths below at 0.17 fF/um with the ki
 
 M1 and M2 sit in the bottom rows of the core, so rfg, rfs and rfd leave its lower edge,
 and Ls is placed right under M1. Cex sits at the core's edge between rfg and rfs. The
-output stage is placed between Ld and the rfout pad, with Ct and Cc on rfd beside it.
+output pair is placed between Ld and the rfout pad, with Ct and the two coupling
+capacitors on rfd beside it. Its ten PMOS PCells and two NMOS PCells sit in one block of
+about 110 x 150 um with the drain load, so the joined drain (out) runs about 100 um to
+the twelve drains, Rd and Cb, and the PMOS gate line (gate_p) about 100 um along the ten
+PMOS PCells.
 
 ## Wire loads
 
@@ -49,8 +53,9 @@ output stage is placed between Ld and the rfout pad, with Ct and Cc on rfd besid
 | rfs | the core to Ls, with Cex | 100 | 17.0 | Xwrfs |
 | vb | the core to Rf | 100 | 17.0 | Xwvb |
 | rfd | the core to Ld, Ct and Cc | 150 | 25.5 | Xwrfd |
-| gate (lna_out) | Cc and Rb to the output gates | 40 | 6.8 | Xwgate |
-| drain (lna_out) | the output drains to Rl and Cb | 60 | 10.2 | Xwdrain |
+| gate_n (lna_out) | Ccn and Rbn to the two NMOS gates | 40 | 6.8 | Xwgn |
+| gate_p (lna_out) | Ccp and Rbp to the ten PMOS gates | 100 | 17.0 | Xwgp |
+| out (lna_out) | the twelve drains to Rd and Cb | 100 | 17.0 | Xwout |
 | rfout | Cb to the pad | 50 | 8.5 | Xwrfout |
 | vbn, vbp | the DAC to the output pair's replicas | 200 each | 34.0 each | Xwvbn, Xwvbp |
 | pd, pdb | the logic across the macro | 300 each | 51.0 each | Xwpd, Xwpdb |
