@@ -5,9 +5,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches import model_trim
-from benches import twotone as transistor
-from lna import trim
+from lna import sample as model_sample
+from lna import transistor, trim
+from lna.decks import write_spiceinit
 
 COMPARE_CODES = (0, 31)
 JOBS = 6
@@ -36,22 +36,22 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
 
     # Trim on the model, then take its IM3 at the compared codes
-    sample = model_trim.Sample(folder, header, netlist_text)
+    sample = model_sample.Sample(folder, header, netlist_text)
     try:
         log(f"model trim at codes {trim.DEFAULT_CODES}")
-        found, fits = model_trim.trim_code(sample, trim.DEFAULT_CODES)
+        found, fits = model_sample.trim_code(sample, trim.DEFAULT_CODES)
         code = found.code
         log(f"model trim code {code}")
         models = {fit: result for fit, (result, _) in fits.items()}
         stages = {}
         for compared in COMPARE_CODES + (code,):
-            if compared not in models or (vdd, temp) != (model_trim.TRIM_VDD, model_trim.TRIM_TEMP):
+            if compared not in models or (vdd, temp) != (model_sample.TRIM_VDD, model_sample.TRIM_TEMP):
                 models[compared], stages[compared] = sample.intermod(compared, vdd, temp)
     finally:
         sample.close()
 
     # Run the transistor two-tones on the same corner
-    transistor.write_spiceinit(folder)
+    write_spiceinit(folder)
     codes = sorted(set(COMPARE_CODES) | set(trim.DEFAULT_CODES))
     log(f"transistor two-tones at codes {codes} ({transistor.COARSE_STEP}) and {code} "
         f"({transistor.FINE_STEP}), {JOBS} at a time")
@@ -81,7 +81,7 @@ def main():
     rows.append((f"trimmed_code{code}", models[code], run))
     log("G3 in A/V^3 of load current, model | transistors")
     for label, result, run in rows:
-        model_g3 = result.g3(model_trim.LOAD_RESISTANCE, model_trim.LOAD_CAPACITANCE)
+        model_g3 = result.g3(model_sample.LOAD_RESISTANCE, model_sample.LOAD_CAPACITANCE)
         transistor_g3 = transistor.product_g3(run)
         for side in ("low", "high"):
             m, t = model_g3[side], transistor_g3[side]

@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import twotone as bench
-from benches.datasheet_twotone import code_value
-from lna import twotone
+from lna import transistor, twotone
+from lna.decks import log, write_spiceinit
+from lna.trim import code_value
 
 SOURCE_RESISTANCE = 50.0
 TONE = 2.45e9
-STEP = bench.FINE_STEP
+STEP = transistor.FINE_STEP
 STOP = "120n"
 LATE_WINDOW = (80e-9, 40e-9)
 COMPRESSION_DB = 1.0
@@ -102,11 +102,11 @@ def compression_point(pins, gains, drop_db=COMPRESSION_DB):
 
 
 def two_tone_deck(header, code, pin_dbm, name):
-    return bench.deck_text(header, code, STEP, name, amplitude=f"{emf_amplitude(pin_dbm):.6g}")
+    return transistor.deck_text(header, code, STEP, name, amplitude=f"{emf_amplitude(pin_dbm):.6g}")
 
 
 def one_tone_deck(header, code, pin_dbm, name):
-    two_tone = bench.deck_text(header, code, STEP, name)
+    two_tone = transistor.deck_text(header, code, STEP, name)
     head = two_tone.split("\n* Mixer gate load")[0]
     if head == two_tone:
         raise RuntimeError("the two-tone deck has no load section to replace")
@@ -138,27 +138,27 @@ def main(argv=None):
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    bench.write_spiceinit(folder)
+    write_spiceinit(folder)
     name = f"tones{args.tones}_code{code}"
-    bench.log(f"{args.tones} tone(s) of {pin_dbm:g} dBm at held code {code}, step {STEP}, "
-              f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C")
+    log(f"{args.tones} tone(s) of {pin_dbm:g} dBm at held code {code}, step {STEP}, "
+        f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C")
 
     # Two tones at 2.43 and 2.47 GHz
     if args.tones == 2:
-        path = bench.run_deck(folder, name, two_tone_deck(header, code, pin_dbm, name))
+        path = transistor.run_deck(folder, name, two_tone_deck(header, code, pin_dbm, name))
         measurement = twotone.measure_file(path, names=["src", "rfout"], pin_dbm=pin_dbm)
-        bench.log(f"IIP3 {measurement.iip3_dbm:.2f} dBm, IM3 {measurement.im3_low_dbc:.1f} dBc")
+        log(f"IIP3 {measurement.iip3_dbm:.2f} dBm, IM3 {measurement.im3_low_dbc:.1f} dBc")
         for figure_name in ("iip3_low_dbm", "iip3_high_dbm", "p_fund_low_db", "p_fund_high_db", "p_im3_low_db",
                             "p_im3_high_db"):
             print(f"{figure_name} = {getattr(measurement, figure_name):.4f}")
 
     # One tone at 2.45 GHz, over the whole window and its last 40 ns
     else:
-        path = bench.run_deck(folder, name, one_tone_deck(header, code, pin_dbm, name))
+        path = transistor.run_deck(folder, name, one_tone_deck(header, code, pin_dbm, name))
         waves = twotone.read_wrdata(path, ["src", "rfout"])
         gain = gain_db(*waves["src"], *waves["rfout"])
         late = gain_db(*waves["src"], *waves["rfout"], start=LATE_WINDOW[0], length=LATE_WINDOW[1])
-        bench.log(f"gain {gain:.3f} dB, {late:.3f} dB in the last 40 ns")
+        log(f"gain {gain:.3f} dB, {late:.3f} dB in the last 40 ns")
         print(f"gain_db = {gain:.4f}")
         print(f"gain_late_db = {late:.4f}")
     print(f"held_code = {code}")

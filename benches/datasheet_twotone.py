@@ -5,21 +5,11 @@ import os
 import sys
 from pathlib import Path
 
-from benches import twotone as bench
-from lna import trim
+from lna import transistor
+from lna.decks import log, write_spiceinit
+from lna.trim import code_value
 
-STEPS = {"coarse": bench.COARSE_STEP, "fine": bench.FINE_STEP}
-
-
-def code_value(text):
-    """A trim code from the command line or from signoff's --at code=N, which prints N.0."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"code {text!r} is not a number") from None
-    if value != round(value) or not trim.CODE_MIN <= value <= trim.CODE_MAX:
-        raise ValueError(f"code {text!r} is not a whole number from {trim.CODE_MIN} to {trim.CODE_MAX}")
-    return int(value)
+STEPS = {"coarse": transistor.COARSE_STEP, "fine": transistor.FINE_STEP}
 
 
 def main(argv=None):
@@ -35,17 +25,17 @@ def main(argv=None):
     # Simulate at the corner's own supply and temperature, with no trim
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    bench.write_spiceinit(folder)
-    bench.log(f"two-tone at held code {code}, step {STEPS[args.step]}, "
-              f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C")
-    measurement = bench.simulate(folder, header, code, STEPS[args.step], f"held_code{code}")
+    write_spiceinit(folder)
+    log(f"two-tone at held code {code}, step {STEPS[args.step]}, "
+        f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C")
+    measurement = transistor.simulate(folder, header, code, STEPS[args.step], f"held_code{code}")
 
     # Print IIP3 of both products and their G3 on the fundamental's phase
     print(f"iip3_dbm = {measurement.iip3_dbm:.4f}")
     print(f"iip3_low_dbm = {measurement.iip3_low_dbm:.4f}")
     print(f"iip3_high_dbm = {measurement.iip3_high_dbm:.4f}")
     print(f"held_code = {code}")
-    for side, value in bench.product_g3(measurement).items():
+    for side, value in transistor.product_g3(measurement).items():
         print(f"g3_{side}_i = {value.real:.6g}")
         print(f"g3_{side}_q = {value.imag:.6g}")
     return 0

@@ -141,6 +141,16 @@ def find_code(codes, g3):
         coefficients=(c2, c1, c0), codes=tuple(int(code) for code in codes),
         g3=tuple(float(value) for value in g3))
 
+def code_value(text):
+    """A trim code from the command line or from signoff's --at code=N, which prints N.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"code {text!r} is not a number") from None
+    if value != round(value) or not CODE_MIN <= value <= CODE_MAX:
+        raise ValueError(f"code {text!r} is not a whole number from {CODE_MIN} to {CODE_MAX}")
+    return int(value)
+
 
 def trim_sweep(codes, im3, fund, x1, x2=None):
     # Allow one input amplitude for every code

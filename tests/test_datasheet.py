@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from benches import datasheet, datasheet_twotone
+from benches import datasheet
+from lna.trim import code_value
 from benches.datasheet_table import DatasheetError
 
 CASES = datasheet.ROOT / "tests" / "cases"
@@ -135,13 +136,13 @@ def test_model_codes_missing_or_inconsistent_fail():
 
 @pytest.mark.parametrize("text, code", [("17", 17), ("17.0", 17), ("0", 0), ("31.0", 31)])
 def test_held_code_values(text, code):
-    assert datasheet_twotone.code_value(text) == code
+    assert code_value(text) == code
 
 
 @pytest.mark.parametrize("text", ["17.5", "32", "-1", "unset", ""])
 def test_garbled_held_code_fails(text):
     with pytest.raises(ValueError):
-        datasheet_twotone.code_value(text)
+        code_value(text)
 
 
 def test_code_list_of_the_datasheet_runs():

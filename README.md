@@ -227,7 +227,7 @@ Longer runs are make targets whose results are committed beside the command:
 | ip/ | Block subcircuits and the top level `lna` |
 | layout/ | The klayout.db script that draws lna_core, its picture script and the finger merge of its extracted netlist |
 | benches/ | ngspice decks, the two-tone, model trim, agreement and logic bench commands, and the spread and crossings runs |
-| lna/ | Volterra model, trim, two-tone measurement, noise shares and S-parameter stability |
+| lna/ | Volterra model with its ngspice session and decks, trim, two-tone decks and measurement, noise shares and S-parameter stability |
 | rtl/, flow/ | The control logic in SystemVerilog with its testbench, and its OpenROAD flow |
 | signoff/ | Sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest cases, their inputs (tests/cases/) and planted faults (tests/faults/) |

@@ -9,8 +9,11 @@ It is what the trim uses in sign-off, and it alone judges the trimmed IIP3 over
 mismatch and over temperature with the code held, where a transistor two-tone on
 every sample would take far too long.
 
-The code is lna/model.py (the equations), lna/session.py (the ngspice session) and
-benches/model_trim.py (the deck and the data it reads).
+The code is lna/model.py (the equations), lna/session.py (the ngspice process),
+lna/sample.py (the model's deck, its device list and the session of one sample) and
+lna/decks.py (netlist text helpers). lna/transistor.py builds and runs the transistor
+two-tone decks. The benches benches/model_trim.py, benches/twotone.py and
+benches/agreement.py are thin commands on top of these.
 
 ## How a code is evaluated
 
