@@ -6,26 +6,43 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lna import sample as model_sample
-from lna import transistor, trim
-from lna.decks import write_spiceinit
+from lna import transistor, trim, twotone
+from lna.decks import log, write_spiceinit
 
 COMPARE_CODES = (0, 31)
 JOBS = 6
 
 
-def log(message):
-    print(message, file=sys.stderr, flush=True)
-
-
 def transistor_runs(folder, header, codes, trimmed):
-    """Two-tones at the compared and fit codes with the coarse step, and at the trimmed code with the fine one."""
-    runs = {code: (transistor.COARSE_STEP, f"coarse_code{code}") for code in codes}
-    runs[("trimmed", trimmed)] = (transistor.FINE_STEP, f"fine_code{trimmed}")
+    """Coarse two-tones at the compared and fit codes, and fine ones at two powers at the trimmed code."""
+    runs = {("trimmed", pin): (trimmed, transistor.FINE_STEP, f"fine_code{trimmed}_{twotone.power_label(pin)}", pin)
+            for pin in transistor.MEASURE_PINS}
+    runs.update({code: (code, transistor.COARSE_STEP, f"coarse_code{code}", twotone.PIN_DBM) for code in codes})
+
+    # Submit the fine runs first, since they take longest
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {key: pool.submit(transistor.simulate, folder, header,
-                                    key[1] if isinstance(key, tuple) else key, step, name)
-                   for key, (step, name) in runs.items()}
+        futures = {key: pool.submit(transistor.simulate, folder, header, code, step, name, pin)
+                   for key, (code, step, name, pin) in runs.items()}
         return {key: future.result() for key, future in futures.items()}
+
+
+def voltage_g3(measurement):
+    """Complex G3 of the lower product in V/V^3 of a node voltage per matched input voltage."""
+    outputs = measurement.outputs
+    return complex(trim.complex_g3(outputs["low"], outputs["f1"], measurement.x1 / 2, measurement.x2 / 2))
+
+
+def compare_trimmed(label, model_iip3, trimmed):
+    """Print model and transistor IIP3 of each product, the transistors' at the worse power."""
+    errors = []
+    for side in ("low", "high"):
+        measured = min(getattr(run, f"iip3_{side}_dbm") for run in trimmed)
+        modelled = model_iip3[f"iip3_{side}_dbm"]
+        errors.append(abs(modelled - measured))
+        print(f"model_iip3{label}_{side}_trimmed_dbm = {modelled:.4f}")
+        print(f"transistor_iip3{label}_{side}_trimmed_dbm = {measured:.4f}")
+        print(f"error{label}_trimmed_{side}_db = {errors[-1]:.4f}")
+    return max(errors)
 
 
 def main():
@@ -42,11 +59,10 @@ def main():
         found, fits = model_sample.trim_code(sample, trim.DEFAULT_CODES)
         code = found.code
         log(f"model trim code {code}")
-        models = {fit: result for fit, (result, _) in fits.items()}
-        stages = {}
+        models = dict(fits)
         for compared in COMPARE_CODES + (code,):
             if compared not in models or (vdd, temp) != (model_sample.TRIM_VDD, model_sample.TRIM_TEMP):
-                models[compared], stages[compared] = sample.intermod(compared, vdd, temp)
+                models[compared] = sample.evaluate(compared, vdd, temp)
     finally:
         sample.close()
 
@@ -54,47 +70,63 @@ def main():
     write_spiceinit(folder)
     codes = sorted(set(COMPARE_CODES) | set(trim.DEFAULT_CODES))
     log(f"transistor two-tones at codes {codes} ({transistor.COARSE_STEP}) and {code} "
-        f"({transistor.FINE_STEP}), {JOBS} at a time")
+        f"({transistor.FINE_STEP}, {', '.join(f'{pin:g}' for pin in transistor.MEASURE_PINS)} dBm), "
+        f"{JOBS} at a time")
     measured = transistor_runs(folder, header, codes, code)
+    trimmed = [measured[("trimmed", pin)] for pin in transistor.MEASURE_PINS]
 
-    # Compare IIP3 at codes 0 and 31 and both products at the trimmed code
+    # Compare IIP3 at codes 0 and 31
     print(f"trim_code = {code}")
     for compared in COMPARE_CODES:
-        model_iip3 = models[compared].iip3()
-        run = measured[compared]
+        model_iip3 = models[compared].intermod().iip3()
+        run = measured[compared]["rfout"]
         print(f"model_iip3_code{compared}_dbm = {model_iip3['iip3_dbm']:.4f}")
         print(f"transistor_iip3_code{compared}_dbm = {run.iip3_dbm:.4f}")
         print(f"error_code{compared}_db = {abs(model_iip3['iip3_dbm'] - run.iip3_dbm):.4f}")
-    model_iip3 = models[code].iip3()
-    run = measured[("trimmed", code)]
-    errors = []
-    for side, value in (("low", run.iip3_low_dbm), ("high", run.iip3_high_dbm)):
-        error = abs(model_iip3[f"iip3_{side}_dbm"] - value)
-        errors.append(error)
-        print(f"model_iip3_{side}_trimmed_dbm = {model_iip3[f'iip3_{side}_dbm']:.4f}")
-        print(f"transistor_iip3_{side}_trimmed_dbm = {value:.4f}")
-        print(f"error_trimmed_{side}_db = {error:.4f}")
-    print(f"error_trimmed_db = {max(errors):.4f}")
+
+    # Compare both products at the trimmed code, at rfout and at rfd
+    at_code = models[code]
+    error = compare_trimmed("", at_code.intermod().iip3(), [run["rfout"] for run in trimmed])
+    print(f"error_trimmed_db = {error:.4f}")
+    error = compare_trimmed("_rfd", at_code.intermod(model_sample.RFD).iip3(), [run["rfd"] for run in trimmed])
+    print(f"error_rfd_db = {error:.4f}")
 
     # Print G3 of model and transistors side by side
-    rows = [(f"code{fit}", models[fit], measured[fit]) for fit in codes]
-    rows.append((f"trimmed_code{code}", models[code], run))
+    rows = [(f"code{fit}", models[fit], measured[fit]["rfout"]) for fit in codes]
+    rows += [(f"trimmed_code{code}_{twotone.power_label(pin)}", at_code, measured[("trimmed", pin)]["rfout"])
+             for pin in transistor.MEASURE_PINS]
     log("G3 in A/V^3 of load current, model | transistors")
-    for label, result, run in rows:
-        model_g3 = result.g3(model_sample.LOAD_RESISTANCE, model_sample.LOAD_CAPACITANCE)
+    for label, evaluation, run in rows:
+        model_g3 = evaluation.intermod().g3(model_sample.LOAD_RESISTANCE, model_sample.LOAD_CAPACITANCE)
         transistor_g3 = transistor.product_g3(run)
         for side in ("low", "high"):
             m, t = model_g3[side], transistor_g3[side]
-            log(f"  {label:>16} {side:>4}: {m.real:+8.4f} {m.imag:+8.4f}j | {t.real:+8.4f} {t.imag:+8.4f}j")
+            log(f"  {label:>20} {side:>4}: {m.real:+8.4f} {m.imag:+8.4f}j | {t.real:+8.4f} {t.imag:+8.4f}j")
             print(f"model_g3_{side}_i_{label} = {m.real:.6g}")
             print(f"model_g3_{side}_q_{label} = {m.imag:.6g}")
             print(f"transistor_g3_{side}_i_{label} = {t.real:.6g}")
             print(f"transistor_g3_{side}_q_{label} = {t.imag:.6g}")
+    model_rfd = voltage_g3(at_code.intermod(model_sample.RFD))
+    for pin, run in zip(transistor.MEASURE_PINS, trimmed):
+        measured_rfd = voltage_g3(run["rfd"])
+        log(f"  rfd {twotone.power_label(pin)} low, V/V^3: {model_rfd.real:+8.3f} {model_rfd.imag:+8.3f}j | "
+            f"{measured_rfd.real:+8.3f} {measured_rfd.imag:+8.3f}j")
+
+    # The trim's authority: the model's in-phase swing over its largest in-phase error at the fit codes
+    in_phase = {fit: evaluation.intermod().g3(model_sample.LOAD_RESISTANCE, model_sample.LOAD_CAPACITANCE)["low"].real
+                for fit, evaluation in models.items()}
+    swing = max(in_phase.values()) - min(in_phase.values())
+    worst = max(abs(in_phase[fit] - transistor.product_g3(measured[fit]["rfout"])["low"].real)
+                for fit in trim.DEFAULT_CODES)
+    print(f"model_g3_swing = {swing:.6g}")
+    print(f"model_g3_error_fit_codes = {worst:.6g}")
+    print(f"trim_authority = {swing / worst:.4f}")
 
     # Print each device's IIP3 alone at the compared codes
-    for compared, by_device in stages.items():
-        for name, stage in by_device.items():
-            print(f"model_iip3_{name}_alone_code{compared}_dbm = {stage.iip3()['iip3_dbm']:.4f}")
+    for compared in COMPARE_CODES + (code,):
+        for name in models[compared].names():
+            print(f"model_iip3_{name}_alone_code{compared}_dbm = "
+                  f"{models[compared].alone(name).iip3()['iip3_dbm']:.4f}")
 
 
 if __name__ == "__main__":

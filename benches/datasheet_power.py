@@ -102,7 +102,7 @@ def compression_point(pins, gains, drop_db=COMPRESSION_DB):
 
 
 def two_tone_deck(header, code, pin_dbm, name):
-    return transistor.deck_text(header, code, STEP, name, amplitude=f"{emf_amplitude(pin_dbm):.6g}")
+    return transistor.deck_text(header, code, STEP, name, pin_dbm)
 
 
 def one_tone_deck(header, code, pin_dbm, name):
@@ -146,7 +146,7 @@ def main(argv=None):
     # Two tones at 2.43 and 2.47 GHz
     if args.tones == 2:
         path = transistor.run_deck(folder, name, two_tone_deck(header, code, pin_dbm, name))
-        measurement = twotone.measure_file(path, names=["src", "rfout"], pin_dbm=pin_dbm)
+        measurement = twotone.measure_file(path, "src", "rfout", list(transistor.PROBES), pin_dbm=pin_dbm)
         log(f"IIP3 {measurement.iip3_dbm:.2f} dBm, IM3 {measurement.im3_low_dbc:.1f} dBc")
         for figure_name in ("iip3_low_dbm", "iip3_high_dbm", "p_fund_low_db", "p_fund_high_db", "p_im3_low_db",
                             "p_im3_high_db"):

@@ -28,7 +28,7 @@ def main(argv=None):
     write_spiceinit(folder)
     log(f"two-tone at held code {code}, step {STEPS[args.step]}, "
         f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C")
-    measurement = transistor.simulate(folder, header, code, STEPS[args.step], f"held_code{code}")
+    measurement = transistor.simulate(folder, header, code, STEPS[args.step], f"held_code{code}")["rfout"]
 
     # Print IIP3 of both products and their G3 on the fundamental's phase
     print(f"iip3_dbm = {measurement.iip3_dbm:.4f}")

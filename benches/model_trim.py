@@ -7,13 +7,39 @@ from pathlib import Path
 
 from lna import trim
 from lna.decks import log
-from lna.sample import LOAD_CAPACITANCE, LOAD_RESISTANCE, TRIM_TEMP, TRIM_VDD, Sample, trim_code
+from lna.sample import (LOAD_CAPACITANCE, LOAD_RESISTANCE, OUTPUT_NAMES, RFD, TRIM_TEMP, TRIM_VDD,
+                        VARIANTS, Sample, trim_code)
 
 
 def print_g3(label, result):
     for side, value in result.g3(LOAD_RESISTANCE, LOAD_CAPACITANCE).items():
         print(f"g3_{side}_i_{label} = {value.real:.6g}")
         print(f"g3_{side}_q_{label} = {value.imag:.6g}")
+
+
+def print_split(evaluation):
+    """IIP3 to rfd, each device alone and the whole with each device or the output stage linear."""
+    whole = evaluation.intermod().iip3()["iip3_dbm"]
+    for name, value in evaluation.intermod(RFD).iip3().items():
+        print(f"{name.replace('iip3', 'iip3_rfd')} = {value:.4f}")
+    for name in evaluation.names():
+        print(f"iip3_{name}_alone_dbm = {evaluation.alone(name).iip3()['iip3_dbm']:.4f}")
+        print(f"iip3_{name}_alone_rfd_dbm = {evaluation.alone(name, RFD).iip3()['iip3_dbm']:.4f}")
+        print(f"iip3_{name}_linear_dbm = {evaluation.intermod(linear=[name]).iip3()['iip3_dbm']:.4f}")
+    out_linear = evaluation.intermod(linear=OUTPUT_NAMES).iip3()["iip3_dbm"]
+    print(f"iip3_out_linear_dbm = {out_linear:.4f}")
+    print(f"output_cost_db = {out_linear - whole:.4f}")
+
+
+def print_shifts(sample, found):
+    """The trim's zero with 5% more current in M1 and in the output stage, from the same fit codes."""
+    shifts = {}
+    for variant in VARIANTS:
+        shifted, _ = trim_code(sample, found.codes, variant)
+        shifts[variant] = shifted.zero - found.zero
+        print(f"trim_zero_{variant}_up5 = {shifted.zero:.4f}")
+        print(f"{variant}_shift_codes = {shifts[variant]:.4f}")
+    print(f"null_follows_m1 = {abs(shifts['m1']) / abs(shifts['out']):.4f}")
 
 
 def main(argv=None):
@@ -28,17 +54,20 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
 
-    sample = Sample(folder, header, netlist_text)
+    # Trim the netlist variants on the nominal sample alone, to keep the mismatch runs short
+    nominal = not os.environ.get("SIGNOFF_SEED")
+    trimming = args.code is None and not args.codes
+    sample = Sample(folder, header, netlist_text, VARIANTS if nominal and trimming else ())
     try:
         if args.codes:
             for code in [int(word) for word in args.codes.split(",")]:
-                result, _ = sample.intermod(code, vdd, temp)
+                result = sample.evaluate(code, vdd, temp).intermod()
                 for name, value in result.iip3().items():
                     print(f"model_{name}_code{code} = {value:.4f}")
                 print_g3(f"code{code}", result)
             return 0
 
-        if args.code is None:
+        if trimming:
             log(f"model IM3 at codes {trim.DEFAULT_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C")
             # Report a trim that finds no falling zero as a figure, since a production part
             # would fail there too. No IIP3 is printed, so the IIP3 rows read it as unmeasured.
@@ -50,25 +79,31 @@ def main(argv=None):
                 return 0
             code = found.code
             print(f"trim_code = {code}")
+            print(f"trim_zero = {found.zero:.4f}")
             print(f"trim_clipped = {int(found.clipped)}")
             print(f"trim_failed = {int(found.clipped)}")
             for fit_code, value in zip(found.codes, found.g3):
                 print(f"g3_code{fit_code} = {value:.6g}")
-            for fit_code, (result, _) in fits.items():
-                print_g3(f"code{fit_code}", result)
+            for fit_code, evaluation in fits.items():
+                print_g3(f"code{fit_code}", evaluation.intermod())
         else:
             code = args.code
             print(f"held_code = {code}")
 
         # Judge the code at the corner's supply and temperature
-        result, stages = sample.intermod(code, vdd, temp)
+        evaluation = sample.evaluate(code, vdd, temp)
+        result = evaluation.intermod()
         for name, value in result.iip3().items():
             print(f"{name} = {value:.4f}")
         print_g3("at_code", result)
-        for name, stage in stages.items():
-            print(f"iip3_{name}_alone_dbm = {stage.iip3()['iip3_dbm']:.4f}")
+        print_split(evaluation)
         print(f"measure_vdd = {vdd}")
         print(f"measure_temp = {temp}")
+
+        # Run the variants last, since ngspice loses the main circuit's deck for alterparam
+        # once another circuit has been reset
+        if trimming and nominal:
+            print_shifts(sample, found)
     finally:
         sample.close()
     return 0

@@ -8,7 +8,8 @@ from lna import trim, twotone
 from lna.decks import log, write_spiceinit
 from lna.sample import Sample, trim_code
 from lna.transistor import (COARSE_STEP, FINE_STEP, LOAD_CAPACITANCE, LOAD_RESISTANCE, TRIM_TEMP,
-                            TRIM_VDD, load_current, product_g3, simulate, trim_header)
+                            TRIM_VDD, load_current, power_figures, product_g3, simulate,
+                            simulate_powers, trim_header)
 
 TRIM_CODES = trim.DEFAULT_CODES
 
@@ -16,7 +17,7 @@ TRIM_CODES = trim.DEFAULT_CODES
 def transistor_trim(folder, header):
     """Trim from coarse two-tones at the fit codes, as before the model existed."""
     log(f"trim two-tones at codes {TRIM_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C, step {COARSE_STEP}")
-    sweeps = [simulate(folder, trim_header(header), code, COARSE_STEP, f"trim_code{code}")
+    sweeps = [simulate(folder, trim_header(header), code, COARSE_STEP, f"trim_code{code}")["rfout"]
               for code in TRIM_CODES]
     f_low = 2 * twotone.F1 - twotone.F2
     im3 = [load_current(m.y3, f_low) for m in sweeps]
@@ -44,12 +45,21 @@ def model_trim_code(folder, header):
         result, fits = trim_code(sample, TRIM_CODES)
     finally:
         sample.close()
-    for code, (intermod, _) in fits.items():
+    for code, evaluation in fits.items():
+        intermod = evaluation.intermod()
         print(f"model_iip3_code{code}_dbm = {intermod.iip3()['iip3_dbm']:.4f}")
         for side, value in intermod.g3(LOAD_RESISTANCE, LOAD_CAPACITANCE).items():
             print(f"model_g3_{side}_i_code{code} = {value.real:.6g}")
             print(f"model_g3_{side}_q_code{code} = {value.imag:.6g}")
     return result
+
+
+def node_figure(name, node):
+    """A figure's name at rfout, or with rfd after its first word at rfd."""
+    if node == "rfout":
+        return name
+    first, rest = name.split("_", 1)
+    return f"{first}_{node}_{rest}"
 
 
 def main(argv=None):
@@ -69,11 +79,11 @@ def main(argv=None):
         result = transistor_trim(folder, header)
     log(f"trim code {result.code}{' (clipped)' if result.clipped else ''}")
 
-    # Measure at the code, at the row's supply and temperature
-    final = simulate(folder, header, result.code, FINE_STEP, f"measure_code{result.code}")
-    print(f"iip3_dbm = {final.iip3_dbm:.4f}")
-    print(f"iip3_low_dbm = {final.iip3_low_dbm:.4f}")
-    print(f"iip3_high_dbm = {final.iip3_high_dbm:.4f}")
+    # Measure at the code at two powers, at the row's supply and temperature
+    runs = simulate_powers(folder, header, result.code, FINE_STEP, f"measure_code{result.code}")
+    for node in ("rfout", "rfd"):
+        for name, value in power_figures(runs, node).items():
+            print(f"{node_figure(name, node)} = {value:.4f}")
     print(f"trim_code = {result.code}")
     print(f"trim_clipped = {int(result.clipped)}")
     print(f"trim_vdd = {TRIM_VDD}")
@@ -81,10 +91,12 @@ def main(argv=None):
     for code, value in zip(result.codes, result.g3):
         print(f"g3_code{code} = {value:.6g}")
 
-    # Print in-phase and quadrature G3 of both products at the trimmed code
-    for side, value in product_g3(final).items():
-        print(f"g3_{side}_i_trimmed_code{result.code} = {value.real:.6g}")
-        print(f"g3_{side}_q_trimmed_code{result.code} = {value.imag:.6g}")
+    # Print in-phase and quadrature G3 of both products at the trimmed code, at each power
+    for pin, run in runs.items():
+        suffix = "" if pin == twotone.PIN_DBM else f"_{twotone.power_label(pin)}"
+        for side, value in product_g3(run["rfout"]).items():
+            print(f"g3_{side}_i_trimmed_code{result.code}{suffix} = {value.real:.6g}")
+            print(f"g3_{side}_q_trimmed_code{result.code}{suffix} = {value.imag:.6g}")
     print(f"measure_vdd = {os.environ['SIGNOFF_VDD']}")
     print(f"measure_temp = {os.environ['SIGNOFF_TEMP']}")
 

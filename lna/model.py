@@ -33,11 +33,12 @@ def frequency(key):
 
 @dataclass
 class Device:
-    """Nonlinear channel current and gate charge of one device, about its operating point.
+    """Nonlinear channel current and terminal charges of one device, about its operating point.
 
-    current[(a, b, c)] multiplies vg^a vd^b vs^c of the small-signal terminal voltages,
-    and charge[(a, b, c)] the same monomials of the gate charge. nodes names the node of
-    each terminal in the transfer data, or None for an AC ground.
+    current[(a, b, c)] multiplies vg^a vd^b vs^c of the small-signal terminal voltages, and
+    charge[terminal][(a, b, c)] the same monomials of the charge that flows into that
+    terminal ("g", "d" or "s"). nodes names the node of each terminal in the transfer data,
+    or None for an AC ground.
     """
     name: str
     nodes: dict
@@ -96,20 +97,24 @@ def evaluate(coefficients, point):
                for powers, value in coefficients.items())
 
 
-def taylor_at_current(points, currents, centre, target, order=3, fit_order=5):
+def taylor_at_current(points, currents, centre, target, order=3, fit_order=5, polarity=1):
     """Cubic Taylor coefficients of a swept current, about the point where it equals target.
 
-    points are the swept (vg, vd, vs), centre the operating vd and vs with the gate near
-    target, and the gate voltage is moved along the fit until the current equals target,
-    so a threshold shift of the device in the circuit leaves the derivatives unchanged.
+    points are the swept (vg, vd, vs), currents flow from drain to source, centre holds the
+    operating vd and vs with the gate near target, and the gate voltage is moved along the
+    fit until the current equals target, so a threshold shift of the device in the circuit
+    leaves the derivatives unchanged. polarity is 1 for an NMOS, whose current is positive,
+    and -1 for a PMOS, whose current is negative. Either current rises with the gate voltage.
     Returns {(a, b, c): coefficient} for 1 <= a+b+c <= order, and the gate offset found.
     """
     points = np.asarray(points, dtype=float)
     centre = np.asarray(centre, dtype=float)
     if points.ndim != 2 or points.shape[1] != 3 or centre.shape != (3,):
         raise ModelError("the sweep needs (vg, vd, vs) points and a three-voltage centre")
-    if not math.isfinite(target) or target <= 0:
-        raise ModelError(f"operating current {target!r} is not a positive number")
+    if polarity not in (1, -1):
+        raise ModelError(f"polarity {polarity!r} is neither 1 nor -1")
+    if not math.isfinite(target) or target * polarity <= 0:
+        raise ModelError(f"operating current {target!r} does not have the sign of polarity {polarity}")
     for index in range(3):
         low, high = points[:, index].min(), points[:, index].max()
         if not low - 1e-9 <= centre[index] <= high + 1e-9:
@@ -133,7 +138,7 @@ def taylor_at_current(points, currents, centre, target, order=3, fit_order=5):
         if slope <= 0:
             raise ModelError("the swept current does not rise with the gate voltage")
         offset -= error / slope
-        if abs(error) <= 1e-9 * target:
+        if abs(error) <= 1e-9 * abs(target):
             break
     else:
         raise ModelError("the gate offset for the operating current does not converge")
@@ -143,6 +148,53 @@ def taylor_at_current(points, currents, centre, target, order=3, fit_order=5):
                          "too far out for its fit")
     shifted = shift_polynomial(fit, (offset, 0.0, 0.0))
     return {powers: value for powers, value in shifted.items() if 1 <= sum(powers) <= order}, offset
+
+
+def fit_charges(points, capacitances, centre, order=3, fit_order=4):
+    """Taylor coefficients of terminal charges from their capacitances on a grid.
+
+    capacitances[(t, j)] holds dQt/dvj at each of the points (vg, vd, vs), for every charge t
+    and every swept terminal j. A polynomial charge of total order fit_order is fitted to all
+    its derivatives at once and expanded about centre. Returns {t: {(a, b, c): coefficient}}
+    for 1 <= a+b+c <= order.
+    """
+    points = np.asarray(points, dtype=float) - np.asarray(centre, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 3:
+        raise ModelError("the capacitance grid needs (vg, vd, vs) points")
+    swept = sorted({j for _, j in capacitances})
+    distinct = [len(np.unique(np.round(points[:, index], 9))) for index in range(3)]
+    terms = [powers for powers in monomials(fit_order, 3)
+             if sum(powers) >= 1 and all(powers[index] <= max(distinct[index] - 1, 0) + (index in swept)
+                                         for index in range(3))]
+    terms = [powers for powers in terms if all(powers[index] == 0 or index in swept for index in range(3))]
+    charges = {}
+    for t in sorted({t for t, _ in capacitances}):
+        rows, values = [], []
+        for j in swept:
+            if (t, j) not in capacitances:
+                raise ModelError(f"no capacitance of charge {TERMINALS[t]} against terminal {TERMINALS[j]}")
+            data = np.asarray(capacitances[(t, j)], dtype=float)
+            if data.shape != (len(points),) or not np.all(np.isfinite(data)):
+                raise ModelError(f"capacitances of charge {TERMINALS[t]} are garbled")
+            columns = []
+            for powers in terms:
+                if powers[j] == 0:
+                    columns.append(np.zeros(len(points)))
+                    continue
+                lowered = list(powers)
+                lowered[j] -= 1
+                columns.append(powers[j] * np.prod(points ** np.array(lowered), axis=1))
+            rows.append(np.column_stack(columns))
+            values.append(data)
+        matrix = np.vstack(rows)
+        scale = np.max(np.abs(matrix), axis=0)
+        scale[scale == 0] = 1.0
+        solution, _, rank, _ = np.linalg.lstsq(matrix / scale, np.concatenate(values), rcond=None)
+        if rank < len(terms):
+            raise ModelError("the capacitance grid does not determine every charge term")
+        charges[TERMINALS[t]] = {powers: value / size for powers, value, size in zip(terms, solution, scale)
+                                 if sum(powers) <= order}
+    return charges
 
 
 # Spectra as {(m, n, order): two-sided amplitude}
@@ -213,19 +265,21 @@ def node_spectrum(network, node, currents, amplitude):
 
 
 def device_currents(devices, spectra, order, keys):
-    """Nonlinear channel and gate-charge currents of every device at one order."""
+    """Nonlinear channel and charge currents of every device at one order."""
     currents = {}
     for device in devices:
         variables = [spectra[device.nodes[terminal]] if device.nodes[terminal] else {}
                      for terminal in TERMINALS]
         channel = polynomial_spectrum(device.current, variables, order)
-        charge = polynomial_spectrum(device.charge, variables, order) if device.charge else {}
+        charges = {terminal: polynomial_spectrum(coefficients, variables, order)
+                   for terminal, coefficients in device.charge.items()
+                   if coefficients and device.nodes[terminal]}
         for key in keys:
             full = key + (order,)
             omega = 2j * math.pi * frequency(key)
             currents.setdefault(full, {})[device.name] = channel.get(full, 0.0)
-            if device.charge:
-                currents[full][device.name + ".gate"] = omega * charge.get(full, 0.0)
+            for terminal, charge in charges.items():
+                currents[full][f"{device.name}.{terminal}"] = omega * charge.get(full, 0.0)
     return currents
 
 

@@ -1,7 +1,9 @@
 # Model session and deck of one mismatch sample
 
+import math
 import re
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 import numpy as np
@@ -17,14 +19,31 @@ TRIM_TEMP = 27
 LOAD_RESISTANCE = 5e3
 LOAD_CAPACITANCE = 150e-15
 OUTPUT = "rfout"
+RFD = "xdut.rfd"
 
 # Sweep of each nominal copy about the circuit's terminal voltages, span and points
 GRID = {"g": (0.04, 9), "d": (0.1, 5), "s": (0.04, 5)}
 
+# Grid of the copies' capacitances, and the frequency of the .ac that measures them
+CHARGE_GRID = {"g": (0.04, 5), "d": (0.1, 3), "s": (0.04, 3)}
+CHARGE_FREQUENCY = 10e6
+
+# Terminals whose charge nonlinearity the model carries. The drain and source charges
+# (channel partition and junctions) move the trimmed G3 by less than 0.04 A/V^3, so only
+# the gate charge is carried, which keeps the .ac runs to two more for each code.
+CHARGES = ("g",)
+
+
+SUPPLY_NODES = {"vss": "0", "vdd": "vdd"}
+
 
 @dataclass(frozen=True)
 class ModelDevice:
-    """A device of the macro, its schematic instance and its nodes in the model's deck."""
+    """A device of the macro, its schematic instances and its nodes in the model's deck.
+
+    A terminal on a supply (an AC ground) has None as its node and its supply net in
+    supplies. The bulk sits on the supply net named by bulk.
+    """
     name: str
     cell: str
     instance: str
@@ -33,21 +52,41 @@ class ModelDevice:
     source: str
     inject: tuple
     sense: str
+    supplies: tuple = ()
+    bulk: str = "vss"
+    polarity: int = 1
 
     def nodes(self):
         return {"g": self.gate, "d": self.drain, "s": self.source}
 
+    def supply(self, terminal):
+        return dict(self.supplies).get(terminal)
 
-# Nodes are seen from the top of the model's deck, with the macro as xdut. None is an AC ground.
-DEVICES = (
+
+# Nodes are seen from the top of the model's deck, with the macro as xdut
+CORE = (
     ModelDevice("m1", "lna_core", "XM1", "xdut.rfg", "xdut.xcore.casc", "xdut.rfs",
                 ("lna_core", "casc", "rfs"), "i(v.xdut.vsense_m1)"),
     ModelDevice("m2", "lna_core", "XM2", None, "xdut.rfd", "xdut.xcore.casc",
-                ("lna_core", "rfd", "casc"), "i(v.xdut.vsense_m1)"),
-    ModelDevice("mo", "lna_out", "Xmo", "xdut.xout.gate", "xdut.xout.drain", None,
-                ("lna_out", "drain", "vss"), "i(v.xdut.xout.vsense_mo)"),
+                ("lna_core", "rfd", "casc"), "i(v.xdut.vsense_m1)", supplies=(("g", "vdd"),)),
 )
-GATE_SUPPLY = {"m2": "vdd"}
+
+# Output stage in lna_out: model name, instance stem, polarity, gate, drain, source and bulk
+# net, and the stem of the replica that biases it
+OUTPUT_STAGE = (
+    ("mo", "Xmo", 1, "gate", "drain", "vss", "Xmr"),
+)
+
+
+def output_device(name, stem, polarity, gate, drain, supply, replica):
+    return ModelDevice(name, "lna_out", stem, f"xdut.xout.{gate}", f"xdut.xout.{drain}", None,
+                       ("lna_out", drain, supply), f"i(v.xdut.xout.vsense_{name})",
+                       supplies=(("s", supply),), bulk=supply, polarity=polarity)
+
+
+DEVICES = CORE + tuple(output_device(*row) for row in OUTPUT_STAGE)
+OUTPUT_NAMES = tuple(row[0] for row in OUTPUT_STAGE)
+REPLICAS = tuple(row[6] for row in OUTPUT_STAGE)
 MAIN_TITLE = "LNA model sample"
 COPIES_TITLE = "LNA model device copies"
 
@@ -85,21 +124,100 @@ def schematic_instances(device):
 
 
 def copy_lines(device):
-    """A nominal copy of the device on its own sources, bulk on ground."""
+    """A nominal copy of the device on its own sources, bulk on ground or on its own supply."""
     prefix = f"c_{device.name}"
+    bulk = "0" if SUPPLY_NODES[device.bulk] == "0" else f"{prefix}_b"
     lines = [f"* Nominal copy of {device.instance} in {device.cell}"]
     for index, (model_name, parameters) in enumerate(schematic_instances(device)):
         parameters = [word for word in parameters if not word.lower().startswith("mm_ok")]
-        lines.append(f"X{prefix}_{index} {prefix}_d {prefix}_g {prefix}_s 0 {model_name} "
+        lines.append(f"X{prefix}_{index} {prefix}_d {prefix}_g {prefix}_s {bulk} {model_name} "
                      f"{' '.join(parameters)} mm_ok=0")
-    return lines + [
-        f"V{prefix}_g {prefix}_g 0 0.5",
-        f"V{prefix}_d {prefix}_d 0 0.5",
-        f"V{prefix}_s {prefix}_s 0 0",
+    lines += [
+        f"V{prefix}_g {prefix}_g 0 0.5 ac 0",
+        f"V{prefix}_d {prefix}_d 0 0.5 ac 0",
+        f"V{prefix}_s {prefix}_s 0 0 ac 0",
     ]
+    if bulk != "0":
+        lines.append(f"V{prefix}_b {bulk} 0 1.2")
+    return lines
 
 
-def deck_text(header, netlist_text, code):
+def sense_output_stage(cells):
+    """Move the source of every output device's instances onto a 0 V sense on its supply."""
+    match = subckt_span(cells, "lna_out")
+    body = match.group(0)
+    for device in DEVICES:
+        if device.cell != "lna_out":
+            continue
+        supply = device.supply("s")
+        body, count = re.subn(rf"^({instance_pattern(device)}\s+\S+\s+\S+\s+){supply}(\s)",
+                              rf"\g<1>{device.name}_source\2", body, flags=re.M | re.I)
+        if count != len(schematic_instances(device)):
+            raise RuntimeError(f"lna_out has {count} instances of {device.instance} with their "
+                               f"source on {supply}")
+        body = add_to_subckt(body, "lna_out", [f"Vsense_{device.name} {device.name}_source {supply} 0"])
+    return cells[:match.start()] + body + cells[match.end():]
+
+
+def parse_length(text):
+    """A SPICE length such as 12u or 1.2e-05, in metres."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(u|n|m|p)?", text, flags=re.I)
+    if not match:
+        raise RuntimeError(f"{text!r} is not a length")
+    scale = {None: 1, "u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}[match.group(2) and match.group(2).lower()]
+    return float(match.group(1)) * scale
+
+
+def narrower(text, cell, selects, what, factor=0.95):
+    """The netlist with the selected MOS instances of a cell narrowed by factor."""
+    match = subckt_span(text, cell)
+    lines = match.group(0).split("\n")
+    count = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 6 or line[0] not in "xX" or not words[5].lower().startswith("sg13_lv_"):
+            continue
+        if not selects(words):
+            continue
+        width = re.search(r"(?<=\s)w=(\S+)", line, flags=re.I)
+        if not width:
+            raise RuntimeError(f"{words[0]} in {cell} has no width")
+        value = parse_length(width.group(1)) * factor
+        lines[index] = line[:width.start()] + f"w={value:.6g}" + line[width.end():]
+        count += 1
+    if not count:
+        raise RuntimeError(f"{cell} has no {what}")
+    body = "\n".join(lines)
+    return text[:match.start()] + body + text[match.end():]
+
+
+def input_replica(words):
+    """The input replica: drain on vbc, gate on vb."""
+    return words[1] == "vbc" and words[2] == "vb"
+
+
+def output_replicas(words):
+    return any(re.fullmatch(rf"{re.escape(stem)}\d*", words[0], flags=re.I) for stem in REPLICAS)
+
+
+# Netlist variants for the null's sensitivity to each stage's current, by title
+VARIANTS = {
+    "m1": ("LNA model sample, input replica 5% narrower",
+           lambda text: narrower(text, "lna_core", input_replica, "input replica (drain vbc, gate vb)")),
+    "out": ("LNA model sample, output replicas 5% narrower",
+            lambda text: narrower(text, "lna_out", output_replicas, f"output replica {', '.join(REPLICAS)}")),
+}
+
+
+def terminal_nodes(device):
+    """The device's nodes inside its own cell whose charge the model carries."""
+    local = {"g": None, "d": device.inject[1], "s": device.inject[2]}
+    if device.gate is not None:
+        local["g"] = device.gate.split(".")[-1]
+    return {terminal: local[terminal] for terminal in CHARGES if device.nodes()[terminal] is not None}
+
+
+def deck_text(header, netlist_text, code, title=MAIN_TITLE):
     """The whole macro with test sources across each device, and the nominal copies."""
     cells = name_cascode_node(netlist_text)
     for device in DEVICES:
@@ -107,17 +225,13 @@ def deck_text(header, netlist_text, code):
         missing = {drain, source} - subckt_nodes(cells, cell)
         if missing:
             raise RuntimeError(f"subcircuit {cell} has no node {', '.join(sorted(missing))}")
-        cells = add_to_subckt(cells, cell, [f"Iinj_{device.name} {drain} {source} dc 0 ac 0"])
+        lines = [f"Iinj_{device.name} {drain} {source} dc 0 ac 0"]
+        for terminal, node in terminal_nodes(device).items():
+            lines.append(f"Iinj_{device.name}_{terminal} {node} 0 dc 0 ac 0")
+        cells = add_to_subckt(cells, cell, lines)
 
-    # Sense the output device's current in the source lead of all its instances
-    out_match = subckt_span(cells, "lna_out")
-    output_device = next(device for device in DEVICES if device.name == "mo")
-    out_body, count = re.subn(rf"^({instance_pattern(output_device)}\s+\S+\s+\S+\s+)vss(\s)",
-                              r"\1mo_source\2", out_match.group(0), flags=re.M | re.I)
-    if count != len(schematic_instances(output_device)):
-        raise RuntimeError(f"lna_out has {count} output device instances with their source on vss")
-    out_body = add_to_subckt(out_body, "lna_out", ["Vsense_mo mo_source vss 0"])
-    cells = cells[:out_match.start()] + out_body + cells[out_match.end():]
+    # Sense each output device's current in the source lead of all its instances
+    cells = sense_output_stage(cells)
 
     # Sense M1's current in the source lead
     top = strip_includes((ROOT / "ip" / "lna.spice").read_text())
@@ -126,7 +240,7 @@ def deck_text(header, netlist_text, code):
 
     fixture = strip_includes((ROOT / "benches" / "fixture.spice").read_text())
     fixture = replace_once(r"^\.param code=\S+", f".param code={code}", fixture, ".param code line")
-    return "\n".join([MAIN_TITLE, header, cells, top, fixture, BODY, ".end", ""])
+    return "\n".join([title, header, cells, top, fixture, BODY, ".end", ""])
 
 
 def copies_text(header):
@@ -135,21 +249,50 @@ def copies_text(header):
     return "\n".join([COPIES_TITLE, header] + copies + [".end", ""])
 
 
+@dataclass
+class Evaluation:
+    """Device expansions and transfer impedances of the macro at one code and condition."""
+    devices: list
+    network: model.Network
+
+    def names(self):
+        return [device.name for device in self.devices]
+
+    def intermod(self, output=OUTPUT, linear=()):
+        """The model's two-tone output, with the named devices held linear."""
+        unknown = set(linear) - set(self.names())
+        if unknown:
+            raise model.ModelError(f"no device {', '.join(sorted(unknown))} to hold linear")
+        kept = [device for device in self.devices if device.name not in linear]
+        return model.intermod(kept, self.network, output)
+
+    def alone(self, name, output=OUTPUT):
+        return self.intermod(output, linear=[other for other in self.names() if other != name])
+
+
 class Sample:
     """The model of one mismatch sample, in one ngspice session."""
 
-    def __init__(self, folder, header, netlist_text):
+    def __init__(self, folder, header, netlist_text, variants=()):
         self.folder = Path(folder)
         write_spiceinit(self.folder)
         deck = self.folder / "model.sp"
         deck.write_text(deck_text(header, netlist_text, 16))
         (self.folder / "copies.sp").write_text(copies_text(header))
+        self.titles = {None: MAIN_TITLE}
+        for variant in variants:
+            title, change = VARIANTS[variant]
+            (self.folder / f"model_{variant}.sp").write_text(deck_text(header, change(netlist_text), 16, title))
+            self.titles[variant] = title
         self.session = Session(deck, self.folder)
+        for variant in variants:
+            self.session.run([f"source model_{variant}.sp"])
         self.session.run(["source copies.sp"])
         self.circuit = COPIES_TITLE
+        self.main = MAIN_TITLE
 
     def use(self, title):
-        """Make one of the two loaded circuits the current one."""
+        """Make one of the loaded circuits the current one."""
         if self.circuit == title:
             return
         listing = self.session.run(["setcirc"])
@@ -166,10 +309,11 @@ class Sample:
         if status != 0:
             raise RuntimeError(f"the model's ngspice session ended with status {status}")
 
-    def set_conditions(self, code, vdd, temp):
+    def set_conditions(self, code, vdd, temp, variant=None):
+        self.main = self.titles[variant]
         self.use(COPIES_TITLE)
         self.session.run([f"option temp={temp}"])
-        self.use(MAIN_TITLE)
+        self.use(self.main)
         self.session.run([f"alterparam code={code}", f"alterparam vdd={vdd}", "reset",
                           f"option temp={temp}", "option klu"])
 
@@ -177,11 +321,11 @@ class Sample:
         nodes = {node for device in DEVICES for node in device.nodes().values() if node}
         vectors = [f"v({node})" for node in sorted(nodes)] + ["v(vdd)"]
         vectors += sorted({device.sense for device in DEVICES})
-        self.use(MAIN_TITLE)
+        self.use(self.main)
         output = self.session.run(["op", "print " + " ".join(vectors), "destroy all"])
         return read_prints(output, vectors)
 
-    def sweep(self, device, point, name):
+    def sweep(self, device, point, bulk, name):
         """Current of the nominal copy on a grid about (vg, vd, vs)."""
         prefix = f"c_{device.name}"
         vg, vd, vs = point
@@ -192,6 +336,8 @@ class Sample:
         step_g = 2 * span_g / (count_g - 1)
         step_d = 2 * span_d / (count_d - 1)
         self.use(COPIES_TITLE)
+        if SUPPLY_NODES[device.bulk] != "0":
+            self.session.run([f"alter v{prefix}_b = {bulk:.6f}"])
         rows = []
         for index, value in enumerate(source_values):
             self.session.run([f"alter v{prefix}_s = {value:.6f}"])
@@ -205,20 +351,66 @@ class Sample:
         rows = np.vstack(rows)
         return rows[:, :3], rows[:, 3]
 
+    def capacitances(self, device, point, bulk, name):
+        """Capacitances of the nominal copy on a grid about (vg, vd, vs), from a low-frequency .ac."""
+        prefix = f"c_{device.name}"
+        swept = [index for index, terminal in enumerate(model.TERMINALS) if device.nodes()[terminal]]
+        axes = [point[index] + CHARGE_GRID[terminal][0] * np.linspace(-1, 1, CHARGE_GRID[terminal][1])
+                if index in swept else [point[index]] for index, terminal in enumerate(model.TERMINALS)]
+        grid = np.array(list(product(*axes)))
+        sources = [f"v{prefix}_{terminal}" for terminal in model.TERMINALS]
+        vectors = " ".join(f"i({source})" for source in sources)
+        self.use(COPIES_TITLE)
+        if SUPPLY_NODES[device.bulk] != "0":
+            self.session.run([f"alter v{prefix}_b = {bulk:.6f}"])
+        commands = []
+        for voltages in grid:
+            commands += [f"alter {source} = {value:.6f}" for source, value in zip(sources, voltages)]
+            for index in swept:
+                commands += [f"alter @{source}[acmag] = {int(number == index)}" for number, source in enumerate(sources)]
+                commands += [f"ac lin 1 {CHARGE_FREQUENCY:g} {CHARGE_FREQUENCY:g}", f"print {vectors}", "destroy all"]
+        output = self.session.run(commands + [f"alter @{source}[acmag] = 0" for source in sources])
+        values = re.findall(rf"^i\(v{re.escape(prefix)}_([gds])\)\s*=\s*\S+,\s*(\S+)", output, flags=re.M | re.I)
+        if len(values) != 3 * len(swept) * len(grid):
+            raise RuntimeError(f"{name}: ngspice printed {len(values)} of {3 * len(swept) * len(grid)} "
+                               "copy currents")
+        omega = 2 * math.pi * CHARGE_FREQUENCY
+        imaginary = np.array([float(value) for _, value in values]).reshape(len(grid), len(swept), 3)
+        capacitances = {}
+        for column, index in enumerate(swept):
+            for charge in swept:
+                # The source's current flows into its positive node, out of the copy's terminal
+                capacitances[(charge, index)] = -imaginary[:, column, charge] / omega
+        return grid, capacitances
+
     def devices(self, op, label):
         """Taylor coefficients of each device at the circuit's operating point."""
+
+        def voltage(device, terminal):
+            node = device.nodes()[terminal]
+            if node is not None:
+                return op[f"v({node})"]
+            return supply_voltage(device.supply(terminal))
+
+        def supply_voltage(net):
+            return 0.0 if SUPPLY_NODES[net] == "0" else op[f"v({SUPPLY_NODES[net]})"]
+
         devices = []
         for device in DEVICES:
-            nodes = device.nodes()
-            gate = op[f"v({GATE_SUPPLY[device.name]})"] if device.gate is None else \
-                op[f"v({device.gate})"]
-            drain = op[f"v({nodes['d']})"]
-            source = 0.0 if device.source is None else op[f"v({nodes['s']})"]
+            point = tuple(voltage(device, terminal) for terminal in model.TERMINALS)
             current = op[device.sense]
-            points, currents = self.sweep(device, (gate, drain, source), f"{label}_{device.name}")
-            coefficients, offset = model.taylor_at_current(points, currents, (gate, drain, source), current)
-            devices.append(model.Device(device.name, nodes, coefficients))
-            log(f"{label} {device.name}: {current * 1e3:.3f} mA, vds {drain - source:.3f} V, "
+            points, currents = self.sweep(device, point, supply_voltage(device.bulk), f"{label}_{device.name}")
+            coefficients, offset = model.taylor_at_current(points, currents, point, current,
+                                                           polarity=device.polarity)
+            charges = {}
+            if CHARGES:
+                centre = (point[0] + offset, point[1], point[2])
+                grid, capacitances = self.capacitances(device, centre, supply_voltage(device.bulk),
+                                                       f"{label}_{device.name}")
+                charges = model.fit_charges(grid, capacitances, centre)
+                charges = {terminal: value for terminal, value in charges.items() if terminal in CHARGES}
+            devices.append(model.Device(device.name, device.nodes(), coefficients, charges))
+            log(f"{label} {device.name}: {current * 1e3:.3f} mA, vds {point[1] - point[2]:.3f} V, "
                 f"copy gate {offset * 1e3:+.2f} mV from the circuit's, "
                 f"gm {coefficients[(1, 0, 0)] * 1e3:.2f} mS")
         return devices
@@ -233,9 +425,12 @@ class Sample:
             "beat": ("ac lin 1 40meg 40meg", {(-1, 1): 40e6}),
         }
         sources = {"input": "@vsrc[acmag]"}
-        sources.update({device.name: f"@i.xdut.x{'core' if device.inject[0] == 'lna_core' else 'out'}"
-                        f".iinj_{device.name}[acmag]" for device in DEVICES})
-        self.use(MAIN_TITLE)
+        for device in DEVICES:
+            block = f"xdut.x{'core' if device.inject[0] == 'lna_core' else 'out'}"
+            sources[device.name] = f"@i.{block}.iinj_{device.name}[acmag]"
+            for terminal in terminal_nodes(device):
+                sources[f"{device.name}.{terminal}"] = f"@i.{block}.iinj_{device.name}_{terminal}[acmag]"
+        self.use(self.main)
         z = {}
         for source, parameter in sources.items():
             self.session.run([f"alter {other} = {1 if other == parameter else 0}"
@@ -252,21 +447,17 @@ class Sample:
                           for source, parameter in sources.items()])
         return model.Network(z)
 
-    def intermod(self, code, vdd, temp):
-        label = f"code{code}_{vdd:g}V_{temp:g}C"
-        self.set_conditions(code, vdd, temp)
+    def evaluate(self, code, vdd, temp, variant=None):
+        label = f"code{code}_{vdd:g}V_{temp:g}C" + (f"_{variant}" if variant else "")
+        self.set_conditions(code, vdd, temp, variant)
         op = self.operating_point()
-        devices = self.devices(op, label)
-        network = self.network(label)
-        result = model.intermod(devices, network, OUTPUT)
-        stages = model.stage_intermod(devices, network, OUTPUT)
-        return result, stages
+        return Evaluation(self.devices(op, label), self.network(label))
 
 
-def trim_code(sample, codes):
+def trim_code(sample, codes, variant=None):
     """The code from the model's IM3 at the fit codes, at 1.2 V and 27 C."""
-    results = {code: sample.intermod(code, TRIM_VDD, TRIM_TEMP) for code in codes}
-    currents = [results[code][0].load_currents(LOAD_RESISTANCE, LOAD_CAPACITANCE) for code in codes]
+    results = {code: sample.evaluate(code, TRIM_VDD, TRIM_TEMP, variant) for code in codes}
+    currents = [results[code].intermod().load_currents(LOAD_RESISTANCE, LOAD_CAPACITANCE) for code in codes]
     im3 = [current["low"] for current in currents]
     fund = [current["f1"] for current in currents]
     x = model.AMPLITUDE / 2

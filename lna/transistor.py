@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lna import trim, twotone
@@ -17,7 +18,13 @@ FINE_STEP = "2p"
 LOAD_RESISTANCE = 5e3
 LOAD_CAPACITANCE = 150e-15
 
-# Two tones of -30 dBm available power from 50 Ohm, 20 mV EMF each
+# Powers a tone of the measurement at the trimmed code
+MEASURE_PINS = (-40.0, -30.0)
+
+# Nodes that the two-tone writes, source EMF first
+PROBES = {"src": "v(src)", "rfout": "v(rfout)", "rfd": "v(xdut.rfd)"}
+OUTPUTS = ("rfout", "rfd")
+
 BODY = """
 * Mixer gate load
 Cload rfout 0 150f
@@ -28,21 +35,21 @@ Ven en_s 0 {{vdd}}
 Ren en_s en 1k
 
 * Two tones behind 50 Ohm
-Vtone1 src tone2 dc 0 sin(0 {amplitude} 2.43g)
-Vtone2 tone2 0 dc 0 sin(0 {amplitude} 2.47g)
+Vtone1 src tone2 dc 0 sin(0 {amplitude} {f1:g})
+Vtone2 tone2 0 dc 0 sin(0 {amplitude} {f2:g})
 Rsrc src rfin 50
 
 .control
 option method=gear reltol=1e-4 klu
-save v(src) v(rfout)
+save {vectors}
 tran {step} 120n 0 {step}
-wrdata {name}.txt v(src) v(rfout)
+wrdata {name}.txt {vectors}
 .endc
 .end
 """
 
 
-def deck_text(header, code, step, name, amplitude="20m"):
+def deck_text(header, code, step, name, pin_dbm=twotone.PIN_DBM):
     netlist = os.environ["SIGNOFF_NETLIST"]
     top = strip_includes((ROOT / "ip" / "lna.spice").read_text())
     fixture = strip_includes((ROOT / "benches" / "fixture.spice").read_text())
@@ -55,7 +62,8 @@ def deck_text(header, code, step, name, amplitude="20m"):
         f".include {netlist}",
         top,
         fixture,
-        BODY.format(step=step, name=name, amplitude=amplitude),
+        BODY.format(step=step, name=name, amplitude=f"{twotone.emf_amplitude(pin_dbm):.6g}",
+                    f1=twotone.F1, f2=twotone.F2, vectors=" ".join(PROBES.values())),
     ])
 
 
@@ -79,11 +87,28 @@ def run_deck(folder, name, text):
     return folder / f"{name}.txt"
 
 
-def simulate(folder, header, code, step, name):
-    path = run_deck(folder, name, deck_text(header, code, step, name))
-    measurement = twotone.measure_file(path, names=["src", "rfout"])
-    log(f"{name}: IIP3 {measurement.iip3_dbm:.2f} dBm, IM3 {measurement.im3_low_dbc:.1f} dBc")
-    return measurement
+def simulate(folder, header, code, step, name, pin_dbm=twotone.PIN_DBM):
+    """Two-tone measurements at rfout and rfd, each against the source EMF."""
+    path = run_deck(folder, name, deck_text(header, code, step, name, pin_dbm))
+    waves = twotone.read_wrdata(path, list(PROBES))
+    measurements = {node: twotone.measure(*waves["src"], *waves[node], pin_dbm=pin_dbm)
+                    for node in OUTPUTS}
+    log(f"{name}: IIP3 {measurements['rfout'].iip3_dbm:.2f} dBm at rfout, "
+        f"{measurements['rfd'].iip3_dbm:.2f} dBm at rfd, {pin_dbm:g} dBm a tone")
+    return measurements
+
+
+def simulate_powers(folder, header, code, step, name, pins=MEASURE_PINS):
+    """Two-tones at each input power, run side by side, as {pin: {node: TwoTone}}."""
+    with ThreadPoolExecutor(max_workers=len(pins)) as pool:
+        futures = {pin: pool.submit(simulate, folder, header, code, step,
+                                    f"{name}_{twotone.power_label(pin)}", pin) for pin in pins}
+        return {pin: future.result() for pin, future in futures.items()}
+
+
+def power_figures(runs, node="rfout"):
+    """The two-power figures of one node from simulate_powers."""
+    return twotone.two_powers({pin: run[node] for pin, run in runs.items()})
 
 
 def load_current(phasor, frequency):

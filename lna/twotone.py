@@ -14,11 +14,17 @@ from lna.trim import signed_g3
 F1 = 2.43e9
 F2 = 2.47e9
 PIN_DBM = -30.0
+SOURCE_RESISTANCE = 50.0
 WINDOW_START = 20e-9
 WINDOW_LENGTH = 100e-9
 SAMPLES_PER_PERIOD = 64
 MIN_POINTS_PER_PERIOD = 16
 SPLINE_MARGIN = 3
+
+# A Hann window keeps every tone and product exact, since they sit two or more bins apart,
+# and stops the DC blocks' settling tail from leaking into the product bins
+WINDOWS = ("hann", "rectangular")
+WINDOW = "hann"
 
 
 class MeasurementError(ValueError):
@@ -77,6 +83,13 @@ class TwoTone:
         return values
 
 
+def emf_amplitude(pin_dbm, resistance=SOURCE_RESISTANCE):
+    """Peak EMF behind the source resistance that makes pin_dbm of available power."""
+    if not math.isfinite(pin_dbm):
+        raise MeasurementError(f"input power {pin_dbm} is not finite")
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (pin_dbm / 10))
+
+
 def tone_frequencies(f1=F1, f2=F2):
     return {"f1": f1, "f2": f2, "low": 2 * f1 - f2, "high": 2 * f2 - f1}
 
@@ -131,7 +144,7 @@ def read_wrdata(path, names=None):
 
 
 def phasors(time, value, frequencies, start=WINDOW_START, length=WINDOW_LENGTH,
-            samples_per_period=SAMPLES_PER_PERIOD):
+            samples_per_period=SAMPLES_PER_PERIOD, window=WINDOW):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
@@ -155,6 +168,12 @@ def phasors(time, value, frequencies, start=WINDOW_START, length=WINDOW_LENGTH,
     bins = frequencies * length
     if np.any(np.abs(bins - np.round(bins)) > 1e-6):
         raise MeasurementError(f"frequencies {frequencies} are not coherent with a {length:.6g} s window")
+    if window not in WINDOWS:
+        raise MeasurementError(f"window {window!r} is none of {', '.join(WINDOWS)}")
+    if window == "hann" and len(frequencies) > 1:
+        spacing = np.diff(np.sort(np.round(bins)))
+        if np.any((spacing > 0) & (spacing < 2)):
+            raise MeasurementError("a Hann window needs the frequencies two bins or more apart")
     highest = float(np.max(frequencies))
     inside = int(np.count_nonzero((time >= start) & (time <= end)))
     needed = math.ceil(MIN_POINTS_PER_PERIOD * highest * length)
@@ -170,8 +189,9 @@ def phasors(time, value, frequencies, start=WINDOW_START, length=WINDOW_LENGTH,
     sampled = spline(grid)
 
     # Correlate on each exact bin, phase referred to t = 0
+    weights = np.ones(count) if window == "rectangular" else 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
     kernel = np.exp(-2j * np.pi * np.outer(frequencies, grid))
-    return 2.0 / count * (kernel @ sampled)
+    return 2.0 / weights.sum() * (kernel @ (sampled * weights))
 
 
 def _db(amplitude):
@@ -181,14 +201,14 @@ def _db(amplitude):
 
 
 def measure(time_in, value_in, time_out, value_out, pin_dbm=PIN_DBM, f1=F1, f2=F2,
-            start=WINDOW_START, length=WINDOW_LENGTH):
+            start=WINDOW_START, length=WINDOW_LENGTH, window=WINDOW):
     if not math.isfinite(pin_dbm):
         raise MeasurementError(f"input power {pin_dbm} is not finite")
     tones = tone_frequencies(f1, f2)
     keys = list(tones)
     frequencies = [tones[key] for key in keys]
-    inputs = dict(zip(keys, phasors(time_in, value_in, frequencies, start, length)))
-    outputs = dict(zip(keys, phasors(time_out, value_out, frequencies, start, length)))
+    inputs = dict(zip(keys, phasors(time_in, value_in, frequencies, start, length, window=window)))
+    outputs = dict(zip(keys, phasors(time_out, value_out, frequencies, start, length, window=window)))
 
     # Compare each fundamental with the product on its own side
     p_fund_low = _db(abs(outputs["f1"]))
@@ -203,6 +223,46 @@ def measure(time_in, value_in, time_out, value_out, pin_dbm=PIN_DBM, f1=F1, f2=F
         p_im3_low_db=p_im3_low, p_im3_high_db=p_im3_high,
         im3_low_dbc=p_im3_low - p_fund_low, im3_high_dbc=p_im3_high - p_fund_high,
         iip3_low_dbm=iip3_low, iip3_high_dbm=iip3_high, iip3_dbm=min(iip3_low, iip3_high))
+
+
+def power_label(pin_dbm):
+    """Name of an input power in figure names, such as m40 for -40 dBm."""
+    if not math.isfinite(pin_dbm) or pin_dbm != round(pin_dbm):
+        raise MeasurementError(f"input power {pin_dbm} is not a whole number of dBm")
+    return f"m{-int(pin_dbm)}" if pin_dbm < 0 else f"p{int(pin_dbm)}"
+
+
+def two_powers(measurements):
+    """IIP3 as the worse of two input powers, and the IM3 slope of the worse product.
+
+    measurements maps each input power (dBm a tone) to its TwoTone. Each product's IIP3 is
+    the worse of its two powers, and the slope is the rise of that product's IM3 in dB per
+    dB of input power between them, 3 in the third-order region.
+    """
+    if len(measurements) != 2:
+        raise MeasurementError(f"{len(measurements)} input powers, the figure takes exactly two")
+    low_pin, high_pin = sorted(measurements)
+    if not (math.isfinite(low_pin) and math.isfinite(high_pin)) or low_pin == high_pin:
+        raise MeasurementError(f"input powers {low_pin} and {high_pin} are not two finite powers")
+    for pin, measurement in measurements.items():
+        if measurement.pin_dbm != pin:
+            raise MeasurementError(f"the measurement filed under {pin} dBm was made at {measurement.pin_dbm} dBm")
+    low, high = measurements[low_pin], measurements[high_pin]
+    figures = {f"iip3_{power_label(pin)}_dbm": measurements[pin].iip3_dbm for pin in (low_pin, high_pin)}
+    products = {side: min(getattr(low, f"iip3_{side}_dbm"), getattr(high, f"iip3_{side}_dbm"))
+                for side in ("low", "high")}
+    worse = min(products, key=products.get)
+    slope = (getattr(high, f"p_im3_{worse}_db") - getattr(low, f"p_im3_{worse}_db")) / (high_pin - low_pin)
+    figures.update({
+        "iip3_dbm": products[worse],
+        "iip3_low_dbm": products["low"],
+        "iip3_high_dbm": products["high"],
+        "im3_slope": slope,
+    })
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    return figures
 
 
 def measure_file(path, input_name=None, output_name=None, names=None, **options):
@@ -232,12 +292,13 @@ def main(argv=None):
     parser.add_argument("--f2", type=float, default=F2)
     parser.add_argument("--start", type=float, default=WINDOW_START, help="window start in s")
     parser.add_argument("--length", type=float, default=WINDOW_LENGTH, help="window length in s")
+    parser.add_argument("--window", choices=WINDOWS, default=WINDOW)
     args = parser.parse_args(argv)
 
     try:
         result = measure_file(
             args.file, args.input_name, args.output_name, args.columns, pin_dbm=args.pin_dbm,
-            f1=args.f1, f2=args.f2, start=args.start, length=args.length)
+            f1=args.f1, f2=args.f2, start=args.start, length=args.length, window=args.window)
         figures = result.figures()
     except (OSError, ValueError) as exc:
         print(f"lna.twotone: error: {exc}", file=sys.stderr)

@@ -218,3 +218,130 @@ def test_negative_frequencies_are_conjugates():
     assert network("n", "input", (1, -1)) == 3 - 4j
     assert network("n", "input", (-1, 1)) == 3 + 4j
     assert cmath.isclose(network(None, "input", (1, -1)), 0)
+
+
+def test_taylor_fit_of_a_pmos_current():
+    # A PMOS drain-to-source current is negative and rises towards zero with the gate voltage
+    coefficients = dict(TRUE)
+    coefficients[(0, 0, 0)] = -2.4e-3
+    centre = (0.55, 0.60, 1.2)
+    points = grid(centre, counts=(9, 5, 1))
+    plain = {powers: value for powers, value in coefficients.items() if powers[2] == 0}
+    currents = known_current(plain, centre)(points)
+    fitted, offset = model.taylor_at_current(points, currents, centre, -2.4e-3, polarity=-1)
+    assert offset == pytest.approx(0.0, abs=1e-9)
+    assert fitted[(1, 0, 0)] == pytest.approx(0.023, rel=1e-6)
+    assert fitted[(3, 0, 0)] == pytest.approx(-0.6, rel=1e-6)
+    assert fitted[(1, 2, 0)] == pytest.approx(0.01, rel=1e-6)
+
+    # Either sign of current with the other polarity is garbled
+    with pytest.raises(model.ModelError, match="sign"):
+        model.taylor_at_current(points, currents, centre, -2.4e-3, polarity=1)
+    with pytest.raises(model.ModelError, match="sign"):
+        model.taylor_at_current(points, -currents, centre, 2.4e-3, polarity=-1)
+    with pytest.raises(model.ModelError, match="polarity"):
+        model.taylor_at_current(points, currents, centre, -2.4e-3, polarity=0)
+
+
+# Charges
+
+CHARGE = {
+    "g": {(1, 0, 0): 1.2e-13, (0, 1, 0): -3e-14, (0, 0, 1): -8e-14, (2, 0, 0): 4e-14, (1, 1, 0): -1e-14,
+          (1, 0, 1): 6e-14, (0, 0, 2): 2e-14, (3, 0, 0): -7e-14, (2, 0, 1): 1.5e-13, (1, 1, 1): 1e-14,
+          (0, 2, 1): 3e-15, (4, 0, 0): 2e-13},
+    "d": {(1, 0, 0): -4e-14, (0, 1, 0): 9e-14, (0, 2, 0): -6e-14, (1, 1, 0): 3e-14, (0, 3, 0): 5e-14,
+          (2, 1, 0): -2e-14},
+}
+
+
+def charge_capacitances(charges, centre, counts=(5, 3, 3), spans=(0.04, 0.1, 0.04)):
+    points = grid(centre, spans, counts)
+    offset = points - np.asarray(centre)
+    capacitances = {}
+    for t, terminal in enumerate(model.TERMINALS):
+        if terminal not in charges:
+            continue
+        for j in range(3):
+            if counts[j] == 1:
+                continue
+            values = np.zeros(len(points))
+            for powers, value in charges[terminal].items():
+                if powers[j]:
+                    lowered = list(powers)
+                    lowered[j] -= 1
+                    values += value * powers[j] * np.prod(offset ** np.array(lowered), axis=1)
+            capacitances[(t, j)] = values
+    return points, capacitances
+
+
+def test_charge_fit_recovers_taylor_terms_from_capacitances():
+    centre = (0.6, 0.55, 0.02)
+    points, capacitances = charge_capacitances(CHARGE, centre)
+    fitted = model.fit_charges(points, capacitances, centre)
+    assert set(fitted) == {"g", "d"}
+    for terminal, coefficients in CHARGE.items():
+        for powers, value in coefficients.items():
+            if sum(powers) <= 3:
+                assert fitted[terminal][powers] == pytest.approx(value, rel=1e-6, abs=1e-20), (terminal, powers)
+        assert all(sum(powers) <= 3 for powers in fitted[terminal])
+
+
+def test_charge_fit_with_a_grounded_source():
+    charges = {"g": {powers: value for powers, value in CHARGE["g"].items() if powers[2] == 0}}
+    centre = (0.6, 1.0, 0.0)
+    points, capacitances = charge_capacitances(charges, centre, counts=(5, 3, 1))
+    fitted = model.fit_charges(points, capacitances, centre)
+    assert fitted["g"][(3, 0, 0)] == pytest.approx(-7e-14, rel=1e-6)
+    assert not any(powers[2] for powers in fitted["g"])
+
+
+@pytest.mark.parametrize("garble", ["nan", "missing", "short"])
+def test_garbled_capacitances_fail(garble):
+    centre = (0.6, 0.55, 0.02)
+    points, capacitances = charge_capacitances(CHARGE, centre)
+    if garble == "nan":
+        capacitances[(0, 1)][3] = np.nan
+    elif garble == "missing":
+        del capacitances[(0, 2)]
+    else:
+        capacitances[(1, 0)] = capacitances[(1, 0)][:-2]
+    with pytest.raises(model.ModelError):
+        model.fit_charges(points, capacitances, centre)
+
+
+def test_drain_charge_current_matches_hand_volterra():
+    # One transconductor into node a, whose drain charge q2 vd^2 + q3 vd^3 injects jw dQ into a
+    gm, q2, q3 = 0.04, 3e-13, -2e-12
+    load = lambda f: impedance(f, 300.0, 0.4e-12)
+    keys = [(1, 0), (0, 1), (2, -1), (-1, 2), (2, 0), (0, 2), (-1, 1)]
+    z = {("x", "input"): {}, ("a", "input"): {}, ("a", "stage"): {}, ("a", "stage.d"): {},
+         ("x", "stage"): {}, ("x", "stage.d"): {}}
+    for key in keys:
+        za = -load(model.frequency(key))
+        z[("x", "input")][key] = 1.0
+        z[("a", "input")][key] = za * gm
+        z[("a", "stage")][key] = za
+        z[("a", "stage.d")][key] = za
+        z[("x", "stage")][key] = 0.0
+        z[("x", "stage.d")][key] = 0.0
+    device = model.Device("stage", {"g": "x", "d": "a", "s": None}, {(1, 0, 0): gm},
+                          {"d": {(0, 2, 0): q2, (0, 3, 0): q3}})
+    result = model.intermod([device], model.Network(z), "a")
+
+    # Node a, then its drain charge current at 2f1-f2
+    half = A / 2
+    za = lambda f: -load(f)
+    w = lambda f: 2j * math.pi * f
+    va1 = za(F1) * gm * half
+    va2_conj = za(-F2) * gm * half
+    va_2f1 = za(2 * F1) * w(2 * F1) * q2 * va1 ** 2
+    va_diff = za(F1 - F2) * w(F1 - F2) * q2 * 2 * va1 * va2_conj
+    f3 = 2 * F1 - F2
+    charge = q2 * (2 * va_2f1 * va2_conj + 2 * va1 * va_diff) + q3 * 3 * va1 ** 2 * va2_conj
+    expected = 2 * za(f3) * w(f3) * charge
+    assert result.outputs["low"] == pytest.approx(expected, rel=1e-9)
+
+    # Without the charge the output holds no product at all
+    plain = model.Device("stage", device.nodes, device.current)
+    with pytest.raises(model.ModelError, match="low output phasor"):
+        model.intermod([plain], model.Network(z), "a")

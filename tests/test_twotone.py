@@ -7,7 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-from lna.twotone import (F1, F2, MeasurementError, measure, measure_file, phasors,
+from lna.twotone import (F1, F2, MeasurementError, emf_amplitude, measure, measure_file, phasors,
+                         power_label, two_powers,
                          read_wrdata, tone_frequencies)
 
 TONES = tone_frequencies()
@@ -210,3 +211,109 @@ def test_reader_keeps_vectors_apart(time_points, tmp_path, write_wrdata):
     assert np.allclose(waves["a"][1], np.sin(time_points * 1e9), atol=1e-8)
     assert np.allclose(waves["b"][1], np.cos(time_points * 1e9), atol=1e-8)
     assert np.allclose(waves["b"][0], time_points, rtol=1e-8)
+
+
+# Two input powers
+
+def polynomial_two_tone(time_points, pin_dbm, a3, a5, skew=0.0):
+    """Two tones of pin_dbm through y = x + a3 x^3 + a5 x^5, with an extra tone-2 weight on the upper product."""
+    emf = emf_amplitude(pin_dbm)
+    x = 0.5 * emf * (np.cos(2 * np.pi * F1 * time_points) + np.cos(2 * np.pi * F2 * time_points))
+    y = x + a3 * x ** 3 + a5 * x ** 5 + skew * a3 * (0.5 * emf) ** 3 * np.cos(2 * np.pi * (2 * F2 - F1) * time_points)
+    source = emf * (np.cos(2 * np.pi * F1 * time_points) + np.cos(2 * np.pi * F2 * time_points))
+    return measure(time_points, source, time_points, y, pin_dbm=pin_dbm)
+
+
+def test_emf_amplitude():
+    assert emf_amplitude(-30) == pytest.approx(0.020, rel=1e-12)
+    assert emf_amplitude(-40) == pytest.approx(0.020 / math.sqrt(10), rel=1e-12)
+    with pytest.raises(MeasurementError):
+        emf_amplitude(math.nan)
+
+
+def test_cubic_keeps_its_iip3_and_a_slope_of_three(time_points):
+    print("pure cubic at -40 and -30 dBm")
+    runs = {pin: polynomial_two_tone(time_points, pin, a3=-40.0, a5=0.0) for pin in (-40.0, -30.0)}
+    figures = two_powers(runs)
+    print("  " + ", ".join(f"{name} {value:.4f}" for name, value in figures.items()))
+
+    # IIP3 of y = x + a3 x^3 at the matched input voltage, half the EMF, and 50 Ohm
+    expected = 10 * math.log10(4 / 3 / 40 / 2 / 50 / 1e-3)
+    # The fundamental's own compression parts the two powers by a few hundredths of a dB
+    assert figures["iip3_m40_dbm"] == pytest.approx(figures["iip3_m30_dbm"], abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(runs[-30.0].iip3_dbm, abs=1e-12)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_worse_power_and_product_are_taken(time_points, order):
+    # A fifth-order term of the cubic's sign worsens the high power, of the other sign the low one
+    a5 = -3e4 if order == "rising" else 3e4
+    runs = {pin: polynomial_two_tone(time_points, pin, a3=-40.0, a5=a5, skew=0.6) for pin in (-40.0, -30.0)}
+    figures = two_powers(runs)
+    low_power, high_power = runs[-40.0], runs[-30.0]
+    print(f"  {order}: " + ", ".join(f"{name} {value:.4f}" for name, value in figures.items()))
+    assert figures["iip3_m40_dbm"] == pytest.approx(low_power.iip3_dbm, abs=1e-12)
+    assert figures["iip3_m30_dbm"] == pytest.approx(high_power.iip3_dbm, abs=1e-12)
+    assert abs(figures["iip3_m40_dbm"] - figures["iip3_m30_dbm"]) > 0.3
+    assert figures["iip3_dbm"] == pytest.approx(min(figures["iip3_m40_dbm"], figures["iip3_m30_dbm"]), abs=1e-12)
+    assert figures["iip3_low_dbm"] == pytest.approx(min(low_power.iip3_low_dbm, high_power.iip3_low_dbm), abs=1e-12)
+    assert figures["iip3_high_dbm"] == pytest.approx(min(low_power.iip3_high_dbm, high_power.iip3_high_dbm), abs=1e-12)
+
+    # The upper product is the larger one here, so the slope is its own
+    assert figures["iip3_high_dbm"] < figures["iip3_low_dbm"]
+    expected = (high_power.p_im3_high_db - low_power.p_im3_high_db) / 10
+    assert figures["im3_slope"] == pytest.approx(expected, abs=1e-12)
+    assert (figures["im3_slope"] > 3.05) if order == "rising" else (figures["im3_slope"] < 2.95)
+
+    # The same runs filed in the other order give the same figures
+    assert two_powers(dict(reversed(list(runs.items())))) == figures
+
+
+@pytest.mark.parametrize("garble", ["one", "three", "mislabelled", "same"])
+def test_garbled_powers_fail(time_points, garble):
+    runs = {pin: polynomial_two_tone(time_points, pin, a3=-40.0, a5=0.0) for pin in (-40.0, -30.0, -20.0)}
+    if garble == "one":
+        runs = {-30.0: runs[-30.0]}
+    elif garble == "mislabelled":
+        runs = {-40.0: runs[-40.0], -35.0: runs[-30.0]}
+    elif garble == "same":
+        runs = {-30.0: runs[-30.0], -30.000000001: runs[-30.0]}
+    with pytest.raises(MeasurementError):
+        two_powers(runs)
+
+
+def test_power_label():
+    assert power_label(-40.0) == "m40"
+    assert power_label(-30) == "m30"
+    with pytest.raises(MeasurementError):
+        power_label(-30.5)
+
+
+def test_settling_tail_stays_out_of_the_product_bins(time_points):
+    print("tones with a DC block's settling tail, 1 mV decaying over 15 ns")
+    amplitudes = (1e-3, 1e-3, 1e-6, 1e-6)
+    expected, signal = output_signal(time_points, amplitudes)
+    tail = 1e-3 * np.exp(-time_points / 15e-9)
+    frequencies = list(TONES.values())
+    hann = phasors(time_points, signal + tail, frequencies)
+    rectangular = phasors(time_points, signal + tail, frequencies, window="rectangular")
+    for key, value, plain in zip(TONES, hann, rectangular):
+        print(f"  {key}: Hann error {abs(value - expected[key]):.3g}, rectangular error {abs(plain - expected[key]):.3g}")
+
+    # The product bins hold 1 uV, and the tail's leakage must stay below 1% of it
+    assert abs(hann[2] - expected["low"]) < 1e-8
+    assert abs(hann[3] - expected["high"]) < 1e-8
+    assert abs(rectangular[2] - expected["low"]) > 1e-8
+
+
+@pytest.mark.parametrize("garble", ["window", "neighbours"])
+def test_window_garbles_fail(time_points, garble):
+    _, signal = output_signal(time_points, (1e-3, 1e-3, 1e-6, 1e-6))
+    if garble == "window":
+        with pytest.raises(MeasurementError, match="window"):
+            phasors(time_points, signal, [F1], window="hamming")
+    else:
+        with pytest.raises(MeasurementError, match="two bins"):
+            phasors(time_points, signal, [F1, F1 + 10e6])
