@@ -35,7 +35,12 @@ def print_shifts(sample, found):
     """The trim's zero with 5% more current in M1 and in the output stage, from the same fit codes."""
     shifts = {}
     for variant in VARIANTS:
-        shifted, _ = trim_code(sample, found.codes, variant)
+        # A variant that finds no falling zero leaves its rows unmeasured
+        try:
+            shifted, _ = trim_code(sample, found.codes, variant)
+        except trim.TrimError as error:
+            log(f"the trim of variant {variant} failed: {error}")
+            return
         shifts[variant] = shifted.zero - found.zero
         print(f"trim_zero_{variant}_up5 = {shifted.zero:.4f}")
         print(f"{variant}_shift_codes = {shifts[variant]:.4f}")

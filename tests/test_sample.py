@@ -1,0 +1,112 @@
+# Model deck assembly
+
+import pytest
+from test_model import cascade
+
+from lna import model, sample
+
+PAIR = """* LNA output stage
+.subckt lna_out rfd rfout vbn vbp vdd vss
+Xmn0 out gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+Xmn1 out gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+Xmp0 out gate_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 rfmode=1
+Xmrn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
+Xmrp vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 rfmode=1
+Xrl vdd out vss rppd w=8u l=1.5u b=0
+.ends lna_out
+"""
+
+CORE = """.subckt lna_core rfg rfs rfd vb vbo vdd vss
+X200 casc rfg rfs vss sg13_lv_nmos ad=4.56p w=24u l=0.13u ng=4 rfmode=1
+X115 vbc vb vss vss sg13_lv_nmos ad=2.28p w=12u l=0.13u ng=2 pre_layout=0 rfmode=1
+X34 vbc vdd vb vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
+.ends lna_core
+"""
+
+
+@pytest.fixture
+def pair(monkeypatch, tmp_path):
+    """The model's device list on a complementary output pair, with its schematic in a scratch ip/."""
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "lna_out.spice").write_text(PAIR)
+    table = (("mn", "Xmn", 1, "gate_n", "out", "vss", "Xmrn"),
+             ("mp", "Xmp", -1, "gate_p", "out", "vdd", "Xmrp"))
+    devices = sample.CORE + tuple(sample.output_device(*row) for row in table)
+    monkeypatch.setattr(sample, "ROOT", tmp_path)
+    monkeypatch.setattr(sample, "DEVICES", devices)
+    monkeypatch.setattr(sample, "REPLICAS", tuple(row[6] for row in table))
+    return {device.name: device for device in devices}
+
+
+def test_lengths():
+    assert sample.parse_length("12u") == pytest.approx(12e-6)
+    assert sample.parse_length("1.14e-05") == pytest.approx(11.4e-6)
+    assert sample.parse_length("130n") == pytest.approx(0.13e-6)
+    with pytest.raises(RuntimeError):
+        sample.parse_length("wide")
+
+
+def test_input_replica_is_narrowed_alone():
+    text = sample.narrower(CORE, "lna_core", sample.input_replica, "input replica")
+    lines = text.splitlines()
+    print("\n".join(lines))
+    assert "X115 vbc vb vss vss sg13_lv_nmos ad=2.28p w=1.14e-05 l=0.13u ng=2 pre_layout=0 rfmode=1" in lines
+    assert CORE.splitlines()[1] in lines and CORE.splitlines()[3] in lines
+
+
+def test_missing_replica_fails():
+    with pytest.raises(RuntimeError, match="input replica"):
+        sample.narrower(CORE.replace("vbc vb vss", "vbx vb vss"), "lna_core", sample.input_replica, "input replica")
+
+
+def test_both_output_replicas_are_narrowed(pair):
+    text = sample.narrower(PAIR, "lna_out", sample.output_replicas, "output replicas")
+    assert "Xmrn vbn vbn vss vss sg13_lv_nmos w=3.8e-06 l=0.13u ng=2 rfmode=1" in text
+    assert "Xmrp vbp vbp vdd vdd sg13_lv_pmos w=7.6e-06 l=0.13u ng=4 rfmode=1" in text
+    assert "Xmn0 out gate_n vss vss sg13_lv_nmos w=20u" in text
+
+
+def test_pair_devices_take_their_own_supplies(pair):
+    mn, mp = pair["mn"], pair["mp"]
+    assert mn.nodes() == {"g": "xdut.xout.gate_n", "d": "xdut.xout.out", "s": None}
+    assert mp.nodes() == {"g": "xdut.xout.gate_p", "d": "xdut.xout.out", "s": None}
+    assert (mn.supply("s"), mn.bulk, mn.polarity) == ("vss", "vss", 1)
+    assert (mp.supply("s"), mp.bulk, mp.polarity) == ("vdd", "vdd", -1)
+    assert sample.terminal_nodes(mp) == {"g": "gate_p"}
+
+
+def test_pair_sense_and_copies(pair):
+    text = sample.sense_output_stage(PAIR)
+    lines = text.splitlines()
+    print(text)
+    assert "Xmn0 out gate_n mn_source vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1" in lines
+    assert "Xmn1 out gate_n mn_source vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1" in lines
+    assert "Xmp0 out gate_p mp_source vdd sg13_lv_pmos w=40u l=0.13u ng=20 rfmode=1" in lines
+    assert "Vsense_mn mn_source vss 0" in lines
+    assert "Vsense_mp mp_source vdd 0" in lines
+    assert "Xmrp vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 rfmode=1" in lines
+
+    # The PMOS copy keeps its bulk on a supply of its own, the NMOS copy on ground
+    copy = sample.copy_lines(pair["mp"])
+    assert "Xc_mp_0 c_mp_d c_mp_g c_mp_s c_mp_b sg13_lv_pmos w=40u l=0.13u ng=20 rfmode=1 mm_ok=0" in copy
+    assert "Vc_mp_b c_mp_b 0 1.2" in copy
+    assert sum(line.startswith("Xc_mn_") for line in sample.copy_lines(pair["mn"])) == 2
+    assert all(" c_mn_s 0 sg13_lv_nmos" in line for line in sample.copy_lines(pair["mn"]) if line.startswith("Xc_"))
+
+
+def test_output_device_off_its_supply_fails(pair):
+    with pytest.raises(RuntimeError, match="Xmp"):
+        sample.sense_output_stage(PAIR.replace("Xmp0 out gate_p vdd vdd", "Xmp0 out gate_p vbp vdd"))
+
+
+def test_evaluation_holds_devices_linear():
+    print("two devices in cascade, each alone and each held linear")
+    network, devices = cascade(lambda f: 50.0, lambda f: 50.0)
+    evaluation = sample.Evaluation(devices, network)
+    whole = evaluation.intermod("y").outputs["low"]
+    first = evaluation.alone("first", "y").outputs["low"]
+    second = evaluation.intermod("y", linear=["first"]).outputs["low"]
+    assert second == pytest.approx(evaluation.alone("second", "y").outputs["low"])
+    assert abs(whole - first - second) > 1e-3 * abs(whole)
+    with pytest.raises(model.ModelError, match="no device"):
+        evaluation.intermod("y", linear=["third"])
