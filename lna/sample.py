@@ -28,6 +28,10 @@ GRID = {"g": (0.04, 9), "d": (0.1, 5), "s": (0.04, 5)}
 CHARGE_GRID = {"g": (0.04, 5), "d": (0.1, 3), "s": (0.04, 3)}
 CHARGE_FREQUENCY = 10e6
 
+# Take each device's gate voltage behind the RF model's gate resistance, at the internal
+# node that the kit's rfmode=1 device adds, since that is the voltage its channel sees
+INTERNAL_GATE = True
+
 # Terminals whose charge nonlinearity the model carries. The drain and source charges
 # (channel partition and junctions) move the trimmed G3 by less than 0.04 A/V^3, so only
 # the gate charge is carried, which keeps the .ac runs to two more for each code.
@@ -217,6 +221,36 @@ def terminal_nodes(device):
     return {terminal: local[terminal] for terminal in CHARGES if device.nodes()[terminal] is not None}
 
 
+def first_instance(cells, device):
+    """The name and model of the device's first instance in its cell of the simulated netlist."""
+    body = subckt_span(cells, device.cell).group(0)
+    gate = device.supply("g") or device.gate.split(".")[-1]
+    drain, source = device.inject[1], device.inject[2]
+    for line in body.splitlines()[1:]:
+        words = line.split()
+        if len(words) < 6 or line[0] not in "xX" or not words[5].lower().startswith("sg13_lv_"):
+            continue
+        if device.cell == "lna_out":
+            if re.fullmatch(instance_pattern(device), words[0], flags=re.I):
+                return words[0], words[5]
+        elif words[2] == gate and {words[1], words[3]} == {drain, source}:
+            return words[0], words[5]
+    raise RuntimeError(f"{device.cell} has no instance of {device.name}")
+
+
+def internal_gates(cells):
+    """The node of each device's gate inside its first instance, or its own gate node."""
+    gates = {}
+    for device in DEVICES:
+        if not INTERNAL_GATE:
+            gates[device.name] = device.gate
+            continue
+        instance, model_name = first_instance(cells, device)
+        block = "xcore" if device.cell == "lna_core" else "xout"
+        gates[device.name] = f"n.xdut.{block}.{instance.lower()}.n{model_name.lower()}#gp"
+    return gates
+
+
 def deck_text(header, netlist_text, code, title=MAIN_TITLE):
     """The whole macro with test sources across each device, and the nominal copies."""
     cells = name_cascode_node(netlist_text)
@@ -279,6 +313,7 @@ class Sample:
         deck = self.folder / "model.sp"
         deck.write_text(deck_text(header, netlist_text, 16))
         (self.folder / "copies.sp").write_text(copies_text(header))
+        self.gates = internal_gates(name_cascode_node(netlist_text))
         self.titles = {None: MAIN_TITLE}
         for variant in variants:
             title, change = VARIANTS[variant]
@@ -317,8 +352,12 @@ class Sample:
         self.session.run([f"alterparam code={code}", f"alterparam vdd={vdd}", "reset",
                           f"option temp={temp}", "option klu"])
 
+    def model_nodes(self, device):
+        """The device's nodes in the transfer data, its gate taken where the channel sees it."""
+        return dict(device.nodes(), g=self.gates[device.name])
+
     def operating_point(self):
-        nodes = {node for device in DEVICES for node in device.nodes().values() if node}
+        nodes = {node for device in DEVICES for node in self.model_nodes(device).values() if node}
         vectors = [f"v({node})" for node in sorted(nodes)] + ["v(vdd)"]
         vectors += sorted({device.sense for device in DEVICES})
         self.use(self.main)
@@ -387,7 +426,7 @@ class Sample:
         """Taylor coefficients of each device at the circuit's operating point."""
 
         def voltage(device, terminal):
-            node = device.nodes()[terminal]
+            node = self.model_nodes(device)[terminal]
             if node is not None:
                 return op[f"v({node})"]
             return supply_voltage(device.supply(terminal))
@@ -409,7 +448,7 @@ class Sample:
                                                        f"{label}_{device.name}")
                 charges = model.fit_charges(grid, capacitances, centre)
                 charges = {terminal: value for terminal, value in charges.items() if terminal in CHARGES}
-            devices.append(model.Device(device.name, device.nodes(), coefficients, charges))
+            devices.append(model.Device(device.name, self.model_nodes(device), coefficients, charges))
             log(f"{label} {device.name}: {current * 1e3:.3f} mA, vds {point[1] - point[2]:.3f} V, "
                 f"copy gate {offset * 1e3:+.2f} mV from the circuit's, "
                 f"gm {coefficients[(1, 0, 0)] * 1e3:.2f} mS")
@@ -417,7 +456,8 @@ class Sample:
 
     def network(self, label):
         """Transfer impedances from the tone source and each device's test current."""
-        nodes = sorted({node for device in DEVICES for node in device.nodes().values() if node} | {OUTPUT})
+        nodes = sorted({node for device in DEVICES for node in self.model_nodes(device).values() if node}
+                       | {OUTPUT, RFD})
         vectors = [f"v({node})" for node in nodes]
         analyses = {
             "band": ("ac lin 7 2.39g 2.51g", {(2, -1): 2.39e9, (1, 0): 2.43e9, (0, 1): 2.47e9, (-1, 2): 2.51e9}),
