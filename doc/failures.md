@@ -230,3 +230,56 @@ with a sign error, and a crash is not a catch. The trim bench now prints trim_fa
 for a sign error or a clipped code, and row trim_found holds it to 0 at the nominal tt
 sample. The faulted copy fails it (`signoff sim signoff/lna.toml trim --corner tt
 --samples 0`, extracted core with merged fingers), in one run of about 2 minutes.
+
+## Model trimmed three codes above the transistors' null
+
+The first release's model put the in-phase null near code 18 at tt, while the
+transistors' lay near code 15, and its quadrature G3 at the trimmed code was twice
+theirs (agreement bench). The model expanded each device's channel at its external
+terminals and left out every charge. Transistor two-tones with one device replaced by
+its linear admittance showed that the output device's share made the whole difference
+(see Model, "Model against transistors at the trimmed code"). Its gate charge against
+the 2 pF coupling capacitor is a nonlinear capacitive divider, and the kit's RF model
+puts its channel behind a gate resistance. The model now carries each gate charge and
+takes the gate voltage at the RF model's internal gate node, and it trims at code 15.
+
+The tries below did not help and were not kept.
+
+| Try | Result (model at tt, code 18 unless named) | Why it was dropped |
+|---|---|---|
+| Channel fit over ±20 mV of gate and source and ±50 mV of drain, polynomial order 5 and 4 | The output device's third-order gate term came out as +0.33 and −0.12 A/V³ on the two fits, against +0.075 over ±40 mV (order 5) and ±60 mV (order 6) | The DC solutions' own error swamps a third derivative over so short a span |
+| Drain and source charges (junctions and channel partition) of every device | Moved the trimmed G3 by less than 0.04 A/V³ at rfout; M1's drain and M2's source charges moved the G3 to rfd by ±7 V/V³ and cancelled each other | Not worth four more `.ac` runs a code |
+| Transistors with the non-quasi-static charge off (swnqs = 0 in a scratch copy of the model library) | G3 at rfout −0.172 + 0.142j against −0.163 + 0.175j, and the model at +0.380j | The non-quasi-static charge does not make the model's excess quadrature |
+
+The scratch output-stage runs first measured with the rectangular window and tones
+that started at their peak. Both put a settling step on the coupling capacitors whose
+leakage swamped the products (next entry).
+
+## Settling tail in the two-tone window
+
+At −40 dBm a tone a run with one tone showed 253 and 389 nV in the 2f1−f2 and 2f2−f1
+bins of rfout at code 18, 17 to 22 dB below the products (scratch copy of the twotone
+deck, extracted core). The signal's rectified DC steps onto the output and gate
+coupling capacitors when the tones start and settles over 15 to 20 ns, and the
+rectangular window leaks that tail into every bin. It moved the upper product's IIP3
+at −40 dBm by 0.6 dB and at −30 dBm by up to 0.4 dB. lna/twotone.py now correlates
+through a Hann window, which keeps every tone and product exact on its bin and lowers
+the tail's leakage by 25 to 40 dB (see Model, "Two input powers").
+
+## Model session loses the main circuit
+
+The first trim bench with the netlist variants stopped with "No internal deck available"
+at `alterparam` on the main circuit, after a variant circuit had been reset in the same
+ngspice session (`signoff sim signoff/lna.toml trim --corner tt --samples 0`). The
+variants are now trimmed after everything else that the bench runs on the main circuit.
+
+## Two-tone step at the trimmed code
+
+At tt and code 15 the fine two-tone at 2 ps reads the lower product's IIP3 0.5 dB above
+the 1 ps run at −40 dBm and 0.2 dB above it at −30 dBm (+0.62 against +0.08 dBm, and
++0.82 against +0.58 dBm; scratch copies of the agreement bench's fine deck, extracted
+core, Hann window). On the output stage alone, driven with 20 mV a tone on rfd, the
+quadrature G3 fell from 0.169 to 0.098 and 0.059 V/V³ at 2, 1 and 0.5 ps, so small
+products carry an error of the step that a run with one tone cannot show. Sign-off
+keeps the 2 ps step, since 1 ps doubles the two-tone's time, so the trimmed IIP3 rows
+read about 0.5 dB optimistic at tt.

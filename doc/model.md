@@ -1,120 +1,325 @@
 # Volterra model
 
 The model predicts the two-tone IM3 of the whole macro, in phase and quadrature and
-on both products, at any trim code, mismatch sample, supply and temperature. It takes
-every parameter from simulations of the same netlists that `signoff` judges (the
-extracted core and the other blocks as transistors), made in one ngspice session for
-each sample, so a sample's mismatch draw holds for all its codes and temperatures.
-It is what the trim uses in sign-off, and it alone judges the trimmed IIP3 over
-mismatch and over temperature with the code held, where a transistor two-tone on
-every sample would take far too long.
+on both products, at any trim code, mismatch sample, supply and temperature, at rfout
+and at rfd. It takes every parameter from simulations of the same netlists that
+`signoff` judges (the extracted core and the other blocks as transistors), made in one
+ngspice session for each sample, so a sample's mismatch draw holds for all its codes,
+temperatures and netlist variants. It is what the trim uses in sign-off, and it alone
+judges the trimmed IIP3 over mismatch and over temperature with the code held, where a
+transistor two-tone on every sample would take far too long.
 
-The code is lna/model.py (the equations), lna/session.py (the ngspice process),
-lna/sample.py (the model's deck, its device list and the session of one sample) and
-lna/decks.py (netlist text helpers). lna/transistor.py builds and runs the transistor
-two-tone decks. The benches benches/model_trim.py, benches/twotone.py and
-benches/agreement.py are thin commands on top of these.
+The code is in lna/:
+
+| File | Contents |
+|---|---|
+| model.py | Taylor and charge fits, the nonlinear-current equations, IIP3 and G3 |
+| sample.py | The device list, the model's deck and its netlist variants, and the session of one sample |
+| session.py | The ngspice process, fed command by command |
+| decks.py | Netlist text helpers shared with the transistor decks |
+| transistor.py | The transistor two-tone decks, their runner and the two-power figures |
+
+benches/model_trim.py, benches/twotone.py and benches/agreement.py are thin commands on
+top of these.
+
+## Devices
+
+The model carries M1, the cascode M2 and every device of the output stage. M1 and M2
+are fixed. The output stage is one table in lna/sample.py (`OUTPUT_STAGE`), a row per
+device, so that a new lna_out needs only new rows:
+
+| Column | First release | Second version |
+|---|---|---|
+| Model name | mo | mn, mp |
+| Instance stem in ip/lna_out.spice | Xmo (Xmo0 to Xmo3) | Xmn, Xmp |
+| Polarity | 1 | 1, -1 |
+| Gate, drain net | gate, drain | gate_n, out and gate_p, out |
+| Source and bulk net | vss | vss, vdd |
+| Replica stem | Xmr | the replicas of the new stage |
+
+Each output device's source lead gets a 0 V sense on its supply, which gives its
+drain-to-source current with its sign. A PMOS current is negative and, like an NMOS
+current, rises with the gate voltage, so the Taylor fit takes the polarity and checks
+the sign. A nominal copy of a PMOS keeps its bulk on a source at the supply's voltage.
 
 ## How a code is evaluated
 
-1. **Operating point.** An `op` of the whole macro gives the terminal voltages of the
-   input device M1, the cascode M2 and the output device. Their currents come from
-   0 V senses that the bench adds in the source coil's lead (M1 and M2 carry the same
-   current) and in the output device's source lead.
-2. **Taylor coefficients.** A nominal copy (mm_ok=0) of each device, with the size
-   and options of its schematic instance, sits in a second small circuit loaded in
-   the same session. A DC sweep of the copy covers a grid about the circuit's
-   terminal voltages: 9 gate values over ±40 mV, 5 drain values over ±100 mV and 5
-   source values over ±40 mV (the output device's source is grounded, so its grid is
-   9 by 5). A polynomial of total order 5 is fitted to the grid, and its origin moved
-   along the gate until the copy carries the circuit's current. A threshold shift
-   leaves the derivatives at equal current unchanged, so a sample's mismatch enters
-   through its operating point. The result is the cubic Taylor expansion of
-   Ids(vg, vd, vs) with every cross term. The bulk is on ground, so the source terms
-   carry the body effect of M1 (source on Ls) and M2 (source on casc).
-3. **Transfer impedances.** `.ac` of the whole macro, once with the tone source and
-   once with a unit test current across each device's channel, gives every terminal
-   voltage and rfout at 2.39, 2.43, 2.47 and 2.51 GHz, at 4.86 and 4.94 GHz, and at
-   40 MHz. These carry the reactive 2f and Δf terminations of both stages, and the
-   linear part of every device, gate charge included.
-4. **Nonlinear currents.** The tones give first-order voltages at every terminal.
-   The second-order terms of each device's expansion give currents at 2f1, 2f2 and
-   ±(f2−f1), which the transfer impedances turn into second-order terminal voltages.
-   The third-order terms, and the second-order terms mixing first- and second-order
-   voltages, give currents at 2f1−f2 and 2f2−f1, whose sum at rfout is the IM3.
-5. **Figures.** G3 and IIP3 use the definitions of the transistor two-tone: load
+1. **Operating point.** An `op` of the whole macro gives the terminal voltages of every
+   device and, from the senses, its current.
+2. **Channel expansion.** A nominal copy (mm_ok=0) of each device, with the size and
+   options of its schematic instances, sits in a second small circuit loaded in the same
+   session. A DC sweep of the copy covers 9 gate values over ±40 mV, 5 drain values over
+   ±100 mV and 5 source values over ±40 mV about the circuit's terminal voltages (9 by 5
+   where the source is on a supply). A polynomial of total order 5 is fitted to the grid,
+   and its origin is moved along the gate until the copy carries the circuit's current:
+
+   i_ch(vg, vd, vs) = Σ c_abc · vg^a · vd^b · vs^c, 1 ≤ a+b+c ≤ 3
+
+   A threshold shift leaves the derivatives at equal current unchanged, so a sample's
+   mismatch enters through its operating point.
+3. **Gate charge.** At 5 gate, 3 drain and 3 source values about the same point, an
+   `.ac` of the copy at 10 MHz with a unit AC source on each swept terminal in turn
+   gives the gate's capacitances C_gj = ∂Q_g/∂v_j = −Im(I_g)/ω (I_g into the source that
+   drives the gate). One polynomial charge of total order 4 is fitted to all of them at
+   once, which gives
+
+   Q_g(vg, vd, vs) = Σ q_abc · vg^a · vd^b · vs^c, 1 ≤ a+b+c ≤ 3
+4. **Transfer impedances.** `.ac` of the whole macro, once with the tone source, once
+   with a unit test current across each device's channel and once with a unit current
+   drawn from each device's gate, gives every terminal voltage, rfd and rfout at 2.39,
+   2.43, 2.47 and 2.51 GHz, at 4.86 and 4.94 GHz, and at 40 MHz. These carry the
+   reactive 2f and Δf terminations of both stages, and the linear part of every device.
+5. **Nonlinear currents.** The tones give first-order voltages v^(1) at every terminal.
+   The second-order terms give a channel current and a gate current at 2f1, 2f2 and
+   ±(f2−f1),
+
+   i_ch^(2)(ω) = Σ_{a+b+c=2} c_abc [vg^a vd^b vs^c](ω),  i_g^(2)(ω) = jω Σ_{a+b+c=2} q_abc [vg^a vd^b vs^c](ω)
+
+   which the transfer impedances turn into second-order terminal voltages,
+   v_k^(2)(ω) = Σ_devices z(k, channel)(ω) i_ch^(2)(ω) + z(k, gate)(ω) i_g^(2)(ω).
+   The third-order terms of both expansions, taken on v^(1) + v^(2), give the currents
+   at 2f1−f2 and 2f2−f1, whose sum through the transfer impedances to a node is that
+   node's IM3. Every product and sum is taken on two-sided spectra, so the 3/4 and the
+   cross-products come out of the algebra.
+6. **Figures.** G3 and IIP3 use the definitions of the transistor two-tone: load
    current into 150 fF ∥ 5 kΩ, matched input voltage (half the EMF), −30 dBm a tone,
-   and G3 on each product's own fundamental phase (lna/trim.py, `complex_g3`).
+   and G3 on each product's own fundamental phase (lna/trim.py, `complex_g3`). The
+   IIP3 to rfd is the same, with v(rfd) in place of v(rfout):
+   IIP3 = P_in + (P_fund − P_IM3)/2 on each product.
 
-The bench also prints each device's IIP3 with the other two kept linear
-(`iip3_m1_alone_dbm`, `iip3_m2_alone_dbm`, `iip3_mo_alone_dbm`).
+A device is held linear by leaving its expansion out of the sums while its linear part
+stays in the transfer impedances. Every figure below holds that device's channel and
+gate charge linear together.
 
-The model leaves out the nonlinearity of the gate charge and of the junction
-capacitances, and every term above third order. The agreement figures below show
-that these do not move the IIP3 by more than the limits at tt, so they were not
-added.
+## What the trim bench prints
+
+At the code that it finds (or holds with `--code N`), at the row's supply and
+temperature:
+
+| Figure | Definition |
+|---|---|
+| iip3_dbm, iip3_low_dbm, iip3_high_dbm | IIP3 at rfout, the worse product and each product |
+| iip3_rfd_dbm, iip3_rfd_low_dbm, iip3_rfd_high_dbm | The same at rfd |
+| iip3_NAME_alone_dbm, iip3_NAME_alone_rfd_dbm | Device NAME nonlinear, every other device linear |
+| iip3_NAME_linear_dbm | The whole with device NAME held linear |
+| iip3_out_linear_dbm | The whole with every output-stage device held linear |
+| output_cost_db | iip3_out_linear_dbm − iip3_dbm (row output_cost) |
+| trim_zero | The fractional zero of the trim's parabola |
+
+On the nominal sample (no seed), two netlist variants are loaded into the same
+session after the trim. In the first, the input replica (the instance with drain vbc
+and gate vb) is 5% narrower, so M1 carries about 5% more current. In the second, every
+output-stage replica is 5% narrower. Each variant is trimmed from the same three fit
+codes, and the bench prints the shifts of the fractional zero and their ratio:
+
+   null_follows_m1 = |n0(M1 +5%) − n0| / |n0(output +5%) − n0|
+
+The mismatch samples skip the variants, which keeps their runs to four codes.
 
 ## Benches
 
 | Bench | Rows | What it runs |
 |---|---|---|
-| trim | iip3_mismatch, iip3_held | Model IM3 at codes 2, 15 and 28 at 1.2 V and 27 C, the trim, and the model's IIP3 at that code at the row's supply and temperature, for each mismatch sample |
-| agreement | model_code0, model_code31, model_trimmed_code | The model and transistor two-tones at codes 0, 31, the fit codes and the trimmed code, at tt |
-| twotone | iip3_typ, iip3, iip3_stretch | The model's trim at the corner's process with 1.2 V and 27 C, then a transistor two-tone at that code at the corner's supply |
+| trim | iip3_mismatch, iip3_held, trim_found, iip3_model_typ, output_cost, null_follows_m1 | Model IM3 at codes 2, 15 and 28 at 1.2 V and 27 C, the trim, the model at that code at the row's supply and temperature, and on the nominal sample the two variants' trims |
+| agreement | model_code0, model_code31, model_trimmed_code, model_rfd, trim_authority | The model and transistor two-tones at codes 0, 31 and the fit codes (4 ps), and at the trimmed code at −40 and −30 dBm (2 ps), at tt |
+| twotone | iip3_typ, iip3, iip3_stretch | The model's trim at the corner's process with 1.2 V and 27 C, then transistor two-tones at that code at −40 and −30 dBm at the corner's supply |
 
 `benches/model_trim.py --code N` holds code N instead of trimming, and
 `--codes 0,4,8` prints the model's IIP3 and G3 at each listed code.
 
-A sample takes about 35 s on one core (four codes, each with one `op`, 12 `.ac`
-runs and the copies' sweeps).
+The agreement bench compares the model with the figure that the rows judge: at the
+trimmed code, each product's transistor IIP3 is the worse of its two powers. It also
+prints
+
+   trim_authority = (max G3_i − min G3_i) / max_fit |G3_i,model − G3_i,transistors|
+
+where G3_i is the in-phase G3 of 2f1−f2 at rfout, the swing is taken over the model's
+codes from 0 to 31 (0, the fit codes, the trimmed code and 31) and the error over the
+fit codes 2, 15 and 28.
+
+A nominal run of the trim bench takes about 3 minutes on one loaded core (ten codes:
+the three fit codes, the trimmed code and the two variants' fit codes, each with one
+`op`, 18 `.ac` runs, the copies' sweeps and their capacitance grids), and a mismatch
+sample about a minute (four codes).
+
+## Two input powers
+
+At the trimmed code the transistor two-tone runs at −40 and −30 dBm a tone, in two
+ngspice processes side by side (lna/transistor.py, `simulate_powers`). lna/twotone.py
+(`two_powers`) takes each product's IIP3 as the worse of its two powers, the figure
+iip3_dbm as the worse product, and prints iip3_m40_dbm, iip3_m30_dbm and im3_slope, the
+rise of the worse product's IM3 in dB per dB of input between the two powers. The
+trim's three IM3 values stay at −30 dBm, and the model, which is third order, has one
+IIP3 at every power.
+
+The 2f1−f2 bin of a run with one tone shows the transient's floor. At tt and code 18,
+−40 dBm at 2.43 GHz alone gave 28.0 mV of fundamental at rfout (scratch copy of the
+twotone bench's deck with the second tone's amplitude at 0, 2 ps step, extracted core):
+
+| Window | rfout, 2f1−f2 bin | rfout, 2f2−f1 bin | rfd, 2f1−f2 bin | rfd, 2f2−f1 bin |
+|---|---|---|---|---|
+| Rectangular | 253 nV | 389 nV | 20.6 nV | 13.0 nV |
+| Hann | 13.6 nV | 2.5 nV | 5.3 nV | 2.1 nV |
+
+The floor of the rectangular window is the DC blocks' settling tail (the rectified DC
+steps on the output and gate coupling capacitors and settles over 15 to 20 ns), whose
+leakage falls off only as 1/f. The two-tone at the same code and power put the
+products at 3.04 and 2.85 µV at rfout and 270 and 106 nV at rfd, only 17 to 22 dB
+above that floor, which moves the upper product's IIP3 by 0.6 dB. lna/twotone.py
+therefore correlates through a Hann window. Every tone and product sits on a bin of
+the 100 ns window and at least two bins from the next, so the window leaves them
+exact, and it lowers the tail's leakage by 25 to 40 dB. The products at −40 dBm then
+stand 47 and 60 dB above the floor at rfout and 34 and 33 dB at rfd.
+
+The one-tone run cannot show the time step's own error, which falls on the products
+of two tones. At tt and code 15 the fine two-tone at 1 ps against 2 ps (scratch copies
+of the agreement bench's fine deck, extracted core, Hann window) gave:
+
+| Step | −40 dBm, 2f1−f2 / 2f2−f1 (dBm) | −30 dBm, 2f1−f2 / 2f2−f1 (dBm) | IIP3 to rfd at −40 dBm, worse product (dBm) |
+|---|---|---|---|
+| 2 ps | +0.62 / +6.66 | +0.82 / +9.40 | +8.09 |
+| 1 ps | +0.08 / +6.58 | +0.58 / +11.08 | +7.56 |
+
+So the 2 ps step, which sign-off uses, reads the lower product's IIP3 0.5 dB high at
+−40 dBm and 0.2 dB high at −30 dBm at this code.
 
 ## Agreement with the transistors
 
-The agreement bench at tt gave these IIP3 figures in the run of `make datasheet-rows`
-(`signoff sim benches/datasheet.toml ac noise twotone trim agreement startup function
-stability logic flow -j 5 --out build/datasheet/rows`, extracted core with its fingers
-merged). The transistor two-tones at codes 0 and 31 use the 4 ps step, and the one at
-the trimmed code the 2 ps step.
+The agreement bench's command ran at tt on the extracted core with three two-tones at a
+time (`PYTHONPATH=. .venv/bin/python benches/agreement.py` with signoff's tt header and
+netlist, JOBS at 3). Its transistor two-tones do not depend on the model, so after the
+internal gate was added the figures were formed again from the same waveforms at the
+same trimmed code, 15. The transistor figure at the trimmed code is the worse of −40
+and −30 dBm, as the rows judge it (2 ps step, Hann window).
 
-| Code | Product | Model (dBm) | Transistors (dBm) | Difference (dB) | Limit (dB) |
+| Code | Node, product | Model (dBm) | Transistors (dBm) | Difference (dB) | Row, limit |
 |---|---|---|---|---|---|
-| 0 | worse of the two | -8.04 | -6.49 | 1.56 | 2 |
-| 31 | worse of the two | -4.44 | -4.81 | 0.37 | 2 |
-| 18 (trimmed) | 2f1-f2 | -1.53 | +0.30 | 1.83 | 2 |
-| 18 (trimmed) | 2f2-f1 | +1.55 | +1.54 | 0.00 | 2 |
+| 0 | rfout, worse | −7.53 | −6.45 | 1.08 | model_code0, 2 |
+| 31 | rfout, worse | −5.18 | −4.81 | 0.36 | model_code31, 2 |
+| 15 (trimmed) | rfout, 2f1−f2 | −1.13 | +0.62 | 1.74 | model_trimmed_code, 2 |
+| 15 (trimmed) | rfout, 2f2−f1 | +2.85 | +6.66 | 3.81 | model_trimmed_code, 2 |
+| 15 (trimmed) | rfd, 2f1−f2 | +6.52 | +8.09 | 1.57 | model_rfd, 2 |
+| 15 (trimmed) | rfd, 2f2−f1 | +9.48 | +11.39 | 1.92 | model_rfd, 2 |
 
-The same run printed G3 (A/V³ of load current per matched input voltage, in-phase
-plus j quadrature) of model and transistors side by side. The fit codes and codes 0
-and 31 come from the 4 ps two-tones.
+The same run printed G3 (A/V³ of load current per matched input voltage, in-phase plus j
+quadrature). Codes 0, 2, 15, 28 and 31 come from the 4 ps two-tones at −30 dBm, and the
+trimmed code from the 2 ps two-tones at both powers.
 
 | Code | Product | Model | Transistors |
 |---|---|---|---|
-| 0 | 2f1-f2 | +1.087 +0.591j | +0.776 +0.406j |
-| 0 | 2f2-f1 | +1.094 -0.107j | +0.739 -0.151j |
-| 2 | 2f1-f2 | +0.978 +0.567j | +0.692 +0.381j |
-| 2 | 2f2-f1 | +0.988 -0.080j | +0.653 -0.136j |
-| 15 | 2f1-f2 | +0.187 +0.412j | +0.015 +0.213j |
-| 15 | 2f2-f1 | +0.240 +0.124j | -0.009 +0.010j |
-| 28 | 2f1-f2 | -0.644 +0.281j | -0.755 +0.064j |
-| 28 | 2f2-f1 | -0.514 +0.347j | -0.730 +0.200j |
-| 31 | 2f1-f2 | -0.834 +0.255j | -0.936 +0.035j |
-| 31 | 2f2-f1 | -0.683 +0.399j | -0.896 +0.247j |
-| 18 | 2f1-f2 | -0.004 +0.380j | -0.162 +0.190j |
-| 18 | 2f2-f1 | +0.064 +0.175j | -0.180 +0.046j |
+| 0 | 2f1−f2 | +0.962 +0.534j | +0.773 +0.395j |
+| 0 | 2f2−f1 | +0.978 −0.120j | +0.756 −0.133j |
+| 2 | 2f1−f2 | +0.848 +0.507j | +0.689 +0.370j |
+| 2 | 2f2−f1 | +0.865 −0.093j | +0.671 −0.117j |
+| 15 | 2f1−f2 | +0.028 +0.330j | +0.012 +0.200j |
+| 15 | 2f2−f1 | +0.067 +0.114j | +0.011 +0.031j |
+| 28 | 2f1−f2 | −0.826 +0.182j | −0.759 +0.049j |
+| 28 | 2f2−f1 | −0.730 +0.343j | −0.708 +0.223j |
+| 31 | 2f1−f2 | −1.021 +0.153j | −0.940 +0.019j |
+| 31 | 2f2−f1 | −0.909 +0.397j | −0.873 +0.270j |
+| 15, −40 dBm | 2f1−f2 | +0.028 +0.330j | −0.039 +0.218j |
+| 15, −40 dBm | 2f2−f1 | +0.067 +0.114j | −0.053 +0.015j |
 
-On the merged view the model's quadrature G3 of the lower product at the trimmed code
-is twice the transistors' (0.380 against 0.190), so the model reads the trimmed IIP3
-1.83 dB low, 0.17 dB inside row model_trimmed_code. Its in-phase G3 is still too
-expansive at low codes (1.09 against 0.78 at code 0), so its null lies above the
-transistors', which sit near code 15 where the model's G3 is still +0.19. With the
-other devices kept linear, the model puts the cascode M2 (-1.43 dBm) and the output
-device (-0.78 dBm) well below M1 (+5.88 dBm) at code 18.
+The model's in-phase G3 of 2f1−f2 swings by 1.98 A/V³ over its codes, and its largest
+in-phase error at the fit codes is 0.160 A/V³ (code 2), so trim_authority is 12.4
+(at least 5). The model's in-phase null and the transistors' both lie at code 15. At
+the trimmed code the model reads the lower product 1.7 dB and the upper 3.8 dB low,
+because its quadrature is still 1.5 to 4 times the transistors' (next section). The
+transistors' upper product is close to a null in both parts there, so row
+model_trimmed_code, which takes the worse product, is missed. The model errs low on
+every product, so its trimmed and mismatch IIP3 figures are pessimistic.
 
-The trim bench over 20 mismatch samples at tt, in the same run, gave trimmed codes 12
-to 20 and a worst IIP3 of -1.66 dBm at 27 C (row iip3_mismatch, at least -5 dBm). With
-the 27 C code held, the worst over both temperatures was -2.44 dBm at -40 C (row
-iip3_held, at least -8 dBm). On the nominal sample the model's trimmed IIP3 is
--1.53 dBm (row iip3_model_typ, at least -5 dBm).
+The trim bench on the nominal sample gave these figures at the trimmed code
+(`signoff sim signoff/lna.toml trim --corner tt --samples 0`, extracted core):
+
+| Figure | Value |
+|---|---|
+| trim_code, trim_zero | 15, 15.44 |
+| iip3_dbm (2f1−f2 / 2f2−f1) | −1.13 (−1.13 / +2.85) dBm |
+| iip3_rfd_dbm (2f1−f2 / 2f2−f1) | +6.52 (+6.52 / +9.48) dBm |
+| M1 alone, M2 alone, output device alone | +5.83, −1.56, −0.04 dBm |
+| Whole with M1, M2, the output device held linear | +0.55, −0.93, +9.47 dBm |
+| output_cost_db | 10.60 dB (row output_cost, at most 1) |
+| Zero shift for 5% more M1 current, output current | −0.088, −2.69 codes |
+| null_follows_m1 | 0.033 (row null_follows_m1, at least 2) |
+
+The output stage of the first release still places the null and costs 10.6 dB of IIP3,
+so rows output_cost and null_follows_m1 are missed until the second version's stage
+lands.
+
+## Model against transistors at the trimmed code
+
+At code 18 (tt) the first release's model gave a G3 of 2f1−f2 of −0.004 + 0.380j A/V³
+against the transistors' −0.162 + 0.190j (design review W1). The cause was found by
+comparing at rfd and device by device, and the fix is carried in the model above. The
+runs below are scratch copies of the twotone bench's deck at tt on the extracted core,
+2 ps step, −30 dBm a tone, Hann window, and the model before the fix (channel
+expansion only, external gates) at the same operating points.
+
+**At rfd.** The transistor two-tone that also wrote v(xdut.rfd) put the core at
++10.17 / +11.70 dBm to rfd (2f1−f2 / 2f2−f1), the model at +5.16 / +6.05 dBm.
+
+**Device by device.** One device at a time was replaced by its linear equivalent: a
+current into each terminal of I0 + G·(v − V0) + C·dv/dt, with G and C the real part and
+the imaginary part over ω of the admittance matrix of the extracted instances at their
+operating point at 2.43 GHz. The model holds the same device linear.
+
+| Held linear | Transistors, G3 at rfout | Model, G3 at rfout | Transistors, IIP3 to rfd | Model, IIP3 to rfd |
+|---|---|---|---|---|
+| none | −0.163 +0.175j | −0.004 +0.380j | +10.17 dBm | +5.16 dBm |
+| M1 | −0.221 −0.283j | +0.006 −0.070j | −1.40 dBm | −1.53 dBm |
+| M2 | −0.214 +0.151j | −0.050 +0.387j | +6.64 dBm | +8.75 dBm |
+| output device | +0.011 −0.023j | +0.021 −0.037j | +10.18 dBm | +7.99 dBm |
+
+With M1 linear the cascode alone puts the core at −1.40 dBm to rfd in the transistors
+and −1.53 dBm in the model, so the model's split between M1 and M2 holds. The cascode
+alone is that poor in both, and M1's products cancel most of it, because the two carry
+one current. With the output device linear the model's core is within 2.2 dB. The
+output device's own share (the whole less the whole with it held linear) was
+−0.025 + 0.417j in the model against −0.174 + 0.198j in the transistors, which is the
+whole difference.
+
+**The output stage alone.** lna_out was driven from an ideal two-tone source on rfd,
+20 mV a tone, with vbo held at its operating point, and its G3 is given in V of rfout
+per V³ of rfd (scratch decks of lna_out alone, tt).
+
+| Tones | Device library | Transistors | Model, channel only | Model, with gate charge | Model, gate charge and internal gate |
+|---|---|---|---|---|---|
+| 240 and 280 MHz, 10 ps | kit | +0.141 +0.068j | +0.287 +0.089j | +0.103 +0.103j | |
+| 2.43 and 2.47 GHz, 2 ps | kit | +0.042 +0.169j | +0.371 +0.334j | +0.194 +0.349j | +0.154 +0.215j |
+| 2.43 and 2.47 GHz, 1 ps | kit | +0.029 +0.098j | | | |
+| 2.43 and 2.47 GHz, 0.5 ps | kit | +0.025 +0.059j | | | |
+| 2.43 and 2.47 GHz, 0.5 ps | no NQS, gate and substrate resistances at 1/1000 | +0.171 +0.342j | | +0.168 +0.320j | |
+
+Two causes follow. First, the output device's gate sits behind the 2 pF coupling
+capacitor, so its gate charge forms a nonlinear capacitive divider, which sets the
+stage's in-phase G3 as much as the channel does, at any frequency. The model left the
+gate charge out. Second, the kit's RF model (rfmode = 1) puts the channel behind a gate
+resistance (about 11 Ω for the four output PCells), a substrate network and a
+non-quasi-static channel charge (swnqs = 5). On a device with all three turned off in a
+scratch copy of the model library, the model and the transistors agree, while on the
+kit's device the transistors' G3 falls well below the model's. The model took the
+channel's nonlinearity at the external gate.
+
+**The fix.** The model carries the gate charge of every device whose gate is a signal
+node (step 3 of the evaluation), and it takes the gate voltage at the internal gate
+node that the RF model adds (v(n.….nsg13_lv_nmos#gp) of the device's first instance,
+`INTERNAL_GATE` in lna/sample.py). The copy's DC sweep is unchanged, since no DC current
+flows in the gate resistance. At code 18 the gate charge alone moved the whole G3 to
+−0.167 + 0.363j (transistors −0.163 + 0.175j), and the trim moved from code 18 to
+code 15, where the transistors' in-phase null lies. The transistors' trimmed IIP3
+there is +0.62 dBm against −0.43 dBm at code 18 (worse of −40 and −30 dBm, 2 ps). The
+internal gate then lowered the quadrature at every code, by 0.06 to 0.08 A/V³ at the
+trimmed code, and brought the IIP3 to rfd within 2 dB.
+
+**Still open.** The quadrature at the trimmed code remains 1.5 times the transistors'
+on 2f1−f2 and 4 to 8 times on 2f2−f1. The substrate network's internal bulk node and
+the non-quasi-static charge are not carried; both act between the terminals and the
+channel, and the bare-device runs above suggest that they account for most of the rest. The
+drain and source charges (the junctions and the channel's partition) moved the
+trimmed G3 by less than 0.04 A/V³ and are not carried. The 2 ps step of the reference
+two-tone is itself 0.01 to 0.03 A/V³ short of the 1 ps quadrature at code 15 (see Two
+input powers).
 
 ## Noise and S-parameters
 
@@ -128,12 +333,13 @@ Touchstone file of each code into its run folder and computes μ.
 tests/faults/fixed_units_off.patch wires the gates of the switches above the fixed
 DAC units (the 64 units of the input replica and the 34-unit floor of the output
 branch) to pdb instead of pd. The layout is drawn again from the patched schematic,
-and row iip3_mismatch must fail.
+and row trim_found must fail.
 
 Two runs of the trim bench on a patched copy with the layout drawn again
 (`signoff sim signoff/lna.toml trim --corner tt --samples 2`, extracted core) gave
-trimmed codes 3 and 2 and a model IIP3 of -7.53 and -10.21 dBm, so the row fails.
-The null falls to the bottom codes because the output branch has lost its floor.
+trimmed codes 3 and 2 and a model IIP3 of -7.53 and -10.21 dBm, before the model
+carried the gate charge. The null falls to the bottom codes because the output branch
+has lost its floor.
 
 A first version of the fault switched off only the 64 units of the input replica,
 as the plan proposed. On the same two samples the trim then clipped at code 31 and
