@@ -38,7 +38,9 @@ class Device:
     current[(a, b, c)] multiplies vg^a vd^b vs^c of the small-signal terminal voltages, and
     charge[terminal][(a, b, c)] the same monomials of the charge that flows into that
     terminal ("g", "d" or "s"). nodes names the node of each terminal in the transfer data,
-    or None for an AC ground.
+    or None for an AC ground. An optional "b" names the node of the bulk under the channel,
+    and the expansions then act on each terminal's voltage less the bulk's, since a device
+    whose terminals all move together carries the same current.
     """
     name: str
     nodes: dict
@@ -264,12 +266,22 @@ def node_spectrum(network, node, currents, amplitude):
     return result
 
 
+def terminal_spectrum(device, spectra, terminal):
+    """Spectrum of a terminal's voltage, less the bulk's where the device names its bulk node."""
+    node = device.nodes.get(terminal)
+    result = dict(spectra[node]) if node else {}
+    bulk = device.nodes.get("b")
+    if bulk:
+        for key, value in spectra[bulk].items():
+            result[key] = result.get(key, 0) - value
+    return result
+
+
 def device_currents(devices, spectra, order, keys):
     """Nonlinear channel and charge currents of every device at one order."""
     currents = {}
     for device in devices:
-        variables = [spectra[device.nodes[terminal]] if device.nodes[terminal] else {}
-                     for terminal in TERMINALS]
+        variables = [terminal_spectrum(device, spectra, terminal) for terminal in TERMINALS]
         channel = polynomial_spectrum(device.current, variables, order)
         charges = {terminal: polynomial_spectrum(coefficients, variables, order)
                    for terminal, coefficients in device.charge.items()
@@ -316,7 +328,7 @@ class Intermod:
 
 def intermod(devices, network, output, amplitude=AMPLITUDE):
     """Two-tone output phasors by the method of nonlinear currents, to third order."""
-    nodes = {device.nodes[terminal] for device in devices for terminal in TERMINALS}
+    nodes = {node for device in devices for node in device.nodes.values()}
     nodes.discard(None)
     names = [device.name for device in devices]
     if len(set(names)) != len(names):

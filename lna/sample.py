@@ -28,9 +28,10 @@ GRID = {"g": (0.04, 9), "d": (0.1, 5), "s": (0.04, 5)}
 CHARGE_GRID = {"g": (0.04, 5), "d": (0.1, 3), "s": (0.04, 3)}
 CHARGE_FREQUENCY = 10e6
 
-# Take each device's gate voltage behind the RF model's gate resistance, at the internal
-# node that the kit's rfmode=1 device adds, since that is the voltage its channel sees
-INTERNAL_GATE = True
+# Take each device's gate and bulk voltages at the internal nodes that the kit's rfmode=1
+# device adds behind its gate resistance and substrate network, since those are the
+# voltages its channel sees. The copies then sweep every terminal, grounded ones too.
+INTERNAL_NODES = True
 
 # Terminals whose charge nonlinearity the model carries. The drain and source charges
 # (channel partition and junctions) move the trimmed G3 by less than 0.04 A/V^3, so only
@@ -238,17 +239,17 @@ def first_instance(cells, device):
     raise RuntimeError(f"{device.cell} has no instance of {device.name}")
 
 
-def internal_gates(cells):
-    """The node of each device's gate inside its first instance, or its own gate node."""
-    gates = {}
+def internal_nodes(cells):
+    """The internal gate and bulk nodes of each device's first instance, by device."""
+    found = {}
     for device in DEVICES:
-        if not INTERNAL_GATE:
-            gates[device.name] = device.gate
+        if not INTERNAL_NODES:
             continue
         instance, model_name = first_instance(cells, device)
         block = "xcore" if device.cell == "lna_core" else "xout"
-        gates[device.name] = f"n.xdut.{block}.{instance.lower()}.n{model_name.lower()}#gp"
-    return gates
+        stem = f"n.xdut.{block}.{instance.lower()}.n{model_name.lower()}"
+        found[device.name] = {"g": f"{stem}#gp", "b": f"{stem}#bp"}
+    return found
 
 
 def deck_text(header, netlist_text, code, title=MAIN_TITLE):
@@ -313,7 +314,7 @@ class Sample:
         deck = self.folder / "model.sp"
         deck.write_text(deck_text(header, netlist_text, 16))
         (self.folder / "copies.sp").write_text(copies_text(header))
-        self.gates = internal_gates(name_cascode_node(netlist_text))
+        self.internal = internal_nodes(name_cascode_node(netlist_text))
         self.titles = {None: MAIN_TITLE}
         for variant in variants:
             title, change = VARIANTS[variant]
@@ -353,22 +354,36 @@ class Sample:
                           f"option temp={temp}", "option klu"])
 
     def model_nodes(self, device):
-        """The device's nodes in the transfer data, its gate taken where the channel sees it."""
-        return dict(device.nodes(), g=self.gates[device.name])
+        """The device's nodes in the transfer data, its gate and bulk taken where the channel sees them."""
+        return dict(device.nodes(), **self.internal.get(device.name, {}))
 
     def operating_point(self):
         nodes = {node for device in DEVICES for node in self.model_nodes(device).values() if node}
+        nodes |= {node for device in DEVICES for node in device.nodes().values() if node}
         vectors = [f"v({node})" for node in sorted(nodes)] + ["v(vdd)"]
         vectors += sorted({device.sense for device in DEVICES})
         self.use(self.main)
         output = self.session.run(["op", "print " + " ".join(vectors), "destroy all"])
-        return read_prints(output, vectors)
+        op = read_prints(output, vectors)
+
+        # An internal node that the device model collapses would alias another node
+        for device in DEVICES:
+            for terminal, node in self.internal.get(device.name, {}).items():
+                outer = device.nodes().get(terminal) if terminal == "g" else None
+                expected = op[f"v({outer})"] if outer else self.supply_voltage(op, device.supply(terminal) or device.bulk)
+                if abs(op[f"v({node})"] - expected) > 1e-3:
+                    raise RuntimeError(f"{node} sits at {op[f'v({node})']:.4f} V, not at its terminal's {expected:.4f} V")
+        return op
+
+    @staticmethod
+    def supply_voltage(op, net):
+        return 0.0 if SUPPLY_NODES[net] == "0" else op[f"v({SUPPLY_NODES[net]})"]
 
     def sweep(self, device, point, bulk, name):
         """Current of the nominal copy on a grid about (vg, vd, vs)."""
         prefix = f"c_{device.name}"
         vg, vd, vs = point
-        source_values = [vs] if device.source is None else \
+        source_values = [vs] if device.source is None and not INTERNAL_NODES else \
             vs + GRID["s"][0] * np.linspace(-1, 1, GRID["s"][1])
         span_g, count_g = GRID["g"]
         span_d, count_d = GRID["d"]
@@ -393,7 +408,8 @@ class Sample:
     def capacitances(self, device, point, bulk, name):
         """Capacitances of the nominal copy on a grid about (vg, vd, vs), from a low-frequency .ac."""
         prefix = f"c_{device.name}"
-        swept = [index for index, terminal in enumerate(model.TERMINALS) if device.nodes()[terminal]]
+        swept = [index for index, terminal in enumerate(model.TERMINALS)
+                 if device.nodes()[terminal] or INTERNAL_NODES]
         axes = [point[index] + CHARGE_GRID[terminal][0] * np.linspace(-1, 1, CHARGE_GRID[terminal][1])
                 if index in swept else [point[index]] for index, terminal in enumerate(model.TERMINALS)]
         grid = np.array(list(product(*axes)))
@@ -447,7 +463,8 @@ class Sample:
                 grid, capacitances = self.capacitances(device, centre, supply_voltage(device.bulk),
                                                        f"{label}_{device.name}")
                 charges = model.fit_charges(grid, capacitances, centre)
-                charges = {terminal: value for terminal, value in charges.items() if terminal in CHARGES}
+                charges = {terminal: value for terminal, value in charges.items()
+                           if terminal in terminal_nodes(device)}
             devices.append(model.Device(device.name, self.model_nodes(device), coefficients, charges))
             log(f"{label} {device.name}: {current * 1e3:.3f} mA, vds {point[1] - point[2]:.3f} V, "
                 f"copy gate {offset * 1e3:+.2f} mV from the circuit's, "

@@ -345,3 +345,24 @@ def test_drain_charge_current_matches_hand_volterra():
     plain = model.Device("stage", device.nodes, device.current)
     with pytest.raises(model.ModelError, match="low output phasor"):
         model.intermod([plain], model.Network(z), "a")
+
+
+def test_bulk_node_takes_the_terminal_voltages_relative_to_it():
+    # A cubic transconductor whose bulk node follows half its gate sees half the gate voltage
+    flat = lambda f: 50.0
+    network, devices = cascade(flat, flat)
+    half = {key: 0.5 * value for key, value in network.z[("x", "input")].items()}
+    network.z[("h", "input")] = half
+    network.z[("h", "first")] = dict(network.z[("x", "first")])
+    network.z[("h", "second")] = dict(network.z[("x", "second")])
+    cubic = {(1, 0, 0): G[0], (3, 0, 0): G[2]}
+    plain = model.Device("first", {"g": "x", "d": None, "s": None}, cubic)
+    shifted = model.Device("first", {"g": "x", "d": None, "s": None, "b": "h"}, cubic)
+    ratio = model.intermod([shifted], network, "a").outputs["low"] / model.intermod([plain], network, "a").outputs["low"]
+    assert ratio == pytest.approx(0.125, rel=1e-9)
+
+    # A bulk that moves with the gate leaves no product at all
+    network.z[("h", "input")] = dict(network.z[("x", "input")])
+    moving = model.Device("first", {"g": "x", "d": None, "s": None, "b": "h"}, cubic)
+    with pytest.raises(model.ModelError, match="low output phasor"):
+        model.intermod([moving], network, "a")
