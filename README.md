@@ -169,26 +169,30 @@ lna/model.py forms the cascade's third-order Volterra IM3 by the method of nonli
 currents, at rfout and at rfd. It fits the cubic Taylor expansion of Ids(vg, vd, vs),
 cross terms included, of M1, the cascode and each output-stage device to DC sweeps of
 nominal copies at each device's operating point in the whole circuit, and the cubic
-expansion of each gate charge to the copies' capacitances from a low-frequency `.ac`. It
-takes the gate voltage at the kit's internal gate node, behind the RF model's gate
-resistance, and the transfer impedances at the tones, their harmonics and their beat
-from `.ac` of the whole circuit. lna/sample.py holds the device list, with the output
-stage as one table, and runs each mismatch sample in one ngspice session. The trim
-bench also prints each device's IIP3 alone, the whole IIP3 with each device held linear,
-the cost of the output stage and, on the nominal sample, the trim's shift for 5% more
-current in M1 and in the output stage.
+expansion of each gate charge to the copies' capacitances from a low-frequency `.ac`.
+It drives the expansions with the voltages at the internal gate and bulk nodes of the
+kit's RF model, behind its gate resistance and substrate network, and takes the transfer
+impedances at the tones, their harmonics and their beat from `.ac` of the whole circuit.
+lna/sample.py holds the device list, with the output stage as one table, and runs each
+mismatch sample in one ngspice session. The trim bench also prints each device's IIP3
+alone, the whole IIP3 with each device held linear, the cost of the output stage and,
+on the nominal sample, the trim's shift for 5% more current in M1 and in the output
+stage.
 
 At tt the model trims at code 15, where the transistors' in-phase null lies, and it is
-within 1.08 dB of the transistor two-tones at code 0, 0.36 dB at code 31 and 1.92 dB at
-rfd at the trimmed code, but 3.81 dB low on the upper product at rfout there, where
-the transistors sit close to a null (agreement bench at tt, extracted core). The
-Volterra model document gives the runs, the equations and what the model leaves out. At the
-trimmed code the output stage costs 10.6 dB of IIP3, and 5% more current moves the
-trim's zero by −0.09 codes in M1 and −2.69 codes in the output stage (trim bench at tt,
-extracted core). The transistor two-tone at the trimmed code runs at −40 and −30 dBm a
-tone, and the IIP3 rows take the worse. Noise shares (lna/noise.py) come from
-`.noise`, and S-parameters (lna/sparam.py) from `.sp` through scikit-rf, which writes a
-Touchstone file of each code.
+within 0.80 dB of the transistor two-tones at code 0, 0.57 dB at code 31, 0.91 dB at
+rfout and 1.39 dB at rfd at the trimmed code (agreement bench at tt, extracted core).
+At the trimmed code the output stage costs 10 dB of IIP3, and 5% more current moves the
+trim's zero by −0.09 codes in M1 and −2.64 codes in the output stage (trim bench at tt,
+extracted core). The Volterra model document gives the runs, the equations, the cause
+of the first release's offset at the trimmed code and what the model leaves out.
+
+The transistor two-tone at the trimmed code runs at −40 and −30 dBm a tone and reads
+its products through a Hann window, and the IIP3 rows take the worse power. At tt it
+gives +0.62 dBm at −40 dBm and +0.82 dBm at −30 dBm at code 15, with an IM3 slope of
+2.96 (`signoff sim signoff/lna.toml twotone --corner tt`, extracted core). Noise shares
+(lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from `.sp` through
+scikit-rf, which writes a Touchstone file of each code.
 
 ## Control logic
 

@@ -240,8 +240,9 @@ terminals and left out every charge. Transistor two-tones with one device replac
 its linear admittance showed that the output device's share made the whole difference
 (see Model, "Model against transistors at the trimmed code"). Its gate charge against
 the 2 pF coupling capacitor is a nonlinear capacitive divider, and the kit's RF model
-puts its channel behind a gate resistance. The model now carries each gate charge and
-takes the gate voltage at the RF model's internal gate node, and it trims at code 15.
+puts its channel behind a gate resistance and a substrate network. The model now
+carries each gate charge and takes the gate and bulk voltages at the RF model's internal
+nodes, and it trims at code 15, within 0.91 dB of the transistors there.
 
 The tries below did not help and were not kept.
 
@@ -250,6 +251,7 @@ The tries below did not help and were not kept.
 | Channel fit over ±20 mV of gate and source and ±50 mV of drain, polynomial order 5 and 4 | The output device's third-order gate term came out as +0.33 and −0.12 A/V³ on the two fits, against +0.075 over ±40 mV (order 5) and ±60 mV (order 6) | The DC solutions' own error swamps a third derivative over so short a span |
 | Drain and source charges (junctions and channel partition) of every device | Moved the trimmed G3 by less than 0.04 A/V³ at rfout; M1's drain and M2's source charges moved the G3 to rfd by ±7 V/V³ and cancelled each other | Not worth four more `.ac` runs a code |
 | Transistors with the non-quasi-static charge off (swnqs = 0 in a scratch copy of the model library) | G3 at rfout −0.172 + 0.142j against −0.163 + 0.175j, and the model at +0.380j | The non-quasi-static charge does not make the model's excess quadrature |
+| Gate charge alone, external gate and bulk | Trimmed at code 15, where the transistors' null lies, but read the trimmed IIP3 5.6 dB low (agreement bench's figures at tt) | The quadrature stayed at twice the transistors' until the internal nodes were taken |
 
 The scratch output-stage runs first measured with the rectangular window and tones
 that started at their peak. Both put a settling step on the coupling capacitors whose

@@ -48,15 +48,17 @@ the sign. A nominal copy of a PMOS keeps its bulk on a source at the supply's vo
    device and, from the senses, its current.
 2. **Channel expansion.** A nominal copy (mm_ok=0) of each device, with the size and
    options of its schematic instances, sits in a second small circuit loaded in the same
-   session. A DC sweep of the copy covers 9 gate values over ±40 mV, 5 drain values over
-   ±100 mV and 5 source values over ±40 mV about the circuit's terminal voltages (9 by 5
-   where the source is on a supply). A polynomial of total order 5 is fitted to the grid,
-   and its origin is moved along the gate until the copy carries the circuit's current:
+   session, its bulk on its supply. A DC sweep of the copy covers 9 gate values over
+   ±40 mV, 5 drain values over ±100 mV and 5 source values over ±40 mV about the
+   circuit's terminal voltages, a source on a supply included. A polynomial of total
+   order 5 is fitted to the grid, and its origin is moved along the gate until the copy
+   carries the circuit's current:
 
    i_ch(vg, vd, vs) = Σ c_abc · vg^a · vd^b · vs^c, 1 ≤ a+b+c ≤ 3
 
    A threshold shift leaves the derivatives at equal current unchanged, so a sample's
-   mismatch enters through its operating point.
+   mismatch enters through its operating point. Every voltage here is taken from the
+   bulk, so the body effect is in the source terms.
 3. **Gate charge.** At 5 gate, 3 drain and 3 source values about the same point, an
    `.ac` of the copy at 10 MHz with a unit AC source on each swept terminal in turn
    gives the gate's capacitances C_gj = ∂Q_g/∂v_j = −Im(I_g)/ω (I_g into the source that
@@ -69,6 +71,11 @@ the sign. A nominal copy of a PMOS keeps its bulk on a source at the supply's vo
    drawn from each device's gate, gives every terminal voltage, rfd and rfout at 2.39,
    2.43, 2.47 and 2.51 GHz, at 4.86 and 4.94 GHz, and at 40 MHz. These carry the
    reactive 2f and Δf terminations of both stages, and the linear part of every device.
+   The gate and bulk voltages are read at the internal nodes that the kit's RF model
+   (rfmode = 1) adds inside each device, behind its gate resistance (node GP) and its
+   substrate network (node BP), in the device's first instance, because the channel's
+   expansion acts on V(GP) − V(BP), V(D) − V(BP) and V(S) − V(BP). At DC these nodes
+   sit on the gate and the bulk, which the bench checks, so the copies' DC sweeps hold.
 5. **Nonlinear currents.** The tones give first-order voltages v^(1) at every terminal.
    The second-order terms give a channel current and a gate current at 2f1, 2f2 and
    ±(f2−f1),
@@ -187,65 +194,65 @@ So the 2 ps step, which sign-off uses, reads the lower product's IIP3 0.5 dB hig
 
 The agreement bench's command ran at tt on the extracted core with three two-tones at a
 time (`PYTHONPATH=. .venv/bin/python benches/agreement.py` with signoff's tt header and
-netlist, JOBS at 3). Its transistor two-tones do not depend on the model, so after the
-internal gate was added the figures were formed again from the same waveforms at the
-same trimmed code, 15. The transistor figure at the trimmed code is the worse of −40
-and −30 dBm, as the rows judge it (2 ps step, Hann window).
+netlist, JOBS at 3). Its transistor two-tones do not depend on the model, so once the
+model took its internal nodes the figures were formed again from the same waveforms at
+the same trimmed code, 15. The transistor figure at the trimmed code is the worse of
+−40 and −30 dBm, as the rows judge it (2 ps step, Hann window).
 
 | Code | Node, product | Model (dBm) | Transistors (dBm) | Difference (dB) | Row, limit |
 |---|---|---|---|---|---|
-| 0 | rfout, worse | −7.53 | −6.45 | 1.08 | model_code0, 2 |
-| 31 | rfout, worse | −5.18 | −4.81 | 0.36 | model_code31, 2 |
-| 15 (trimmed) | rfout, 2f1−f2 | −1.13 | +0.62 | 1.74 | model_trimmed_code, 2 |
-| 15 (trimmed) | rfout, 2f2−f1 | +2.85 | +6.66 | 3.81 | model_trimmed_code, 2 |
-| 15 (trimmed) | rfd, 2f1−f2 | +6.52 | +8.09 | 1.57 | model_rfd, 2 |
-| 15 (trimmed) | rfd, 2f2−f1 | +9.48 | +11.39 | 1.92 | model_rfd, 2 |
+| 0 | rfout, worse | −7.24 | −6.45 | 0.80 | model_code0, 2 |
+| 31 | rfout, worse | −5.39 | −4.81 | 0.57 | model_code31, 2 |
+| 15 (trimmed) | rfout, 2f1−f2 | +0.17 | +0.62 | 0.45 | model_trimmed_code, 2 |
+| 15 (trimmed) | rfout, 2f2−f1 | +5.75 | +6.66 | 0.91 | model_trimmed_code, 2 |
+| 15 (trimmed) | rfd, 2f1−f2 | +8.48 | +8.09 | 0.39 | model_rfd, 2 |
+| 15 (trimmed) | rfd, 2f2−f1 | +12.78 | +11.39 | 1.39 | model_rfd, 2 |
 
 The same run printed G3 (A/V³ of load current per matched input voltage, in-phase plus j
 quadrature). Codes 0, 2, 15, 28 and 31 come from the 4 ps two-tones at −30 dBm, and the
-trimmed code from the 2 ps two-tones at both powers.
+last two rows from the 2 ps two-tone at −40 dBm.
 
 | Code | Product | Model | Transistors |
 |---|---|---|---|
-| 0 | 2f1−f2 | +0.962 +0.534j | +0.773 +0.395j |
-| 0 | 2f2−f1 | +0.978 −0.120j | +0.756 −0.133j |
-| 2 | 2f1−f2 | +0.848 +0.507j | +0.689 +0.370j |
-| 2 | 2f2−f1 | +0.865 −0.093j | +0.671 −0.117j |
-| 15 | 2f1−f2 | +0.028 +0.330j | +0.012 +0.200j |
-| 15 | 2f2−f1 | +0.067 +0.114j | +0.011 +0.031j |
-| 28 | 2f1−f2 | −0.826 +0.182j | −0.759 +0.049j |
-| 28 | 2f2−f1 | −0.730 +0.343j | −0.708 +0.223j |
-| 31 | 2f1−f2 | −1.021 +0.153j | −0.940 +0.019j |
-| 31 | 2f2−f1 | −0.909 +0.397j | −0.873 +0.270j |
-| 15, −40 dBm | 2f1−f2 | +0.028 +0.330j | −0.039 +0.218j |
-| 15, −40 dBm | 2f2−f1 | +0.067 +0.114j | −0.053 +0.015j |
+| 0 | 2f1−f2 | +0.923 +0.457j | +0.773 +0.395j |
+| 0 | 2f2−f1 | +0.908 −0.165j | +0.756 −0.133j |
+| 2 | 2f1−f2 | +0.807 +0.428j | +0.689 +0.370j |
+| 2 | 2f2−f1 | +0.793 −0.139j | +0.671 −0.117j |
+| 15 | 2f1−f2 | −0.028 +0.244j | +0.012 +0.200j |
+| 15 | 2f2−f1 | −0.015 +0.066j | +0.011 +0.031j |
+| 28 | 2f1−f2 | −0.888 +0.096j | −0.759 +0.049j |
+| 28 | 2f2−f1 | −0.814 +0.296j | −0.708 +0.223j |
+| 31 | 2f1−f2 | −1.083 +0.067j | −0.940 +0.019j |
+| 31 | 2f2−f1 | −0.991 +0.350j | −0.873 +0.270j |
+| 15, −40 dBm | 2f1−f2 | −0.028 +0.244j | −0.039 +0.218j |
+| 15, −40 dBm | 2f2−f1 | −0.015 +0.066j | −0.053 +0.015j |
 
-The model's in-phase G3 of 2f1−f2 swings by 1.98 A/V³ over its codes, and its largest
-in-phase error at the fit codes is 0.160 A/V³ (code 2), so trim_authority is 12.4
-(at least 5). The model's in-phase null and the transistors' both lie at code 15. At
-the trimmed code the model reads the lower product 1.7 dB and the upper 3.8 dB low,
-because its quadrature is still 1.5 to 4 times the transistors' (next section). The
-transistors' upper product is close to a null in both parts there, so row
-model_trimmed_code, which takes the worse product, is missed. The model errs low on
-every product, so its trimmed and mismatch IIP3 figures are pessimistic.
+The model's in-phase G3 of 2f1−f2 swings by 2.01 A/V³ over its codes, and its largest
+in-phase error at the fit codes is 0.130 A/V³ (code 28), so trim_authority is 15.5 (at
+least 5). Both in-phase nulls lie at code 15. The model's in-phase G3 is still 15 to
+20% steeper against the code than the transistors', and its quadrature is 0.03 to
+0.08 A/V³ higher.
 
 The trim bench on the nominal sample gave these figures at the trimmed code
 (`signoff sim signoff/lna.toml trim --corner tt --samples 0`, extracted core):
 
 | Figure | Value |
 |---|---|
-| trim_code, trim_zero | 15, 15.44 |
-| iip3_dbm (2f1−f2 / 2f2−f1) | −1.13 (−1.13 / +2.85) dBm |
-| iip3_rfd_dbm (2f1−f2 / 2f2−f1) | +6.52 (+6.52 / +9.48) dBm |
-| M1 alone, M2 alone, output device alone | +5.83, −1.56, −0.04 dBm |
-| Whole with M1, M2, the output device held linear | +0.55, −0.93, +9.47 dBm |
-| output_cost_db | 10.60 dB (row output_cost, at most 1) |
-| Zero shift for 5% more M1 current, output current | −0.088, −2.69 codes |
+| trim_code, trim_zero | 15, 14.57 |
+| iip3_dbm (2f1−f2 / 2f2−f1) | +0.17 (+0.17 / +5.75) dBm |
+| iip3_rfd_dbm (2f1−f2 / 2f2−f1) | +8.48 (+8.48 / +12.78) dBm |
+| M1 alone, M2 alone, output device alone | +5.63, −1.51, +2.11 dBm |
+| Whole with M1, M2, the output device held linear | −0.80, +0.29, +10.15 dBm |
+| output_cost_db | 9.98 dB (row output_cost, at most 1) |
+| Zero shift for 5% more M1 current, output current | −0.088, −2.64 codes |
 | null_follows_m1 | 0.033 (row null_follows_m1, at least 2) |
 
-The output stage of the first release still places the null and costs 10.6 dB of IIP3,
+The output stage of the first release still places the null and costs 10 dB of IIP3,
 so rows output_cost and null_follows_m1 are missed until the second version's stage
-lands.
+lands. The same run with two mismatch samples at 27, −40 and 85 C
+(`signoff sim signoff/lna.toml trim --corner tt --samples 2`) trimmed both samples to
+code 16 and gave a worst IIP3 of −1.03 dBm at 27 C and −1.45 dBm at −40 C with the code
+held. That run predates the bulk node, with the internal gate alone.
 
 ## Model against transistors at the trimmed code
 
@@ -299,27 +306,39 @@ resistance (about 11 Ω for the four output PCells), a substrate network and a
 non-quasi-static channel charge (swnqs = 5). On a device with all three turned off in a
 scratch copy of the model library, the model and the transistors agree, while on the
 kit's device the transistors' G3 falls well below the model's. The model took the
-channel's nonlinearity at the external gate.
+channel's nonlinearity at the external gate and bulk.
 
 **The fix.** The model carries the gate charge of every device whose gate is a signal
-node (step 3 of the evaluation), and it takes the gate voltage at the internal gate
-node that the RF model adds (v(n.….nsg13_lv_nmos#gp) of the device's first instance,
-`INTERNAL_GATE` in lna/sample.py). The copy's DC sweep is unchanged, since no DC current
-flows in the gate resistance. At code 18 the gate charge alone moved the whole G3 to
-−0.167 + 0.363j (transistors −0.163 + 0.175j), and the trim moved from code 18 to
-code 15, where the transistors' in-phase null lies. The transistors' trimmed IIP3
-there is +0.62 dBm against −0.43 dBm at code 18 (worse of −40 and −30 dBm, 2 ps). The
-internal gate then lowered the quadrature at every code, by 0.06 to 0.08 A/V³ at the
-trimmed code, and brought the IIP3 to rfd within 2 dB.
+node (step 3 of the evaluation), and it drives each device's expansions with the
+voltages at the internal gate and bulk nodes that the RF model adds (step 4,
+`INTERNAL_NODES` in lna/sample.py). The non-quasi-static charge is not carried. The
+three steps, each at tt on the nominal sample (`signoff sim signoff/lna.toml trim
+--corner tt --samples 0` and the agreement bench's figures formed from its waveforms as
+above, extracted core):
 
-**Still open.** The quadrature at the trimmed code remains 1.5 times the transistors'
-on 2f1−f2 and 4 to 8 times on 2f2−f1. The substrate network's internal bulk node and
-the non-quasi-static charge are not carried; both act between the terminals and the
-channel, and the bare-device runs above suggest that they account for most of the rest. The
-drain and source charges (the junctions and the channel's partition) moved the
-trimmed G3 by less than 0.04 A/V³ and are not carried. The 2 ps step of the reference
-two-tone is itself 0.01 to 0.03 A/V³ short of the 1 ps quadrature at code 15 (see Two
-input powers).
+| Model | Trimmed code (zero) | G3 of 2f1−f2 at code 15 | G3 of 2f2−f1 at code 15 | model_trimmed_code (dB) | model_rfd (dB) | Worst at codes 0 and 31 (dB) |
+|---|---|---|---|---|---|---|
+| Channel only, external nodes (first release) | 18 (17.98) | +0.187 +0.412j | +0.240 +0.124j | 1.83 at code 18 | | 1.56 |
+| Gate charge | 15 (15.47) | +0.030 +0.405j | +0.105 +0.170j | 5.61 | 3.64 | 1.24 |
+| Gate charge, internal gate | 15 (15.44) | +0.028 +0.330j | +0.067 +0.114j | 3.81 | 1.92 | 1.08 |
+| Gate charge, internal gate and bulk | 15 (14.57) | −0.028 +0.244j | −0.015 +0.066j | 0.91 | 1.39 | 0.80 |
+| Transistors (4 ps, −30 dBm) | 15 | +0.012 +0.200j | +0.011 +0.031j | | | |
+
+The first row's figures come from the first release's agreement bench in the run of
+`make datasheet-rows` (rectangular window, −30 dBm). The gate charge moved
+the in-phase null three codes down onto the transistors', and the transistors' trimmed
+IIP3 there is +0.62 dBm against −0.43 dBm at code 18 (worse of −40 and −30 dBm, 2 ps).
+With the gate charge alone, though, the model's quadrature stayed at twice the
+transistors' and its trimmed IIP3 read 5.6 dB low. The internal gate and then the
+internal bulk each took more than a third of the excess quadrature off, and every agreement
+row is now met.
+
+**Still open.** The drain and source charges (the junctions and the channel's
+partition) moved the trimmed G3 by less than 0.04 A/V³ and are not carried. The model
+still leaves out the non-quasi-static channel charge and every term above third order,
+and its in-phase G3 is 15 to 20% steeper against the code than the transistors'. The
+2 ps step of the reference two-tone is itself 0.01 to 0.03 A/V³ short of the 1 ps
+quadrature at code 15 (see Two input powers).
 
 ## Noise and S-parameters
 
