@@ -35,9 +35,8 @@ INTERNAL_NODES = True
 
 # Terminals whose charge nonlinearity the model carries. The drain and source charges
 # (channel partition and junctions) move the trimmed G3 by less than 0.04 A/V^3, so only
-# the gate charge is carried, which keeps the .ac runs to two more for each code.
+# the gate charge is carried, which costs one more set of .ac runs for each signal gate.
 CHARGES = ("g",)
-
 
 SUPPLY_NODES = {"vss": "0", "vdd": "vdd"}
 
@@ -443,25 +442,20 @@ class Sample:
 
         def voltage(device, terminal):
             node = self.model_nodes(device)[terminal]
-            if node is not None:
-                return op[f"v({node})"]
-            return supply_voltage(device.supply(terminal))
-
-        def supply_voltage(net):
-            return 0.0 if SUPPLY_NODES[net] == "0" else op[f"v({SUPPLY_NODES[net]})"]
+            return op[f"v({node})"] if node is not None else self.supply_voltage(op, device.supply(terminal))
 
         devices = []
         for device in DEVICES:
             point = tuple(voltage(device, terminal) for terminal in model.TERMINALS)
+            bulk = self.supply_voltage(op, device.bulk)
             current = op[device.sense]
-            points, currents = self.sweep(device, point, supply_voltage(device.bulk), f"{label}_{device.name}")
+            points, currents = self.sweep(device, point, bulk, f"{label}_{device.name}")
             coefficients, offset = model.taylor_at_current(points, currents, point, current,
                                                            polarity=device.polarity)
             charges = {}
             if CHARGES:
                 centre = (point[0] + offset, point[1], point[2])
-                grid, capacitances = self.capacitances(device, centre, supply_voltage(device.bulk),
-                                                       f"{label}_{device.name}")
+                grid, capacitances = self.capacitances(device, centre, bulk, f"{label}_{device.name}")
                 charges = model.fit_charges(grid, capacitances, centre)
                 charges = {terminal: value for terminal, value in charges.items()
                            if terminal in terminal_nodes(device)}
