@@ -110,3 +110,22 @@ def test_evaluation_holds_devices_linear():
     assert abs(whole - first - second) > 1e-3 * abs(whole)
     with pytest.raises(model.ModelError, match="no device"):
         evaluation.intermod("y", linear=["third"])
+
+
+def test_internal_nodes_of_each_first_instance(pair):
+    print("internal gate and bulk nodes of the extracted core and a complementary pair")
+    cells = CORE.replace("X200 casc rfg rfs", "X141 rfs rfg casc") + \
+        "X52 rfd vdd casc vss sg13_lv_nmos w=48u l=0.13u ng=8 rfmode=1\n" + PAIR
+    cells = cells.replace(".ends lna_core\nX52 rfd vdd casc vss sg13_lv_nmos w=48u l=0.13u ng=8 rfmode=1\n",
+                          "X52 rfd vdd casc vss sg13_lv_nmos w=48u l=0.13u ng=8 rfmode=1\n.ends lna_core\n")
+    nodes = sample.internal_nodes(cells)
+    print(nodes)
+    assert nodes["m1"] == {"g": "n.xdut.xcore.x141.nsg13_lv_nmos#gp", "b": "n.xdut.xcore.x141.nsg13_lv_nmos#bp"}
+    assert nodes["m2"]["g"] == "n.xdut.xcore.x52.nsg13_lv_nmos#gp"
+    assert nodes["mn"]["b"] == "n.xdut.xout.xmn0.nsg13_lv_nmos#bp"
+    assert nodes["mp"]["g"] == "n.xdut.xout.xmp0.nsg13_lv_pmos#gp"
+
+
+def test_core_device_missing_from_the_netlist_fails(pair):
+    with pytest.raises(RuntimeError, match="no instance of m2"):
+        sample.internal_nodes(CORE + PAIR)

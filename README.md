@@ -146,8 +146,11 @@ fits a parabola through the three points and prints the rounded zero crossing as
 reported as a sign error. Hold the code over supply and temperature.
 
 In sign-off the three IM3 values come from the model (see Model), so the twotone bench
-runs only one transistor two-tone, at the returned code. The model's trim lands on
-codes 7, 18 and 24 at ss_hot, tt and ff_cold.
+runs transistor two-tones only at the returned code, at −40 and −30 dBm a tone. The
+model's trim lands on codes 5, 15 and 20 at ss_hot, tt and ff_cold (`signoff sim
+signoff/lna.toml trim --corner ss_hot --samples 0`, likewise at tt and ff_cold,
+extracted core). The first release's model, which left out the gate charge and took
+each device's gate and bulk at its terminals, trimmed two to four codes higher.
 
 The DAC gives the input replica 3.9 uA x (64 + code) and the output replica's branch
 5.36 uA x (34 + code). A step of 3.9 uA is therefore 1.56% of the input replica's

@@ -57,8 +57,9 @@ the sign. A nominal copy of a PMOS keeps its bulk on a source at the supply's vo
    i_ch(vg, vd, vs) = Σ c_abc · vg^a · vd^b · vs^c, 1 ≤ a+b+c ≤ 3
 
    A threshold shift leaves the derivatives at equal current unchanged, so a sample's
-   mismatch enters through its operating point. Every voltage here is taken from the
-   bulk, so the body effect is in the source terms.
+   mismatch enters through its operating point. The copy's bulk stays on its supply, so
+   the body effect is in the source terms, and step 4 refers every small-signal
+   terminal voltage to the bulk's.
 3. **Gate charge.** At 5 gate, 3 drain and 3 source values about the same point, an
    `.ac` of the copy at 10 MHz with a unit AC source on each swept terminal in turn
    gives the gate's capacitances C_gj = ∂Q_g/∂v_j = −Im(I_g)/ω (I_g into the source that
@@ -354,11 +355,11 @@ DAC units (the 64 units of the input replica and the 34-unit floor of the output
 branch) to pdb instead of pd. The layout is drawn again from the patched schematic,
 and row trim_found must fail.
 
-Two runs of the trim bench on a patched copy with the layout drawn again
-(`signoff sim signoff/lna.toml trim --corner tt --samples 2`, extracted core) gave
-trimmed codes 3 and 2 and a model IIP3 of -7.53 and -10.21 dBm, before the model
-carried the gate charge. The null falls to the bottom codes because the output branch
-has lost its floor.
+With the model's internal nodes and gate charge, the trim bench on a patched copy with
+the layout drawn again (`make extracted`, then `signoff sim signoff/lna.toml trim
+--corner tt --samples 0`, extracted core) found G3 rising through zero at code 0.78 and
+printed trim_failed = 1, so row trim_found fails, in a run of 74 s. The null falls to
+the bottom codes because the output branch has lost its floor.
 
 A first version of the fault switched off only the 64 units of the input replica,
 as the plan proposed. On the same two samples the trim then clipped at code 31 and
