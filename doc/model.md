@@ -145,10 +145,10 @@ where G3_i is the in-phase G3 of 2f1−f2 at rfout, the swing is taken over the 
 codes from 0 to 31 (0, the fit codes, the trimmed code and 31) and the error over the
 fit codes 2, 15 and 28.
 
-A nominal run of the trim bench takes about 3 minutes on one loaded core (ten codes:
-the three fit codes, the trimmed code and the two variants' fit codes, each with one
-`op`, 18 `.ac` runs, the copies' sweeps and their capacitance grids), and a mismatch
-sample about a minute (four codes).
+A nominal run of the trim bench evaluates ten codes (the three fit codes, the trimmed
+code and the two variants' fit codes), each with one `op`, 18 `.ac` runs, the copies'
+sweeps and their capacitance grids, and a mismatch sample four codes. Most of the time
+goes to the `.ac` runs, since each solves the operating point again.
 
 ## Two input powers
 
@@ -250,10 +250,12 @@ The trim bench on the nominal sample gave these figures at the trimmed code
 
 The output stage of the first release still places the null and costs 10 dB of IIP3,
 so rows output_cost and null_follows_m1 are missed until the second version's stage
-lands. The same run with two mismatch samples at 27, −40 and 85 C
-(`signoff sim signoff/lna.toml trim --corner tt --samples 2`) trimmed both samples to
-code 16 and gave a worst IIP3 of −1.03 dBm at 27 C and −1.45 dBm at −40 C with the code
-held. That run predates the bulk node, with the internal gate alone.
+lands. The same bench with two mismatch samples at 27, −40 and 85 C
+(`signoff sim signoff/lna.toml trim --corner tt --samples 2 -j 1`) trimmed both samples
+to code 15 and gave a worst IIP3 of −0.01 dBm at 27 C (row iip3_mismatch, at least
+−5 dBm) and −0.49 dBm at −40 C with the code held (row iip3_held, at least −8 dBm). A
+mismatch sample took 50 to 74 s and the nominal sample 142 s of ngspice time on a
+machine shared with other runs.
 
 ## Model against transistors at the trimmed code
 
