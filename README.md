@@ -191,9 +191,17 @@ extracted core). The Volterra model document gives the runs, the equations, the 
 of the first release's offset at the trimmed code and what the model leaves out.
 
 The transistor two-tone at the trimmed code runs at −40 and −30 dBm a tone and reads
-its products through a Hann window, and the IIP3 rows take the worse power. At tt it
-gives +0.62 dBm at −40 dBm and +0.82 dBm at −30 dBm at code 15, with an IM3 slope of
-2.96 (`signoff sim signoff/lna.toml twotone --corner tt`, extracted core). Noise shares
+its products through a Hann window, and the IIP3 rows take the worse power:
+
+| Corner | Code | IIP3 at −40 dBm (dBm) | IIP3 at −30 dBm (dBm) | IM3 slope | IIP3, worse power (dBm) |
+|---|---|---|---|---|---|
+| tt | 15 | +0.62 | +0.82 | 2.96 | +0.62 |
+| ss_hot | 5 | +2.76 | +4.25 | 2.70 | +2.76 |
+| ff_cold | 20 | −0.14 | −0.36 | 3.05 | −0.36 |
+
+These come from `signoff sim signoff/lna.toml twotone --corner tt`, likewise at ss_hot
+and ff_cold (extracted core), and the rows iip3_typ and iip3 are met at each corner. The
+results table above still holds the first release's figures at −30 dBm. Noise shares
 (lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from `.sp` through
 scikit-rf, which writes a Touchstone file of each code.
 
