@@ -248,9 +248,12 @@ The trim bench on the nominal sample gave these figures at the trimmed code
 | Zero shift for 5% more M1 current, output current | −0.088, −2.64 codes |
 | null_follows_m1 | 0.033 (row null_follows_m1, at least 2) |
 
-The output stage of the first release still places the null and costs 10 dB of IIP3,
-so rows output_cost and null_follows_m1 are missed until the second version's stage
-lands. The same bench with two mismatch samples at 27, −40 and 85 C
+At ss_hot and ff_cold the same bench trimmed at codes 5 and 20 (zeros 5.05 and 20.31)
+and gave an output_cost of −1.05 and 8.15 dB and a null_follows_m1 of 0.039 and 0.094,
+at the corner's supply and temperature (`signoff sim signoff/lna.toml trim --corner
+ss_hot --samples 0`, likewise at ff_cold). The output stage of the first release still
+places the null and costs up to 10 dB of IIP3, so rows output_cost and null_follows_m1
+are missed until the second version's stage lands. The same bench with two mismatch samples at 27, −40 and 85 C
 (`signoff sim signoff/lna.toml trim --corner tt --samples 2 -j 1`) trimmed both samples
 to code 15 and gave a worst IIP3 of −0.01 dBm at 27 C (row iip3_mismatch, at least
 −5 dBm) and −0.49 dBm at −40 C with the code held (row iip3_held, at least −8 dBm). A
