@@ -78,7 +78,8 @@ CORE = (
 # Output stage in lna_out: model name, instance stem, polarity, gate, drain, source and bulk
 # net, and the stem of the replica that biases it
 OUTPUT_STAGE = (
-    ("mo", "Xmo", 1, "gate", "drain", "vss", "Xmr"),
+    ("mn", "Xmn", 1, "gate_n", "out", "vss", "Xmrn"),
+    ("mp", "Xmp", -1, "gate_p", "out", "vdd", "Xmrp"),
 )
 
 

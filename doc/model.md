@@ -28,14 +28,14 @@ The model carries M1, the cascode M2 and every device of the output stage. M1 an
 are fixed. The output stage is one table in lna/sample.py (`OUTPUT_STAGE`), a row per
 device, so that a new lna_out needs only new rows:
 
-| Column | First release | Second version |
+| Column | Complementary pair (now) | First release |
 |---|---|---|
-| Model name | mo | mn, mp |
-| Instance stem in ip/lna_out.spice | Xmo (Xmo0 to Xmo3) | Xmn, Xmp |
-| Polarity | 1 | 1, -1 |
-| Gate, drain net | gate, drain | gate_n, out and gate_p, out |
-| Source and bulk net | vss | vss, vdd |
-| Replica stem | Xmr | the replicas of the new stage |
+| Model name | mn, mp | mo |
+| Instance stem in ip/lna_out.spice | Xmn (Xmn0, Xmn1), Xmp (Xmp0 to Xmp9) | Xmo (Xmo0 to Xmo3) |
+| Polarity | 1, −1 | 1 |
+| Gate, drain net | gate_n, out and gate_p, out | gate, drain |
+| Source and bulk net | vss, vdd | vss |
+| Replica stem | Xmrn, Xmrp | Xmr |
 
 Each output device's source lead gets a 0 V sense on its supply, which gives its
 drain-to-source current with its sign. A PMOS current is negative and, like an NMOS
@@ -150,6 +150,33 @@ code and the two variants' fit codes), each with one `op`, 18 `.ac` runs, the co
 sweeps and their capacitance grids, and a mismatch sample four codes. Most of the time
 goes to the `.ac` runs, since each solves the operating point again.
 
+## On the complementary pair
+
+With the output stage of ip/lna_out.spice as a complementary NMOS and PMOS pair, the
+trim bench on the nominal sample gave these figures (`signoff sim signoff/lna.toml
+trim --corner tt --samples 0`, extracted core drawn again with `make extracted`):
+
+| Figure | Value |
+|---|---|
+| G3 of 2f1−f2 at codes 2, 15 and 28 | +0.132, +0.029, −0.023 A/V³ |
+| trim_code, trim_zero | 21, 20.65 |
+| iip3_dbm (2f1−f2 / 2f2−f1) | −0.54 (+4.14 / −0.54) dBm |
+| iip3_rfd_dbm (2f1−f2 / 2f2−f1) | +6.55 (+9.47 / +6.55) dBm |
+| M1 alone, M2 alone, NMOS alone, PMOS alone | +4.20, −0.50, −2.60, −8.73 dBm |
+| Whole with M1, M2, NMOS, PMOS held linear | +1.14, −0.73, −8.63, −2.94 dBm |
+| Whole with the pair held linear | +8.02 dBm |
+| output_cost_db | 8.55 dB (row output_cost, at most 1) |
+| Zero shift for 5% more M1 current, pair current | −3.09, −11.36 codes |
+| null_follows_m1 | 0.27 (row null_follows_m1, at least 2) |
+
+The pair's two devices each make far more IM3 than the pair together, and the model
+still finds the pair's IM3 to set the trimmed IIP3, with the upper product the worse.
+The trim's zero now follows M1's current ten times as far as on the first release
+(−3.09 against −0.09 codes), but the pair's fixed bias still moves it nearly four times
+as far, and the in-phase G3 swings by only 0.16 A/V³ over the fit codes.
+
+AGREEMENT_V2
+
 ## Two input powers
 
 At the trimmed code the transistor two-tone runs at −40 and −30 dBm a tone, in two
@@ -160,7 +187,8 @@ rise of the worse product's IM3 in dB per dB of input between the two powers. Th
 trim's three IM3 values stay at −30 dBm, and the model, which is third order, has one
 IIP3 at every power.
 
-The 2f1−f2 bin of a run with one tone shows the transient's floor. At tt and code 18,
+The 2f1−f2 bin of a run with one tone shows the transient's floor. These runs were made
+on the first release's output stage. At tt and code 18,
 −40 dBm at 2.43 GHz alone gave 28.0 mV of fundamental at rfout (scratch copy of the
 twotone bench's deck with the second tone's amplitude at 0, 2 ps step, extracted core):
 
@@ -191,9 +219,10 @@ of the agreement bench's fine deck, extracted core, Hann window) gave:
 So the 2 ps step, which sign-off uses, reads the lower product's IIP3 0.5 dB high at
 −40 dBm and 0.2 dB high at −30 dBm at this code.
 
-## Agreement with the transistors
+## Agreement with the transistors on the first release
 
-The agreement bench's command ran at tt on the extracted core with three two-tones at a
+These runs were made before the complementary pair landed, on the first release's
+single NMOS output device. The agreement bench's command ran at tt on the extracted core with three two-tones at a
 time (`PYTHONPATH=. .venv/bin/python benches/agreement.py` with signoff's tt header and
 netlist, JOBS at 3). Its transistor two-tones do not depend on the model, so once the
 model took its internal nodes the figures were formed again from the same waveforms at
@@ -262,7 +291,8 @@ machine shared with other runs.
 
 ## Model against transistors at the trimmed code
 
-At code 18 (tt) the first release's model gave a G3 of 2f1−f2 of −0.004 + 0.380j A/V³
+This finding and its runs belong to the first release's output stage. At code 18 (tt)
+the first release's model gave a G3 of 2f1−f2 of −0.004 + 0.380j A/V³
 against the transistors' −0.162 + 0.190j (design review W1). The cause was found by
 comparing at rfd and device by device, and the fix is carried in the model above. The
 runs below are scratch copies of the twotone bench's deck at tt on the extracted core,
