@@ -182,12 +182,14 @@ alone, the whole IIP3 with each device held linear, the cost of the output stage
 on the nominal sample, the trim's shift for 5% more current in M1 and in the output
 stage.
 
-At tt the model trims at code 15, where the transistors' in-phase null lies, and it is
-within 0.80 dB of the transistor two-tones at code 0, 0.57 dB at code 31, 0.91 dB at
-rfout and 1.39 dB at rfd at the trimmed code (agreement bench at tt, extracted core).
-At the trimmed code the output stage costs 10 dB of IIP3, and 5% more current moves the
-trim's zero by −0.09 codes in M1 and −2.64 codes in the output stage (trim bench at tt,
-extracted core). The Volterra model document gives the runs, the equations, the cause
+On the first release's single output device, at tt the model trims at code 15, where
+the transistors' in-phase null lies, and it is within 0.80 dB of the transistor
+two-tones at code 0, 0.57 dB at code 31, 0.91 dB at rfout and 1.39 dB at rfd at the
+trimmed code (agreement bench at tt, extracted core). There the output stage costs
+10 dB of IIP3, and 5% more current moves the trim's zero by −0.09 codes in M1 and −2.64
+codes in the output stage. With the complementary pair the model trims at code 21 at
+tt, the pair costs 8.6 dB of IIP3, and 5% more current moves the trim's zero by −3.1
+codes in M1 and −11.4 codes in the pair (trim bench at tt, extracted core). The Volterra model document gives the runs, the equations, the cause
 of the first release's offset at the trimmed code and what the model leaves out.
 
 The transistor two-tone at the trimmed code runs at −40 and −30 dBm a tone and reads
@@ -200,8 +202,9 @@ its products through a Hann window, and the IIP3 rows take the worse power:
 | ff_cold | 20 | −0.14 | −0.36 | 3.05 | −0.36 |
 
 These come from `signoff sim signoff/lna.toml twotone --corner tt`, likewise at ss_hot
-and ff_cold (extracted core), and the rows iip3_typ and iip3 are met at each corner. The
-results table above still holds the first release's figures at −30 dBm. Noise shares
+and ff_cold (extracted core, first release's output device), and the rows iip3_typ and
+iip3 are met at each corner. The results table above still holds the first release's
+figures at −30 dBm. Noise shares
 (lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from `.sp` through
 scikit-rf, which writes a Touchstone file of each code.
 

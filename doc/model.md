@@ -205,7 +205,11 @@ above that floor, which moves the upper product's IIP3 by 0.6 dB. lna/twotone.py
 therefore correlates through a Hann window. Every tone and product sits on a bin of
 the 100 ns window and at least two bins from the next, so the window leaves them
 exact, and it lowers the tail's leakage by 25 to 40 dB. The products at −40 dBm then
-stand 47 and 60 dB above the floor at rfout and 34 and 33 dB at rfd.
+stand 47 and 60 dB above the floor at rfout and 34 and 33 dB at rfd. At code 15, where
+the model with its internal nodes trims, the same one-tone run through the Hann window
+gave 10.6 and 1.3 nV at rfout and 3.1 and 1.3 nV at rfd, and the two-tone's products
+at −40 dBm (2.33 and 0.55 µV at rfout, 339 and 102 nV at rfd, agreement bench's fine
+run) stand 47, 52, 41 and 38 dB above it.
 
 The one-tone run cannot show the time step's own error, which falls on the products
 of two tones. At tt and code 15 the fine two-tone at 1 ps against 2 ps (scratch copies
