@@ -389,18 +389,17 @@ Touchstone file of each code into its run folder and computes μ.
 
 ## Planted fault
 
-tests/faults/fixed_units_off.patch wires the gates of the switches above the fixed
-DAC units (the 64 units of the input replica and the 34-unit floor of the output
-branch) to pdb instead of pd. The layout is drawn again from the patched schematic,
-and row trim_found must fail.
+tests/faults/fixed_units_off.patch wires the gate of the switch above the K = 36 fixed
+units of the input replica to pdb instead of pd, so the replica carries only the
+code-weighted units. The layout is drawn again from the patched schematic, and row
+trim_found must fail.
 
-With the model's internal nodes and gate charge, the trim bench on a patched copy with
-the layout drawn again (`make extracted`, then `signoff sim signoff/lna.toml trim
---corner tt --samples 0`, extracted core) found G3 rising through zero at code 0.78 and
-printed trim_failed = 1, so row trim_found fails, in a run of 74 s. The null falls to
-the bottom codes because the output branch has lost its floor.
+With the complementary pair, the model's internal nodes and gate charge, the trim bench
+on a patched copy with the layout drawn again (`make extracted`, then `signoff sim
+signoff/lna.toml trim --corner tt --samples 0`, extracted core) put the parabola's zero
+at code 34.9, clipped the trim to code 31 and printed trim_failed = 1, so row
+trim_found fails, in a run of 4 minutes 55 s on a loaded machine.
 
-A first version of the fault switched off only the 64 units of the input replica,
-as the plan proposed. On the same two samples the trim then clipped at code 31 and
-the model's IIP3 was -4.60 dBm, which still meets row iip3_mismatch, because the
-output branch, not M1, places the null. That version was not committed.
+On the first release a version of the fault that switched off only the input replica's
+fixed units still met row iip3_mismatch, because the output branch, not M1, placed the
+null, so the first release's fault switched off the output branch's floor as well.
