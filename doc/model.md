@@ -169,13 +169,43 @@ trim --corner tt --samples 0`, extracted core drawn again with `make extracted`)
 | Zero shift for 5% more M1 current, pair current | −3.09, −11.36 codes |
 | null_follows_m1 | 0.27 (row null_follows_m1, at least 2) |
 
-The pair's two devices each make far more IM3 than the pair together, and the model
-still finds the pair's IM3 to set the trimmed IIP3, with the upper product the worse.
+Each device of the pair alone makes more IM3 than the whole macro (−2.60 and −8.73 dBm
+against −0.54 dBm), so their products cancel in part, but the model still finds the
+pair to set the trimmed IIP3, with the upper product the worse.
 The trim's zero now follows M1's current ten times as far as on the first release
 (−3.09 against −0.09 codes), but the pair's fixed bias still moves it nearly four times
 as far, and the in-phase G3 swings by only 0.16 A/V³ over the fit codes.
 
-AGREEMENT_V2
+The agreement bench at tt on the same netlists, run with two two-tones at a time
+(`PYTHONPATH=. .venv/bin/python benches/agreement.py` with signoff's tt header and
+netlist, JOBS at 2), gave:
+
+| Code | Node, product | Model (dBm) | Transistors (dBm) | Difference (dB) | Row, limit |
+|---|---|---|---|---|---|
+| 0 | rfout, worse | −0.64 | −0.43 | 0.20 | model_code0, 2 |
+| 31 | rfout, worse | −0.98 | −1.22 | 0.24 | model_code31, 2 |
+| 21 (trimmed) | rfout, 2f1−f2 | +4.14 | +3.08 | 1.06 | model_trimmed_code, 2 |
+| 21 (trimmed) | rfout, 2f2−f1 | −0.54 | −0.74 | 0.21 | model_trimmed_code, 2 |
+| 21 (trimmed) | rfd, 2f1−f2 | +9.47 | +9.96 | 0.49 | model_rfd, 2 |
+| 21 (trimmed) | rfd, 2f2−f1 | +6.55 | +6.31 | 0.24 | model_rfd, 2 |
+
+| Code | Product | Model | Transistors |
+|---|---|---|---|
+| 0 | 2f1−f2 | +0.156 +0.145j | +0.142 +0.145j |
+| 2 | 2f1−f2 | +0.132 +0.136j | +0.116 +0.137j |
+| 15 | 2f1−f2 | +0.029 +0.111j | −0.009 +0.121j |
+| 28 | 2f1−f2 | −0.023 +0.118j | −0.088 +0.141j |
+| 31 | 2f1−f2 | −0.031 +0.122j | −0.102 +0.148j |
+| 21, −40 dBm | 2f1−f2 | +0.001 +0.112j | +0.008 +0.127j |
+| 21, −40 dBm | 2f2−f1 | +0.033 +0.314j | +0.015 +0.283j |
+
+The model now follows the transistors' IIP3 within 1.1 dB everywhere, but the in-phase
+G3 swings by only 0.19 A/V³ over the codes, against a largest error of 0.065 A/V³ at
+the fit codes (code 28), so trim_authority is 2.9 and the row is missed. The
+transistors' in-phase G3 falls through zero near code 14 and the model's near code 21,
+and the quadrature, 0.11 to 0.15 A/V³ on the lower product and 0.28 to 0.38 A/V³ on the
+upper, sets the IIP3 at every code. The transistor IIP3 at the trimmed code is −0.74 dBm
+at −30 dBm, on the upper product.
 
 ## Two input powers
 
