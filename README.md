@@ -189,7 +189,10 @@ trimmed code (agreement bench at tt, extracted core). There the output stage cos
 10 dB of IIP3, and 5% more current moves the trim's zero by −0.09 codes in M1 and −2.64
 codes in the output stage. With the complementary pair the model trims at code 21 at
 tt, the pair costs 8.6 dB of IIP3, and 5% more current moves the trim's zero by −3.1
-codes in M1 and −11.4 codes in the pair (trim bench at tt, extracted core). The Volterra model document gives the runs, the equations, the cause
+codes in M1 and −11.4 codes in the pair (trim bench at tt, extracted core). There the
+model is within 0.24 dB of the transistor two-tones at codes 0 and 31, 1.06 dB at the
+trimmed code and 0.49 dB at rfd, but its in-phase G3 swings by only 2.9 times its
+largest error at the fit codes (agreement bench at tt, extracted core). The Volterra model document gives the runs, the equations, the cause
 of the first release's offset at the trimmed code and what the model leaves out.
 
 The transistor two-tone at the trimmed code runs at −40 and −30 dBm a tone and reads
