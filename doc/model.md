@@ -146,8 +146,9 @@ codes from 0 to 31 (0, the fit codes, the trimmed code and 31) and the error ove
 fit codes 2, 15 and 28.
 
 A nominal run of the trim bench evaluates ten codes (the three fit codes, the trimmed
-code and the two variants' fit codes), each with one `op`, 18 `.ac` runs, the copies'
-sweeps and their capacitance grids, and a mismatch sample four codes. Most of the time
+code and the two variants' fit codes), each with one `op`, three `.ac` runs for the tone
+source, for each device's channel and for each signal gate (24 with the complementary
+pair), the copies' sweeps and their capacitance grids, and a mismatch sample four codes. Most of the time
 goes to the `.ac` runs, since each solves the operating point again.
 
 ## On the complementary pair
