@@ -383,7 +383,7 @@ channel's nonlinearity at the external gate and bulk.
 node (step 3 of the evaluation), and it drives each device's expansions with the
 voltages at the internal gate and bulk nodes that the RF model adds (step 4,
 `INTERNAL_NODES` in lna/sample.py). The non-quasi-static charge is not carried. The
-three steps, each at tt on the nominal sample (`signoff sim signoff/lna.toml trim
+steps, each at tt on the nominal sample (`signoff sim signoff/lna.toml trim
 --corner tt --samples 0` and the agreement bench's figures formed from its waveforms as
 above, extracted core):
 
@@ -401,8 +401,8 @@ the in-phase null three codes down onto the transistors', and the transistors' t
 IIP3 there is +0.62 dBm against −0.43 dBm at code 18 (worse of −40 and −30 dBm, 2 ps).
 With the gate charge alone, though, the model's quadrature stayed at twice the
 transistors' and its trimmed IIP3 read 5.6 dB low. The internal gate and then the
-internal bulk each took more than a third of the excess quadrature off, and every agreement
-row is now met.
+internal bulk each took more than a third of the excess quadrature off, and every
+agreement row of the first release was then met.
 
 **Still open.** The drain and source charges (the junctions and the channel's
 partition) moved the trimmed G3 by less than 0.04 A/V³ and are not carried. The model
