@@ -146,8 +146,11 @@ fits a parabola through the three points and prints the rounded zero crossing as
 reported as a sign error. Hold the code over supply and temperature.
 
 In sign-off the three IM3 values come from the model (see Model), so the twotone bench
-runs only one transistor two-tone, at the returned code. The model's trim lands on
-codes 7, 18 and 24 at ss_hot, tt and ff_cold.
+runs transistor two-tones only at the returned code, at −40 and −30 dBm a tone. The
+model's trim lands on codes 5, 15 and 20 at ss_hot, tt and ff_cold (`signoff sim
+signoff/lna.toml trim --corner ss_hot --samples 0`, likewise at tt and ff_cold,
+extracted core). The first release's model, which left out the gate charge and took
+each device's gate and bulk at its terminals, trimmed two to four codes higher.
 
 The DAC gives the input replica 3.9 uA x (64 + code) and the output replica's branch
 5.36 uA x (34 + code). A step of 3.9 uA is therefore 1.56% of the input replica's
@@ -166,18 +169,47 @@ rerun on this view, so doc/trim_spread.md still holds the schematic's spread.
 ## Model
 
 lna/model.py forms the cascade's third-order Volterra IM3 by the method of nonlinear
-currents. It fits the cubic Taylor expansion of Ids(vg, vd, vs), cross terms included,
-of M1, the cascode and the output device to DC sweeps of nominal copies at each
-device's operating point in the whole circuit, and takes the transfer impedances at
-the tones, their harmonics and their beat from `.ac` of the whole circuit. Every run
-of a mismatch sample is one ngspice session. At tt it is within 1.56 dB of the
-transistor two-tones at code 0, 0.37 dB at code 31 and 1.83 dB at the trimmed code
-(agreement bench of `make datasheet-rows`, extracted core). At the trimmed code it puts
-M1 alone at +5.88 dBm, the cascode alone at -1.43 dBm and the output device alone at
--0.78 dBm (trim bench, same run). doc/model.md gives its equations, its G3 beside the
-transistors' and what it leaves out. Noise shares (lna/noise.py) come from `.noise`,
-and S-parameters (lna/sparam.py) from `.sp` through scikit-rf, which writes a
-Touchstone file of each code.
+currents, at rfout and at rfd. It fits the cubic Taylor expansion of Ids(vg, vd, vs),
+cross terms included, of M1, the cascode and each output-stage device to DC sweeps of
+nominal copies at each device's operating point in the whole circuit, and the cubic
+expansion of each gate charge to the copies' capacitances from a low-frequency `.ac`.
+It drives the expansions with the voltages at the internal gate and bulk nodes of the
+kit's RF model, behind its gate resistance and substrate network, and takes the transfer
+impedances at the tones, their harmonics and their beat from `.ac` of the whole circuit.
+lna/sample.py holds the device list, with the output stage as one table, and runs each
+mismatch sample in one ngspice session. The trim bench also prints each device's IIP3
+alone, the whole IIP3 with each device held linear, the cost of the output stage and,
+on the nominal sample, the trim's shift for 5% more current in M1 and in the output
+stage.
+
+On the first release's single output device, at tt the model trims at code 15, where
+the transistors' in-phase null lies, and it is within 0.80 dB of the transistor
+two-tones at code 0, 0.57 dB at code 31, 0.91 dB at rfout and 1.39 dB at rfd at the
+trimmed code (agreement bench at tt, extracted core). There the output stage costs
+10 dB of IIP3, and 5% more current moves the trim's zero by −0.09 codes in M1 and −2.64
+codes in the output stage. With the complementary pair the model trims at code 21 at
+tt, the pair costs 8.6 dB of IIP3, and 5% more current moves the trim's zero by −3.1
+codes in M1 and −11.4 codes in the pair (trim bench at tt, extracted core). There the
+model is within 0.24 dB of the transistor two-tones at codes 0 and 31, 1.06 dB at the
+trimmed code and 0.49 dB at rfd, but its in-phase G3 swings by only 2.9 times its
+largest error at the fit codes (agreement bench at tt, extracted core). The Volterra model document gives the runs, the equations, the cause
+of the first release's offset at the trimmed code and what the model leaves out.
+
+The transistor two-tone at the trimmed code runs at −40 and −30 dBm a tone and reads
+its products through a Hann window, and the IIP3 rows take the worse power:
+
+| Corner | Code | IIP3 at −40 dBm (dBm) | IIP3 at −30 dBm (dBm) | IM3 slope | IIP3, worse power (dBm) |
+|---|---|---|---|---|---|
+| tt | 15 | +0.62 | +0.82 | 2.96 | +0.62 |
+| ss_hot | 5 | +2.76 | +4.25 | 2.70 | +2.76 |
+| ff_cold | 20 | −0.14 | −0.36 | 3.05 | −0.36 |
+
+These come from `signoff sim signoff/lna.toml twotone --corner tt`, likewise at ss_hot
+and ff_cold (extracted core, first release's output device), and the rows iip3_typ and
+iip3 are met at each corner. The results table above still holds the first release's
+figures at −30 dBm. Noise shares
+(lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from `.sp` through
+scikit-rf, which writes a Touchstone file of each code.
 
 ## Control logic
 
@@ -227,7 +259,7 @@ Longer runs are make targets whose results are committed beside the command:
 | ip/ | Block subcircuits and the top level `lna` |
 | layout/ | The klayout.db script that draws lna_core, its picture script and the finger merge of its extracted netlist |
 | benches/ | ngspice decks, the two-tone, model trim, agreement and logic bench commands, and the spread and crossings runs |
-| lna/ | Volterra model, trim, two-tone measurement, noise shares and S-parameter stability |
+| lna/ | Volterra model with its ngspice session and decks, trim, two-tone decks and measurement, noise shares and S-parameter stability |
 | rtl/, flow/ | The control logic in SystemVerilog with its testbench, and its OpenROAD flow |
 | signoff/ | Sign-off configurations, the copied limits and the pending list |
 | tests/ | pytest cases, their inputs (tests/cases/) and planted faults (tests/faults/) |
