@@ -1,14 +1,15 @@
 """Model trim and IIP3 of one mismatch sample."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
 from lna import trim
 from lna.decks import log
-from lna.sample import (LOAD_CAPACITANCE, LOAD_RESISTANCE, OUTPUT_NAMES, RFD, TRIM_TEMP, TRIM_VDD,
-                        VARIANTS, Sample, trim_code)
+from lna.sample import (LOAD_CAPACITANCE, LOAD_RESISTANCE, OUTPUT, OUTPUT_NAMES, RFD, TRIM_TEMP,
+                        TRIM_VDD, VARIANTS, Sample, trim_code)
 
 
 def print_g3(label, result):
@@ -29,6 +30,19 @@ def print_split(evaluation):
     out_linear = evaluation.intermod(linear=OUTPUT_NAMES).iip3()["iip3_dbm"]
     print(f"iip3_out_linear_dbm = {out_linear:.4f}")
     print(f"output_cost_db = {out_linear - whole:.4f}")
+
+    # The output stage's own IIP3 at rfd: its input-referred IIP3 with every other device linear,
+    # raised by A_rfd, the gain from the matched input (half the source EMF) to rfd. Both are in
+    # dBm of a 50 Ohm port driven to the same voltage.
+    to_rfd = 2 * abs(evaluation.network(RFD, "input", (1, 0)))
+    to_out = 2 * abs(evaluation.network(OUTPUT, "input", (1, 0)))
+    a_rfd_db = 20 * math.log10(to_rfd)
+    others = [name for name in evaluation.names() if name not in OUTPUT_NAMES]
+    stage_alone = evaluation.intermod(linear=others).iip3()["iip3_dbm"]
+    print(f"a_rfd_db = {a_rfd_db:.4f}")
+    print(f"stage_gain_db = {20 * math.log10(to_out / to_rfd):.4f}")
+    print(f"iip3_stage_alone_dbm = {stage_alone:.4f}")
+    print(f"iip3_stage_rfd_dbm = {stage_alone + a_rfd_db:.4f}")
 
 
 def print_shifts(sample, found):

@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-DEFAULT_CODES = (2, 15, 28)
+# The fit codes bracket the null at ss, tt and ff with 3 sigma of mismatch on the
+# widened DAC (Bias and DAC, Mismatch)
+DEFAULT_CODES = (1, 15, 29)
 CODE_MIN = 0
 CODE_MAX = 31
 
