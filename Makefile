@@ -6,7 +6,7 @@ CONFIG := signoff/lna.toml
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 MAIN_BENCHES := ac noise stability startup function twotone
 
-.PHONY: tt check test signoff venv dac out-g3 logic flow trim-spread crossings layout extracted layout-png clean \
+.PHONY: tt check test signoff venv dac out-stage logic flow trim-spread crossings layout extracted layout-png clean \
 	datasheet datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-compression \
 	datasheet-write
 
@@ -41,8 +41,8 @@ venv: .venv/done
 dac: venv extracted
 	signoff sim $(CONFIG) dac_dc --corner tt,ss_hot,ff_cold --out build/dac
 
-out-g3: venv extracted
-	signoff sim $(CONFIG) out_g3 --corner tt,ss_hot,ff_cold --out build/out_g3
+out-stage: venv
+	signoff sim $(CONFIG) out_stage --corner tt,ss_hot,ff_cold --out build/out_stage
 
 # Control logic in Icarus, and through the stock flow with its own corners
 logic:

@@ -382,3 +382,27 @@ capacitive drain load but needs a fourth coil, and its G3 moves with its current
 fast (+0.62 to -0.47 per V^2 from 1.0 to 1.5 mA with a 12 nH coil). The stage as built is the pair at
 0.94 mA, and rows output_cost and null_follows_m1 stand in signoff/pending with their
 best figures.
+
+## Pair's shunt on rfd
+
+The pair alone puts 489 Ohm in parallel with 458 fF on rfd at tt, where the second
+version's plan asks for more than 1 kOhm (`signoff sim signoff/lna.toml out_stage
+--corner tt`, the stage on ideal 91 uA branches into the mixer load, the admittance of a
+copy of Xrp and Xct taken off). Most of it is Miller feedback through the pair's
+gate-drain capacitance into a drain that lags: the joined drains carry the 200 um PMOS's
+junction and, through Xcb, the mixer's 150 fF, about as much reactance as the 140 Ohm
+drain load, so the gain of 1.7 has a large phase. The RF model's gate resistance gives
+the rest (640 Ohm with rfmode = 0 in a scratch copy of the bench). Scratch copies of the
+same bench at tt:
+
+| Variant | Stage gain | Shunt on rfd (Ohm) |
+|---|---|---|
+| As built, Xrd l 1.8u | 1.72 | 489 |
+| Xrd l 1.2u | 1.36 | 643 |
+| Xrd l 0.9u | 1.15 | 762 |
+| As built, Xcb and the mixer load removed | | 582 |
+
+A shunt above 1 kOhm needs a stage gain below about 1, which returns the stage's noise to
+the first release's share. Xrp (406 Ohm) and Xct were sized with the pair's shunt in
+place, so A_rfd and the rfd tuning include it. Row rfd_shunt stands in signoff/pending
+with the as-built figure.
