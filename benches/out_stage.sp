@@ -24,7 +24,7 @@ cmix rfout 0 150f
 * a copy of the stage's own rfd shunt and tuning capacitor (Xrp, Xct), whose admittance
 * is taken off the stage's so that the pair's own shunt is left
 vref rfd_ref 0 dc {vdd} ac 1
-xrp_ref rfd_ref vdd 0 rppd w=4u l=6u b=0
+xrp_ref rfd_ref vdd 0 rppd w=4u l=7.5u b=0
 xct_ref rfd_ref vdd cap_cmim w=47u l=47u
 
 .control

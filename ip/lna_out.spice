@@ -2,7 +2,8 @@
 .subckt lna_out rfd rfout vbn vbp vdd vss
 
 * rfd tank
-Xrp rfd vdd vss rppd w=4u l=6u b=0            ; 406 Ohm, lowers the gain to rfd where the pair's IM3 is referred to the input
+Xrp rfd vdd vss rppd w=4u l=7.5u b=0          ; about 500 Ohm. Sets the gain to rfd: higher lowers the noise of the
+*                                               stage and of Ld at the input, lower the pair's IM3 at the input
 Xct rfd vdd cap_cmim w=47u l=47u              ; 3.3 pF with Ld. The pair's input capacitance tunes rfd near 2.3 GHz, which
 *                                               keeps the gain to rfd about 1 dB under its peak, because the pair's IM3 grows
 *                                               with the square of that gain

@@ -406,3 +406,44 @@ A shunt above 1 kOhm needs a stage gain below about 1, which returns the stage's
 the first release's share. Xrp (406 Ohm) and Xct were sized with the pair's shunt in
 place, so A_rfd and the rfd tuning include it. Row rfd_shunt stands in signoff/pending
 with the as-built figure.
+
+## IIP3 budget of 0 dBm with the pair
+
+The second version's budget puts the IIP3 after trim at 0 dBm or more at every corner.
+With the pair as built and the rfd shunt Xrp at 406 Ohm (w 4u, l 6u), the twotone
+bench gave -0.09 dBm at -40 dBm and -0.74 dBm at -30 dBm a tone at tt, code 21, on the
+upper product (`signoff sim signoff/lna.toml twotone --corner tt -j 4`, extracted core),
+and the noise bench gave 2.83 dB at tt, over the 2.8 dB budget. Raising Xrp to about
+500 Ohm (l 7.5u) raises the gain to rfd by about 0.3 dB. In a scratch copy of the
+project at tt the noise figure fell to 2.75 dB and the IIP3 to -0.40 dBm at -40 dBm and
+-1.10 dBm at -30 dBm, at the same code 21 (noise and twotone benches), and in the
+project the noise figure at ss_hot and code 0, the binding row, fell from 4.07 to
+3.99 dB (`signoff sim signoff/lna.toml ac noise --corner ss_hot,ff_cold -j 2`). The
+500 Ohm shunt is built: it meets the 2.8 dB budget and widens the binding row's margin,
+and the IIP3 budget is missed either way. The pair's earlier attempts on the IIP3
+(entries "Output pair at 2.3 mA", "Output pair near its own null" and "Output pair
+with a wider PMOS") reached about -5.7, -1 and -0.5 dBm at tt. The quadrature part of
+the pair's G3, which the trim cannot null, sets the IIP3 at the trimmed code on the
+upper product, and the model puts the whole at +8.0 dBm with the pair held linear
+(section "On the complementary pair" of the Volterra model document). The budget stands
+in signoff/pending through the project's row iip3_budget.
+
+## Trim authority at -30 dBm
+
+Row trim_authority asks the model's in-phase G3 of 2f1-f2 to swing over codes 0 to 31
+by at least 5 times its largest in-phase error against the transistors at the fit
+codes. With the pair it reached 2.9 on fit codes 2, 15 and 28 and 2.8 on fit codes 1,
+15 and 29 (agreement bench at tt, rfd shunt 406 Ohm, `signoff sim signoff/lna.toml
+agreement --corner tt -j 4`). In the second run the model's G3 at codes 1, 15 and 29 was
++0.144, +0.029 and -0.026 A/V^3 against the transistors' +0.129, -0.009 and -0.093 at
+-30 dBm a tone (4 ps step), so the largest error, 0.067 A/V^3, fell at code 29.
+
+A scratch script ran the same transistor two-tones at -40 dBm a tone (4 ps step, the
+trim header of the same tt run). There the transistors gave +0.153, +0.039 and -0.013
+A/V^3 at codes 1, 15 and 29, within 0.013 A/V^3 of the model, which would put the ratio
+near 14. The error at -30 dBm is therefore the transistors' fifth-order response, which
+grows with the square of the tone and pulls their -30 dBm null down to about code 14,
+while their small-signal null lies near code 25 and the model's near 21. A third-order
+model cannot follow it, and the row's comparison at -30 dBm, where the trim's three IM3
+values are taken, is kept as written. The row stands in signoff/pending with 2.8 as its
+best figure.
