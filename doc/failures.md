@@ -447,3 +447,29 @@ while their small-signal null lies near code 25 and the model's near 21. A third
 model cannot follow it, and the row's comparison at -30 dBm, where the trim's three IM3
 values are taken, is kept as written. The row stands in signoff/pending with 2.8 as its
 best figure.
+
+## Trim clips at ss_hot and ff_cold
+
+With the pair on its fixed bias the model's trim finds no zero inside the DAC's range
+at ss_hot and ff_cold (trim bench of CI's `signoff run signoff/lna.toml`, nominal
+sample, 1.2 V and 27 C on each process, extracted core). The model's in-phase G3 of
+2f1-f2 at codes 1, 15 and 29 is -0.017, -0.128 and -0.191 A/V^3 at ss, so the
+parabola's zero lies at -0.70 and the trim holds code 0, and +0.350, +0.303 and +0.315
+A/V^3 at ff, which has no falling zero, so the trim holds code 31. At tt the same
+figures are +0.151, +0.032 and -0.024 A/V^3, with the zero at 21.05. The whole
+circuit's null follows the pair, which is compressive at ss and expansive at ff at a
+fixed current, while M1's own null lies near codes 5.8, 15.6 and 19.9 (Bias currents,
+M1's null and the trim range). The pair's mismatch moves it too: over the 20 mismatch
+samples at tt in the same run the trim landed on codes 5 to 31, and one sample clipped
+at 31. The twotone bench at the held codes still gave +1.52 dBm at ss_hot (code 0)
+and -2.77 dBm at ff_cold (code 31), the worse of -40 and -30 dBm, which meets row iip3.
+
+The attempts are those on the pair's own G3: the pair at 0.92, 1.04 and 0.94 mA with
+132 and 200 um PMOS ("Output pair near its own null", "Output pair with a wider
+PMOS", whose scratch two-tones put the nulls near codes 0.5, 13 and 33), and the seven
+stage variants of "Output stage off the trim", none of which held the stage's G3 at
+rfd still over process. A bias that follows the process could hold the pair near its
+own zero: from the trim bench's shift at tt (5% more pair current moves the zero by
+-11.9 codes, where G3 falls by about 0.006 A/V^3 a code), ff would need about 20%
+more pair current and ss a few per cent less. That bias is not built. Row trim_inside
+stands in signoff/pending.
