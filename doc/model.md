@@ -112,6 +112,10 @@ temperature:
 | iip3_NAME_linear_dbm | The whole with device NAME held linear |
 | iip3_out_linear_dbm | The whole with every output-stage device held linear |
 | output_cost_db | iip3_out_linear_dbm − iip3_dbm (row output_cost) |
+| a_rfd_db | A_rfd, 20·log10 of twice the gain from the source's EMF to rfd at 2.45 GHz |
+| stage_gain_db | The output stage's gain, rfout over rfd at 2.45 GHz |
+| iip3_stage_alone_dbm | The whole with every device but the output stage's held linear |
+| iip3_stage_rfd_dbm | The stage's own IIP3 at rfd, iip3_stage_alone_dbm + a_rfd_db, in dBm of a 50 Ω port at the same voltage |
 | trim_zero | The fractional zero of the trim's parabola |
 
 On the nominal sample (no seed), two netlist variants are loaded into the same
@@ -128,7 +132,7 @@ The mismatch samples skip the variants, which keeps their runs to four codes.
 
 | Bench | Rows | What it runs |
 |---|---|---|
-| trim | iip3_mismatch, iip3_held, trim_found, iip3_model_typ, output_cost, null_follows_m1 | Model IM3 at codes 2, 15 and 28 at 1.2 V and 27 C, the trim, the model at that code at the row's supply and temperature, and on the nominal sample the two variants' trims |
+| trim | iip3_mismatch, iip3_held, trim_found, iip3_model_typ, output_cost, null_follows_m1 | Model IM3 at codes 1, 15 and 29 at 1.2 V and 27 C, the trim, the model at that code at the row's supply and temperature, and on the nominal sample the two variants' trims |
 | agreement | model_code0, model_code31, model_trimmed_code, model_rfd, trim_authority | The model and transistor two-tones at codes 0, 31 and the fit codes (4 ps), and at the trimmed code at −40 and −30 dBm (2 ps), at tt |
 | twotone | iip3_typ, iip3, iip3_stretch | The model's trim at the corner's process with 1.2 V and 27 C, then transistor two-tones at that code at −40 and −30 dBm at the corner's supply |
 
@@ -143,7 +147,7 @@ prints
 
 where G3_i is the in-phase G3 of 2f1−f2 at rfout, the swing is taken over the model's
 codes from 0 to 31 (0, the fit codes, the trimmed code and 31) and the error over the
-fit codes 2, 15 and 28.
+fit codes 1, 15 and 29.
 
 A nominal run of the trim bench evaluates ten codes (the three fit codes, the trimmed
 code and the two variants' fit codes), each with one `op`, three `.ac` runs for the tone
