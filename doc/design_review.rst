@@ -6,7 +6,10 @@ cases through it by reading and hand calculation, with no simulation. A second
 reading added two cases (Q1 and Q2). After the first whole circuit was built, a
 review of its netlists, benches and CI logs added S1 to S5. After the first release
 signed off, a review of its netlists, benches, layout script, model and CI logs added
-T1 to T8. Each finding is listed with its fix as built
+T1 to T8. A review of the plan for the second version added V1 to V5, and a review of
+the signed view W1 to W4; their fixes are the second version, whose figures come from
+CI's ``signoff run signoff/lna.toml`` on the extracted core unless a row says
+otherwise. Each finding is listed with its fix as built
 and the bench, test or later part that covers it. Where a fix differs from the
 plan, the reason is given.
 
@@ -234,11 +237,18 @@ plan, the reason is given.
        and the output device alone at -0.78 dBm (trim bench of make
        datasheet-rows, extracted core).
      - serious
-     - Deferred to the second version, which plans an output stage whose
-       even-order products cancel, biased apart from the code, and a DAC range
-       set by M1's null. Nothing of it is built here.
-     - row iip3_stretch, still missed (+0.30 dBm at tt), and the trim bench's
-       printed IIP3 of each device alone.
+     - The second version replaced the output device with a complementary pair
+       whose even-order products cancel, biased from replicas apart from the
+       code, and widened the DAC for M1's null (V1 to V3). The pair still
+       places the null: 5% more pair current moves the trim's zero by -11.9
+       codes and 5% more M1 current by -3.1 at tt, and holding the pair linear
+       raises the model's IIP3 by 8.7 dB at the trimmed code. Three recorded
+       attempts on the pair and seven stage variants found no common-source
+       stage of this noise and power that does not (Design failures, "Output
+       stage off the trim").
+     - project rows output_cost and null_follows_m1 (pending, with their
+       best figures), row iip3_stretch (-1.10 dBm at tt, missed), and the
+       trim bench's IIP3 of each device alone and held linear.
    * - T6
      - Some statements in the documents did not match the runs: the share of
        the noise difference owed to the finger split, the datasheet's model
@@ -274,3 +284,118 @@ plan, the reason is given.
        (make datasheet-compression, extracted core).
      - benches twotone_power and compression in benches/datasheet.toml (make
        datasheet-compression), and tests/test_datasheet_power.py.
+   * - V1
+     - A resistive feedback from the drains to the gates cannot hold the pair's
+       current, which VDD - Vtn - abs(Vtp) then sets: 0.28 mA at ss and -40 C,
+       7.3 mA at ff_cold.
+     - serious
+     - Each device of the pair is biased from its own replica, one tenth of its
+       width: Xmrn takes 91 uA from vbn, a PMOS source of the DAC, and Xmrp
+       gives 91 uA into vbp, an NMOS sink, both from iref and apart from the
+       code. The pair carries 0.941, 0.883 and 0.996 mA at tt,
+       ss_hot and ff_cold, the same at every code within 0.01%, with a stage
+       gain of 4.65, 4.30 and 5.00 dB (CI's ``signoff run signoff/lna.toml``, extracted core).
+     - the out_stage bench (pair_ma, stage_gain_db) at every corner, the
+       startup bench's pair current at codes 0, 16 and 31, rows gain, power,
+       gain_budget and power_budget.
+   * - V2
+     - At a gain of 4 into its mostly capacitive load the pair puts 91 Ohm and
+       0.83 pF on rfd, and its own IIP3 at rfd caps the macro.
+     - serious
+     - The drain load Xrd (about 140 Ohm, DC-blocked) holds the stage's gain at
+       1.7. The pair alone still puts 489 Ohm and 458 fF on rfd at
+       tt, against the plan's 1 kOhm: Miller feedback into its lagging drain and
+       the RF model's gate resistance. A shunt above 1 kOhm needed a stage gain
+       below about 1 in three recorded attempts (Design failures, "Pair's
+       shunt on rfd"). The model puts A_rfd at 15.3 dB at the trimmed code and
+       the stage's own IIP3 at rfd at +14.0 dBm (-1.3 dBm referred to the
+       input), trim bench at tt in CI's ``signoff run signoff/lna.toml``, extracted core.
+     - project rows rfd_shunt (pending, out of reach) and output_cost
+       (pending, out of reach), and the trim bench's a_rfd_db, stage_gain_db
+       and iip3_stage_rfd_dbm.
+   * - V3
+     - Once the output stage stops placing the null, the DAC misses M1's null,
+       and the trim lacks authority over the model's error.
+     - serious
+     - The input branch is K = 36 units of 6.5 uA, a span of 67/36 = 1.86:1,
+       and the fit codes are 1, 15 and 29, which bracket M1's null at ss, tt and
+       ff with 3 sigma of the replica's mismatch (Bias currents, "M1's null and the trim range"). The pair,
+       though, still places the whole circuit's null, so the model's trim
+       clips to code 0 at ss_hot and to code 31 at ff_cold and lands on code
+       21 at tt (CI's ``signoff run signoff/lna.toml``, extracted core; Design failures, "Trim clips at ss_hot and
+       ff_cold"). The model's in-phase G3 swings by only 2.36 times its largest error at the
+       fit codes at tt. The error is the transistors' fifth-order response at
+       -30 dBm: at -40 dBm the model's third-order error is within
+       0.013 A/V^3 (Design failures, "Trim authority at -30 dBm").
+     - row trim_found, project rows trim_inside and trim_authority (both
+       pending). The trim spread at three processes on this DAC is not rerun
+       yet.
+   * - V4
+     - The IIP3 budgets rested on a split between devices that nothing had
+       checked.
+     - serious
+     - The model gives the IIP3 to rfd as well as to rfout, and the transistor
+       two-tone writes v(rfd). At tt the model is within 0.49 dB of the
+       transistors at rfd and 1.12 dB at rfout at the trimmed code (CI's ``signoff run signoff/lna.toml``, extracted core).
+     - project row model_rfd, and row model_trimmed_code.
+   * - V5
+     - NF at ss_hot and code 0 failed the 4.5 dB limit on the plan as written
+       (about 4.8 dB).
+     - serious
+     - The noise bench prints every block's share at ss_hot and code 0 with
+       the wider DAC span and the pair's loading in place. The rfd shunt was raised to about
+       500 Ohm (Design failures, "IIP3 budget of 0 dBm with the pair"). NF at
+       ss_hot and code 0 is 3.99 dB on the drawn core, within the 4.2 dB
+       budget, and 2.75 dB at tt (CI's ``signoff run signoff/lna.toml``, extracted core).
+     - rows nf and nf_budget at every corner, nf_budget_typ at tt, and the
+       noise bench's share of every source.
+   * - W1
+     - The model sat at the edge of its agreement where the trim lands: 1.7 to
+       2.0 dB low on 2f1-f2, its quadrature twice the transistors' and its
+       in-phase null about 3 codes high.
+     - serious
+     - Compared at rfd and device by device, the difference was the output
+       device's: its gate sits behind the 2 pF coupling capacitor, so its gate
+       charge forms a nonlinear capacitive divider, and the kit's RF model puts
+       the channel behind a gate resistance and a substrate network. The model
+       now carries every signal gate's charge and drives the expansions at the
+       RF model's internal gate and bulk nodes (Volterra model, "Model against
+       transistors at the trimmed code"). On the pair at tt it is within
+       0.20 and 0.26 dB at codes 0 and 31, 1.12 dB at the trimmed code
+       and 0.49 dB at rfd (CI's ``signoff run signoff/lna.toml``, extracted core).
+     - rows model_code0, model_code31 and model_trimmed_code, project row
+       model_rfd. The check at fresh mismatch samples and held temperatures is
+       not built yet.
+   * - W2
+     - One power overstated the IIP3 near the null by 0.6 to 1.3 dB.
+     - serious
+     - At the trimmed code the twotone bench measures at -40 and -30 dBm a tone
+       and prints iip3_m40_dbm, iip3_m30_dbm and im3_slope. iip3_dbm, which the
+       rows judge, is the worse of the two. The trim's three IM3 values stay at
+       -30 dBm. The products at -40 dBm stand 33 to 60 dB above the transient's
+       floor of a one-tone run (Volterra model, "Two input powers").
+     - rows iip3_typ, iip3, iip3_stretch and iip3_budget on the worse power.
+       IIP3 against input power at every corner is not rerun yet.
+   * - W3
+     - The first release's output stage spent 3.1 mA for a gain of about 1 and
+       held 0.58 of F - 1 at ss_hot and code 0.
+     - serious
+     - The pair spends 0.941 mA for a gain of 1.7, and power at code 31 is
+       5.90 mW at tt. At ss_hot and code 0 the stage holds 0.65 of F - 1 =
+       1.51 (CI's ``signoff run signoff/lna.toml``, extracted core).
+     - rows nf, nf_budget, power and power_budget, and the noise bench's share
+       of every source.
+   * - W4
+     - The model's ngspice session and deck assembly lived in a bench that two
+       other benches imported.
+     - minor
+     - The session, the model's deck and netlist variants, and the transistor
+       two-tone decks are in lna/ (session.py, sample.py, decks.py,
+       transistor.py), and benches/model_trim.py, twotone.py and agreement.py
+       are thin commands on lna/. The trim bench at tt (``signoff sim
+       signoff/lna.toml trim --corner tt --samples 0``, extracted core) printed
+       the same 30 figures to the last digit on the commit before the move
+       (9776c44) and on the move (9ebf127). The datasheet and record scripts still
+       share helpers in benches/ (records.py, datasheet_table.py,
+       datasheet_power.py).
+     - reading the tree.

@@ -126,17 +126,21 @@ Less current at code 0 raises the noise figure at ss_hot and code 0, the binding
 A scratch copy of the noise bench at ss_hot, with the first release's output stage on
 its former bias, gave 3.93 dB with the new core (M1 at 1.817 mA) against 3.81 dB with
 the first release's core (M1 at 1.963 mA), so the wider span costs 0.12 dB there. With
-the output pair the noise bench gives 4.07 dB at ss_hot and code 0 against the
-specification's 4.5 dB, and 2.83 and 2.06 dB at tt and ff_cold, each the worst of
-codes 0, 16 and 31 (run named above).
+the output pair and the rfd shunt at about 500 Ohm the noise bench gives 3.99 dB at
+ss_hot and code 0 against the specification's 4.5 dB and the second version's budget
+of 4.2 dB, and 2.75 and 2.00 dB at tt and ff_cold, each the worst of codes 0, 16 and
+31 (CI's `signoff run signoff/lna.toml`, extracted core).
 
 ## Mismatch
 
-The model's trim over 20 samples has not been run on the new DAC, because its null is
-the whole circuit's and takes the output pair. The trim's fit codes must bracket the
-null at every process. Codes 2, 15 and 28 bracket the nominal nulls above, and codes
-1, 15 and 29 also bracket their 3 sigma spread with the pair in place. The record of
-`make trim-spread` (Trim code spread) still describes the first release's schematic.
+The trim's fit codes are 1, 15 and 29 (lna/trim.py), which bracket M1's own null codes
+above and their 3 sigma spread at ss, tt and ff. The whole circuit's null, though,
+follows the output pair, so the model's trim lands on code 21 at tt and clips to code 0
+at ss_hot and to code 31 at ff_cold, and over the 20 mismatch samples at tt it lands on
+codes 5 to 31 (mean 14.75, sigma 7.66), with one sample clipped at 31 (trim bench of
+CI's `signoff run signoff/lna.toml`, extracted core; Design failures, "Trim clips at
+ss_hot and ff_cold"). The record of `make trim-spread` (Trim code spread) still
+describes the first release's schematic.
 
 ## DAC structure
 

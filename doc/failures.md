@@ -403,8 +403,10 @@ same bench at tt:
 | As built, Xcb and the mixer load removed | | 582 |
 
 A shunt above 1 kOhm needs a stage gain below about 1, which returns the stage's noise to
-the first release's share. Xrp (406 Ohm) and Xct were sized with the pair's shunt in
-place, so A_rfd and the rfd tuning include it. Row rfd_shunt stands in signoff/pending
+the first release's share. Xrp (406 Ohm then, about 500 Ohm since the next
+entry) and Xct were sized with the pair's shunt in place, so A_rfd and the rfd tuning
+include it. CI's `signoff run signoff/lna.toml` with the 500 Ohm Xrp gives 489, 498 and
+477 Ohm at tt, ss_hot and ff_cold. Row rfd_shunt stands in signoff/pending
 with the as-built figure.
 
 ## IIP3 budget of 0 dBm with the pair
@@ -445,8 +447,9 @@ near 14. The error at -30 dBm is therefore the transistors' fifth-order response
 grows with the square of the tone and pulls their -30 dBm null down to about code 14,
 while their small-signal null lies near code 25 and the model's near 21. A third-order
 model cannot follow it, and the row's comparison at -30 dBm, where the trim's three IM3
-values are taken, is kept as written. The row stands in signoff/pending with 2.8 as its
-best figure.
+values are taken, is kept as written. With the rfd shunt at about 500 Ohm, as built, CI's agreement
+bench gives 2.36 (largest error 0.082 A/V^3 at code 29). The row stands in
+signoff/pending with 2.9 as its best figure.
 
 ## Trim clips at ss_hot and ff_cold
 

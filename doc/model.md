@@ -134,7 +134,7 @@ The mismatch samples skip the variants, which keeps their runs to four codes.
 |---|---|---|
 | trim | iip3_mismatch, iip3_held, trim_found, iip3_model_typ, output_cost, null_follows_m1 | Model IM3 at codes 1, 15 and 29 at 1.2 V and 27 C, the trim, the model at that code at the row's supply and temperature, and on the nominal sample the two variants' trims |
 | agreement | model_code0, model_code31, model_trimmed_code, model_rfd, trim_authority | The model and transistor two-tones at codes 0, 31 and the fit codes (4 ps), and at the trimmed code at −40 and −30 dBm (2 ps), at tt |
-| twotone | iip3_typ, iip3, iip3_stretch | The model's trim at the corner's process with 1.2 V and 27 C, then transistor two-tones at that code at −40 and −30 dBm at the corner's supply |
+| twotone | iip3_typ, iip3, iip3_stretch, iip3_budget, trim_inside | The model's trim at the corner's process with 1.2 V and 27 C, then transistor two-tones at that code at −40 and −30 dBm at the corner's supply |
 
 `benches/model_trim.py --code N` holds code N instead of trimming, and
 `--codes 0,4,8` prints the model's IIP3 and G3 at each listed code.
@@ -157,60 +157,86 @@ goes to the `.ac` runs, since each solves the operating point again.
 
 ## On the complementary pair
 
-With the output stage of ip/lna_out.spice as a complementary NMOS and PMOS pair, the
-trim bench on the nominal sample gave these figures (`signoff sim signoff/lna.toml
-trim --corner tt --samples 0`, extracted core drawn again with `make extracted`):
+With the output stage of ip/lna_out.spice as a complementary NMOS and PMOS pair (rfd
+shunt about 500 Ohm) and the fit codes 1, 15 and 29, the trim bench on the nominal
+sample gave these figures at each corner (trim bench of CI's `signoff run
+signoff/lna.toml`, extracted core; the trim at the corner's process with 1.2 V and
+27 C, the figures at the corner's supply and temperature):
 
-| Figure | Value |
-|---|---|
-| G3 of 2f1−f2 at codes 2, 15 and 28 | +0.132, +0.029, −0.023 A/V³ |
-| trim_code, trim_zero | 21, 20.65 |
-| iip3_dbm (2f1−f2 / 2f2−f1) | −0.54 (+4.14 / −0.54) dBm |
-| iip3_rfd_dbm (2f1−f2 / 2f2−f1) | +6.55 (+9.47 / +6.55) dBm |
-| M1 alone, M2 alone, NMOS alone, PMOS alone | +4.20, −0.50, −2.60, −8.73 dBm |
-| Whole with M1, M2, NMOS, PMOS held linear | +1.14, −0.73, −8.63, −2.94 dBm |
-| Whole with the pair held linear | +8.02 dBm |
-| output_cost_db | 8.55 dB (row output_cost, at most 1) |
-| Zero shift for 5% more M1 current, pair current | −3.09, −11.36 codes |
-| null_follows_m1 | 0.27 (row null_follows_m1, at least 2) |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| G3 of 2f1−f2 at codes 1, 15 and 29 (A/V³) | +0.151, +0.032, −0.024 | −0.017, −0.128, −0.191 | +0.350, +0.303, +0.315 |
+| trim_code (trim_zero) | 21 (21.05) | 0, clipped (−0.70) | 31, clipped (no falling zero) |
+| iip3_dbm (2f1−f2 / 2f2−f1) | −0.86 (+3.72 / −0.86) | +2.00 (+5.12 / +2.00) | −3.30 (+0.79 / −3.30) |
+| iip3_rfd_dbm | +6.28 | +9.57 | +4.60 |
+| M1, M2, NMOS, PMOS alone (dBm) | +4.17, −0.53, −2.88, −9.00 | +2.57, −2.73, +0.76, −4.18 | +6.50, +0.39, −4.57, −12.09 |
+| Whole with M1, M2, NMOS, PMOS held linear (dBm) | +0.85, −1.03, −8.92, −3.19 | −2.77, +0.49, −4.07, +0.48 | −2.09, −3.43, −12.10, −4.81 |
+| Whole with the pair held linear (dBm) | +7.88 | +13.75 | +9.08 |
+| output_cost_db (row output_cost, at most 1) | 8.74 | 11.75 | 12.38 |
+| a_rfd_db, stage_gain_db | 15.32, 4.67 | 10.90, 4.32 | 17.32, 5.02 |
+| Stage alone at the input, at rfd (dBm) | −1.29, +14.03 | +2.11, +13.01 | −3.69, +13.63 |
+| Zero shift for 5% more M1 current, pair current (codes) | −3.07, −11.94 | | |
+| null_follows_m1 (row, at least 2, at tt) | 0.26 | | |
 
-Each device of the pair alone makes more IM3 than the whole macro (−2.60 and −8.73 dBm
-against −0.54 dBm), so their products cancel in part, but the model still finds the
-pair to set the trimmed IIP3, with the upper product the worse.
-The trim's zero now follows M1's current ten times as far as on the first release
-(−3.09 against −0.09 codes), but the pair's fixed bias still moves it nearly four times
-as far, and the in-phase G3 swings by only 0.16 A/V³ over the fit codes.
+Each device of the pair alone makes more IM3 than the whole macro at tt, so their
+products cancel in part, but the pair still sets the trimmed IIP3, with the upper
+product the worse. The trim's zero follows M1's current about 34 times as far as on the first
+release (−3.07 against −0.09 codes), but the pair's fixed bias still moves it about
+four times as far. At ss the pair is compressive and at ff expansive, so the whole
+circuit's null leaves the DAC's range at both (Design failures, "Trim clips at ss_hot
+and ff_cold"); the zero shifts printed there describe a parabola outside its fit
+codes and are not given.
 
-The agreement bench at tt on the same netlists, run with two two-tones at a time
-(`PYTHONPATH=. .venv/bin/python benches/agreement.py` with signoff's tt header and
-netlist, JOBS at 2), gave:
+The agreement bench of the same run gave, at tt:
 
 | Code | Node, product | Model (dBm) | Transistors (dBm) | Difference (dB) | Row, limit |
 |---|---|---|---|---|---|
-| 0 | rfout, worse | −0.64 | −0.43 | 0.20 | model_code0, 2 |
-| 31 | rfout, worse | −0.98 | −1.22 | 0.24 | model_code31, 2 |
-| 21 (trimmed) | rfout, 2f1−f2 | +4.14 | +3.08 | 1.06 | model_trimmed_code, 2 |
-| 21 (trimmed) | rfout, 2f2−f1 | −0.54 | −0.74 | 0.21 | model_trimmed_code, 2 |
-| 21 (trimmed) | rfd, 2f1−f2 | +9.47 | +9.96 | 0.49 | model_rfd, 2 |
-| 21 (trimmed) | rfd, 2f2−f1 | +6.55 | +6.31 | 0.24 | model_rfd, 2 |
+| 0 | rfout, worse | −0.82 | −0.62 | 0.20 | model_code0, 2 |
+| 31 | rfout, worse | −1.31 | −1.56 | 0.26 | model_code31, 2 |
+| 21 (trimmed) | rfout, 2f1−f2 | +3.72 | +2.60 | 1.12 | model_trimmed_code, 2 |
+| 21 (trimmed) | rfout, 2f2−f1 | −0.86 | −1.10 | 0.25 | model_trimmed_code, 2 |
+| 21 (trimmed) | rfd, 2f1−f2 | +9.42 | +9.62 | 0.20 | model_rfd, 2 |
+| 21 (trimmed) | rfd, 2f2−f1 | +6.28 | +5.79 | 0.49 | model_rfd, 2 |
+
+G3 (A/V³, in-phase plus j quadrature) from the same run. Codes 0, 1, 15, 29 and 31
+come from the 4 ps two-tones at −30 dBm, the last rows from the 2 ps two-tones at the
+trimmed code.
 
 | Code | Product | Model | Transistors |
 |---|---|---|---|
-| 0 | 2f1−f2 | +0.156 +0.145j | +0.142 +0.145j |
-| 2 | 2f1−f2 | +0.132 +0.136j | +0.116 +0.137j |
-| 15 | 2f1−f2 | +0.029 +0.111j | −0.009 +0.121j |
-| 28 | 2f1−f2 | −0.023 +0.118j | −0.088 +0.141j |
-| 31 | 2f1−f2 | −0.031 +0.122j | −0.102 +0.148j |
-| 21, −40 dBm | 2f1−f2 | +0.001 +0.112j | +0.008 +0.127j |
-| 21, −40 dBm | 2f2−f1 | +0.033 +0.314j | +0.015 +0.283j |
+| 0 | 2f1−f2 | +0.164 +0.158j | +0.146 +0.161j |
+| 1 | 2f1−f2 | +0.151 +0.153j | +0.132 +0.157j |
+| 15 | 2f1−f2 | +0.032 +0.126j | −0.015 +0.141j |
+| 29 | 2f1−f2 | −0.024 +0.137j | −0.106 +0.169j |
+| 31 | 2f1−f2 | −0.029 +0.140j | −0.117 +0.175j |
+| 21, −40 dBm | 2f1−f2 | +0.003 +0.128j | +0.012 +0.146j |
+| 21, −40 dBm | 2f2−f1 | +0.040 +0.348j | +0.020 +0.315j |
+| 21, −30 dBm | 2f1−f2 | +0.003 +0.128j | −0.065 +0.152j |
+| 21, −30 dBm | 2f2−f1 | +0.040 +0.348j | −0.029 +0.369j |
 
-The model now follows the transistors' IIP3 within 1.1 dB everywhere, but the in-phase
-G3 swings by only 0.19 A/V³ over the codes, against a largest error of 0.065 A/V³ at
-the fit codes (code 28), so trim_authority is 2.9 and the row is missed. The
-transistors' in-phase G3 falls through zero near code 14 and the model's near code 21,
-and the quadrature, 0.11 to 0.15 A/V³ on the lower product and 0.28 to 0.38 A/V³ on the
-upper, sets the IIP3 at every code. The transistor IIP3 at the trimmed code is −0.74 dBm
-at −30 dBm, on the upper product.
+The model follows the transistors' IIP3 within 1.2 dB everywhere, but its in-phase G3
+swings by only 0.193 A/V³ over the codes against a largest error of 0.082 A/V³ at the
+fit codes (code 29), so trim_authority is 2.36 and the row is missed. The quadrature,
+0.13 to 0.18 A/V³ on the lower product and 0.23 to 0.43 A/V³ on the upper, sets the IIP3
+at every code.
+
+**The error at the fit codes is fifth order.** At the trimmed code the transistors'
+in-phase G3 of 2f1−f2 is +0.012 A/V³ at −40 dBm and −0.065 A/V³ at −30 dBm, while the
+model, which is third order, has one G3 at every power. A scratch script ran the
+agreement bench's 4 ps two-tones at the fit codes at −40 dBm as well (rfd shunt at
+406 Ohm, before the last change of Xrp, tt header of the agreement run of that version):
+
+| Code | Model | Transistors, −30 dBm, in-phase | Transistors, −40 dBm |
+|---|---|---|---|
+| 1 | +0.144 +0.140j | +0.129 | +0.153 +0.142j |
+| 15 | +0.029 +0.111j | −0.009 | +0.039 +0.119j |
+| 29 | −0.026 +0.119j | −0.093 | −0.013 +0.137j |
+
+At −40 dBm the model's in-phase error at the fit codes is at most 0.013 A/V³, which
+would put trim_authority near 14. The transistors' in-phase G3 at −30 dBm is pulled
+down by a part that grows with the square of the tone, so their −30 dBm null lies near
+code 14 while their small-signal null lies near code 25, with the model's at 21. The
+row's comparison at −30 dBm, where the trim's three IM3 values are taken, is kept.
 
 ## Two input powers
 
