@@ -372,8 +372,9 @@ plan, the reason is given.
      - At the trimmed code the twotone bench measures at -40 and -30 dBm a tone
        and prints iip3_m40_dbm, iip3_m30_dbm and im3_slope. iip3_dbm, which the
        rows judge, is the worse of the two. The trim's three IM3 values stay at
-       -30 dBm. The products at -40 dBm stand 33 to 60 dB above the transient's
-       floor of a one-tone run (Volterra model, "Two input powers").
+       -30 dBm. On the pair at tt and code 21 the products at -40 dBm stand
+       58 and 60 dB above the transient's floor of a one-tone run at rfout and
+       32 and 46 dB at rfd (Volterra model, "Two input powers").
      - rows iip3_typ, iip3, iip3_stretch and iip3_budget on the worse power.
        IIP3 against input power at every corner is not rerun yet.
    * - W3

@@ -272,6 +272,14 @@ gave 10.6 and 1.3 nV at rfout and 3.1 and 1.3 nV at rfd, and the two-tone's prod
 at −40 dBm (2.33 and 0.55 µV at rfout, 339 and 102 nV at rfd, agreement bench's fine
 run) stand 47, 52, 41 and 38 dB above it.
 
+On the pair, at tt and the trimmed code 21, the same one-tone check (a scratch copy of
+the −40 dBm deck of the twotone bench in CI's `signoff run signoff/lna.toml`, with the
+second tone's amplitude at 0, 2 ps step, extracted core, Hann window) gave 31.5 mV of
+fundamental at rfout and a floor of 1.9 and 3.1 nV at rfout and 5.3 and 1.5 nV at rfd
+in the 2f1−f2 and 2f2−f1 bins. The two-tone's products at −40 dBm in the same run
+(1.53 and 3.15 µV at rfout, 201 and 280 nV at rfd) stand 58.0, 60.1, 31.5 and 45.7 dB
+above that floor.
+
 The one-tone run cannot show the time step's own error, which falls on the products
 of two tones. At tt and code 15 the fine two-tone at 1 ps against 2 ps (scratch copies
 of the agreement bench's fine deck, extracted core, Hann window) gave:
