@@ -28,11 +28,6 @@ GRID = {"g": (0.04, 9), "d": (0.1, 5), "s": (0.04, 5)}
 CHARGE_GRID = {"g": (0.04, 5), "d": (0.1, 3), "s": (0.04, 3)}
 CHARGE_FREQUENCY = 10e6
 
-# Take each device's gate and bulk voltages at the internal nodes that the kit's rfmode=1
-# device adds behind its gate resistance and substrate network, since those are the
-# voltages its channel sees. The copies then sweep every terminal, grounded ones too.
-INTERNAL_NODES = True
-
 # Terminals whose charge nonlinearity the model carries. The drain and source charges
 # (channel partition and junctions) move the trimmed G3 by less than 0.04 A/V^3, so only
 # the gate charge is carried, which costs one more set of .ac runs for each signal gate.
@@ -240,11 +235,14 @@ def first_instance(cells, device):
 
 
 def internal_nodes(cells):
-    """The internal gate and bulk nodes of each device's first instance, by device."""
+    """The internal gate and bulk nodes of each device's first instance, by device.
+
+    The kit's rfmode=1 device adds them behind its gate resistance and substrate network,
+    and they carry the voltages that its channel sees. Every terminal of a copy is then
+    swept, grounded ones too, since the bulk node moves under each of them.
+    """
     found = {}
     for device in DEVICES:
-        if not INTERNAL_NODES:
-            continue
         instance, model_name = first_instance(cells, device)
         block = "xcore" if device.cell == "lna_core" else "xout"
         stem = f"n.xdut.{block}.{instance.lower()}.n{model_name.lower()}"
@@ -383,8 +381,7 @@ class Sample:
         """Current of the nominal copy on a grid about (vg, vd, vs)."""
         prefix = f"c_{device.name}"
         vg, vd, vs = point
-        source_values = [vs] if device.source is None and not INTERNAL_NODES else \
-            vs + GRID["s"][0] * np.linspace(-1, 1, GRID["s"][1])
+        source_values = vs + GRID["s"][0] * np.linspace(-1, 1, GRID["s"][1])
         span_g, count_g = GRID["g"]
         span_d, count_d = GRID["d"]
         step_g = 2 * span_g / (count_g - 1)
@@ -408,10 +405,9 @@ class Sample:
     def capacitances(self, device, point, bulk, name):
         """Capacitances of the nominal copy on a grid about (vg, vd, vs), from a low-frequency .ac."""
         prefix = f"c_{device.name}"
-        swept = [index for index, terminal in enumerate(model.TERMINALS)
-                 if device.nodes()[terminal] or INTERNAL_NODES]
+        swept = range(len(model.TERMINALS))
         axes = [point[index] + CHARGE_GRID[terminal][0] * np.linspace(-1, 1, CHARGE_GRID[terminal][1])
-                if index in swept else [point[index]] for index, terminal in enumerate(model.TERMINALS)]
+                for index, terminal in enumerate(model.TERMINALS)]
         grid = np.array(list(product(*axes)))
         sources = [f"v{prefix}_{terminal}" for terminal in model.TERMINALS]
         vectors = " ".join(f"i({source})" for source in sources)

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 # The fit codes bracket the null at ss, tt and ff with 3 sigma of mismatch on the
-# widened DAC (Bias and DAC, Mismatch)
+# widened DAC (Bias currents, Mismatch)
 DEFAULT_CODES = (1, 15, 29)
 CODE_MIN = 0
 CODE_MAX = 31
