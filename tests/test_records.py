@@ -8,10 +8,10 @@ CASES = records.ROOT / "tests" / "cases"
 
 
 def test_values_read_in_order():
-    values = records.read_values(CASES / "trim_spread_values.csv")
-    assert len(values) == 12
-    assert values[0] == records.Value("trim_code", "tt sample 1", 12.0, "", "schematic")
-    assert values[-1].value == pytest.approx(0.24)
+    values = records.read_values(CASES / "trim_spread" / "values.csv")
+    assert len(values) == 18
+    assert values[0] == records.Value("trim_found", "tt temp=27.0", 0.0, "", "schematic")
+    assert values[-1].value == pytest.approx(1.976)
     assert values[-1].unit == "dBm"
     printed = "Not a sign-off. Schematic of lna_ctrl, lna_core; runs in build/x/spec\n"
     assert records.netlist_words(values, printed, ["lna_core", "lna_ctrl"]).startswith("schematic")
@@ -39,12 +39,12 @@ def test_missing_values_fail(tmp_path):
 
 
 def test_row_lines_give_status_and_limit():
-    rows = records.read_row_lines((CASES / "trim_spread_sim.log").read_text())
-    assert list(rows) == ["trim_code", "trim_clipped", "iip3"]
-    assert rows["trim_code"].status == "met"
-    assert rows["trim_code"].limit == "at least 0, at most 31"
-    assert rows["trim_clipped"].status == "missed"
-    assert rows["iip3"].limit == "at least -5"
+    rows = records.read_row_lines((CASES / "trim_spread" / "sim.log").read_text())
+    assert list(rows) == ["trim_found", "spread_code", "spread_clipped", "spread_failed", "spread_iip3"]
+    assert rows["spread_code"].status == "met"
+    assert rows["spread_code"].limit == "at least 0, at most 31"
+    assert rows["spread_clipped"].status == "missed"
+    assert rows["spread_iip3"].limit == "at least -5"
 
 
 def test_unmeasured_row_keeps_its_reason():

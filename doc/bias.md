@@ -65,7 +65,10 @@ With the output pair in its place, one deck a process at codes 15, 6 and 21 gave
 core an in-phase G3 of +0.011, -0.005 and -0.017 A/V^3 at tt, ss and ff (2f1-f2). With
 the slope of each process that puts the null codes at 15.6, 5.8 and 19.9, so the pair
 moves the core's null by 1.4 codes at most, and 3.8 sigma stay free at each end. At
-3 sigma the null codes then run from about 1.1 (ss) to 28.3 (ff).
+3 sigma the null codes then run from about 1.1 (ss) to 28.3 (ff). These figures hold M1's own
+null on transistors. The whole circuit's null follows the output pair, and the codes
+that the model's trim gives over mismatch at each process, with the sigma left free at
+each end, are under Mismatch.
 
 ## Core currents
 
