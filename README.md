@@ -266,8 +266,8 @@ Longer runs are make targets whose results are committed beside the command:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make trim-spread` | The trim and the IIP3 at the returned code on 20 mismatch samples at each of tt, ss and ff, 1.2 V and 27 C, on the schematic core | doc/trim_spread.md |
-| `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.08 V, and passives against transistors | doc/crossings.md |
+| `make trim-spread` | The model's trim and its IIP3 at the returned code on 20 mismatch samples and the nominal sample at each of tt, ss and ff, 1.2 V and 27 C, on the extracted core | doc/trim_spread.md |
+| `make crossings` | Each block's shortest bench, with the output pair's current and gain, at slow and cold, fast and hot at 1.08 V, and passives against transistors | doc/crossings.md |
 | `make dac`, `make out-stage` | The DAC's currents, and the output pair's current, gain and shunt on rfd, at the three corners | doc/bias.md, doc/lna_out.md |
 | `make layout-png` | The picture of the drawn core | doc/lna_core_layout.png |
 | `make datasheet` | The row benches at the three corners, gain, NF and S11 against frequency, IIP3 against code from transistors and model, the untrimmed IIP3 at the held tt code, and IIP3 and gain against input power at tt, with the plots | doc/datasheet.md, doc/datasheet/ |
