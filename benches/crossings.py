@@ -10,8 +10,9 @@ from benches import records
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-BENCHES = ("dac_dc", "startup", "ac", "noise", "stability", "function")
-REFERENCE = ("tt", "ss_hot")
+BENCHES = ("dac_dc", "out_stage", "startup", "ac", "noise", "stability", "function")
+REFERENCE = ("tt", "ss_hot", "ff_cold")
+REFERENCE_BENCHES = ("dac_dc", "out_stage", "startup", "ac")
 JUDGED = ("gain", "s11", "nf", "stability", "startup", "function")
 TYPICAL_ONLY = ("power",)
 ROW_TITLES = {
@@ -35,6 +36,8 @@ BLOCK_FIGURES = (
     ("Control logic in the macro", "startup", "idd_off", "Supply current with en low (uA)"),
 )
 DAC_LOW, DAC_HIGH = "dac_irep_code0", "dac_irep_code31"
+PAIR_ROWS = ("pair_code0_ma", "pair_code31_ma", "pair_stage_gain", "pair_alone_ma", "pair_alone_gain")
+REFERENCE_ROWS = (DAC_LOW, DAC_HIGH, *PAIR_ROWS)
 
 
 def own_corners(path):
@@ -75,9 +78,7 @@ def spec_table(names, results):
             values, row_lines = results[name]
             row_line = row_lines[row]
             line[1] = row_line.limit or line[1]
-            if row_line.status == "not measured":
-                line.append("not measured")
-            elif row in TYPICAL_ONLY:
+            if row in TYPICAL_ONLY:
                 line.append(cell(values[(row, name)], "(tt only)"))
             else:
                 line.append(cell(values[(row, name)], row_line.status))
@@ -88,37 +89,58 @@ def spec_table(names, results):
 def block_table(names, results):
     rows = []
     for block, benches, row, title in BLOCK_FIGURES:
-        line = [block, benches, title]
-        for name in names:
-            values, row_lines = results[name]
-            line.append("not measured" if row_lines[row].status == "not measured" else cell(values[(row, name)]))
-        rows.append(line)
+        rows.append([block, benches, title, *(cell(results[name][0][(row, name)]) for name in names)])
     return records.markdown_table(["Block", "Benches", "Figure", *names], rows)
 
 
-def dac_table(names, results, reference):
-    """The DAC's replica current at codes 0 and 31 against tt, at the reference corners and each crossing."""
+def every_corner(names, results, reference):
+    """The values of the reference corners and of each crossing, by (row, corner)."""
     values = dict(reference)
     for name in names:
         values |= {key: value for key, value in results[name][0].items() if key[1] == name}
+    return values
+
+
+def dac_table(names, values):
+    """The DAC's replica current at codes 0 and 31 against tt, at the reference corners and each crossing."""
     typical = values[(DAC_HIGH, "tt")]
     rows = []
     for name in (*REFERENCE, *names):
-        low, high = values.get((DAC_LOW, name)), values.get((DAC_HIGH, name))
-        if low is None or high is None:
-            rows.append((name, "not measured", "", "", ""))
-            continue
+        low, high = values[(DAC_LOW, name)], values[(DAC_HIGH, name)]
         rows.append((name, f"{low:.2f}", f"{high:.2f}", f"{100 * high / typical:.1f}", f"{high / low:.3f}"))
-    table = records.markdown_table(
+    return records.markdown_table(
         ["Corner", "Code 0 (uA)", "Code 31 (uA)", "Code 31 against tt (%)", "Code 31 over code 0"], rows)
-    return table, values
 
 
-def document(corners, results, reference, netlist, unmeasured):
+def pair_table(names, values):
+    """The output pair's current and gain in the macro and alone, at the reference corners and each crossing."""
+    typical = values[("pair_code0_ma", "tt")]
+    rows = []
+    for name in (*REFERENCE, *names):
+        low, high = values[("pair_code0_ma", name)], values[("pair_code31_ma", name)]
+        rows.append((name, f"{low:.3f}", f"{high:.3f}", f"{100 * low / typical:.1f}",
+                     f"{values[('pair_stage_gain', name)]:.2f}", f"{values[('pair_alone_ma', name)]:.3f}",
+                     f"{values[('pair_alone_gain', name)]:.2f}"))
+    return records.markdown_table(
+        ["Corner", "In the macro, code 0 (mA)", "In the macro, code 31 (mA)", "Code 0 against tt (%)",
+         "Stage gain in the macro, code 16 (dB)", "Alone (mA)", "Gain alone (dB)"], rows)
+
+
+def pair_summary(names, values):
+    corners = (*REFERENCE, *names)
+    typical = values[("pair_code0_ma", "tt")]
+    lowest = min(corners, key=lambda name: values[("pair_code0_ma", name)])
+    gains = [values[("pair_stage_gain", name)] for name in corners]
+    return (f"The pair's current in the macro is lowest at {lowest}, {values[('pair_code0_ma', lowest)]:.3f} mA, "
+            f"{100 * values[('pair_code0_ma', lowest)] / typical:.1f}% of its {typical:.3f} mA at tt, and the "
+            f"stage's gain runs from {min(gains):.2f} to {max(gains):.2f} dB over these corners.")
+
+
+def document(corners, results, reference, netlist, command="make crossings"):
     names = [corner["name"] for corner in corners]
-    dac, dac_values = dac_table(names, results, reference)
-    typical, slow_hot = dac_values[(DAC_HIGH, "tt")], dac_values[(DAC_HIGH, "ss_hot")]
-    slow_cold = dac_values.get((DAC_HIGH, "ss_cold"))
+    values = every_corner(names, results, reference)
+    typical, slow_hot = values[(DAC_HIGH, "tt")], values[(DAC_HIGH, "ss_hot")]
+    slow_cold = values.get((DAC_HIGH, "ss_cold"))
     missed = [(ROW_TITLES[row], name) for row in JUDGED for name in names
               if results[name][1][row].status == "missed"]
     lines = [
@@ -134,9 +156,12 @@ def document(corners, results, reference, netlist, unmeasured):
             ["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"],
             [(corner["name"], corner["process"], corner["vdd"], corner["temp"], passives(corner)) for corner in corners]),
         "",
-        "This file is generated by `make crossings` (benches/crossings.py), so edit the generator and not "
-        f"this file. Every figure comes from the {netlist}, run once with `signoff sim` on "
-        f"benches/crossings.toml, which adds these corners to the sign-off configuration.",
+        f"This file is generated by `{command}` (benches/crossings.py), so edit the generator and not "
+        f"this file. Every figure comes from transistor simulations in ngspice on the {netlist}, run with "
+        "`signoff sim` on benches/crossings.toml, which adds these corners to the sign-off configuration. "
+        "The dac_dc and out_stage benches hold the DAC and the output pair alone, and the other benches the "
+        "whole macro. The benches run once at each crossing, and the DAC, output pair, startup and ac benches "
+        f"once more at {', '.join(REFERENCE)} for reference.",
         "",
         "## Specification rows",
         "",
@@ -149,31 +174,41 @@ def document(corners, results, reference, netlist, unmeasured):
     ]
     if missed:
         lines += ["Missed: " + "; ".join(f"{title} at {name}" for title, name in missed) + ".", ""]
-    elif not unmeasured:
+    else:
         lines += ["Every row above was met at every crossing.", ""]
-    if unmeasured:
-        lines += ["Not measured:", "", *(f"- {text}" for text in unmeasured), ""]
     lines += [
         "## Block figures",
         "",
         block_table(names, results),
         "",
+        "## Output pair",
+        "",
+        "The output pair's two replicas are fed from the DAC's fixed branches, vbn and vbp, apart from "
+        "the code. The startup bench reads the pair's current in the macro from its two NMOS devices at "
+        "codes 0 and 31, and the ac bench gives the stage's gain as the gain to rfout less the gain to rfd. "
+        "The out_stage bench runs the pair alone, with its replicas fed 91 uA each from ideal sources, rfd "
+        "at vdd and the mixer load on rfout.",
+        "",
+        pair_table(names, values),
+        "",
+        pair_summary(names, values),
+        "",
         "## DAC mirror cascode",
         "",
         "The DAC's mirror cascode has its least headroom where the supply is low and the thresholds are "
         "high. If it leaves saturation, the reference current falls and every code's current falls with "
-        "it. The dac_dc bench loads the input replica output with an NMOS diode and steps the code, here "
-        "also at tt and ss_hot for reference.",
+        "it. The dac_dc bench loads irep with two fingers of the input replica, vbn with an NMOS diode and "
+        "vbp with a copy of the pair's PMOS replica, and steps the code.",
         "",
-        dac,
+        dac_table(names, values),
         "",
     ]
     if slow_cold is not None:
         lines += [
             f"At ss_cold the current at code 31 is {slow_cold:.2f} uA, {100 * slow_cold / typical:.1f}% of "
             f"its {typical:.2f} uA at tt, against {100 * slow_hot / typical:.1f}% at ss_hot. Code 31 over code 0 "
-            f"is {slow_cold / dac_values[(DAC_LOW, 'ss_cold')]:.3f} there and "
-            f"{typical / dac_values[(DAC_LOW, 'tt')]:.3f} at tt.",
+            f"is {slow_cold / values[(DAC_LOW, 'ss_cold')]:.3f} there and "
+            f"{typical / values[(DAC_LOW, 'tt')]:.3f} at tt.",
             "",
         ]
     return "\n".join(lines)
@@ -192,11 +227,25 @@ def run_corner(arguments, out, log, reuse=False):
     return by_place(values), row_lines, values, text
 
 
+def check_measured(rows, places, values, row_lines, label):
+    """Refuse a row that signoff did not print, did not measure or left out of values.csv."""
+    if missing := [row for row in rows if row not in row_lines]:
+        raise records.RecordError(f"{label}: signoff printed no line for row {', '.join(missing)}")
+    if unmeasured := [row for row in rows if row_lines[row].status == "not measured"]:
+        raise records.RecordError(
+            f"{label}: " + "; ".join(f"row {row} was not measured: {row_lines[row].text}" for row in unmeasured))
+    for row in rows:
+        for place in places:
+            if (row, place) not in values:
+                raise records.RecordError(f"{label}: row {row} has no value at {place} in values.csv")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="crossings")
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.md")
+    parser.add_argument("--corners", help="run only these of the configuration's crossings, with commas between them")
     parser.add_argument("--reuse", action="store_true",
                         help="write the record from the runs already in --out, running nothing")
     args = parser.parse_args(argv)
@@ -206,52 +255,48 @@ def main(argv=None):
 
     try:
         corners = own_corners(ROOT / CONFIG)
+        if args.corners:
+            chosen = args.corners.split(",")
+            if unknown := [name for name in chosen if name not in [corner["name"] for corner in corners]]:
+                parser.error(f"{CONFIG} adds no corner {', '.join(unknown)}")
+            corners = [corner for corner in corners if corner["name"] in chosen]
         names = [corner["name"] for corner in corners]
-        wanted = (*JUDGED, *TYPICAL_ONLY, *(row for _, _, row, _ in BLOCK_FIGURES), DAC_LOW, DAC_HIGH)
+        wanted = (*JUDGED, *TYPICAL_ONLY, *(row for _, _, row, _ in BLOCK_FIGURES), *REFERENCE_ROWS)
 
         # Run every block bench at one crossing at a time
-        results, every, unmeasured, printed = {}, [], [], []
+        results, every, printed = {}, [], []
         for number, name in enumerate(names, start=1):
             print(f"crossings: {name} ({number} of {len(names)})", flush=True)
             values, row_lines, read, text = run_corner(
                 [CONFIG, *BENCHES, "--corner", name, "-j", args.jobs], out / name, out / f"{name}.log",
                 args.reuse)
             printed.append(text)
-            if missing := [row for row in wanted if row not in row_lines]:
-                raise records.RecordError(f"{name}: signoff printed no line for row {', '.join(missing)}")
-            for row in wanted:
-                if row_lines[row].status == "not measured":
-                    unmeasured.append(f"{row} at {name}: {row_lines[row].text}")
-                elif (row, name) not in values:
-                    raise records.RecordError(f"{name}: row {row} is measured but has no value in values.csv")
+            check_measured(dict.fromkeys(wanted), [name], values, row_lines, name)
             results[name] = values, row_lines
             every += read
 
-        # Run the DAC bench at the locked corners for reference
-        print(f"crossings: DAC reference at {', '.join(REFERENCE)}", flush=True)
+        # Run the DAC and output pair benches at the locked corners for reference
+        print(f"crossings: DAC and output pair reference at {', '.join(REFERENCE)}", flush=True)
         reference, row_lines, read, text = run_corner(
-            [CONFIG, "dac_dc", "--corner", ",".join(REFERENCE), "-j", args.jobs], out / "reference",
+            [CONFIG, *REFERENCE_BENCHES, "--corner", ",".join(REFERENCE), "-j", args.jobs], out / "reference",
             out / "reference.log", args.reuse)
         printed.append(text)
-        for row in (DAC_LOW, DAC_HIGH):
-            for name in REFERENCE:
-                if (row, name) not in reference:
-                    raise records.RecordError(f"row {row} has no value at {name}")
+        check_measured(REFERENCE_ROWS, REFERENCE, reference, row_lines, "reference")
         every += read
         netlist = records.netlist_words(every, "\n".join(printed), records.library_cells(ROOT / CONFIG))
     except records.RecordError as error:
         print(f"crossings FAILED: {error}", flush=True)
         return 1
 
-    (ROOT / args.doc).write_text(document(corners, results, reference, netlist, unmeasured))
+    command = "make crossings"
+    if args.corners:
+        command = f"PYTHONPATH=. {Path(sys.executable).name} -m benches.crossings --corners {args.corners}"
+    (ROOT / args.doc).write_text(document(corners, results, reference, netlist, command))
     print(f"wrote {args.doc}")
     for name in names:
         for row in JUDGED:
-            row_line = results[name][1][row]
-            print(f"{name} {row}: {row_line.status}")
-    if unmeasured:
-        print("crossings FAILED: " + "; ".join(unmeasured), flush=True)
-        return 1
+            print(f"{name} {row}: {results[name][1][row].status}")
+    print(pair_summary(names, every_corner(names, results, reference)))
     return 0
 
 

@@ -1,18 +1,29 @@
 # Crossings record tests
 
+import tomllib
+
 import pytest
 
 from benches import crossings, records
 
 CASES = records.ROOT / "tests" / "cases"
-REFERENCE = {("dac_irep_code0", "tt"): 111.36, ("dac_irep_code31", "tt"): 212.5,
-             ("dac_irep_code0", "ss_hot"): 110.28, ("dac_irep_code31", "ss_hot"): 210.24}
+SS_COLD = [{"name": "ss_cold", "process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}]
 
 
 @pytest.fixture
-def results():
+def row_lines():
+    return records.read_row_lines((CASES / "crossings_sim.log").read_text())
+
+
+@pytest.fixture
+def results(row_lines):
     values = crossings.by_place(records.read_values(CASES / "crossings_values.csv"))
-    return {"ss_cold": (values, records.read_row_lines((CASES / "crossings_sim.log").read_text()))}
+    return {"ss_cold": (values, row_lines)}
+
+
+@pytest.fixture
+def reference():
+    return crossings.by_place(records.read_values(CASES / "crossings_reference_values.csv"))
 
 
 def test_configuration_adds_the_four_crossings():
@@ -30,6 +41,19 @@ def test_configuration_without_corners_fails(tmp_path):
         crossings.own_corners(path)
 
 
+def test_every_figure_is_a_row_of_the_configuration():
+    config = tomllib.loads((records.ROOT / crossings.CONFIG).read_text())
+    own = {row["name"]: row["figure"] for row in config["spec"]}
+    figures = {row: own[row] for row in (*(row for _, _, row, _ in crossings.BLOCK_FIGURES), *crossings.REFERENCE_ROWS)
+               if row in own}
+    assert figures["pair_alone_ma"] == "out_stage.pair_ma"
+    assert figures["pair_alone_gain"] == "out_stage.stage_gain_db"
+    assert figures["pair_code0_ma"] == "startup.pair_code0_ma"
+    assert figures["pair_stage_gain"] == "ac.stage_gain_db_code16"
+    assert {bench for _, bench, _, _ in crossings.BLOCK_FIGURES} <= set(crossings.BENCHES)
+    assert set(crossings.REFERENCE_BENCHES) <= set(crossings.BENCHES)
+
+
 def test_passives_mixed():
     assert crossings.passives({"res": "bcs", "cap": "wcs"}) == "res bcs, cap wcs, hbt typ"
 
@@ -42,24 +66,58 @@ def test_repeated_place_fails():
 
 def test_spec_table_keeps_status_and_limit(results):
     lines = crossings.spec_table(["ss_cold"], results).splitlines()
-    assert "| Gain from the matched input (dB) | at least 10 | 13.19 met |" in lines
-    assert "| Noise figure (dB) | at most 4.5 | 4.736 missed |" in lines
-    assert "| Start-up (us) |  | not measured |" in lines
-    assert "| Supply power at code 31 (mW) | at most 10 | 6.528 (tt only) |" in lines
+    assert "| Gain from the matched input (dB) | at least 10 | 16.3 met |" in lines
+    assert "| Start-up (us) | at most 10 | 2.257 met |" in lines
+    assert "| Supply power at code 31 (mW) | at most 10 | 5.087 (tt only) |" in lines
 
 
-def test_dac_against_typical(results):
-    table, values = crossings.dac_table(["ss_cold"], results, REFERENCE)
-    assert "| ss_cold | 109.66 | 208.92 | 98.3 | 1.905 |" in table.splitlines()
-    assert "| tt | 111.36 | 212.50 | 100.0 | 1.908 |" in table.splitlines()
-    assert values[("dac_irep_code31", "ss_cold")] == pytest.approx(208.923)
+def test_unread_figure_fails(results, row_lines):
+    values = results["ss_cold"][0]
+    wanted = ("startup", "pair_code0_ma")
+    crossings.check_measured(wanted, ["ss_cold"], values, row_lines, "ss_cold")
+
+    lines = dict(row_lines)
+    lines["pair_code0_ma"] = records.RowLine("pair_code0_ma", "not measured", "", "1 of 1 runs gave no value")
+    with pytest.raises(records.RecordError, match="row pair_code0_ma was not measured"):
+        crossings.check_measured(wanted, ["ss_cold"], values, lines, "ss_cold")
+    del lines["pair_code0_ma"]
+    with pytest.raises(records.RecordError, match="printed no line for row pair_code0_ma"):
+        crossings.check_measured(wanted, ["ss_cold"], values, lines, "ss_cold")
+    kept = {key: value for key, value in values.items() if key != ("startup", "ss_cold")}
+    with pytest.raises(records.RecordError, match="row startup has no value at ss_cold"):
+        crossings.check_measured(wanted, ["ss_cold"], kept, row_lines, "ss_cold")
 
 
-def test_document_lists_misses_and_unmeasured(results):
-    corners = [{"name": "ss_cold", "process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"}]
-    text = crossings.document(corners, results, REFERENCE, "schematic", ["startup at ss_cold: no value"])
+def test_dac_against_typical(results, reference):
+    values = crossings.every_corner(["ss_cold"], results, reference)
+    table = crossings.dac_table(["ss_cold"], values).splitlines()
+    assert "| ss_cold | 227.28 | 421.79 | 98.5 | 1.856 |" in table
+    assert "| tt | 230.42 | 428.14 | 100.0 | 1.858 |" in table
+    assert "| ff_cold | 231.34 | 429.93 | 100.4 | 1.858 |" in table
+
+
+def test_pair_at_every_corner(results, reference):
+    values = crossings.every_corner(["ss_cold"], results, reference)
+    table = crossings.pair_table(["ss_cold"], values).splitlines()
+    assert "| tt | 0.941 | 0.941 | 100.0 | 4.65 | 0.934 | 4.69 |" in table
+    assert "| ss_cold | 0.847 | 0.847 | 90.0 | 5.48 | 0.850 | 5.58 |" in table
+    assert crossings.pair_summary(["ss_cold"], values) == (
+        "The pair's current in the macro is lowest at ss_cold, 0.847 mA, 90.0% of its 0.941 mA at tt, "
+        "and the stage's gain runs from 4.30 to 5.48 dB over these corners.")
+
+
+def test_document_lists_misses(results, reference):
+    text = crossings.document(SS_COLD, results, reference, "extracted layout")
+    assert text.startswith("# Crossings\n")
     assert "generated by `make crossings`" in text
+    assert "Every row above was met at every crossing." in text
+    reduced = crossings.document(SS_COLD, results, reference, "extracted layout", "python -m benches.crossings --corners ss_cold")
+    assert "generated by `python -m benches.crossings --corners ss_cold`" in reduced
+    assert "At ss_cold the current at code 31 is 421.79 uA, 98.5% of its 428.14 uA at tt" in text
+
+    values, row_lines = results["ss_cold"]
+    lines = dict(row_lines)
+    lines["nf"] = records.RowLine("nf", "missed", "at most 4.5", "")
+    text = crossings.document(SS_COLD, {"ss_cold": (values, lines)}, reference, "extracted layout")
     assert "Missed: Noise figure (dB) at ss_cold." in text
-    assert "- startup at ss_cold: no value" in text
     assert "Every row above was met" not in text
-    assert "At ss_cold the current at code 31 is 208.92 uA, 98.3% of its 212.50 uA at tt" in text
