@@ -6,6 +6,7 @@ import re
 import shutil
 import statistics
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -25,6 +26,7 @@ PLACE = re.compile(r"^(?P<process>\w+?)(?: temp=\S+)?(?: sample (?P<sample>\d+))
 FOLDER = re.compile(r"^(?P<process>\w+?)(?:_temp_[^_]+)?(?:_sample_(?P<sample>\d+))?$")
 FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
 NO_VALUE = re.compile(r"^(?P<empty>\d+) of (?P<runs>\d+) runs gave no value")
+FAILURE = re.compile(r"(?m)^the trim failed: (?P<reason>.+?)\s*$")
 
 
 @dataclass(frozen=True)
@@ -35,6 +37,7 @@ class Sample:
     clipped: bool
     zero: float | None
     iip3_dbm: float | None
+    reason: str = ""
 
     @property
     def failed(self):
@@ -61,7 +64,7 @@ def figures_of(text, where):
     return figures
 
 
-def sample_of(process, number, figures):
+def sample_of(process, number, figures, text=""):
     """One sample from its run's figures: a trimmed code with its IIP3, or a failed trim."""
     where = f"{process} sample {number}" if number else f"{process} nominal sample"
     if "trim_failed" not in figures:
@@ -76,7 +79,8 @@ def sample_of(process, number, figures):
             raise records.RecordError(f"{where}: no trim code, yet trim_failed = 0")
         if stray := [name for name in ("trim_clipped", "trim_zero", "iip3_dbm") if name in figures]:
             raise records.RecordError(f"{where}: no trim code, yet {', '.join(stray)} printed")
-        return Sample(process, number, None, False, None, None)
+        reason = FAILURE.search(text)
+        return Sample(process, number, None, False, None, None, reason["reason"] if reason else "")
 
     if missing := [name for name in ("trim_clipped", "trim_zero", "iip3_dbm") if name not in figures]:
         raise records.RecordError(f"{where}: trim code printed without {', '.join(missing)}")
@@ -98,7 +102,8 @@ def read_runs(folder, processes, count):
         if not place:
             raise records.RecordError(f"run folder {log.parent.name} names no process and sample")
         key = (place["process"], int(place["sample"] or 0))
-        runs[key] = sample_of(*key, figures_of(log.read_text(errors="replace"), log))
+        text = log.read_text(errors="replace")
+        runs[key] = sample_of(*key, figures_of(text, log), text)
 
     wanted = [(process, number) for process in processes for number in range(count + 1)]
     if extra := sorted(set(runs) - set(wanted)):
@@ -213,8 +218,9 @@ def misses(samples):
     lines = []
     for sample in samples:
         if sample.failed:
+            why = f". The trim script says that {sample.reason}" if sample.reason else ""
             lines.append(f"{sample.process} sample {sample.sample}: the model trim found no falling G3 zero, "
-                         "so it gave no code and no IIP3")
+                         f"so it gave no code and no IIP3{why}")
         elif sample.clipped:
             lines.append(f"{sample.process} sample {sample.sample}: the zero lies at {sample.zero:.2f}, "
                          f"so the code was clipped to {sample.code}")
@@ -223,7 +229,7 @@ def misses(samples):
     return lines
 
 
-def document(samples, nominal, statuses, netlist, command, count):
+def document(samples, nominal, statuses, limits, netlist, command, count):
     processes = list(dict.fromkeys(sample.process for sample in samples))
     codes = ", ".join(str(code) for code in trim.DEFAULT_CODES)
     missed = misses(samples)
@@ -258,7 +264,7 @@ def document(samples, nominal, statuses, netlist, command, count):
         "",
         records.markdown_table(
             ["Row", "What", "Limit", "Status"],
-            [(row, ROW_TITLES[row], ROW_LIMITS[row], statuses[row]) for row in ROWS]),
+            [(row, ROW_TITLES[row], limits[row], statuses[row]) for row in ROWS]),
         "",
     ]
     if missed:
@@ -285,12 +291,18 @@ ROW_TITLES = {
     "spread_failed": "Samples whose trim clips or finds no falling zero",
     "spread_iip3": "Model IIP3 at the code (dBm)",
 }
-ROW_LIMITS = {
-    "spread_code": f"{trim.CODE_MIN} to {trim.CODE_MAX}",
-    "spread_clipped": "at most 0",
-    "spread_failed": "at most 0",
-    "spread_iip3": "at least -5",
-}
+
+
+def row_limits(path):
+    """Each row's limit in words, from the configuration's own rows."""
+    config = tomllib.loads(Path(path).read_text())
+    limits = {}
+    for row in config.get("spec", []):
+        words = [f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in row]
+        limits[row["name"]] = ", ".join(words)
+    if missing := [row for row in ROWS if not limits.get(row)]:
+        raise records.RecordError(f"{path} gives no limit for row {', '.join(missing)}")
+    return limits
 
 
 def bias_notes(table, command, count):
@@ -353,8 +365,9 @@ def main(argv=None):
                         help="write the record from the runs already in --out, running nothing")
     args = parser.parse_args(argv)
     processes = args.processes.split()
-    if args.samples < 1 or not processes or args.jobs < 1:
-        parser.error("give 1 or more samples, at least one process and 1 or more jobs")
+    # signoff sim draws no single mismatch sample
+    if args.samples < 2 or not processes or args.jobs < 1:
+        parser.error("give 2 or more samples, at least one process and 1 or more jobs")
     command = f"make trim-spread SAMPLES={args.samples} PROCESSES='{args.processes}'"
 
     # Run every sample of every process in one simulation job. The temperature is fixed, so
@@ -380,11 +393,12 @@ def main(argv=None):
         check_values(values, samples)
         row_lines = records.read_row_lines(text)
         statuses = row_statuses(row_lines, samples)
+        limits = row_limits(ROOT / CONFIG)
         netlist = records.netlist_words(values, text, records.library_cells(ROOT / CONFIG))
     except records.RecordError as error:
         print(f"trim spread FAILED: {error}", flush=True)
         return 1
-    (ROOT / args.doc).write_text(document(samples, nominal, statuses, netlist, command, args.samples))
+    (ROOT / args.doc).write_text(document(samples, nominal, statuses, limits, netlist, command, args.samples))
     table = spreads(samples)
     for spread in table:
         print(f"{spread.process}: nominal code {nominal_code(nominal[spread.process])}, mean code "
