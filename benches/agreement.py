@@ -1,5 +1,6 @@
 """Model against the transistor two-tone."""
 
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,14 +14,14 @@ COMPARE_CODES = (0, 31)
 JOBS = 6
 
 
-def transistor_runs(folder, header, codes, trimmed):
+def transistor_runs(folder, header, codes, trimmed, jobs=JOBS):
     """Coarse two-tones at the compared and fit codes, and fine ones at two powers at the trimmed code."""
     runs = {("trimmed", pin): (trimmed, transistor.FINE_STEP, f"fine_code{trimmed}_{twotone.power_label(pin)}", pin)
             for pin in transistor.MEASURE_PINS}
     runs.update({code: (code, transistor.COARSE_STEP, f"coarse_code{code}", twotone.PIN_DBM) for code in codes})
 
     # Submit the fine runs first, since they take longest
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(transistor.simulate, folder, header, code, step, name, pin)
                    for key, (code, step, name, pin) in runs.items()}
         return {key: future.result() for key, future in futures.items()}
@@ -45,7 +46,20 @@ def compare_trimmed(label, model_iip3, trimmed):
     return max(errors)
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="Model against the transistor two-tone.")
+    parser.add_argument("--trimmed-only", action="store_true",
+                        help="run only the fine two-tones at the trimmed code, without codes 0, 31 and the fit codes")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice two-tones at a time")
+    args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    return args
+
+
 def main():
+    args = arguments()
+    compare_codes = () if args.trimmed_only else COMPARE_CODES
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -60,7 +74,7 @@ def main():
         code = found.code
         log(f"model trim code {code}")
         models = dict(fits)
-        for compared in COMPARE_CODES + (code,):
+        for compared in compare_codes + (code,):
             if compared not in models or (vdd, temp) != (model_sample.TRIM_VDD, model_sample.TRIM_TEMP):
                 models[compared] = sample.evaluate(compared, vdd, temp)
     finally:
@@ -68,16 +82,23 @@ def main():
 
     # Run the transistor two-tones on the same corner
     write_spiceinit(folder)
-    codes = sorted(set(COMPARE_CODES) | set(trim.DEFAULT_CODES))
+    codes = [] if args.trimmed_only else sorted(set(COMPARE_CODES) | set(trim.DEFAULT_CODES))
     log(f"transistor two-tones at codes {codes} ({transistor.COARSE_STEP}) and {code} "
         f"({transistor.FINE_STEP}, {', '.join(f'{pin:g}' for pin in transistor.MEASURE_PINS)} dBm), "
-        f"{JOBS} at a time")
-    measured = transistor_runs(folder, header, codes, code)
+        f"{args.jobs} at a time, {vdd:g} V, {temp:g} C")
+    measured = transistor_runs(folder, header, codes, code, args.jobs)
     trimmed = [measured[("trimmed", pin)] for pin in transistor.MEASURE_PINS]
 
     # Compare IIP3 at codes 0 and 31
     print(f"trim_code = {code}")
-    for compared in COMPARE_CODES:
+    if args.trimmed_only:
+        print(f"trim_clipped = {int(found.clipped)}")
+        print(f"trim_zero = {found.zero:.4f}")
+        print(f"trim_vdd = {model_sample.TRIM_VDD:g}")
+        print(f"trim_temp = {model_sample.TRIM_TEMP:g}")
+        print(f"measure_vdd = {vdd:g}")
+        print(f"measure_temp = {temp:g}")
+    for compared in compare_codes:
         model_iip3 = models[compared].intermod().iip3()
         run = measured[compared]["rfout"]
         print(f"model_iip3_code{compared}_dbm = {model_iip3['iip3_dbm']:.4f}")
@@ -90,6 +111,12 @@ def main():
     print(f"error_trimmed_db = {error:.4f}")
     error = compare_trimmed("_rfd", at_code.intermod(model_sample.RFD).iip3(), [run["rfd"] for run in trimmed])
     print(f"error_rfd_db = {error:.4f}")
+    if args.trimmed_only:
+        for pin, run in zip(transistor.MEASURE_PINS, trimmed):
+            for node, label in (("rfout", ""), ("rfd", "_rfd")):
+                for side in ("low", "high"):
+                    print(f"transistor_iip3{label}_{side}_{twotone.power_label(pin)}_dbm = "
+                          f"{getattr(run[node], f'iip3_{side}_dbm'):.4f}")
 
     # Print G3 of model and transistors side by side
     rows = [(f"code{fit}", models[fit], measured[fit]["rfout"]) for fit in codes]
@@ -111,6 +138,9 @@ def main():
         measured_rfd = voltage_g3(run["rfd"])
         log(f"  rfd {twotone.power_label(pin)} low, V/V^3: {model_rfd.real:+8.3f} {model_rfd.imag:+8.3f}j | "
             f"{measured_rfd.real:+8.3f} {measured_rfd.imag:+8.3f}j")
+
+    if args.trimmed_only:
+        return
 
     # The trim's authority: the model's in-phase swing over its largest in-phase error at the fit codes
     in_phase = {fit: evaluation.intermod().g3(model_sample.LOAD_RESISTANCE, model_sample.LOAD_CAPACITANCE)["low"].real
