@@ -8,7 +8,7 @@ MAIN_BENCHES := ac noise stability startup function twotone
 
 .PHONY: tt check test signoff venv dac out-stage logic flow trim-spread crossings layout extracted layout-png clean \
 	datasheet datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-compression \
-	datasheet-write
+	datasheet-write model-check
 
 # Run the main benches at the typical corner and print the table
 tt: venv extracted
@@ -76,6 +76,13 @@ datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model da
 
 datasheet-write: venv
 	$(DATASHEET) write $(DATASHEET_OPTIONS)
+
+# Model against transistors at the trimmed code on two draws of mismatch and at held
+# temperatures, recorded in doc/model.md (not part of check)
+MODEL_CHECK_SEED := 7
+
+model-check: venv extracted
+	PYTHONPATH=. $(PYTHON) -m benches.model_check all --seed $(MODEL_CHECK_SEED)
 
 # Draw the core with the kit's PCells, and its picture for the documents
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
