@@ -365,7 +365,8 @@ plan, the reason is given.
        and 0.49 dB at rfd (CI's ``signoff run signoff/lna.toml``, extracted core).
      - rows model_code0, model_code31 and model_trimmed_code, project row
        model_rfd. The check at fresh mismatch samples and held temperatures is
-       not built yet.
+       ``make model-check``, off the sign-off, with its table in Volterra model,
+       "Model check on mismatch samples and held temperatures".
    * - W2
      - One power overstated the IIP3 near the null by 0.6 to 1.3 dB.
      - serious

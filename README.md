@@ -272,6 +272,7 @@ Longer runs are make targets whose results are committed beside the command:
 | `make layout-png` | The picture of the drawn core | doc/lna_core_layout.png |
 | `make datasheet` | The row benches at the three corners, gain, NF and S11 against frequency, IIP3 against code from transistors and model, the untrimmed IIP3 at the held tt code, and IIP3 and gain against input power at tt, with the plots | doc/datasheet.md, doc/datasheet/ |
 | `make logic`, `make flow` | The control logic's Icarus benches and its OpenROAD flow | doc/logic.md |
+| `make model-check` | The model against transistor two-tones at the trimmed code on two mismatch samples of two draws, and on the nominal sample at −40 and 85 C with the 27 C code held, on the extracted core | doc/model.md |
 
 ## Files
 
