@@ -112,11 +112,13 @@ def check_case(figures, source, temp):
     code = int(figures["trim_code"])
     if missing := [name for name in required_names(code) if name not in figures]:
         raise CheckError(f"{source}: no {', '.join(missing)}")
+    # Check that the code came from 1.2 V and 27 C and was held at the run's temperature
     if (figures["trim_vdd"], figures["trim_temp"]) != (1.2, 27):
         raise CheckError(f"{source}: trimmed at {figures['trim_vdd']:g} V and {figures['trim_temp']:g} C, "
                          "not at 1.2 V and 27 C")
     if figures["measure_temp"] != temp:
         raise CheckError(f"{source}: measured at {figures['measure_temp']:g} C, not at {temp:g} C")
+    # Check the comparison against the worse power, as the sign-off row forms it
     for node, label in NODES:
         worst = 0.0
         for side, _ in PRODUCTS:
@@ -137,13 +139,14 @@ def draw_cases(draw, samples, temps):
     runs = ROOT / draw.out() / "spec" / draw.bench
     if not runs.is_dir():
         raise CheckError(f"{runs}: no such folder; run `make model-check` first")
+
+    # Match the run folders to the samples or temperatures asked for
     folders = sorted(path.name for path in runs.iterdir() if path.is_dir())
     if draw.bench == "check_sample":
         numbers = sorted(int(match["sample"]) for name in folders if (match := SAMPLE_FOLDER.match(name)))
         if len(numbers) != len(folders) or len(numbers) != samples:
             raise CheckError(f"{runs}: {len(folders)} run folders, expected {samples} samples")
-        places = [(f"tt_sample_{number}", f"sample {index} of the {draw.title} ({number})", 27.0)
-                  for index, number in enumerate(numbers, start=1)]
+        places = [(f"tt_sample_{number}", f"sample {number} ({draw.title})", 27.0) for number in numbers]
     else:
         found = sorted((float(match["temp"]), name) for name in folders if (match := TEMP_FOLDER.match(name)))
         if len(found) != len(folders) or [temp for temp, _ in found] != sorted(temps):
@@ -151,6 +154,7 @@ def draw_cases(draw, samples, temps):
                              f"{', '.join(f'{temp:g}' for temp in temps)} C")
         places = [(name, f"nominal sample at {temp:g} C".replace("-", "−"), temp) for temp, name in found]
 
+    # Read and check each run's figures
     cases = []
     for name, label, temp in places:
         log = runs / name / "command.log"
@@ -300,6 +304,7 @@ def progress(chosen):
 
 def run(chosen, interval=60):
     """Run every draw side by side, each one ngspice at a time, and fail if any run failed."""
+    # Start every draw at once
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     processes = []
     for draw in chosen:
@@ -307,6 +312,7 @@ def run(chosen, interval=60):
         stream = open(ROOT / draw.log(), "w")
         processes.append((draw, stream, subprocess.Popen(draw.command(), stdout=stream, stderr=subprocess.STDOUT,
                                                          stdin=subprocess.DEVNULL, cwd=ROOT)))
+    # Report the finished two-tones while they run
     start = time.monotonic()
     last = None
     while any(process.poll() is None for _, _, process in processes):
@@ -316,6 +322,7 @@ def run(chosen, interval=60):
             print(f"{(time.monotonic() - start) / 60:.0f} min, {report}", flush=True)
             last = report
 
+    # Show each log and fail on any failed run
     failed = []
     for draw, stream, process in processes:
         stream.close()

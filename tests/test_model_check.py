@@ -182,3 +182,15 @@ def test_agreement_options(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["agreement.py", "--jobs", "0"])
     with pytest.raises(SystemExit):
         agreement.arguments()
+
+
+def test_sample_cases_in_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_check, "ROOT", tmp_path)
+    draw = model_check.draws(7, 2, [-40.0])["seed"]
+    for number in (70002, 70001):
+        run = tmp_path / draw.out() / "spec" / "check_sample" / f"tt_sample_{number}"
+        run.mkdir(parents=True)
+        shutil.copy(CASES / "sample_command.log", run / "command.log")
+    cases = model_check.draw_cases(draw, 2, [-40.0])
+    assert [case.label for case in cases] == ["Sample 70001 (seed 7)", "Sample 70002 (seed 7)"]
+    assert {case.temp for case in cases} == {27.0}
