@@ -94,7 +94,7 @@ You need KLayout with the kit's PCells and `signoff`. Draw the core:
 
     make layout
 
-This writes build/layout/lna_core.gds in about 5 s. `make extracted` draws the core,
+This writes build/layout/lna_core.gds in about 3 s. `make extracted` draws the core,
 extracts it (`signoff extract signoff/lna_core.toml lna_core`) and merges its fingers
 (below) into build/extracted/lna_core.merged.spice in about 12 s; `make tt`, `make check`
 and every target that simulates the macro build it first. `make layout-png` redraws the
@@ -102,7 +102,7 @@ picture. Run DRC, LVS, extraction, the core's own row and its planted fault:
 
     signoff run signoff/lna_core.toml
 
-The whole run takes about 45 s, most of it DRC. While you change the script,
+The whole run takes about 30 s, most of it DRC and the core's own bench. While you change the script,
 `signoff extract signoff/lna_core.toml lna_core` runs LVS and writes the extracted
 netlist in a few seconds.
 
@@ -114,8 +114,9 @@ it again from the script as it then stands.
 
 ## Results
 
-All figures below come from `signoff run signoff/lna_core.toml` on the extracted core
-(capacitance only), with the netlists as they stand in ip/ and INPUT_ROW_FINGERS = 4.
+The figures below come from `signoff run signoff/lna_core.toml` on the second version's
+core as drawn now (extracted with capacitance only, the netlists as they stand in ip/,
+INPUT_ROW_FINGERS = 4). Its verdict is SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
@@ -198,41 +199,41 @@ the klayout module (`$PYTHON_EXE`, as the Makefile's KLAYOUT_PYTHON). tests/test
 runs it on a made-up cell in tests/cases/merge_fingers, whose layout tests/merge_layout.py
 draws.
 
-On the layout as it is now the script merges 58 fingers into 13 instances: M1 as four
-PCells of 4 fingers, M2 as two PCells of 8, the replica and its cascode, four PMOS
-switches and the NMOS switch of vbp. It keeps the other 224 instances and all 181
-capacitors (`make extracted`).
+On the layout as it is now the script finds 282 extracted MOS instances in 237 PCells
+and merges 58 fingers into 13 instances: M1 as four PCells of 4 fingers, M2 as two
+PCells of 8, the replica and its cascode, four PMOS switches and the NMOS switch of vbp.
+It keeps the other 224 instances and all 181 capacitors. These counts are the ones that
+`$PYTHON_EXE layout/merge_fingers.py` printed on the extraction of the run in Results,
+and its output is identical to build/extracted/lna_core.merged.spice of `make extracted`.
 
 ## Noise figure on the drawn view
 
-The first release simulated Magic's netlist finger by finger and read 2.47 dB at tt,
-against 3.06 dB for the schematic core. With M1's fingers merged into one ng = 16
-instance, as in the schematic, the extracted core read 3.08 dB (see Design review, T6),
-so the finger split accounted for all of that difference, and the extracted
-capacitance for no more than 0.02 dB. The merged netlist now carries the PCells as drawn, and
-every figure of the macro comes from it.
+Simulated finger by finger, Magic's netlist reads a lower noise figure than the PCells
+as drawn. In the first release it read 2.47 dB at tt, and 3.08 dB with M1's fingers
+merged into one ng = 16 instance (see Design review, T6), so the finger split made the
+difference and the extracted capacitance no more than 0.02 dB. Every figure of the
+macro is therefore taken on the merged netlist.
 
-| View of the core | Gain tt / ss_hot / ff_cold (dB) | S11 tt / ss_hot / ff_cold (dB) | NF tt / ss_hot / ff_cold (dB) |
+On the second version's core the macro reads as follows, with the merged netlist of the
+core and the other blocks as transistors. The figures come from CI's
+`signoff run signoff/lna.toml` on commit d78658d (verdict SIGNOFF OPEN, with the misses
+listed in signoff/pending), and each is the worst of codes 0, 16 and 31.
+
+| Corner | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| Extracted, fingers merged into the drawn PCells | 16.01 / 12.96 / 16.47 | -20.1 / -13.3 / -14.1 | 2.75 / 3.81 / 2.13 |
-| Schematic, M1 and M2 each one PCell of 16 | 15.30 / 12.22 / 15.88 | -16.4 / -11.9 / -16.7 | 3.27 / 4.41 / 2.58 |
+| tt | 18.07 | -19.5 | 2.75 |
+| ss_hot | 14.70 | -12.9 | 3.99 |
+| ff_cold | 20.47 | -13.3 | 2.00 |
 
-Each figure is the worst of codes 0, 16 and 31. The extracted row comes from
-`signoff sim signoff/lna.toml ac noise stability startup function --corner
-tt,ss_hot,ff_cold -j 8`, the schematic row from `signoff sim signoff/lna.toml ac noise
---corner tt,ss_hot,ff_cold --schematic -j 2`, with the other blocks as schematics in
-both. The drawn view is quieter than the schematic because M1 is drawn as four PCells,
-which carry the 40 Ohm gate offset four times in parallel. At ss_hot and code 0, M1's
-four PCells hold 0.285 of F-1 = 1.407 on the drawn view, while the schematic's single M1
-holds 0.472 of F-1 = 1.759.
-
-The figures of this section were taken with the first release's DAC (K = 64 units of
-3.9 uA) and output stage. The input and cascode rows are drawn as before, but the
-macro benches have not been rerun with the widened DAC, because they need the output
-pair (see Bias currents, "Noise at the bottom code").
+M1 is drawn as four PCells, which carry the 40 Ohm gate offset four times in parallel,
+so the drawn view is quieter than a schematic with M1 as one PCell of 16 fingers. The
+first release measured 2.75 dB on the drawn view against 3.27 dB on such a schematic at
+tt, with its own DAC and output stage. That comparison has not been rerun on the second
+version.
 
 The DAC's switches and NMOS mirror have a few wide fingers each, and the transient
 benches solve with KLU. The startup bench sets abstol=1e-10, because the extracted
 cascode fingers' RF model otherwise stopped it with "Timestep too small" while en was
 low. That was seen on the finger-by-finger netlist. On the merged netlist the startup
-and function benches run through at the three corners (run named above).
+and function benches run through at the three corners in the same CI run (start-up
+1.88, 2.24 and 1.56 us at tt, ss_hot and ff_cold).
