@@ -71,11 +71,12 @@ datasheet: venv extracted
 	$(DATASHEET) run rows sweeps iip3 held model compression
 	$(DATASHEET) write
 
+# One part, shortened with DATASHEET_OPTIONS='--corner tt --at pin=-30,-10' while working
 datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-compression: datasheet-%: venv extracted
-	$(DATASHEET) run $*
+	$(DATASHEET) run $* $(DATASHEET_OPTIONS)
 
 datasheet-write: venv
-	$(DATASHEET) write $(DATASHEET_OPTIONS)
+	$(DATASHEET) write
 
 # Draw the core with the kit's PCells, and its picture for the documents
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -7,7 +7,6 @@ import os
 import re
 import shlex
 import shutil
-import statistics
 import sys
 import time
 import tomllib
@@ -16,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import datasheet_power as power
+from benches import datasheet_tones as power
 from benches import datasheet_table as table
 from benches import records
 from benches.datasheet_table import DatasheetError
@@ -31,7 +30,6 @@ DOC = Path("doc/datasheet.md")
 FIGURES = Path("doc/datasheet")
 RECORD = FIGURES / "figures.csv"
 LAYOUT_PICTURE = Path("doc/lna_core_layout.png")
-MODEL_BENCH = Path("benches/model_trim.py")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 JOBS = int(os.environ.get("DATASHEET_JOBS", "3"))
 MAX_PLOT_BYTES = 100_000
@@ -49,6 +47,7 @@ CHECK_TOLERANCE_DB = 0.01
 CODE_ROWS = {"low": "sheet_code_iip3_low", "high": "sheet_code_iip3_high"}
 HELD_ROWS = {"low": "sheet_held_iip3_low", "high": "sheet_held_iip3_high"}
 TRIM_ROWS = {"low": "sheet_iip3_low", "high": "sheet_iip3_high"}
+SWEEP_ROWS = {"gain": "sheet_sweep_gain", "nf": "sheet_sweep_nf"}
 POWER_ROWS = {
     "fund_low": "sheet_power_fund_low", "fund_high": "sheet_power_fund_high",
     "im3_low": "sheet_power_im3_low", "im3_high": "sheet_power_im3_high",
@@ -68,7 +67,6 @@ class Sweep:
 
 @dataclass(frozen=True)
 class Run:
-    """One signoff sim job of a part of the datasheet."""
     part: str
     name: str
     arguments: tuple
@@ -202,15 +200,32 @@ def printed_figures(text, names):
 
 def code_list(config_path=CONFIG):
     """The codes of the coarse two-tones, from the rows of IIP3 against code."""
+    codes = swept_list(CODE_ROWS, "code", config_path)
+    if any(code != round(code) or not 0 <= code <= 31 for code in codes):
+        raise DatasheetError(f"codes {codes} must be whole numbers from 0 to 31")
+    return [int(code) for code in codes]
+
+
+def swept_list(rows, name, config_path=CONFIG):
+    """The values of one condition that every row of a group sweeps, rising."""
     config = tomllib.loads((ROOT / config_path).read_text())
-    lists = [tuple(row.get("at", {}).get("code", ())) for row in config.get("spec", [])
-             if row["name"] in CODE_ROWS.values()]
-    if len(lists) != len(CODE_ROWS) or len(set(lists)) != 1 or not lists[0]:
-        raise DatasheetError(f"rows {', '.join(CODE_ROWS.values())} must each sweep the same codes")
-    codes = lists[0]
-    if any(not isinstance(code, int) or not 0 <= code <= 31 for code in codes) or list(codes) != sorted(set(codes)):
-        raise DatasheetError(f"codes {codes} must be rising whole numbers from 0 to 31")
-    return codes
+    lists = [tuple(row.get("at", {}).get(name, ())) for row in config.get("spec", [])
+             if row["name"] in rows.values()]
+    if len(lists) != len(rows) or len(set(lists)) != 1 or not lists[0]:
+        raise DatasheetError(f"rows {', '.join(rows.values())} must each sweep the same {name} values")
+    values = [float(value) for value in lists[0]]
+    if values != sorted(set(values)):
+        raise DatasheetError(f"{name} values {values} must be rising")
+    return values
+
+
+def row_corners(rows, config_path=CONFIG):
+    """The corners of a group of rows, the same for each."""
+    config = table.load_config(config_path)
+    lists = {table.row_corners(row, config) for row in config.rows if row["name"] in rows.values()}
+    if len(lists) != 1:
+        raise DatasheetError(f"rows {', '.join(rows.values())} must each have the same corners")
+    return list(lists.pop())
 
 
 def row_benches():
@@ -228,13 +243,13 @@ def row_benches():
 RUNS = (
     Run("rows", "rows", (CONFIG, "@rows", "-j", JOBS)),
     Run("rows", "core", (CORE_CONFIG, "core_dc", "-j", JOBS)),
-    Run("sweeps", "sweeps", (CONFIG, "ac_sweep", "noise_sweep", "-j", 2)),
+    Run("sweeps", "sweeps", (CONFIG, "ac_sweep", "noise_sweep", "-j", JOBS)),
     Run("iip3", "iip3", (CONFIG, "twotone_code", "-j", JOBS)),
     Run("held", "held", (CONFIG, "twotone_held", "-D", "@held", "-j", JOBS)),
     Run("model", "model_codes", (CONFIG, "model_codes", "-D", "@codes")),
     Run("model", "model_held", (CONFIG, "model_held", "--corner", ",".join(CORNERS), "--samples", MODEL_SAMPLES,
                                 "-D", "@held", "-j", JOBS)),
-    Run("compression", "compression", (CONFIG, "twotone_power", "compression", "-D", "@held", "-j", JOBS)),
+    Run("compression", "compression", (CONFIG, "twotone_power", "compression", "-D", "@trimmed", "-j", JOBS)),
 )
 PARTS = tuple(dict.fromkeys(run.part for run in RUNS))
 
@@ -260,21 +275,55 @@ def command_text(name):
     return path.read_text().strip()
 
 
-def held_code():
-    """The trim code of the typical corner, from the trim run."""
+def command_options(command):
+    """The corners and the --at sweeps that a signoff sim command gave in place of the rows' own."""
+    words = shlex.split(command)
+    corners, sweeps = None, {}
+    for option, value in zip(words, words[1:]):
+        if option == "--corner":
+            corners = value.split(",")
+        elif option == "--at":
+            name, _, values = value.partition("=")
+            try:
+                sweeps[name] = [float(item) for item in values.split(",")]
+            except ValueError:
+                raise DatasheetError(f"--at {value} in {command!r} is not a list of numbers") from None
+    return corners, sweeps
+
+
+def run_corners(name, rows, config_path=CONFIG):
+    corners, _ = command_options(command_text(name))
+    return corners or row_corners(rows, config_path)
+
+
+def run_sweep(name, rows, condition):
+    """The values of a condition that a run swept, from its --at or else from its rows."""
+    _, sweeps = command_options(command_text(name))
+    return sweeps.get(condition) or swept_list(rows, condition)
+
+
+def trim_codes():
+    """{corner: (code, clipped)} that the twotone bench of the rows run chose at 1.2 V and 27 C."""
     values, _ = read_run("rows")
-    found = [value for place, value in table.values_by_row(values).get("sheet_trim_code", [])
-             if place.corner == "tt"]
-    if len(found) != 1:
-        raise DatasheetError(f"the trim run holds {len(found)} trim codes at tt, expected one")
-    code = found[0]
-    if code != round(code) or not 0 <= code <= 31:
-        raise DatasheetError(f"trim code {code} at tt is not a code")
-    return int(code)
+    codes = at_corners(values, "sheet_trim_code", run_corners("rows", {"code": "sheet_trim_code"}))
+    clipped = at_corners(values, "trim_inside", list(codes))
+    result = {}
+    for corner, code in codes.items():
+        if code != round(code) or not 0 <= code <= 31 or clipped[corner] not in (0, 1):
+            raise DatasheetError(f"trim code {code:g} (clipped {clipped[corner]:g}) at {corner} is not a code")
+        result[corner] = (int(code), bool(clipped[corner]))
+    return result
+
+
+def held_code():
+    codes = trim_codes()
+    if "tt" not in codes:
+        raise DatasheetError("the rows run has no trim code at tt")
+    return codes["tt"][0]
 
 
 def expand(arguments):
-    """Arguments with the bench list, the codes and the held code filled in."""
+    """Arguments with the bench list and the codes filled in."""
     result = []
     for argument in arguments:
         if argument == "@rows":
@@ -283,16 +332,16 @@ def expand(arguments):
             result.append("codes=" + ",".join(str(code) for code in code_list()))
         elif argument == "@held":
             result.append(f"held_code={held_code()}")
+        elif argument == "@trimmed":
+            result.append("trim_codes=" + ",".join(f"{corner}:{code}" for corner, (code, _) in trim_codes().items()))
         else:
             result.append(str(argument))
     return result
 
 
-def run_part(part):
-    if part == "model" and not (ROOT / MODEL_BENCH).is_file():
-        raise DatasheetError(f"{MODEL_BENCH} does not exist, so the model's IIP3 can't be run")
+def run_part(part, options=()):
     for run in (run for run in RUNS if run.part == part):
-        arguments = expand(run.arguments)
+        arguments = expand(run.arguments) + list(options)
         shutil.rmtree(ROOT / run.out, ignore_errors=True)
         (ROOT / run.command_file).unlink(missing_ok=True)
         print(f"datasheet: {part}: run {run.name}", flush=True)
@@ -312,88 +361,61 @@ def run_part(part):
 # Figures from the runs
 
 def sweep_figures():
-    """{code: Sweep} with gain, S11 and NF, each code checked against the decks' own figures."""
+    """{corner: {code: Sweep}} with gain, S11 and NF, each checked against the decks' own figures."""
     run = run_named("sweeps")
-    sweeps = {}
-    for code in SWEEP_CODES:
-        ac_folder = ROOT / run.out / "spec" / "ac_sweep" / "tt"
-        noise_folder = ROOT / run.out / "spec" / "noise_sweep" / "tt"
-        ac = read_ac(ac_folder / f"ac_code{code}.txt")
-        noise = read_noise(noise_folder / f"noise_code{code}.txt")
-        if not np.array_equal(ac.frequency, noise.frequency):
-            raise DatasheetError(f"code {code}: the ac and noise sweeps have different frequencies")
-        sweep = Sweep(ac.frequency, ac.values | noise.values)
-
-        # Compare with the figures that ngspice printed at 2.45 GHz
-        names = {"gain_db": f"gain_db_code{code}", "s11_db": f"s11_db_code{code}"}
-        printed = printed_figures((ac_folder / "run.log").read_text(errors="replace"), list(names.values()))
-        printed_nf = f"nf_db_code{code}"
-        printed |= printed_figures((noise_folder / "run.log").read_text(errors="replace"), [printed_nf])
-        names["nf_db"] = printed_nf
-        for figure, name in names.items():
-            mine = value_at(sweep, figure, CHECK_FREQUENCY)
-            if abs(mine - printed[name]) > CHECK_TOLERANCE_DB:
-                raise DatasheetError(f"{figure} at code {code} is {mine:.4f} dB here and {printed[name]:.4f} dB "
-                                     "in the deck")
-        sweeps[code] = sweep
-    return sweeps
-
-
-def by_condition(values, rows, name, corner="tt"):
-    """{series: {condition value: value}} of rows swept over one condition at one corner."""
-    found = table.values_by_row(values)
     result = {}
+    for corner in run_corners("sweeps", SWEEP_ROWS):
+        result[corner] = {}
+        for code in SWEEP_CODES:
+            ac_folder = ROOT / run.out / "spec" / "ac_sweep" / corner
+            noise_folder = ROOT / run.out / "spec" / "noise_sweep" / corner
+            ac = read_ac(ac_folder / f"ac_code{code}.txt")
+            noise = read_noise(noise_folder / f"noise_code{code}.txt")
+            if not np.array_equal(ac.frequency, noise.frequency):
+                raise DatasheetError(f"{corner}, code {code}: the ac and noise sweeps have different frequencies")
+            sweep = Sweep(ac.frequency, ac.values | noise.values)
+
+            # Compare with the figures that ngspice printed at 2.45 GHz
+            names = {"gain_db": f"gain_db_code{code}", "s11_db": f"s11_db_code{code}", "nf_db": f"nf_db_code{code}"}
+            printed = printed_figures((ac_folder / "run.log").read_text(errors="replace"),
+                                      [names["gain_db"], names["s11_db"]])
+            printed |= printed_figures((noise_folder / "run.log").read_text(errors="replace"), [names["nf_db"]])
+            for figure_name, name in names.items():
+                mine = value_at(sweep, figure_name, CHECK_FREQUENCY)
+                if abs(mine - printed[name]) > CHECK_TOLERANCE_DB:
+                    raise DatasheetError(f"{figure_name} at {corner}, code {code} is {mine:.4f} dB here and "
+                                         f"{printed[name]:.4f} dB in the deck")
+            result[corner][code] = sweep
+    return result
+
+
+def by_condition(values, rows, name, corners):
+    """{corner: {series: {condition value: value}}} of rows swept over one condition."""
+    found = table.values_by_row(values)
+    result = {corner: {series: {} for series in rows} for corner in corners}
     for series, row in rows.items():
-        result[series] = {}
         for place, value in found.get(row, []):
             swept = place.condition(name)
-            if place.corner != corner or swept is None or place.sample is not None:
-                raise DatasheetError(f"row {row} has a value at {place}, not at one {name} at {corner}")
-            if swept in result[series]:
-                raise DatasheetError(f"row {row}: {name} {swept:g} comes twice")
-            result[series][swept] = value
+            if place.corner not in result or swept is None or place.sample is not None:
+                raise DatasheetError(f"row {row} has a value at {place}, not at one {name} at {', '.join(corners)}")
+            if swept in result[place.corner][series]:
+                raise DatasheetError(f"row {row}: {name} {swept:g} comes twice at {place.corner}")
+            result[place.corner][series][swept] = value
     return result
 
 
-def by_code(values, rows, corner="tt"):
-    """{product: {code: value}} of rows swept over code at one corner."""
+def power_series(values, rows, pins, corners):
+    """{corner: {series: [value at each input power]}}, checked against the powers asked for."""
     result = {}
-    for product, swept in by_condition(values, rows, "code", corner).items():
-        if any(code != round(code) for code in swept):
-            raise DatasheetError(f"row {rows[product]}: a code is not a whole number")
-        result[product] = {int(code): value for code, value in swept.items()}
+    for corner, swept in by_condition(values, rows, "pin", corners).items():
+        for series, found in swept.items():
+            if sorted(found) != pins:
+                raise DatasheetError(f"row {rows[series]} at {corner}: input powers {sorted(found)}, expected {pins}")
+        result[corner] = {series: [found[pin] for pin in pins] for series, found in swept.items()}
     return result
 
 
-def swept_list(rows, name, config_path=CONFIG):
-    """The values of one condition that every row of a group sweeps, rising."""
-    config = tomllib.loads((ROOT / config_path).read_text())
-    lists = [tuple(row.get("at", {}).get(name, ())) for row in config.get("spec", [])
-             if row["name"] in rows.values()]
-    if len(lists) != len(rows) or len(set(lists)) != 1 or not lists[0]:
-        raise DatasheetError(f"rows {', '.join(rows.values())} must each sweep the same {name} values")
-    values = [float(value) for value in lists[0]]
-    if values != sorted(set(values)):
-        raise DatasheetError(f"{name} values {values} must be rising")
-    return values
-
-
-def power_series(values, rows, pins):
-    """{series: [value at each input power]} at tt, checked against the configured powers."""
-    swept = by_condition(values, rows, "pin")
-    for series, found in swept.items():
-        if sorted(found) != pins:
-            raise DatasheetError(f"row {rows[series]}: input powers {sorted(found)}, expected {pins}")
-    return {series: [found[pin] for pin in pins] for series, found in swept.items()}
-
-
-def check_codes(swept, codes, what):
-    for product, values in swept.items():
-        if sorted(values) != list(codes):
-            raise DatasheetError(f"{what}, {product} product: codes {sorted(values)}, expected {list(codes)}")
-
-
-def at_corners(values, row, corners=CORNERS):
+def at_corners(values, row, corners):
     """{corner: value} of a row with one value at each corner."""
     result = {}
     for place, value in table.values_by_row(values).get(row, []):
@@ -402,15 +424,7 @@ def at_corners(values, row, corners=CORNERS):
         result[place.corner] = value
     if missing := [corner for corner in corners if corner not in result]:
         raise DatasheetError(f"row {row} has no value at {', '.join(missing)}")
-    return result
-
-
-def model_code_figures(codes):
-    """{product: {code: dBm}} that the model printed against code at tt."""
-    log = ROOT / run_named("model_codes").out / "spec" / "model_codes" / "tt" / "command.log"
-    if not log.is_file():
-        raise DatasheetError(f"{log}: no such file")
-    return model_codes_from_text(log.read_text(errors="replace"), codes)
+    return {corner: result[corner] for corner in corners}
 
 
 def model_codes_from_text(text, codes):
@@ -427,43 +441,36 @@ def model_codes_from_text(text, codes):
     return result
 
 
-def model_held_figures():
-    """{corner: (nominal, lowest, mean, sigma)} of the model with the code held."""
+def model_held_figures(corners):
+    """{corner: (nominal, lowest of the samples)} of the model with the code held."""
     values, _ = read_run("model_held")
     rows = table.values_by_row(values)
-    nominal = at_corners(values, "sheet_model_held_iip3")
+    nominal = at_corners(values, "sheet_model_held_iip3", corners)
     result = {}
-    for corner in CORNERS:
+    for corner in corners:
         samples = [value for place, value in rows.get("sheet_model_held_iip3_mismatch", [])
                    if place.corner == corner and place.sample is not None]
         if len(samples) != MODEL_SAMPLES:
             raise DatasheetError(f"the model with the code held has {len(samples)} samples at {corner}, "
                                  f"expected {MODEL_SAMPLES}")
-        result[corner] = (nominal[corner], min(samples), statistics.fmean(samples), statistics.stdev(samples))
+        result[corner] = (nominal[corner], min(samples))
     return result
 
 
-def held_codes_printed(code):
-    """Check that every held two-tone ran at the code."""
-    run = run_named("held")
-    for corner in CORNERS:
-        log = ROOT / run.out / "spec" / "twotone_held" / corner / "command.log"
-        if not log.is_file():
-            raise DatasheetError(f"{log}: no such file")
-        printed = printed_figures(log.read_text(errors="replace"), ["held_code"])["held_code"]
-        if printed != code:
-            raise DatasheetError(f"the held two-tone at {corner} ran at code {printed:g}, not {code}")
-
-
-def power_codes_printed(name, bench, code, pins):
-    """Check that the runs of a power sweep ran at the code, one at each input power."""
-    logs = sorted((ROOT / run_named(name).out / "spec" / bench).glob("tt*/command.log"))
-    printed = [printed_figures(log.read_text(errors="replace"), ["held_code", "pin_dbm"]) for log in logs]
-    if wrong := [log for log, figures in zip(logs, printed) if figures["held_code"] != code]:
-        raise DatasheetError(f"{wrong[0]} ran at a code other than {code}")
-    found = sorted(figures["pin_dbm"] for figures in printed)
-    if found != pins:
-        raise DatasheetError(f"the {bench} runs printed input powers {found}, expected {pins}")
+def codes_printed(run_name, bench, codes, pins=None):
+    """Check that every run of a bench printed its corner's code, and the input powers asked for."""
+    for corner, code in codes.items():
+        logs = sorted((ROOT / run_named(run_name).out / "spec" / bench).glob(f"{corner}*/command.log"))
+        logs = [log for log in logs if log.parent.name == corner or log.parent.name.startswith(f"{corner}_")]
+        if not logs:
+            raise DatasheetError(f"the {bench} runs at {corner} left no command.log")
+        printed = [printed_figures(log.read_text(errors="replace"), ["held_code"] + (["pin_dbm"] if pins else []))
+                   for log in logs]
+        if wrong := [log for log, figures in zip(logs, printed) if figures["held_code"] != code]:
+            raise DatasheetError(f"{wrong[0]} ran at a code other than {code}")
+        if pins and sorted(figures["pin_dbm"] for figures in printed) != pins:
+            raise DatasheetError(f"the {bench} runs at {corner} printed input powers "
+                                 f"{sorted(figures['pin_dbm'] for figures in printed)}, expected {pins}")
 
 
 # Documents
@@ -482,15 +489,25 @@ def figure(value, digits=2):
     return f"{value:.{digits}f}"
 
 
-def write_record(path, command, runs, rows):
+def code_words(code, clipped):
+    return f"{code} (clipped)" if clipped else str(code)
+
+
+def caption(run_names, source):
+    """The sentence under a plot that names its runs and its netlists."""
+    commands = " and ".join(f"`{command_text(name)}`" for name in run_names)
+    return f"From {commands}, on the {source} with the other blocks as transistors."
+
+
+def write_record(path, runs, rows):
     """The plotted numbers as CSV, after comment lines naming the generator and each run's command."""
     with open(ROOT / path, "w", newline="") as stream:
-        stream.write(f"# Generated by `{command}` (benches/datasheet.py) from the runs in {OUT}, "
+        stream.write(f"# Generated by `make datasheet` (benches/datasheet.py) from the runs in {OUT}, "
                      "so edit the generator and not this file\n")
         for name in runs:
             stream.write(f"# Run {name}: {command_text(name)}\n")
         writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(["plot", "series", "x", "x_unit", "y", "y_unit", "source", "run"])
+        writer.writerow(["plot", "series", "x", "x_unit", "y", "y_unit", "corner", "run"])
         writer.writerows(rows)
 
 
@@ -501,113 +518,16 @@ def check_picture(path):
     print(f"wrote {path} ({size // 1000} kB)", flush=True)
 
 
-def write(without_model=False):
-    from benches import datasheet_plots as plots
-
-    command = "make datasheet-write DATASHEET_OPTIONS=--without-model" if without_model else "make datasheet"
-    limits = {row["name"]: row for row in table.load_config(MAIN_CONFIG).rows}
-    pending = table.read_pending(ROOT / PENDING)
-
-    # Read every run
-    print("datasheet: reading the runs", flush=True)
-    row_values, row_text = read_run("rows")
-    core_values, core_text = read_run("core")
-    sweep_values, sweep_text = read_run("sweeps")
-    code_values, code_text = read_run("iip3")
-    held_values, held_text = read_run("held")
-    compression_values, compression_text = read_run("compression")
-    source = table.source_words(row_values, row_text, MAIN_CONFIG)
-    sweep_source = table.source_words(sweep_values, sweep_text, CONFIG)
-    code_source = table.source_words(code_values, code_text, CONFIG)
-    held_source = table.source_words(held_values, held_text, CONFIG)
-    core_source = table.source_words(core_values, core_text, CORE_CONFIG)
-    compression_source = table.source_words(compression_values, compression_text, CONFIG)
-
-    sweeps = sweep_figures()
-    codes = code_list()
-    transistor = by_code(code_values, CODE_ROWS)
-    check_codes(transistor, codes, "two-tone against code")
-    code = held_code()
-    held_codes_printed(code)
-    trim_codes = at_corners(row_values, "sheet_trim_code")
-    trimmed = {product: at_corners(row_values, row) for product, row in TRIM_ROWS.items()}
-    held = {product: at_corners(held_values, row) for product, row in HELD_ROWS.items()}
-
-    # IIP3 against input power and the compression point, at the held code
-    power_pins = swept_list(POWER_ROWS, "pin")
-    compression_pins = swept_list(COMPRESSION_ROWS, "pin")
-    power_codes_printed("compression", "twotone_power", code, power_pins)
-    power_codes_printed("compression", "compression", code, compression_pins)
-    levels = power_series(compression_values, POWER_ROWS, power_pins)
-    im3_slopes = {product: power.slopes(power_pins, levels[f"im3_{product}"]) for product in ("low", "high")}
-    fund_slopes = {product: power.slopes(power_pins, levels[f"fund_{product}"]) for product in ("low", "high")}
-    gains = power_series(compression_values, COMPRESSION_ROWS, compression_pins)
-    compression_dbm = power.compression_point(compression_pins, gains["gain"])
-    late_dbm = power.compression_point(compression_pins, gains["late"])
-    drift = max(abs(whole - late) for whole, late in zip(gains["gain"], gains["late"]))
-    if without_model:
-        model, model_held = None, None
-        print("datasheet: the model's figures are left open (--without-model)", flush=True)
-    else:
-        model = model_code_figures(codes)
-        model_held = model_held_figures()
-
-    # Draw the plots
-    (ROOT / FIGURES).mkdir(parents=True, exist_ok=True)
-    note = f"tt, 1.2 V, 27 C, {sweep_source}"
-    plots.gain_nf(ROOT / FIGURES / "gain_nf.png", sweeps, limits["gain"]["min"], limits["nf"]["max"], note)
-    plots.s11(ROOT / FIGURES / "s11.png", sweeps, limits["s11"]["max"], note)
-    plots.iip3_code(ROOT / FIGURES / "iip3_code.png", transistor, model, code,
-                    f"tt, 1.2 V, 27 C, untrimmed, transistors with the {code_source}")
-    power_note = f"tt, 1.2 V, 27 C, code {code} held, {compression_source}"
-    plots.iip3_power(ROOT / FIGURES / "iip3_power.png", power_pins, levels, power_note)
-    plots.compression(ROOT / FIGURES / "compression.png", compression_pins, gains["gain"], compression_dbm,
-                      f"tt, 1.2 V, 27 C, code {code} held, one tone at 2.45 GHz, {compression_source}")
-    for name in ("gain_nf.png", "s11.png", "iip3_code.png", "iip3_power.png", "compression.png"):
-        check_picture(FIGURES / name)
-    if not (ROOT / LAYOUT_PICTURE).is_file():
-        raise DatasheetError(f"{LAYOUT_PICTURE} is missing; run make layout-png")
-    shutil.copyfile(ROOT / LAYOUT_PICTURE, ROOT / FIGURES / LAYOUT_PICTURE.name)
-
-    # Record every plotted number
-    sweep_run = command_text("sweeps")
-    record = []
-    for sweep_code, sweep in sweeps.items():
-        for name, unit in (("gain_db", "dB"), ("nf_db", "dB"), ("s11_db", "dB")):
-            plot = "s11" if name == "s11_db" else "gain_nf"
-            for frequency, value in zip(sweep.frequency, sweep.values[name]):
-                record.append((plot, f"{name.removesuffix('_db')} code {sweep_code}", f"{frequency:.6g}", "Hz",
-                               f"{value:.4f}", unit, sweep_source, "sweeps"))
-    for product, values in transistor.items():
-        for swept, value in sorted(values.items()):
-            record.append(("iip3_code", f"iip3 {product} transistors", swept, "code", f"{value:.4f}", "dBm",
-                           code_source, "iip3"))
-    if model is not None:
-        for product, values in model.items():
-            for swept, value in sorted(values.items()):
-                record.append(("iip3_code", f"iip3 {product} model", swept, "code", f"{value:.4f}", "dBm",
-                               "model", "model_codes"))
-    for series, values in levels.items():
-        unit = "dBm" if series.startswith("iip3") else "dB"
-        for pin, value in zip(power_pins, values):
-            record.append(("iip3_power", series.replace("_", " "), f"{pin:g}", "dBm", f"{value:.4f}", unit,
-                           compression_source, "compression"))
-    for series, values in gains.items():
-        for pin, value in zip(compression_pins, values):
-            record.append(("compression", "gain" if series == "gain" else "gain, last 40 ns", f"{pin:g}", "dBm",
-                           f"{value:.4f}", "dB", compression_source, "compression"))
-    write_record(RECORD, command, ["sweeps", "iip3", "compression"]
-                 + ([] if model is None else ["model_codes"]), record)
-    print(f"wrote {RECORD} ({len(record)} points)", flush=True)
-
-    # Fill the generated blocks of the datasheet
+def spec_block(row_values, row_text, core_values, core_text, source, core_source):
     main_config = table.load_config(MAIN_CONFIG)
     core_config = table.load_config(CORE_CONFIG)
-    spec = table.spec_rows(main_config, row_values, row_text, pending, source)
-    spec += table.spec_rows(core_config, core_values, core_text, pending, core_source)
-    open_rows = [row.name for row in spec if row.status == "open"]
+    pending = table.read_pending(ROOT / PENDING)
+    corners, _ = command_options(command_text("rows"))
+    spec = table.spec_rows(main_config, row_values, row_text, pending, source, corners)
+    spec += table.spec_rows(core_config, core_values, core_text, pending, core_source,
+                            command_options(command_text("core"))[0])
     notes = [
-        f"This table is generated by `{command}` from two runs of `make datasheet-rows`:",
+        "This table is generated by `make datasheet` from the two runs of its rows part:",
         "",
         f"    {command_text('rows')}",
         f"    {command_text('core')}",
@@ -615,100 +535,238 @@ def write(without_model=False):
         f"Every figure comes from the {records.netlist_words(table.circuit_values(row_values), row_text, records.library_cells(ROOT / CONFIG))}, "
         "with the fingers of each drawn PCell merged into one instance (layout/merge_fingers.py). "
         "Each cell holds the worst value at that corner, and the status is the one that `signoff sim` printed "
-        "for the row over its corners. It prints the rows of signoff/lna.toml as met on the schematic, because "
-        "that configuration also simulates the other blocks from their schematics.",
+        "for the row over its corners. It prints the rows of signoff/lna.toml as met or missed on the schematic, "
+        "because that configuration also simulates the other blocks from their schematics.",
     ]
     grouped = {}
     for row in main_config.rows + core_config.rows:
-        if "at" in row and row["name"] not in open_rows:
+        if "at" in row:
             grouped.setdefault(conditions_text(row["at"]), []).append(row["name"])
     for words, names in grouped.items():
         listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
         notes[-1] += (f" {'Rows' if len(names) > 1 else 'Row'} {listed} {'run' if len(names) > 1 else 'runs'} at "
                       f"{words} with each corner's process and supply.")
-    if open_rows:
-        notes += ["", "Open rows have no figure yet:", ""]
-        notes += [f"- {name}: {pending[f'{config}:spec:{name}']}"
-                  for name in open_rows for config in (main_config.name, core_config.name)
-                  if f"{config}:spec:{name}" in pending]
-    rows_block = table.rows_markdown(spec, CORNERS) + "\n\n" + "\n".join(notes)
+    pending_rows = [row for row in spec if row.pending]
+    if pending_rows:
+        notes += ["", "Rows marked pending stand in signoff/pending, the list of open items of the sign-off, "
+                  "with these reasons:", ""]
+        notes += [f"- {row.name}: {row.pending}" for row in pending_rows]
+    return table.rows_markdown(spec, corners or CORNERS) + "\n\n" + "\n".join(notes)
+
+
+def write():
+    from benches import datasheet_plots as plots
+
+    limits = {row["name"]: row for row in table.load_config(MAIN_CONFIG).rows}
+
+    # Read every run
+    print("datasheet: reading the runs", flush=True)
+    row_values, row_text = read_run("rows")
+    core_values, core_text = read_run("core")
+    sources = {name: table.source_words(*read_run(name), CORE_CONFIG if name == "core" else CONFIG)
+               for name in ("rows", "core", "sweeps", "iip3", "held", "compression")}
+    source = sources["rows"]
+    if len(set(sources.values())) != 1:
+        raise DatasheetError(f"the runs simulated different netlists: {sources}")
+
+    # Trim codes, and IIP3 trimmed and held
+    trims = trim_codes()
+    corners = list(trims)
+    code = held_code()
+    trimmed = {product: at_corners(row_values, row, corners) for product, row in TRIM_ROWS.items()}
+    held_values, _ = read_run("held")
+    held_corners = run_corners("held", HELD_ROWS)
+    codes_printed("held", "twotone_held", {corner: code for corner in held_corners})
+    held = {product: at_corners(held_values, row, held_corners) for product, row in HELD_ROWS.items()}
+    for product in held:
+        if "tt" not in held[product]:
+            held[product]["tt"] = trimmed[product]["tt"]
+    model_held = model_held_figures(corners)
+
+    # IIP3 against code at tt, transistors and model
+    code_values, _ = read_run("iip3")
+    codes = [int(value) for value in run_sweep("iip3", CODE_ROWS, "code")]
+    transistor = {product: {int(swept): value for swept, value in found.items()}
+                  for product, found in by_condition(code_values, CODE_ROWS, "code", ["tt"])["tt"].items()}
+    for product, found in transistor.items():
+        if sorted(found) != codes:
+            raise DatasheetError(f"two-tone against code, {product} product: codes {sorted(found)}, expected {codes}")
+    model_log = ROOT / run_named("model_codes").out / "spec" / "model_codes" / "tt" / "command.log"
+    if not model_log.is_file():
+        raise DatasheetError(f"{model_log}: no such file")
+    model = model_codes_from_text(model_log.read_text(errors="replace"), code_list())
+
+    # IIP3 against input power and the compression point, at each corner's trim code
+    compression_values, _ = read_run("compression")
+    power_corners = run_corners("compression", POWER_ROWS)
+    power_codes = {corner: trims[corner][0] for corner in power_corners}
+    power_pins = run_sweep("compression", POWER_ROWS, "pin")
+    compression_pins = run_sweep("compression", COMPRESSION_ROWS, "pin")
+    codes_printed("compression", "twotone_power", power_codes, power_pins)
+    codes_printed("compression", "compression", power_codes, compression_pins)
+    levels = power_series(compression_values, POWER_ROWS, power_pins, power_corners)
+    gains = power_series(compression_values, COMPRESSION_ROWS, compression_pins, power_corners)
+    im3_slopes = {corner: {product: power.slopes(power_pins, levels[corner][f"im3_{product}"])
+                           for product in ("low", "high")} for corner in power_corners}
+    fund_slopes = [slope for corner in power_corners for product in ("low", "high")
+                   for slope in power.slopes(power_pins, levels[corner][f"fund_{product}"])]
+    compression_dbm = {corner: (power.compression_point(compression_pins, gains[corner]["gain"]),
+                                power.compression_point(compression_pins, gains[corner]["late"]))
+                       for corner in power_corners}
+    drift = max(abs(whole - late) for corner in power_corners
+                for whole, late in zip(gains[corner]["gain"], gains[corner]["late"]))
+
+    # Draw the plots
+    sweeps = sweep_figures()
+    (ROOT / FIGURES).mkdir(parents=True, exist_ok=True)
+    plots.gain_nf(ROOT / FIGURES / "gain_nf.png", sweeps, limits["gain"]["min"], limits["nf"]["max"],
+                  command_text("sweeps"))
+    plots.s11(ROOT / FIGURES / "s11.png", sweeps, limits["s11"]["max"], command_text("sweeps"))
+    trimmed_points = {corner: (trims[corner][0], trimmed["low"][corner], trimmed["high"][corner]) for corner in corners}
+    held_points = {corner: (held["low"][corner], held["high"][corner]) for corner in held["low"]}
+    plots.iip3_code(ROOT / FIGURES / "iip3_code.png", transistor, model, trimmed_points, code, held_points,
+                    " ".join([command_text("iip3"), command_text("rows"), command_text("held")]))
+    plots.iip3_power(ROOT / FIGURES / "iip3_power.png", power_pins, levels, power_codes, command_text("compression"))
+    plots.compression(ROOT / FIGURES / "compression.png", compression_pins, gains, compression_dbm, power_codes,
+                      command_text("compression"))
+    for name in ("gain_nf.png", "s11.png", "iip3_code.png", "iip3_power.png", "compression.png"):
+        check_picture(FIGURES / name)
+    if not (ROOT / LAYOUT_PICTURE).is_file():
+        raise DatasheetError(f"{LAYOUT_PICTURE} is missing; run make layout-png")
+    shutil.copyfile(ROOT / LAYOUT_PICTURE, ROOT / FIGURES / LAYOUT_PICTURE.name)
+
+    # Record every plotted number
+    record = []
+    for corner, by_code_sweep in sweeps.items():
+        for sweep_code, sweep in by_code_sweep.items():
+            for name in ("gain_db", "nf_db", "s11_db"):
+                plot = "s11" if name == "s11_db" else "gain_nf"
+                for frequency, value in zip(sweep.frequency, sweep.values[name]):
+                    record.append((plot, f"{name.removesuffix('_db')} code {sweep_code}", f"{frequency:.6g}", "Hz",
+                                   f"{value:.4f}", "dB", corner, "sweeps"))
+    for product in ("low", "high"):
+        for swept, value in sorted(transistor[product].items()):
+            record.append(("iip3_code", f"iip3 {product} transistors", swept, "code", f"{value:.4f}", "dBm", "tt",
+                           "iip3"))
+        for swept, value in sorted(model[product].items()):
+            record.append(("iip3_code", f"iip3 {product} model", swept, "code", f"{value:.4f}", "dBm", "tt",
+                           "model_codes"))
+        for corner, (trim_code, *_) in trimmed_points.items():
+            record.append(("iip3_code", f"iip3 {product} trimmed", trim_code, "code",
+                           f"{trimmed[product][corner]:.4f}", "dBm", corner, "rows"))
+        for corner in held_points:
+            record.append(("iip3_code", f"iip3 {product} held", code, "code", f"{held[product][corner]:.4f}", "dBm",
+                           corner, "held" if corner in held_corners else "rows"))
+    for corner in power_corners:
+        for series, values in levels[corner].items():
+            unit = "dBm" if series.startswith("iip3") else "dB"
+            for pin, value in zip(power_pins, values):
+                record.append(("iip3_power", series.replace("_", " "), f"{pin:g}", "dBm", f"{value:.4f}", unit,
+                               corner, "compression"))
+        for series, values in gains[corner].items():
+            for pin, value in zip(compression_pins, values):
+                record.append(("compression", "gain" if series == "gain" else "gain, last 40 ns", f"{pin:g}", "dBm",
+                               f"{value:.4f}", "dB", corner, "compression"))
+    write_record(RECORD, ["sweeps", "iip3", "model_codes", "rows", "held", "compression"], record)
+    print(f"wrote {RECORD} ({len(record)} points)", flush=True)
+
+    # Fill the generated blocks of the datasheet
+    rows_block = spec_block(row_values, row_text, core_values, core_text, source, sources["core"])
 
     linearity = [
-        (corner, f"{trim_codes[corner]:.0f}", figure(trimmed["low"][corner]), figure(trimmed["high"][corner]),
+        (corner, code_words(*trims[corner]), figure(trimmed["low"][corner]), figure(trimmed["high"][corner]),
          figure(held["low"][corner]), figure(held["high"][corner]),
-         "open" if model_held is None else figure(model_held[corner][0]),
-         "open" if model_held is None else figure(model_held[corner][1]))
-        for corner in CORNERS]
+         figure(model_held[corner][0]), figure(model_held[corner][1]),
+         figure(compression_dbm[corner][0], 1) if corner in compression_dbm else "not run")
+        for corner in corners]
     linearity_block = "\n".join([
         records.markdown_table(
             ["Corner", "Trim code", "Trimmed, 2f1-f2", "Trimmed, 2f2-f1", f"Code {code}, 2f1-f2",
-             f"Code {code}, 2f2-f1", f"Code {code}, model", f"Code {code}, model, lowest of {MODEL_SAMPLES} samples"],
+             f"Code {code}, 2f2-f1", f"Code {code}, model", f"Code {code}, model, lowest of {MODEL_SAMPLES} samples",
+             "Input 1 dB compression (dBm)"],
             linearity),
         "",
-        f"All figures are IIP3 in dBm. The trimmed columns come from `{command_text('rows')}` "
-        f"(the twotone bench, {source}). The code {code} columns come from `{command_text('held')}` "
-        f"with the fine two-tone ({held_source})"
-        + ("." if model_held is None else f" and from `{command_text('model_held')}` (model)."),
+        f"All figures but the trim code are in dBm. The trim codes and the trimmed columns come from the twotone "
+        f"bench of `{command_text('rows')}`, at the corner's process and supply and 27 C. The code {code} columns "
+        f"come from `{command_text('held')}` at each corner's process, supply and temperature (at tt the held "
+        f"code is the trimmed code, so they repeat the trimmed figures) and from `{command_text('model_held')}` "
+        f"(model). The compression points come from `{command_text('compression')}` at each corner's own trim "
+        f"code. Every transistor figure is on the {source} with the other blocks as transistors.",
     ])
 
-    sweep_rows = [(sweep_code, figure(value_at(sweep, "gain_db", CHECK_FREQUENCY)),
-                   figure(value_at(sweep, "nf_db", CHECK_FREQUENCY)),
-                   figure(band_worst(sweep, "s11_db", *BAND), 1)) for sweep_code, sweep in sweeps.items()]
+    sweep_rows = [(corner, sweep_code, figure(value_at(sweep, "gain_db", CHECK_FREQUENCY)),
+                   figure(value_at(sweep, "nf_db", CHECK_FREQUENCY)), figure(band_worst(sweep, "s11_db", *BAND), 1))
+                  for corner, by_code_sweep in sweeps.items() for sweep_code, sweep in by_code_sweep.items()]
     sweep_block = "\n".join([
-        records.markdown_table(["Code", "Gain at 2.45 GHz (dB)", "NF at 2.45 GHz (dB)",
+        records.markdown_table(["Corner", "Code", "Gain at 2.45 GHz (dB)", "NF at 2.45 GHz (dB)",
                                 "Worst S11, 2.40 to 2.50 GHz (dB)"], sweep_rows),
         "",
-        f"These figures and the plots come from `{sweep_run}` at tt ({sweep_source}).",
+        "![Gain and noise figure against frequency](datasheet/gain_nf.png)",
+        "",
+        "![S11 against frequency](datasheet/s11.png)",
+        "",
+        f"The table and both plots: {caption(['sweeps'], source)}",
     ])
 
-    power_rows = [(corner, figure(at_corners(row_values, "sheet_idd_off")[corner], 3),
-                   figure(at_corners(row_values, "power_down")[corner], 1),
-                   figure(at_corners(row_values, "startup")[corner])) for corner in CORNERS]
+    power_rows = [(corner, figure(value, 3), figure(isolation, 1), figure(settle))
+                  for corner, value, isolation, settle in zip(
+                      corners, at_corners(row_values, "sheet_idd_off", corners).values(),
+                      at_corners(row_values, "power_down", corners).values(),
+                      at_corners(row_values, "startup", corners).values())]
     power_block = "\n".join([
         records.markdown_table(["Corner", "Supply current with en low (uA)", "Isolation with en low (dB)",
                                 "Start-up (us)"], power_rows),
         "",
-        f"From `{command_text('rows')}` (startup and function benches, {source}).",
+        f"From the startup and function benches of `{command_text('rows')}` ({source}).",
     ])
 
-    iip3_block = (f"The transistor points come from `{command_text('iip3')}` ({code_source}), one coarse two-tone "
-                  "a code. ")
-    if model is None:
-        iip3_block += (f"The model's points are open, because this file was written by `{command}` before "
-                       f"{MODEL_BENCH} existed.")
-    else:
-        iip3_block += f"The model's points come from `{command_text('model_codes')}` (model)."
+    iip3_block = "\n".join([
+        "![IIP3 against code](datasheet/iip3_code.png)",
+        "",
+        f"The coarse two-tones at each code: {caption(['iip3'], source)} The trimmed points come from the twotone "
+        f"bench of `{command_text('rows')}`, and the held points from `{command_text('held')}`, on the same "
+        f"netlists. The model's points come from `{command_text('model_codes')}` (model).",
+    ])
 
-    power_rows = []
-    for index, pin in enumerate(power_pins):
-        slope_cells = [figure(im3_slopes[product][index]) if index < len(power_pins) - 1 else ""
-                       for product in ("low", "high")]
-        power_rows.append((f"{pin:g}", figure(levels["fund_low"][index]), figure(levels["im3_low"][index]),
-                           slope_cells[0], figure(levels["iip3_low"][index]), figure(levels["im3_high"][index]),
-                           slope_cells[1], figure(levels["iip3_high"][index])))
-    fund_range = [min(min(values) for values in fund_slopes.values()),
-                  max(max(values) for values in fund_slopes.values())]
-    compression_rows = [(f"{pin:g}", figure(whole), figure(late))
-                        for pin, whole, late in zip(compression_pins, gains["gain"], gains["late"])]
-    compression_block = "\n".join([
-        records.markdown_table(
-            ["Input power a tone (dBm)", "f1 out (dBV)", "2f1-f2 out (dBV)", "2f1-f2 slope to the next point",
-             "IIP3, 2f1-f2 (dBm)", "2f2-f1 out (dBV)", "2f2-f1 slope to the next point", "IIP3, 2f2-f1 (dBm)"],
-            power_rows),
+    compression_parts = []
+    for corner in power_corners:
+        rows = []
+        for index, pin in enumerate(power_pins):
+            slope_cells = [figure(im3_slopes[corner][product][index]) if index < len(power_pins) - 1 else ""
+                           for product in ("low", "high")]
+            rows.append((f"{pin:g}", figure(levels[corner]["fund_low"][index]),
+                         figure(levels[corner]["im3_low"][index]), slope_cells[0],
+                         figure(levels[corner]["iip3_low"][index]), figure(levels[corner]["im3_high"][index]),
+                         slope_cells[1], figure(levels[corner]["iip3_high"][index])))
+        compression_parts += [
+            f"At {corner}, code {code_words(*trims[corner])}:", "",
+            records.markdown_table(
+                ["Input power a tone (dBm)", "f1 out (dBV)", "2f1-f2 out (dBV)", "2f1-f2 slope to the next point",
+                 "IIP3, 2f1-f2 (dBm)", "2f2-f1 out (dBV)", "2f2-f1 slope to the next point", "IIP3, 2f2-f1 (dBm)"],
+                rows),
+            ""]
+    compression_rows = [(f"{pin:g}", *(figure(gains[corner][series][index]) for corner in power_corners
+                                       for series in ("gain", "late")))
+                        for index, pin in enumerate(compression_pins)]
+    compression_block = "\n".join(compression_parts + [
+        "Over the same steps the fundamentals rise by "
+        f"{figure(min(fund_slopes))} to {figure(max(fund_slopes))} dB a dB.",
         "",
-        f"The two-tones and the one-tone gains below come from `{command_text('compression')}` "
-        f"({compression_source}), one fine transient at each input power with code {code} held at tt. Output "
-        "levels are the amplitudes at rfout in dB of 1 V. Each slope is the change of the product's level over the "
-        "change of input power to the next point. Over the same steps the fundamentals rise by "
-        f"{figure(fund_range[0])} to {figure(fund_range[1])} dB a dB.",
-        "",
-        records.markdown_table(["Input power (dBm)", "Gain, 20 to 120 ns (dB)", "Gain, 80 to 120 ns (dB)"],
+        records.markdown_table(["Input power (dBm)", *(f"Gain at {corner}, {window} (dB)" for corner in power_corners
+                                                      for window in ("20 to 120 ns", "80 to 120 ns"))],
                                compression_rows),
         "",
-        f"The input 1 dB compression point at tt with code {code} held is {figure(compression_dbm, 1)} dBm of "
-        f"available power, where the gain has fallen 1 dB below its value at {compression_pins[0]:g} dBm "
-        f"(interpolated in dB between the two points around it). From the last 40 ns alone it is "
-        f"{figure(late_dbm, 1)} dBm, and the two windows differ by at most {figure(drift)} dB at any point.",
+        "The input 1 dB compression points, interpolated in dB between the two points around the crossing, are "
+        + ", ".join(f"{figure(whole, 1)} dBm at {corner} ({figure(late, 1)} dBm from the last 40 ns)"
+                    for corner, (whole, late) in compression_dbm.items())
+        + f". The two windows differ by at most {figure(drift)} dB at any point.",
+        "",
+        "![IIP3 against input power](datasheet/iip3_power.png)",
+        "",
+        "![Gain against input power](datasheet/compression.png)",
+        "",
+        f"The tables and both plots: {caption(['compression'], source)} Output levels are the amplitudes at "
+        "rfout in dB of 1 V, one fine transient at each input power.",
     ])
 
     text = (ROOT / DOC).read_text()
@@ -724,17 +782,19 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="run parts of the datasheet through signoff sim")
     run.add_argument("parts", nargs="+", choices=PARTS)
-    write_command = commands.add_parser("write", help="write the plots, the record and the tables from the runs")
-    write_command.add_argument("--without-model", action="store_true",
-                               help="leave the model's figures open, before the model's bench exists")
+    run.add_argument("--corner", help="these corners in place of each row's, for a shorter run")
+    run.add_argument("--at", action="append", default=[], help="NAME=VALUES in place of the rows' own sweep")
+    commands.add_parser("write", help="write the plots, the record and the tables from the runs")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "run":
+            options = (["--corner", args.corner] if args.corner else []) + [word for at in args.at
+                                                                             for word in ("--at", at)]
             for part in args.parts:
-                run_part(part)
+                run_part(part, options)
         else:
-            write(without_model=args.without_model)
+            write()
     except (DatasheetError, records.RecordError, power.PowerError) as error:
         print(f"datasheet FAILED: {error}", flush=True)
         return 1

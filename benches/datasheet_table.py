@@ -52,6 +52,7 @@ class TableRow:
     cells: dict
     source: str
     status: str
+    pending: str = ""
 
 
 def load_config(path):
@@ -183,10 +184,11 @@ def row_corners(row, config):
     return tuple(config.corners)
 
 
-def spec_rows(config, values, text, pending, source):
+def spec_rows(config, values, text, pending, source, run_corners=None):
     """One TableRow for each row of a configuration, from a run of its benches.
 
     A row whose bench is not in the configuration must stand in the pending list, and is open.
+    run_corners, where a run named its own corners, stands in for every row's.
     """
     found = values_by_row(values)
     row_lines = records.read_row_lines(text)
@@ -195,13 +197,14 @@ def spec_rows(config, values, text, pending, source):
     for row in config.rows:
         name = row["name"]
         bench = row["figure"].split(".")[0]
-        corners = row_corners(row, config)
+        corners = tuple(run_corners) if run_corners else row_corners(row, config)
         about = row.get("about", "")
+        reason = pending.get(f"{config.name}:spec:{name}", "")
         if bench not in benches:
-            if f"{config.name}:spec:{name}" not in pending:
+            if not reason:
                 raise DatasheetError(f"row {name} has no bench {bench} and is not in the pending list")
             table.append(TableRow(name, about, limit_text(row), {corner: "open" for corner in corners},
-                                  OPEN_SOURCES.get(bench, ""), "open"))
+                                  OPEN_SOURCES.get(bench, ""), "open, pending", reason))
             continue
 
         # Take the worst value at each of the row's own corners
@@ -222,7 +225,9 @@ def spec_rows(config, values, text, pending, source):
                 raise DatasheetError(f"row {name} has no value at {corner}")
             cells[corner] = number(worst(here, row.get("min"), row.get("max")))
         status = f"{line.status} (stretch)" if row.get("stretch") else line.status
-        table.append(TableRow(name, about, limit_text(row), cells, row_source(bench, source), status))
+        if reason:
+            status += ", pending"
+        table.append(TableRow(name, about, limit_text(row), cells, row_source(bench, source), status, reason))
     return table
 
 

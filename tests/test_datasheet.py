@@ -156,7 +156,7 @@ def test_codes_of_the_two_products_must_agree(tmp_path, monkeypatch):
     config.write_text('[[spec]]\nname = "sheet_code_iip3_low"\nfigure = "a.b"\nat = {code = [0, 31]}\n'
                       '[[spec]]\nname = "sheet_code_iip3_high"\nfigure = "a.c"\nat = {code = [0, 16, 31]}\n')
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
-    with pytest.raises(DatasheetError, match="same codes"):
+    with pytest.raises(DatasheetError, match="same code"):
         datasheet.code_list("sheet.toml")
 
 
@@ -171,9 +171,12 @@ def _values(row, places):
 
 
 def test_power_series_in_the_order_of_the_powers():
-    values = _values("sheet_power_im3_low", [("tt pin=-30", -70.0), ("tt pin=-40", -100.0), ("tt pin=-35", -85.0)])
+    values = _values("sheet_power_im3_low", [("tt pin=-30", -70.0), ("tt pin=-40", -100.0), ("tt pin=-35", -85.0),
+                                             ("ss_hot pin=-40", -99.0), ("ss_hot pin=-35", -84.0),
+                                             ("ss_hot pin=-30", -69.0)])
     rows = {"im3_low": "sheet_power_im3_low"}
-    assert datasheet.power_series(values, rows, [-40.0, -35.0, -30.0]) == {"im3_low": [-100.0, -85.0, -70.0]}
+    assert datasheet.power_series(values, rows, [-40.0, -35.0, -30.0], ["tt", "ss_hot"]) == {
+        "tt": {"im3_low": [-100.0, -85.0, -70.0]}, "ss_hot": {"im3_low": [-99.0, -84.0, -69.0]}}
 
 
 @pytest.mark.parametrize("places, complaint", [
@@ -181,11 +184,37 @@ def test_power_series_in_the_order_of_the_powers():
     ([("tt pin=-40", -100.0), ("tt pin=-35", -85.0), ("ss_hot pin=-30", -70.0)], "not at one pin"),
     ([("tt pin=-40", -100.0), ("tt pin=-35", -85.0), ("tt", -70.0)], "not at one pin"),
     ([("tt pin=-40", -100.0), ("tt pin=-35", -85.0), ("tt pin=-30 sample 1", -70.0)], "not at one pin"),
+    ([("tt pin=-40", -100.0), ("tt pin=-35", -85.0), ("tt pin=-30", -70.0), ("tt pin=-30", -71.0)], "two values"),
 ])
 def test_garbled_power_series_fails(places, complaint):
     with pytest.raises(DatasheetError, match=complaint):
         datasheet.power_series(_values("sheet_power_im3_low", places), {"im3_low": "sheet_power_im3_low"},
-                               [-40.0, -35.0, -30.0])
+                               [-40.0, -35.0, -30.0], ["tt"])
+
+
+def test_missing_corner_of_a_power_series_fails():
+    values = _values("sheet_power_im3_low", [("tt pin=-40", -100.0), ("tt pin=-30", -70.0)])
+    with pytest.raises(DatasheetError, match="ff_cold: input powers"):
+        datasheet.power_series(values, {"im3_low": "sheet_power_im3_low"}, [-40.0, -30.0], ["tt", "ff_cold"])
+
+
+def test_options_of_a_run_command():
+    command = ("signoff sim benches/datasheet.toml twotone_power compression -D trim_codes=tt:21 -j 3 "
+               "--corner tt --at pin=-30,-10 --out build/datasheet/compression")
+    assert datasheet.command_options(command) == (["tt"], {"pin": [-30.0, -10.0]})
+    assert datasheet.command_options("signoff sim benches/datasheet.toml ac_sweep -j 3") == (None, {})
+
+    # A later --corner stands in for an earlier one, as in signoff sim
+    assert datasheet.command_options("signoff sim x m --corner tt,ss_hot,ff_cold --corner tt")[0] == ["tt"]
+    with pytest.raises(DatasheetError, match="not a list of numbers"):
+        datasheet.command_options("signoff sim x m --at pin=-30,low")
+
+
+def test_corners_of_the_datasheet_rows():
+    assert datasheet.row_corners(datasheet.POWER_ROWS) == ["tt", "ss_hot", "ff_cold"]
+    assert datasheet.row_corners(datasheet.SWEEP_ROWS) == ["tt", "ss_hot", "ff_cold"]
+    assert datasheet.row_corners(datasheet.HELD_ROWS) == ["ss_hot", "ff_cold"]
+    assert datasheet.row_corners(datasheet.CODE_ROWS) == ["tt"]
 
 
 def test_power_lists_of_the_datasheet_runs():

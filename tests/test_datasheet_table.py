@@ -50,7 +50,29 @@ def test_rows_take_the_worst_at_each_corner(config, values, text):
     assert rows["bias_tracking"].cells["ff_cold"] == "-3.15"
     assert rows["iip3_mismatch"].cells == {"tt": "open"}
     assert rows["iip3_mismatch"].source == "model"
-    assert rows["iip3_mismatch"].status == "open"
+    assert rows["iip3_mismatch"].status == "open, pending"
+    assert rows["iip3_mismatch"].pending == "the model is not built yet"
+    assert rows["gain"].pending == ""
+
+
+def test_pending_rows_say_so(config, values, text):
+    print("marking a missed row and a met row that stand in the pending list")
+    missed = text.replace("row nf, met on the schematic", "row nf, missed on the schematic")
+    pending = PENDING | {"lna:spec:nf": "the noise is too high", "lna:spec:power": "the budget is open"}
+    rows = {row.name: row for row in table.spec_rows(config, values, missed, pending, "extracted core")}
+    assert rows["nf"].status == "missed, pending"
+    assert rows["nf"].pending == "the noise is too high"
+    assert rows["power"].status == "met, pending"
+    assert "missed, pending" in table.rows_markdown(list(rows.values()), CORNERS)
+
+
+def test_run_corners_stand_in_for_the_rows(config, values, text):
+    typical = [value for value in values if value.where.startswith("tt")]
+    rows = {row.name: row for row in table.spec_rows(config, typical, text, PENDING, "extracted core", ["tt"])}
+    assert rows["gain"].cells == {"tt": "16.81"}
+    assert rows["power"].cells == {"tt": "8.91"}
+    with pytest.raises(DatasheetError, match="not one of its corners"):
+        table.spec_rows(config, values, text, PENDING, "extracted core", ["tt"])
 
 
 @pytest.mark.parametrize("values, minimum, maximum, expected", [

@@ -1,4 +1,4 @@
-# IIP3 and gain against input power
+# Datasheet two-tones and one-tones
 
 import argparse
 import math
@@ -14,7 +14,7 @@ from lna.trim import code_value
 
 SOURCE_RESISTANCE = 50.0
 TONE = 2.45e9
-STEP = transistor.FINE_STEP
+STEPS = {"coarse": transistor.COARSE_STEP, "fine": transistor.FINE_STEP}
 STOP = "120n"
 LATE_WINDOW = (80e-9, 40e-9)
 COMPRESSION_DB = 1.0
@@ -101,17 +101,28 @@ def compression_point(pins, gains, drop_db=COMPRESSION_DB):
     return float(pins[index - 1] + fraction * (pins[index] - pins[index - 1]))
 
 
-def two_tone_deck(header, code, pin_dbm, name):
-    return transistor.deck_text(header, code, STEP, name, pin_dbm)
-
-
-def one_tone_deck(header, code, pin_dbm, name):
-    two_tone = transistor.deck_text(header, code, STEP, name)
+def one_tone_deck(header, code, step, pin_dbm, name):
+    two_tone = transistor.deck_text(header, code, step, name)
     head = two_tone.split("\n* Mixer gate load")[0]
     if head == two_tone:
         raise RuntimeError("the two-tone deck has no load section to replace")
     return head + ONE_TONE_BODY.format(amplitude=f"{emf_amplitude(pin_dbm):.6g}", frequency=f"{TONE:g}",
-                                       step=STEP, stop=STOP, name=name)
+                                       step=step, stop=STOP, name=name)
+
+
+def corner_code(text, corner):
+    """The code of one corner from 'N' or from 'tt:N,ss_hot:M,...'."""
+    if ":" not in text:
+        return code_value(text)
+    codes = {}
+    for item in text.split(","):
+        name, _, value = item.partition(":")
+        if not name or name in codes:
+            raise ValueError(f"codes {text!r}: corner {name!r} is empty or comes twice")
+        codes[name] = value
+    if corner not in codes:
+        raise ValueError(f"codes {text!r} give no code for corner {corner}")
+    return code_value(codes[corner])
 
 
 def pin_value(text):
@@ -125,13 +136,15 @@ def pin_value(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="datasheet_power")
+    parser = argparse.ArgumentParser(prog="datasheet_tones")
     parser.add_argument("--tones", type=int, choices=(1, 2), required=True)
-    parser.add_argument("--code", required=True, help="code to hold")
-    parser.add_argument("--pin", required=True, help="available power of each tone in dBm, or $SIGNOFF_PIN")
+    parser.add_argument("--code", required=True, help="code to hold, or corner:code pairs with commas between")
+    parser.add_argument("--pin", default=str(twotone.PIN_DBM), help="available power of each tone in dBm")
+    parser.add_argument("--step", choices=sorted(STEPS), default="fine")
     args = parser.parse_args(argv)
+    corner = os.environ["SIGNOFF_CORNER"]
     try:
-        code = code_value(args.code)
+        code = corner_code(args.code, corner)
         pin_dbm = pin_value(args.pin)
     except ValueError as error:
         parser.error(str(error))
@@ -139,13 +152,14 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     write_spiceinit(folder)
+    step = STEPS[args.step]
     name = f"tones{args.tones}_code{code}"
-    log(f"{args.tones} tone(s) of {pin_dbm:g} dBm at held code {code}, step {STEP}, "
+    log(f"{args.tones} tone(s) of {pin_dbm:g} dBm at held code {code} on {corner}, step {step}, "
         f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C")
 
     # Two tones at 2.43 and 2.47 GHz
     if args.tones == 2:
-        path = transistor.run_deck(folder, name, two_tone_deck(header, code, pin_dbm, name))
+        path = transistor.run_deck(folder, name, transistor.deck_text(header, code, step, name, pin_dbm))
         measurement = twotone.measure_file(path, "src", "rfout", list(transistor.PROBES), pin_dbm=pin_dbm)
         log(f"IIP3 {measurement.iip3_dbm:.2f} dBm, IM3 {measurement.im3_low_dbc:.1f} dBc")
         for figure_name in ("iip3_low_dbm", "iip3_high_dbm", "p_fund_low_db", "p_fund_high_db", "p_im3_low_db",
@@ -154,7 +168,7 @@ def main(argv=None):
 
     # One tone at 2.45 GHz, over the whole window and its last 40 ns
     else:
-        path = transistor.run_deck(folder, name, one_tone_deck(header, code, pin_dbm, name))
+        path = transistor.run_deck(folder, name, one_tone_deck(header, code, step, pin_dbm, name))
         waves = twotone.read_wrdata(path, ["src", "rfout"])
         gain = gain_db(*waves["src"], *waves["rfout"])
         late = gain_db(*waves["src"], *waves["rfout"], start=LATE_WINDOW[0], length=LATE_WINDOW[1])

@@ -1,11 +1,11 @@
-# IIP3 against input power and compression point tests
+# Datasheet two-tone and one-tone tests
 
 import math
 
 import numpy as np
 import pytest
 
-from benches import datasheet_power as power
+from benches import datasheet_tones as power
 from lna import twotone
 
 RESISTANCE = 50.0
@@ -131,3 +131,27 @@ def test_input_power_values(text, value):
 def test_garbled_input_power_fails(text):
     with pytest.raises(ValueError):
         power.pin_value(text)
+
+
+@pytest.mark.parametrize("text, corner, code", [
+    ("17", "ss_hot", 17),
+    ("17.0", "tt", 17),
+    ("tt:21,ss_hot:0,ff_cold:31", "tt", 21),
+    ("tt:21,ss_hot:0,ff_cold:31", "ss_hot", 0),
+    ("tt:21,ss_hot:0,ff_cold:31", "ff_cold", 31),
+])
+def test_code_of_each_corner(text, corner, code):
+    assert power.corner_code(text, corner) == code
+
+
+@pytest.mark.parametrize("text, complaint", [
+    ("tt:21,ss_hot:0", "no code for corner ff_cold"),
+    ("tt:21,ff_cold:3,ff_cold:31", "comes twice"),
+    (":4,ff_cold:31", "empty"),
+    ("tt:21,ff_cold:32", "whole number"),
+    ("tt:21,ff_cold:unset", "not a number"),
+    ("unset", "not a number"),
+])
+def test_garbled_corner_codes_fail(text, complaint):
+    with pytest.raises(ValueError, match=complaint):
+        power.corner_code(text, "ff_cold")
