@@ -276,30 +276,30 @@ def command_text(name):
 
 
 def command_options(command):
-    """The corners and the --at sweeps that a signoff sim command gave in place of the rows' own."""
+    """The corners, --at sweeps and samples that a signoff sim command gave in place of the rows' own."""
     words = shlex.split(command)
-    corners, sweeps = None, {}
+    corners, sweeps, samples = None, {}, None
     for option, value in zip(words, words[1:]):
         if option == "--corner":
             corners = value.split(",")
+        elif option == "--samples":
+            samples = int(value)
         elif option == "--at":
             name, _, values = value.partition("=")
             try:
                 sweeps[name] = [float(item) for item in values.split(",")]
             except ValueError:
                 raise DatasheetError(f"--at {value} in {command!r} is not a list of numbers") from None
-    return corners, sweeps
+    return corners, sweeps, samples
 
 
 def run_corners(name, rows, config_path=CONFIG):
-    corners, _ = command_options(command_text(name))
-    return corners or row_corners(rows, config_path)
+    return command_options(command_text(name))[0] or row_corners(rows, config_path)
 
 
 def run_sweep(name, rows, condition):
     """The values of a condition that a run swept, from its --at or else from its rows."""
-    _, sweeps = command_options(command_text(name))
-    return sweeps.get(condition) or swept_list(rows, condition)
+    return command_options(command_text(name))[1].get(condition) or swept_list(rows, condition)
 
 
 def trim_codes():
@@ -446,13 +446,14 @@ def model_held_figures(corners):
     values, _ = read_run("model_held")
     rows = table.values_by_row(values)
     nominal = at_corners(values, "sheet_model_held_iip3", corners)
+    count = command_options(command_text("model_held"))[2]
     result = {}
     for corner in corners:
         samples = [value for place, value in rows.get("sheet_model_held_iip3_mismatch", [])
                    if place.corner == corner and place.sample is not None]
-        if len(samples) != MODEL_SAMPLES:
+        if len(samples) != count:
             raise DatasheetError(f"the model with the code held has {len(samples)} samples at {corner}, "
-                                 f"expected {MODEL_SAMPLES}")
+                                 f"expected {count}")
         result[corner] = (nominal[corner], min(samples))
     return result
 
@@ -522,7 +523,7 @@ def spec_block(row_values, row_text, core_values, core_text, source, core_source
     main_config = table.load_config(MAIN_CONFIG)
     core_config = table.load_config(CORE_CONFIG)
     pending = table.read_pending(ROOT / PENDING)
-    corners, _ = command_options(command_text("rows"))
+    corners = command_options(command_text("rows"))[0]
     spec = table.spec_rows(main_config, row_values, row_text, pending, source, corners)
     spec += table.spec_rows(core_config, core_values, core_text, pending, core_source,
                             command_options(command_text("core"))[0])
@@ -582,6 +583,7 @@ def write():
         if "tt" not in held[product]:
             held[product]["tt"] = trimmed[product]["tt"]
     model_held = model_held_figures(corners)
+    model_samples = command_options(command_text("model_held"))[2]
 
     # IIP3 against code at tt, transistors and model
     code_values, _ = read_run("iip3")
@@ -682,7 +684,7 @@ def write():
     linearity_block = "\n".join([
         records.markdown_table(
             ["Corner", "Trim code", "Trimmed, 2f1-f2", "Trimmed, 2f2-f1", f"Code {code}, 2f1-f2",
-             f"Code {code}, 2f2-f1", f"Code {code}, model", f"Code {code}, model, lowest of {MODEL_SAMPLES} samples",
+             f"Code {code}, 2f2-f1", f"Code {code}, model", f"Code {code}, model, lowest of {model_samples} samples",
              "Input 1 dB compression (dBm)"],
             linearity),
         "",
@@ -784,6 +786,7 @@ def main(argv=None):
     run.add_argument("parts", nargs="+", choices=PARTS)
     run.add_argument("--corner", help="these corners in place of each row's, for a shorter run")
     run.add_argument("--at", action="append", default=[], help="NAME=VALUES in place of the rows' own sweep")
+    run.add_argument("--samples", help="this many mismatch samples in place of the rows' own")
     commands.add_parser("write", help="write the plots, the record and the tables from the runs")
     args = parser.parse_args(argv)
 
@@ -791,6 +794,7 @@ def main(argv=None):
         if args.command == "run":
             options = (["--corner", args.corner] if args.corner else []) + [word for at in args.at
                                                                              for word in ("--at", at)]
+            options += ["--samples", args.samples] if args.samples else []
             for part in args.parts:
                 run_part(part, options)
         else:

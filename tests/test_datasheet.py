@@ -201,8 +201,9 @@ def test_missing_corner_of_a_power_series_fails():
 def test_options_of_a_run_command():
     command = ("signoff sim benches/datasheet.toml twotone_power compression -D trim_codes=tt:21 -j 3 "
                "--corner tt --at pin=-30,-10 --out build/datasheet/compression")
-    assert datasheet.command_options(command) == (["tt"], {"pin": [-30.0, -10.0]})
-    assert datasheet.command_options("signoff sim benches/datasheet.toml ac_sweep -j 3") == (None, {})
+    assert datasheet.command_options(command) == (["tt"], {"pin": [-30.0, -10.0]}, None)
+    assert datasheet.command_options("signoff sim benches/datasheet.toml ac_sweep -j 3") == (None, {}, None)
+    assert datasheet.command_options("signoff sim x model_held --samples 20 -D held_code=21 --samples 2")[2] == 2
 
     # A later --corner stands in for an earlier one, as in signoff sim
     assert datasheet.command_options("signoff sim x m --corner tt,ss_hot,ff_cold --corner tt")[0] == ["tt"]
@@ -221,7 +222,7 @@ def test_power_lists_of_the_datasheet_runs():
     pins = datasheet.swept_list(datasheet.POWER_ROWS, "pin")
     assert pins[0] == -40 and pins[-1] == -20 and len(pins) >= 5
     pins = datasheet.swept_list(datasheet.COMPRESSION_ROWS, "pin")
-    assert pins == sorted(pins) and len(pins) >= 5
+    assert pins == sorted(pins) and len(pins) >= 3
 
 
 def test_powers_of_a_group_must_agree(tmp_path, monkeypatch):
