@@ -270,7 +270,7 @@ Longer runs are make targets whose results are committed beside the command:
 | `make crossings` | Each block's shortest bench at slow and cold, fast and hot at 1.08 V, and passives against transistors | doc/crossings.md |
 | `make dac`, `make out-stage` | The DAC's currents, and the output pair's current, gain and shunt on rfd, at the three corners | doc/bias.md, doc/lna_out.md |
 | `make layout-png` | The picture of the drawn core | doc/lna_core_layout.png |
-| `make datasheet` | The row benches at the three corners, gain, NF and S11 against frequency, IIP3 against code from transistors and model, the untrimmed IIP3 at the held tt code, and IIP3 and gain against input power at tt, with the plots | doc/datasheet.md, doc/datasheet/ |
+| `make datasheet` | The row benches at the three corners, gain, NF and S11 against frequency at the three corners, IIP3 against code from transistors and model, the untrimmed IIP3 at the held tt code, and IIP3 and gain against input power at each corner's own trim code, with the plots | doc/datasheet.md, doc/datasheet/ |
 | `make logic`, `make flow` | The control logic's Icarus benches and its OpenROAD flow | doc/logic.md |
 
 ## Files
