@@ -622,15 +622,16 @@ def write():
     sweeps = sweep_figures()
     (ROOT / FIGURES).mkdir(parents=True, exist_ok=True)
     plots.gain_nf(ROOT / FIGURES / "gain_nf.png", sweeps, limits["gain"]["min"], limits["nf"]["max"],
-                  command_text("sweeps"))
-    plots.s11(ROOT / FIGURES / "s11.png", sweeps, limits["s11"]["max"], command_text("sweeps"))
+                  [command_text("sweeps")])
+    plots.s11(ROOT / FIGURES / "s11.png", sweeps, limits["s11"]["max"], [command_text("sweeps")])
     trimmed_points = {corner: (trims[corner][0], trimmed["low"][corner], trimmed["high"][corner]) for corner in corners}
     held_points = {corner: (held["low"][corner], held["high"][corner]) for corner in held["low"]}
     plots.iip3_code(ROOT / FIGURES / "iip3_code.png", transistor, model, trimmed_points, code, held_points,
-                    " ".join([command_text("iip3"), command_text("rows"), command_text("held")]))
-    plots.iip3_power(ROOT / FIGURES / "iip3_power.png", power_pins, levels, power_codes, command_text("compression"))
+                    [command_text(name) for name in ("iip3", "model_codes", "rows", "held")])
+    plots.iip3_power(ROOT / FIGURES / "iip3_power.png", power_pins, levels, power_codes,
+                     [command_text("compression")])
     plots.compression(ROOT / FIGURES / "compression.png", compression_pins, gains, compression_dbm, power_codes,
-                      command_text("compression"))
+                      [command_text("compression")])
     for name in ("gain_nf.png", "s11.png", "iip3_code.png", "iip3_power.png", "compression.png"):
         check_picture(FIGURES / name)
     if not (ROOT / LAYOUT_PICTURE).is_file():

@@ -20,10 +20,10 @@ BAND_GHZ = (2.40, 2.50)
 SOURCE = "extracted core, other blocks as transistors"
 
 
-def _title(axis, what, command):
-    # Name the run in the picture itself, so that a copied plot still says where it came from
-    wrapped = "\n".join(textwrap.wrap(command, 110))
-    axis.set_title(f"{what}, {SOURCE}\n{wrapped}", fontsize=6, loc="left")
+def _title(axis, what, commands):
+    # Name the runs in the picture itself, so that a copied plot still says where it came from
+    wrapped = [line for command in commands for line in textwrap.wrap(command, 120)]
+    axis.set_title("\n".join([f"{what}, {SOURCE}", *wrapped]), fontsize=6, loc="left")
 
 
 def _save(figure, path):
@@ -43,7 +43,7 @@ def _sweep_lines(axis, sweeps, name):
                       linestyle=CORNER_LINES.get(corner, "-"), linewidth=1, label=f"{corner}, code {code}")
 
 
-def gain_nf(path, sweeps, gain_min, nf_max, command):
+def gain_nf(path, sweeps, gain_min, nf_max, commands):
     figure, (gain_axis, nf_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     _sweep_lines(gain_axis, sweeps, "gain_db")
     _sweep_lines(nf_axis, sweeps, "nf_db")
@@ -56,11 +56,11 @@ def gain_nf(path, sweeps, gain_min, nf_max, command):
     nf_axis.set_ylabel("NF (dB)")
     nf_axis.set_xlabel("Frequency (GHz)")
     gain_axis.legend(fontsize=5, ncol=4, loc="lower center")
-    _title(gain_axis, "Gain and NF, codes 0, 16 and 31", command)
+    _title(gain_axis, "Gain and NF, codes 0, 16 and 31", commands)
     _save(figure, path)
 
 
-def s11(path, sweeps, s11_max, command):
+def s11(path, sweeps, s11_max, commands):
     figure, axis = plt.subplots(figsize=SIZE)
     _sweep_lines(axis, sweeps, "s11_db")
     axis.hlines(s11_max, *BAND_GHZ, **LIMIT_STYLE, label="limit, 2.40 to 2.50 GHz")
@@ -69,11 +69,11 @@ def s11(path, sweeps, s11_max, command):
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("S11 (dB)")
     axis.legend(fontsize=6, ncol=2)
-    _title(axis, "S11, codes 0, 16 and 31", command)
+    _title(axis, "S11, codes 0, 16 and 31", commands)
     _save(figure, path)
 
 
-def iip3_code(path, transistor, model, trimmed, held_code, held, command):
+def iip3_code(path, transistor, model, trimmed, held_code, held, commands):
     """IIP3 of both products against code at tt, with each corner's trimmed point and the tt code held."""
     figure, axis = plt.subplots(figsize=SIZE)
     for product, marker in PRODUCT_MARKERS.items():
@@ -98,11 +98,11 @@ def iip3_code(path, transistor, model, trimmed, held_code, held, command):
     axis.set_xlabel("Trim code")
     axis.set_ylabel("IIP3 (dBm)")
     axis.legend(fontsize=5, ncol=2)
-    _title(axis, "IIP3 against code", command)
+    _title(axis, "IIP3 against code", commands)
     _save(figure, path)
 
 
-def iip3_power(path, pins, levels, codes, command):
+def iip3_power(path, pins, levels, codes, commands):
     """Output f1 and 2f1-f2 against input power, and IIP3 of both products, one colour a corner."""
     figure, (level_axis, iip3_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for corner, series in levels.items():
@@ -121,11 +121,11 @@ def iip3_power(path, pins, levels, codes, command):
     iip3_axis.set_xlabel("Input power a tone (dBm)")
     level_axis.legend(fontsize=5, ncol=2)
     iip3_axis.legend(fontsize=5, ncol=2)
-    _title(level_axis, "Two tones at 2.43 and 2.47 GHz, each corner at its trim code", command)
+    _title(level_axis, "Two tones at 2.43 and 2.47 GHz, each corner at its trim code", commands)
     _save(figure, path)
 
 
-def compression(path, pins, gains, points, codes, command):
+def compression(path, pins, gains, points, codes, commands):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner, series in gains.items():
         color = CORNER_COLORS.get(corner)
@@ -136,5 +136,5 @@ def compression(path, pins, gains, points, codes, command):
     axis.set_xlabel("Input power (dBm)")
     axis.set_ylabel("Gain (dB)")
     axis.legend(fontsize=6)
-    _title(axis, "One tone at 2.45 GHz, each corner at its trim code", command)
+    _title(axis, "One tone at 2.45 GHz, each corner at its trim code", commands)
     _save(figure, path)
