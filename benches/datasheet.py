@@ -348,11 +348,16 @@ def run_part(part, options=()):
         start = time.monotonic()
         text, status = records.run_signoff([*arguments, "--out", run.out], ROOT / run.log)
         print(f"datasheet: {part}: run {run.name} took {(time.monotonic() - start) / 60:.1f} min", flush=True)
-        if status != 0:
-            raise DatasheetError(f"signoff sim exited with {status}; see {run.log}")
         unmeasured = [line for line in text.splitlines() if re.match(r"^row \S+, not measured", line)]
         if unmeasured:
             raise DatasheetError(f"run {run.name} left a row out: {unmeasured[0]}")
+
+        # signoff sim exits with 1 where a row is missed, and the datasheet lists that miss
+        missed = [line.split(",")[0] for line in text.splitlines() if re.match(r"^row \S+, missed", line)]
+        if status != 0 and not (status == 1 and missed):
+            raise DatasheetError(f"signoff sim exited with {status}; see {run.log}")
+        if missed:
+            print(f"datasheet: {part}: run {run.name} missed {', '.join(missed)}", flush=True)
         if not records.read_values(ROOT / run.out / "spec" / "values.csv"):
             raise DatasheetError(f"run {run.name} gave no values")
         (ROOT / run.command_file).write_text(shlex.join(["signoff", "sim", *arguments, "--out", str(run.out)]) + "\n")
@@ -416,10 +421,12 @@ def power_series(values, rows, pins, corners):
 
 
 def at_corners(values, row, corners):
-    """{corner: value} of a row with one value at each corner."""
+    """{corner: value} of a row with one nominal value at each corner, leaving out its samples."""
     result = {}
     for place, value in table.values_by_row(values).get(row, []):
-        if place.sample is not None or place.corner in result:
+        if place.sample is not None:
+            continue
+        if place.corner in result:
             raise DatasheetError(f"row {row} has more than one value at {place.corner}")
         result[place.corner] = value
     if missing := [corner for corner in corners if corner not in result]:

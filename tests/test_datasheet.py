@@ -232,3 +232,13 @@ def test_powers_of_a_group_must_agree(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     with pytest.raises(DatasheetError, match="same pin"):
         datasheet.swept_list(datasheet.COMPRESSION_ROWS, "pin", "sheet.toml")
+
+
+def test_nominal_value_at_each_corner():
+    values = _values("sheet_trim_code", [("tt temp=27", 21.0), ("ss_hot temp=27", 0.0), ("tt sample 1", 23.0)])
+    assert datasheet.at_corners(values, "sheet_trim_code", ["tt", "ss_hot"]) == {"tt": 21.0, "ss_hot": 0.0}
+    with pytest.raises(DatasheetError, match="no value at ff_cold"):
+        datasheet.at_corners(values, "sheet_trim_code", ["tt", "ff_cold"])
+    twice = _values("sheet_trim_code", [("tt temp=27", 21.0), ("tt", 20.0)])
+    with pytest.raises(DatasheetError, match="more than one"):
+        datasheet.at_corners(twice, "sheet_trim_code", ["tt"])
