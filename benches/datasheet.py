@@ -504,7 +504,7 @@ def code_words(code, clipped):
 def caption(run_names, source):
     """The sentence under a plot that names its runs and its netlists."""
     commands = " and ".join(f"`{command_text(name)}`" for name in run_names)
-    return f"From {commands}, on the {source} with the other blocks as transistors."
+    return f"come from {commands}, on the {source} with the other blocks as transistors."
 
 
 def write_record(path, runs, rows):
@@ -715,7 +715,7 @@ def write():
         "",
         "![S11 against frequency](datasheet/s11.png)",
         "",
-        f"The table and both plots: {caption(['sweeps'], source)}",
+        f"The table and both plots {caption(['sweeps'], source)}",
     ])
 
     power_rows = [(corner, figure(value, 3), figure(isolation, 1), figure(settle))
@@ -733,7 +733,7 @@ def write():
     iip3_block = "\n".join([
         "![IIP3 against code](datasheet/iip3_code.png)",
         "",
-        f"The coarse two-tones at each code: {caption(['iip3'], source)} The trimmed points come from the twotone "
+        f"The coarse two-tones at each code {caption(['iip3'], source)} The trimmed points come from the twotone "
         f"bench of `{command_text('rows')}`, and the held points from `{command_text('held')}`, on the same "
         f"netlists. The model's points come from `{command_text('model_codes')}` (model).",
     ])
@@ -775,7 +775,7 @@ def write():
         "",
         "![Gain against input power](datasheet/compression.png)",
         "",
-        f"The tables and both plots: {caption(['compression'], source)} Output levels are the amplitudes at "
+        f"The tables and both plots {caption(['compression'], source)} Output levels are the amplitudes at "
         "rfout in dB of 1 V, one fine transient at each input power.",
     ])
 
