@@ -71,11 +71,12 @@ datasheet: venv extracted
 	$(DATASHEET) run rows sweeps iip3 held model compression
 	$(DATASHEET) write
 
+# One part, shortened with DATASHEET_OPTIONS='--corner tt --at pin=-30,-10' while working
 datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-compression: datasheet-%: venv extracted
-	$(DATASHEET) run $*
+	$(DATASHEET) run $* $(DATASHEET_OPTIONS)
 
 datasheet-write: venv
-	$(DATASHEET) write $(DATASHEET_OPTIONS)
+	$(DATASHEET) write
 
 # Model against transistors at the trimmed code on two draws of mismatch and at held
 # temperatures, recorded in doc/model.md (not part of check)
