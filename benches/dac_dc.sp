@@ -6,8 +6,10 @@
 .include ../ip/lna_dac.spice
 
 * supply and enable
+* en falls over 100 ns, because a 10 ns edge stalled the transient at ff_hot as vbp's
+* switch opened. The bench reads only settled currents, so the edge costs nothing.
 vsup vdd 0 {vdd}
-ven en_drive 0 pwl(0 {vdd} 60u {vdd} 60.01u 0)
+ven en_drive 0 pwl(0 {vdd} 60u {vdd} 60.1u 0)
 ren en_drive en 1k
 
 * trim code 0, then 16 from 20 us, then 31 from 40 us, en low from 60 us

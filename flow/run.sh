@@ -28,9 +28,10 @@ done
 rm -rf "$orfs"
 mkdir -p "$orfs"
 
-# Run on two cores, to share the machine with other benches
+# Run on two cores, to share the machine with other benches. The stock flow gets none of
+# a calling make's job flags, because its targets lose their order under them.
 flow_make() {
-  make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" NUM_CORES=2 "$@"
+  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" NUM_CORES=2 "$@"
 }
 
 echo "flow: $target in $orfs" >&2

@@ -476,3 +476,23 @@ own zero: from the trim bench's shift at tt (5% more pair current moves the zero
 -11.9 codes, where G3 falls by about 0.006 A/V^3 a code), ff would need about 20%
 more pair current and ss a few per cent less. That bias is not built. Row trim_inside
 stands in signoff/pending.
+
+## DAC bench at the fast and hot crossing
+
+The first `make crossings` on the second version stopped at ff_hot (ff, 1.08 V, 85 C)
+with "Timestep too small" on node en at 60 us in the DAC bench, as en fell in 10 ns and
+vbp's switch opened, so its code-31 and disabled-state figures were not measured and the
+record failed. The abstol of the ff_cold fix above did not reach this corner, and in
+scratch copies of that run's deck neither rshunt=1e12 nor gmin=1e-11 got past the edge.
+en now falls over 100 ns, with which the scratch copy ran through and gave the same
+code-31 currents (429.10 uA into the input replica, 91.91 uA from vbp). The bench reads
+only settled currents, so the edge changes no figure.
+
+## Flow under a parallel make
+
+The first `make datasheet` on the second version ran inside `make -j4`, and its rows
+part failed at the flow bench. The stock flow's make inherited the calling make's job
+flags through MAKEFLAGS and lost the order of its targets ("No rule to make target
+2_1_floorplan.sdc"). flow/run.sh now starts the flow's make without MAKEFLAGS, MFLAGS
+and MAKELEVEL. `signoff sim signoff/lna.toml flow` with MAKEFLAGS="-j4 -O" then gave
+4.70 ns of setup slack, 4.26 ns of hold slack and no route violation, as in CI.
