@@ -100,8 +100,9 @@ plan, the reason is given.
        drawn core lands at codes 7, 18 and 24 at ss_hot, tt and ff_cold. Over 20
        mismatch samples at each process no code clipped (doc/bias.md).
      - twotone bench prints the code at each corner. The trim bench's samples give
-       the model's spread, and `make trim-spread` records the spread of transistor
-       trims on the schematic core.
+       the model's spread at tt, and `make trim-spread` records the model's trim
+       over 20 samples at each of tt, ss and ff on the extracted core. On the
+       second version the trim clips there (V3).
    * - R12
      - Fourteen fine two-tones do not fit CI on two cores.
      - serious
@@ -328,8 +329,10 @@ plan, the reason is given.
        -30 dBm: at -40 dBm the model's third-order error is within
        0.013 A/V^3 (Design failures, "Trim authority at -30 dBm").
      - row trim_found, project rows trim_inside and trim_authority (both
-       pending). The trim spread at three processes on this DAC is not rerun
-       yet.
+       pending), and ``make trim-spread SAMPLES=20 PROCESSES='tt ss ff'`` (model,
+       extracted core): over 20 samples at each process 1 clips at tt, 16 at ss
+       and 15 at ff, and 3 more at ff find no falling zero, so the aim of no
+       clipped sample is missed (Bias currents, Mismatch).
    * - V4
      - The IIP3 budgets rested on a split between devices that nothing had
        checked.
@@ -364,9 +367,12 @@ plan, the reason is given.
        0.20 and 0.26 dB at codes 0 and 31, 1.12 dB at the trimmed code
        and 0.49 dB at rfd (CI's ``signoff run signoff/lna.toml``, extracted core).
      - rows model_code0, model_code31 and model_trimmed_code, project row
-       model_rfd. The check at fresh mismatch samples and held temperatures is
-       ``make model-check``, off the sign-off, with its table in Volterra model,
-       "Model check on mismatch samples and held temperatures".
+       model_rfd, and ``make model-check``, off the sign-off: at the model's
+       trimmed code on samples 1 and 2 of the sign-off draw and of a second draw
+       (seed 7), and on the nominal sample at -40 and 85 C with the 27 C code
+       held, the model is within 0.18 to 1.86 dB of the transistors at rfout on
+       both products and within 1.88 dB at rfd (Volterra model, "Model check on
+       mismatch samples and held temperatures", extracted core).
    * - W2
      - One power overstated the IIP3 near the null by 0.6 to 1.3 dB.
      - serious

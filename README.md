@@ -198,8 +198,10 @@ mismatch (doc/bias.md), but the whole circuit's null follows the pair.
 
 On the 20 mismatch samples at tt in the same run the model's trim gave codes 5 to 31,
 with a mean of 14.75 and a sigma of 7.66, and one sample clipped at 31, because the
-pair's replica mismatch moves the null too. `make trim-spread` was not rerun on the
-second version.
+pair's replica mismatch moves the null too. `make trim-spread` runs the same model trim
+on 20 samples at each of tt, ss and ff (doc/trim_spread.md). At ss 16 samples clip to
+code 0, and at ff 15 clip to code 31 and 3 find no falling zero, so the DAC's range does
+not hold the whole circuit's null over process (doc/bias.md, Mismatch).
 
 ## Model
 
@@ -227,7 +229,11 @@ in-phase G3 swings by only 2.36 times its largest error at the fit codes, becaus
 transistors' products at −30 dBm carry a fifth-order part that a third-order model
 cannot follow (doc/failures.md, "Trim authority at -30 dBm"). doc/model.md gives the
 runs, the equations, the cause found for the first release's offset at the trimmed code
-and what the model leaves out.
+and what the model leaves out. `make model-check` compares the model with transistor
+two-tones at the model's trimmed code on four mismatch samples of two draws and at −40
+and 85 C with the 27 C code held. Every case is within 2 dB at rfout on both products,
+the largest difference 1.86 dB on 2f1−f2 (sample 1, code 23), and within 1.88 dB at rfd
+(doc/model.md, "Model check on mismatch samples and held temperatures").
 
 Noise shares (lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from
 `.sp` through scikit-rf, which writes a Touchstone file of each code.

@@ -142,8 +142,26 @@ follows the output pair, so the model's trim lands on code 21 at tt and clips to
 at ss_hot and to code 31 at ff_cold, and over the 20 mismatch samples at tt it lands on
 codes 5 to 31 (mean 14.75, sigma 7.66), with one sample clipped at 31 (trim bench of
 CI's `signoff run signoff/lna.toml`, extracted core; Design failures, "Trim clips at
-ss_hot and ff_cold"). The record of `make trim-spread` (Trim code spread) still
-describes the first release's schematic.
+ss_hot and ff_cold").
+
+Over 20 fixed-seed mismatch samples at each process, at 1.2 V and 27 C with the passives
+of the process's locked corner, the model's trim on the extracted core gives the codes
+below (`make trim-spread SAMPLES=20 PROCESSES='tt ss ff'`, recorded in Trim code spread).
+The sigma free at each end is the distance from the mean code to code 0 or 31 over the
+sigma, and a clipped sample counts at its clipped code. A failed sample is one whose
+model G3 has no falling zero, so its trim gives no code.
+
+| Process | Mean code | Sigma | Codes | Clipped | Failed | Sigma free to code 0 | Sigma free to code 31 |
+|---|---|---|---|---|---|---|---|
+| tt | 14.75 | 7.66 | 5 to 31 | 1 | 0 | 1.9 | 2.1 |
+| ss | 0.05 | 0.22 | 0 to 1 | 16 | 0 | 0.2 | 138.4 |
+| ff | 29.41 | 4.57 | 15 to 31 | 15 | 3 | 6.4 | 0.3 |
+
+The spread misses its aim of no clipped sample at every process. 16 of the 20 samples at
+ss clip to code 0, 15 at ff clip to code 31 and 3 more find no falling zero, and one
+sample at tt clips to 31. The tt spread is the pair's replica mismatch, since 5% more
+pair current moves the zero by about 12 codes (trim bench, nominal sample). Row
+trim_inside stands in signoff/pending for the same cause.
 
 ## DAC structure
 

@@ -477,6 +477,12 @@ own zero: from the trim bench's shift at tt (5% more pair current moves the zero
 more pair current and ss a few per cent less. That bias is not built. Row trim_inside
 stands in signoff/pending.
 
+The trim spread over 20 mismatch samples at each process (`make trim-spread SAMPLES=20
+PROCESSES='tt ss ff'`, model on the extracted core, Trim code spread) shows the same
+cause over mismatch. 16 samples at ss clip to code 0, 15 at ff clip to code 31 and 3
+more at ff find no falling zero, and one sample at tt clips to 31, so the record misses
+its aim of no clipped sample.
+
 ## DAC bench at the fast and hot crossing
 
 The first `make crossings` on the second version stopped at ff_hot (ff, 1.08 V, 85 C)
