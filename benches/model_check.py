@@ -1,7 +1,6 @@
 # Model check at the trimmed code
 
 import argparse
-import math
 import re
 import shlex
 import subprocess
@@ -24,7 +23,6 @@ SAMPLES = 2
 POWERS = (("m40", "−40 dBm"), ("m30", "−30 dBm"))
 PRODUCTS = (("low", "2f1−f2"), ("high", "2f2−f1"))
 NODES = (("rfout", ""), ("rfd", "_rfd"))
-FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^tt_sample_(?P<sample>\d+)$")
 TEMP_FOLDER = re.compile(r"^tt_temp_(?P<temp>-?\d+(?:\.\d+)?)$")
 
@@ -70,26 +68,6 @@ def draws(seed, samples, temps):
         "held": Draw("held", "check_held", "nominal sample",
                      ("--at", "temp=" + ",".join(f"{temp:g}" for temp in temps))),
     }
-
-
-def read_figures(text, source):
-    """Every 'name = number' line of a bench's output, each name once."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name = match["name"]
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise CheckError(f"{source}: {name} is {match['value']!r}, not a number") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{source}: {name} is not finite")
-        if name in figures:
-            raise CheckError(f"{source}: {name} is printed twice")
-        figures[name] = value
-    return figures
 
 
 def required_names(code):
@@ -162,7 +140,7 @@ def draw_cases(draw, samples, temps):
         log = runs / name / "command.log"
         if not log.is_file():
             raise CheckError(f"{log}: no such file")
-        figures = read_figures(log.read_text(errors="replace"), log)
+        figures = records.figures_of(log.read_text(errors="replace"), log)
         check_case(figures, log, temp)
         cases.append(Case(label[0].upper() + label[1:], temp, figures))
     return cases

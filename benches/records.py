@@ -13,6 +13,7 @@ from pathlib import Path
 ROW_LINE = re.compile(
     r"^row (?P<name>\w[\w.+-]*), (?P<status>not measured|measured|met|missed)(?: on the schematic)?: (?P<rest>.*)$")
 ROW_FIGURE = re.compile(r"^(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limit>[^()]*)\) at (?P<where>.+)$")
+FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)\s*$")
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = {"schematic": "schematic of every block (transistors, with estimated wire loads at the top level)", "layout": "extracted layout", "configured": "configured netlists"}
@@ -20,6 +21,26 @@ NETLISTS = {"schematic": "schematic of every block (transistors, with estimated 
 
 class RecordError(ValueError):
     pass
+
+
+def figures_of(text, where):
+    """The 'name = number' lines of a bench's output, refusing a name printed twice or a value that is no number."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name = match["name"]
+        if name in figures:
+            raise RecordError(f"{where}: {name} is printed twice")
+        try:
+            value = float(match["value"])
+        except ValueError:
+            raise RecordError(f"{where}: {name} = {match['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{where}: {name} = {match['value']} is not finite")
+        figures[name] = value
+    return figures
 
 
 @dataclass(frozen=True)

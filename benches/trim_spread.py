@@ -24,7 +24,6 @@ ROW_FIGURES = {"spread_code": "trim_code", "spread_clipped": "trim_clipped", "sp
 EMPTY_WHEN_FAILED = ("spread_code", "spread_clipped", "spread_iip3")
 PLACE = re.compile(r"^(?P<process>\w+?)(?: temp=\S+)?(?: sample (?P<sample>\d+))?$")
 FOLDER = re.compile(r"^(?P<process>\w+?)(?:_temp_[^_]+)?(?:_sample_(?P<sample>\d+))?$")
-FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)\s*$")
 NO_VALUE = re.compile(r"^(?P<empty>\d+) of (?P<runs>\d+) runs gave no value")
 FAILURE = re.compile(r"(?m)^the trim failed: (?P<reason>.+?)\s*$")
 
@@ -42,26 +41,6 @@ class Sample:
     @property
     def failed(self):
         return self.code is None
-
-
-def figures_of(text, where):
-    """The 'name = number' lines of a run's log, refusing a name printed twice or a value that is no number."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name = match["name"]
-        if name in figures:
-            raise records.RecordError(f"{where}: {name} is printed twice")
-        try:
-            value = float(match["value"])
-        except ValueError:
-            raise records.RecordError(f"{where}: {name} = {match['value']!r} is not a number") from None
-        if not math.isfinite(value):
-            raise records.RecordError(f"{where}: {name} = {match['value']} is not finite")
-        figures[name] = value
-    return figures
 
 
 def sample_of(process, number, figures, text=""):
@@ -103,7 +82,7 @@ def read_runs(folder, processes, count):
             raise records.RecordError(f"run folder {log.parent.name} names no process and sample")
         key = (place["process"], int(place["sample"] or 0))
         text = log.read_text(errors="replace")
-        runs[key] = sample_of(*key, figures_of(text, log), text)
+        runs[key] = sample_of(*key, records.figures_of(text, log), text)
 
     wanted = [(process, number) for process in processes for number in range(count + 1)]
     if extra := sorted(set(runs) - set(wanted)):
@@ -339,7 +318,7 @@ class Progress:
             if name in self.reported or not place or not place["sample"]:
                 continue
             try:
-                figures = figures_of(log.read_text(errors="replace"), log)
+                figures = records.figures_of(log.read_text(errors="replace"), log)
             except records.RecordError:
                 continue
             if "trim_code" in figures and "iip3_dbm" in figures:

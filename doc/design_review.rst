@@ -298,7 +298,10 @@ plan, the reason is given.
        gain of 4.65, 4.30 and 5.00 dB (CI's ``signoff run signoff/lna.toml``, extracted core).
      - the out_stage bench (pair_ma, stage_gain_db) at every corner, the
        startup bench's pair current at codes 0, 16 and 31, rows gain, power,
-       gain_budget and power_budget.
+       gain_budget and power_budget, and ``make crossings`` (extracted core),
+       where the pair carries 0.847 to 0.996 mA in the macro over the corners
+       and crossings, lowest at ss and -40 C (90.0% of tt), with a stage gain of
+       3.08 to 6.23 dB.
    * - V2
      - At a gain of 4 into its mostly capacitive load the pair puts 91 Ohm and
        0.83 pF on rfd, and its own IIP3 at rfd caps the macro.

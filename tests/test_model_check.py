@@ -13,7 +13,7 @@ CASES = records.ROOT / "tests" / "cases" / "model_check"
 @pytest.fixture
 def figures():
     path = CASES / "held_command.log"
-    return model_check.read_figures(path.read_text(), path)
+    return records.figures_of(path.read_text(), path)
 
 
 @pytest.fixture
@@ -38,15 +38,15 @@ def test_figures_skip_log_lines(figures):
 
 
 def test_figure_twice_fails():
-    with pytest.raises(model_check.CheckError, match="printed twice"):
-        model_check.read_figures("trim_code = 21\ntrim_code = 22\n", "log")
+    with pytest.raises(records.RecordError, match="printed twice"):
+        records.figures_of("trim_code = 21\ntrim_code = 22\n", "log")
 
 
 def test_figure_not_a_number_fails():
-    with pytest.raises(model_check.CheckError, match="not a number"):
-        model_check.read_figures("error_trimmed_db = nan(ind)\n", "log")
-    with pytest.raises(model_check.CheckError, match="not finite"):
-        model_check.read_figures("error_trimmed_db = inf\n", "log")
+    with pytest.raises(records.RecordError, match="not a number"):
+        records.figures_of("error_trimmed_db = nan(ind)\n", "log")
+    with pytest.raises(records.RecordError, match="not finite"):
+        records.figures_of("error_trimmed_db = inf\n", "log")
 
 
 def test_held_case_passes(figures):
