@@ -279,12 +279,14 @@ plan, the reason is given.
      - none
      - The datasheet gives IIP3 against input power from -40 to -20 dBm a tone
        with the IM3 slope between points, and the input 1 dB compression point,
-       at tt with the trimmed code held. On the merged view at code 18 the slopes
-       from -40 to -30 dBm are 2.5 to 2.9, the IIP3 at -40 dBm is -0.36 dBm
-       against +0.30 dBm at -30 dBm, and the compression point is -13.5 dBm
-       (make datasheet-compression, extracted core).
+       at every corner at its own trim code. On the second version the worse
+       product gives -0.40 / -1.10 dBm at -40 / -30 dBm at tt (code 21), and the
+       compression points are -17.7, -12.5 and -23.0 dBm at tt, ss_hot and
+       ff_cold, the tt and ff_cold points coarse because the one-tone sweep has
+       three powers (Design failures, "Compression sweep of three powers";
+       ``make datasheet``, extracted core).
      - benches twotone_power and compression in benches/datasheet.toml (make
-       datasheet-compression), and tests/test_datasheet_power.py.
+       datasheet-compression), and tests/test_datasheet_tones.py.
    * - V1
      - A resistive feedback from the drains to the gates cannot hold the pair's
        current, which VDD - Vtn - abs(Vtp) then sets: 0.28 mA at ss and -40 C,
@@ -385,8 +387,11 @@ plan, the reason is given.
        -30 dBm. On the pair at tt and code 21 the products at -40 dBm stand
        58 and 60 dB above the transient's floor of a one-tone run at rfout and
        32 and 46 dB at rfd (Volterra model, "Two input powers").
-     - rows iip3_typ, iip3, iip3_stretch and iip3_budget on the worse power.
-       IIP3 against input power at every corner is not rerun yet.
+     - rows iip3_typ, iip3, iip3_stretch and iip3_budget on the worse power,
+       and ``make datasheet`` (extracted core): IIP3 against input power from
+       -40 to -20 dBm a tone at every corner at its own trim code. From -40 to
+       -35 dBm the IM3 slopes are 2.95 to 3.12, and from -30 to -25 dBm they
+       rise to 3.4 to 5.2 (doc/datasheet.md, Linearity against input power).
    * - W3
      - The first release's output stage spent 3.1 mA for a gain of about 1 and
        held 0.58 of F - 1 at ss_hot and code 0.
@@ -406,7 +411,9 @@ plan, the reason is given.
        are thin commands on lna/. The trim bench at tt (``signoff sim
        signoff/lna.toml trim --corner tt --samples 0``, extracted core) printed
        the same 30 figures to the last digit on the commit before the move
-       (9776c44) and on the move (9ebf127). The datasheet and record scripts still
-       share helpers in benches/ (records.py, datasheet_table.py,
-       datasheet_power.py).
+       (9776c44) and on the move (9ebf127). The datasheet's two-tone bench
+       script was merged into its tone bench (datasheet_tones.py), and the model
+       check and the trim spread read bench figures through one reader in
+       records.py. The datasheet and record scripts still share helpers in
+       benches/ (records.py, datasheet_table.py).
      - reading the tree.

@@ -160,9 +160,13 @@ fixed pair current, so the trim clips at ss_hot and ff_cold (doc/failures.md, "T
 clips at ss_hot and ff_cold"). With the pair held linear the model's IIP3 at the
 trimmed code rises from −0.86 to +7.88 dBm at tt.
 
-The datasheet (doc/datasheet.md), the trim spread (doc/trim_spread.md) and the crossings
-(doc/crossings.md) hold the first release's runs and are not rerun on the second
-version yet.
+The datasheet (doc/datasheet.md, `make datasheet`) gives IIP3 against input power from
+−40 to −20 dBm a tone at every corner at its own trim code, the input 1 dB compression
+point (−17.7, −12.5 and −23.0 dBm at tt, ss_hot and ff_cold, coarse at tt and ff_cold,
+see doc/datasheet.md), gain, NF and S11 against frequency and IIP3 against code. The trim
+spread (doc/trim_spread.md) and the crossings (doc/crossings.md) are the second
+version's runs too. Every crossing meets the specification's rows, and the pair carries
+0.847 to 0.996 mA with a stage gain of 3.08 to 6.23 dB over the corners and crossings.
 
 ## Pins
 

@@ -502,3 +502,14 @@ flags through MAKEFLAGS and lost the order of its targets ("No rule to make targ
 2_1_floorplan.sdc"). flow/run.sh now starts the flow's make without MAKEFLAGS, MFLAGS
 and MAKELEVEL. `signoff sim signoff/lna.toml flow` with MAKEFLAGS="-j4 -O" then gave
 4.70 ns of setup slack, 4.26 ns of hold slack and no route violation, as in CI.
+
+## Compression sweep of three powers
+
+To keep `make datasheet` near an hour and a half, the one-tone sweep was cut to -30, -14
+and -8 dBm. On the second version the gain at tt and ff_cold has fallen by 1.3 and
+2.3 dB at -14 dBm already, so the datasheet's compression points there (-17.7 and
+-23.0 dBm) are interpolated over 16 dB of a curve that falls faster than linearly and
+lie below the true points (`make datasheet`, extracted core). The two-tone fundamentals
+of the same run, 1.5 dB below linear at -20 dBm a tone at ff_cold, agree with that. The
+datasheet says so beside the figures. A sweep with points between -24 and -14 dBm
+would fix it and was not run.
