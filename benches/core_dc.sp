@@ -63,8 +63,8 @@ echo "m1_code31_ma = $&drain"
 echo "vbn_code31_ua = $&sourced"
 echo "vbp_code31_ua = $&sunk"
 
-* M1's current from code 0 to 31 against the DAC's step count, K = 36 fixed units
-let k_units = 36
+* M1's current from code 0 to 31 against the DAC's step count, K = 28 fixed units
+let k_units = 28
 let tracking = 100*(drain/$drain0/((k_units+31)/k_units) - 1)
 echo "tracking_error_pct = $&tracking"
 .endc

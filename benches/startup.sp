@@ -37,7 +37,7 @@ meas tran idd_off avg idd from=0.5u to=0.9u
 let off = idd_off*1e6
 echo "idd_off_ua = $&off"
 
-* Input device current at three codes against N*I_u*(K+code), N = 8, I_u = 6.5 uA, K = 36
+* Input device current at three codes against N*I_u*(K+code), N = 8, I_u = 6.5 uA, K = 28
 * The output pair's current, from its two NMOS devices, must not follow the code
 foreach c 0 16 31
   alterparam code = $c
@@ -52,7 +52,7 @@ foreach c 0 16 31
   echo "pair_code{$c}_ma = $&pair_ma"
   echo "pair_out_code{$c}_v = $&vpair"
   let m1_ma = im1*1e3
-  let formula = 8*6.5e-6*(36+$c)
+  let formula = 8*6.5e-6*(28+$c)
   let ratio = im1/formula
   echo "m1_code{$c}_ma = $&m1_ma"
   echo "m1_formula_ratio_code{$c} = $&ratio"

@@ -30,7 +30,7 @@ Xcore rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb
 Xld rfd vdd lna_coil l=1.2n q=10
 
 * Output stage
-Xout rfd rfout vbn vbp vdd vss lna_out
+Xout rfd rfout vbn vdd vss lna_out
 
 * Estimated wire loads, 0.17 fF/um, lengths from the floorplan
 * rfin pad to Cdc, 50 um

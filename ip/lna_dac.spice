@@ -19,13 +19,13 @@ xmp_off gref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ pulls the unit gates t
 * input replica current, one 16u finger of 6.5 uA a step, two reference units
 * Each switch has few wide fingers, because the extracted core simulates every finger
 * as its own device and the switches carry only DC.
-xms_ik  nik pd      vdd vdd sg13_lv_pmos w=72u  l=0.13u ng=8  $ 2u for each 6.5 uA unit keeps the drop near 10 mV, as in the reference
+xms_ik  nik pd      vdd vdd sg13_lv_pmos w=56u  l=0.13u ng=7  $ 2u for each 6.5 uA unit keeps the drop near 10 mV, as in the reference
 xms_i0  ni0 dac_bn0 vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ same density as the fixed switch
 xms_i1  ni1 dac_bn1 vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ same density as the fixed switch
 xms_i2  ni2 dac_bn2 vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=1  $ same density as the fixed switch
 xms_i3  ni3 dac_bn3 vdd vdd sg13_lv_pmos w=16u  l=0.13u ng=2  $ same density as the fixed switch
 xms_i4  ni4 dac_bn4 vdd vdd sg13_lv_pmos w=32u  l=0.13u ng=4  $ same density as the fixed switch
-xmp_ik  irep gref nik vdd sg13_lv_pmos w=576u l=4u ng=36 $ K = 36, the 1.86:1 span puts M1's null inside codes 0 to 31 at ss and ff with 3 sigma to spare
+xmp_ik  irep gref nik vdd sg13_lv_pmos w=448u l=4u ng=28 $ K = 28 puts the whole circuit's null near code 8 at ss and 15 at tt and ff, with 3 sigma of mismatch inside codes 0 to 31
 xmp_i0  irep gref ni0 vdd sg13_lv_pmos w=16u  l=4u ng=1  $ weight 1
 xmp_i1  irep gref ni1 vdd sg13_lv_pmos w=32u  l=4u ng=2  $ weight 2
 xmp_i2  irep gref ni2 vdd sg13_lv_pmos w=64u  l=4u ng=4  $ weight 4

@@ -71,10 +71,11 @@ CORE = (
 )
 
 # Output stage in lna_out: model name, instance stem, polarity, gate, drain, source and bulk
-# net, and the stem of the replica that biases it
+# net, and the stem of the replica that sets its current. The PMOS carries the NMOS's current,
+# since its gate follows the output at DC, so it has no replica of its own.
 OUTPUT_STAGE = (
     ("mn", "Xmn", 1, "gate_n", "out", "vss", "Xmrn"),
-    ("mp", "Xmp", -1, "gate_p", "out", "vdd", "Xmrp"),
+    ("mp", "Xmp", -1, "gate_p", "out", "vdd", None),
 )
 
 
@@ -86,7 +87,7 @@ def output_device(name, stem, polarity, gate, drain, supply, replica):
 
 DEVICES = CORE + tuple(output_device(*row) for row in OUTPUT_STAGE)
 OUTPUT_NAMES = tuple(row[0] for row in OUTPUT_STAGE)
-REPLICAS = tuple(row[6] for row in OUTPUT_STAGE)
+REPLICAS = tuple(row[6] for row in OUTPUT_STAGE if row[6])
 MAIN_TITLE = "LNA model sample"
 COPIES_TITLE = "LNA model device copies"
 
