@@ -116,28 +116,36 @@ def find_code(codes, g3):
     low, high = codes[0], codes[-1]
     span = high - low
 
-    # Fit the parabola and keep the zero nearest the sweep centre
+    # Fit the parabola
     c2, c1, c0 = (float(value) for value in np.linalg.solve(np.vander(codes, 3), g3))
-    roots = [root for root in _real_roots(c2, c1, c0) if low - span <= root <= high + span]
-    if roots:
-        zero = min(roots, key=lambda root: abs(root - 0.5 * (low + high)))
-        slope = 2 * c2 * zero + c1
-        fallback = False
-    else:
+
+    # Take the end toward the null when G3 has one sign at every fit code, because the null
+    # then lies beyond the fit codes and the parabola's nearest zero can rise. The zero and
+    # slope given are those of the straight line through the end codes.
+    if np.all(g3 > 0) or np.all(g3 < 0):
         slope = float((g3[-1] - g3[0]) / span)
         if slope == 0:
             raise TrimError(f"G3 is equal at codes {low:g} and {high:g}, so it has no zero")
         zero = float(low - g3[0] / slope)
-        fallback = True
+        code = CODE_MAX if g3[0] > 0 else CODE_MIN
+        clipped = fallback = True
+    else:
+        # Keep the parabola's zero nearest the sweep centre
+        roots = [root for root in _real_roots(c2, c1, c0) if low - span <= root <= high + span]
+        if not roots:
+            raise TrimError(f"the parabola through G3 has no zero near codes {low:g} to {high:g}")
+        zero = min(roots, key=lambda root: abs(root - 0.5 * (low + high)))
+        slope = 2 * c2 * zero + c1
+        if not slope < 0:
+            raise SignError(
+                f"G3 rises through its zero at code {zero:.3g} (slope {slope:.3g} A/V^3 per code), "
+                "but it must fall from expansion to compression")
 
-    if not slope < 0:
-        raise SignError(
-            f"G3 rises through its zero at code {zero:.3g} (slope {slope:.3g} A/V^3 per code), "
-            "but it must fall from expansion to compression")
+        code = math.floor(zero + 0.5)
+        clipped = not CODE_MIN <= code <= CODE_MAX
+        code = min(max(code, CODE_MIN), CODE_MAX)
+        fallback = False
 
-    code = math.floor(zero + 0.5)
-    clipped = not CODE_MIN <= code <= CODE_MAX
-    code = min(max(code, CODE_MIN), CODE_MAX)
     return TrimResult(
         code=code, clipped=clipped, fallback=fallback, zero=zero, slope=slope,
         coefficients=(c2, c1, c0), codes=tuple(int(code) for code in codes),

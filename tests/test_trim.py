@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from lna.trim import SignError, TrimError, find_code, signed_g3, trim_sweep
+from lna.trim import DEFAULT_CODES, SignError, TrimError, find_code, signed_g3, trim_sweep
 from lna.twotone import F1, F2, measure
 
 CODES = (4, 14, 24)
@@ -151,13 +151,108 @@ def test_zero_outside_range_is_clipped(zero, code):
 
 
 def test_straight_line_fallback():
-    print("no parabola zero in range, so the end points decide")
+    print("G3 positive at every fit code, so the trim takes code 31 and the end points give the zero")
     g3 = [2e-3, 0.9e-3, 0.4e-3]
     result = find_code(CODES, g3)
     print(f"  code {result.code}, zero {result.zero:.3f}, fallback {result.fallback}")
     assert result.fallback
     assert result.zero == pytest.approx(29.0)
-    assert result.code == 29 and not result.clipped
+    assert result.code == 31 and result.clipped
+
+
+def end_line(codes, g3):
+    """Slope and zero of the straight line through the lowest and highest code."""
+    low, high = min(codes), max(codes)
+    by_code = dict(zip(codes, g3))
+    slope = (by_code[high] - by_code[low]) / (high - low)
+    return slope, low - by_code[low] / slope
+
+
+def ff_g3(code):
+    # Positive and slowly rising, like ff sample 2 of the trim spread, plus a bow
+    return 2.26e-4 * (code + 1680) + 2e-6 * (code - 1) * (code - 29)
+
+
+ORDERS = [(0, 1, 2), (2, 1, 0), (1, 2, 0)]
+
+
+def positive_falling_g3(code):
+    return 1e-3 * (40 - code)
+
+
+def negative_g3(code):
+    return -1e-3 * (code + 3) - 2e-5 * (code - 1) * (code - 29)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("shape", [ff_g3, positive_falling_g3])
+def test_positive_sweep_gives_code_31(order, shape):
+    codes = [DEFAULT_CODES[index] for index in order]
+    g3 = [shape(code) for code in codes]
+    result = find_code(codes, g3)
+    slope, zero = end_line(codes, g3)
+    print(f"{shape.__name__} at codes {codes}: code {result.code}, zero {result.zero:.4g}, "
+          f"slope {result.slope:.4g}")
+    assert result.code == 31
+    assert result.clipped and result.fallback
+    assert result.slope == pytest.approx(slope, rel=1e-9)
+    assert result.zero == pytest.approx(zero, rel=1e-9)
+    assert result.codes == DEFAULT_CODES
+    assert result.g3 == pytest.approx([shape(code) for code in DEFAULT_CODES], rel=1e-12)
+    c2, c1, c0 = result.coefficients
+    assert [c2 * code**2 + c1 * code + c0 for code in codes] == pytest.approx(g3, rel=1e-9)
+
+
+def test_one_sign_slope_keeps_its_sign():
+    print("the straight line's slope rises for ff-like G3 and falls for G3 falling toward code 40")
+    assert find_code(DEFAULT_CODES, [ff_g3(code) for code in DEFAULT_CODES]).slope > 0
+    falling = find_code(DEFAULT_CODES, [positive_falling_g3(code) for code in DEFAULT_CODES])
+    assert falling.slope < 0 and falling.zero == pytest.approx(40)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_negative_sweep_gives_code_0(order):
+    codes = [DEFAULT_CODES[index] for index in order]
+    g3 = [negative_g3(code) for code in codes]
+    result = find_code(codes, g3)
+    slope, zero = end_line(codes, g3)
+    print(f"G3 negative at codes {codes}: code {result.code}, zero {result.zero:.4g}, slope {result.slope:.4g}")
+    assert result.code == 0
+    assert result.clipped and result.fallback
+    assert result.slope == pytest.approx(slope, rel=1e-9) and result.slope < 0
+    assert result.zero == pytest.approx(zero, rel=1e-9) and result.zero == pytest.approx(-3)
+    assert result.codes == DEFAULT_CODES
+    assert result.g3 == pytest.approx([negative_g3(code) for code in DEFAULT_CODES], rel=1e-12)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("crossing", [20, 1])
+def test_rising_crossing_is_a_sign_error(order, crossing):
+    codes = [DEFAULT_CODES[index] for index in order]
+    g3 = [ff_g3(code) - ff_g3(crossing) for code in codes]
+    print(f"G3 rising through zero at code {crossing}, codes {codes}, G3 {g3}, must be a sign error")
+    with pytest.raises(SignError) as caught:
+        find_code(codes, g3)
+    print(f"  {caught.value}")
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_zero_at_a_fit_code_is_a_crossing(order):
+    codes = [CODES[index] for index in order]
+    g3 = [-1e-4 * (code - 4) * (1 + 0.01 * code) for code in codes]
+    print(f"G3 exactly zero at code 4 and negative above, codes {codes}")
+    result = find_code(codes, g3)
+    print(f"  code {result.code}, zero {result.zero:.4g}, clipped {result.clipped}")
+    assert result.code == 4
+    assert result.zero == pytest.approx(4, abs=1e-9)
+    assert not result.clipped and not result.fallback
+
+
+def test_zero_sweep_has_no_zero():
+    print("G3 zero at every fit code gives no single zero")
+    with pytest.raises(TrimError, match="no zero") as caught:
+        find_code(DEFAULT_CODES, [0.0, 0.0, 0.0])
+    print(f"  {caught.value}")
 
 
 def test_flat_sweep_has_no_zero():
@@ -237,6 +332,25 @@ def test_command(tmp_path, project_root, form):
     assert float(figures["g3_code4"]) == pytest.approx(falling_a3(4), rel=1e-5)
     assert float(figures["g3_code24"]) == pytest.approx(falling_a3(24), rel=1e-5)
     assert float(figures["trim_slope"]) < 0
+
+
+@pytest.mark.parametrize("sign, code", [(1, 31), (-1, 0)])
+def test_command_one_sign(tmp_path, project_root, sign, code):
+    codes = (29, 1, 15)
+    g3 = [sign * ff_g3(value) for value in codes]
+    path = tmp_path / "sweep.json"
+    path.write_text(json.dumps(sweep_records(codes, g3)))
+    print(f"trim command on a sweep with G3 of sign {sign:+d} at every fit code")
+    run = run_trim(project_root, path)
+    assert run.returncode == 0
+    figures = dict(line.split(" = ") for line in run.stdout.splitlines())
+    slope, zero = end_line(codes, g3)
+    assert figures["trim_code"] == str(code)
+    assert figures["trim_clipped"] == "1"
+    assert figures["trim_fallback"] == "1"
+    assert float(figures["trim_slope"]) == pytest.approx(slope, rel=1e-5)
+    assert float(figures["trim_zero"]) == pytest.approx(zero, rel=1e-5)
+    assert float(figures["g3_code29"]) == pytest.approx(sign * ff_g3(29), rel=1e-5)
 
 
 @pytest.mark.parametrize("case", ["nan", "two_codes", "rising", "missing", "no_field"])
