@@ -45,8 +45,27 @@ def print_split(evaluation):
     print(f"iip3_stage_rfd_dbm = {stage_alone + a_rfd_db:.4f}")
 
 
+def print_trim(found):
+    """The trim's code, zero and G3 at the fit codes."""
+    if found.fallback:
+        log(f"G3 has one sign at every fit code, so the trim takes code {found.code}")
+
+    # Count a clipped code as a failed trim for row trim_found, though its IIP3 is still measured
+    print(f"trim_code = {found.code}")
+    print(f"trim_zero = {found.zero:.4f}")
+    print(f"trim_clipped = {int(found.clipped)}")
+    print(f"trim_failed = {int(found.clipped)}")
+    for fit_code, value in zip(found.codes, found.g3):
+        print(f"g3_code{fit_code} = {value:.6g}")
+
+
 def print_shifts(sample, found):
     """The trim's zero with 5% more current in M1 and in the output stage, from the same fit codes."""
+    # Give no shift where G3 has one sign at every fit code, because the zero is then the
+    # straight line's through the end codes and not the parabola's
+    if found.fallback:
+        log("G3 has one sign at every fit code, so the trim's zero shifts are not given")
+        return
     shifts = {}
     for variant in VARIANTS:
         # A variant that finds no falling zero leaves its rows unmeasured
@@ -54,6 +73,9 @@ def print_shifts(sample, found):
             shifted, _ = trim_code(sample, found.codes, variant)
         except trim.TrimError as error:
             log(f"the trim of variant {variant} failed: {error}")
+            return
+        if shifted.fallback:
+            log(f"G3 of variant {variant} has one sign at every fit code, so its zero shift is not given")
             return
         shifts[variant] = shifted.zero - found.zero
         print(f"trim_zero_{variant}_up5 = {shifted.zero:.4f}")
@@ -88,8 +110,8 @@ def main(argv=None):
 
         if trimming:
             log(f"model IM3 at codes {trim.DEFAULT_CODES}, {TRIM_VDD} V, {TRIM_TEMP} C")
-            # Report a trim that finds no falling zero as a figure, since a production part
-            # would fail there too. No IIP3 is printed, so the IIP3 rows read it as unmeasured.
+            # Report a G3 that rises through zero as a figure, since a production part would
+            # fail there too. No IIP3 is printed, so the IIP3 rows read it as unmeasured.
             try:
                 found, fits = trim_code(sample, trim.DEFAULT_CODES)
             except trim.SignError as error:
@@ -97,12 +119,7 @@ def main(argv=None):
                 print("trim_failed = 1")
                 return 0
             code = found.code
-            print(f"trim_code = {code}")
-            print(f"trim_zero = {found.zero:.4f}")
-            print(f"trim_clipped = {int(found.clipped)}")
-            print(f"trim_failed = {int(found.clipped)}")
-            for fit_code, value in zip(found.codes, found.g3):
-                print(f"g3_code{fit_code} = {value:.6g}")
+            print_trim(found)
             for fit_code, evaluation in fits.items():
                 print_g3(f"code{fit_code}", evaluation.intermod())
         else:
