@@ -20,7 +20,7 @@ TEMP = 27
 ROWS = ("spread_code", "spread_clipped", "spread_failed", "spread_iip3")
 ROW_FIGURES = {"spread_code": "trim_code", "spread_clipped": "trim_clipped", "spread_failed": "trim_failed",
                "spread_iip3": "iip3_dbm"}
-# A trim that finds no falling zero prints trim_failed alone, so these rows go unmeasured there
+# A trim whose G3 rises through zero prints trim_failed alone, so these rows go unmeasured there
 EMPTY_WHEN_FAILED = ("spread_code", "spread_clipped", "spread_iip3")
 PLACE = re.compile(r"^(?P<process>\w+?)(?: temp=\S+)?(?: sample (?P<sample>\d+))?$")
 FOLDER = re.compile(r"^(?P<process>\w+?)(?:_temp_[^_]+)?(?:_sample_(?P<sample>\d+))?$")
@@ -201,8 +201,9 @@ def misses(samples):
             lines.append(f"{sample.process} sample {sample.sample}: the model trim found no falling G3 zero, "
                          f"so it gave no code and no IIP3{why}")
         elif sample.clipped:
-            lines.append(f"{sample.process} sample {sample.sample}: the zero lies at {sample.zero:.2f}, "
-                         f"so the code was clipped to {sample.code}")
+            sign = "negative" if sample.code == trim.CODE_MIN else "positive"
+            lines.append(f"{sample.process} sample {sample.sample}: G3 is {sign} at every fit code, so the "
+                         f"code was clipped to {sample.code} (G3 zero at {sample.zero:.2f})")
         if not sample.failed and sample.iip3_dbm < -5:
             lines.append(f"{sample.process} sample {sample.sample}: IIP3 {sample.iip3_dbm:.2f} dBm at code {sample.code}")
     return lines
@@ -233,11 +234,12 @@ def document(samples, nominal, statuses, limits, netlist, command, count):
         "",
         "The mean, sigma and range are taken over the samples whose trim gave a code, a clipped sample at "
         f"its clipped code, and the sigma is the sample standard deviation. A clipped sample is one whose "
-        f"G3 zero lies outside codes {trim.CODE_MIN} to {trim.CODE_MAX}, and a failed sample one whose G3 has "
-        "no falling zero, so its trim gives no code. The sigma free at each end is the distance from the "
-        "mean code to that end over the sigma, and none is given where every sample has the same code. The "
-        "G3 zero is the parabola's, or the straight line's between the outer fit codes where the parabola "
-        "has no real zero near them. The IIP3 is the model's, the worse of the 2f1-f2 and 2f2-f1 products.",
+        f"G3 has one sign at every fit code, so its trim gives code {trim.CODE_MIN} where G3 is negative and "
+        f"{trim.CODE_MAX} where it is positive. A failed sample is one whose G3 rises through zero, so its "
+        "trim gives no code. The sigma free at each end is the distance from the mean code to that end over "
+        "the sigma, and none is given where every sample has the same code. The G3 zero is the parabola's, "
+        "or for a clipped sample the straight line's through the outer fit codes. The IIP3 is the model's, "
+        "the worse of the 2f1-f2 and 2f2-f1 products.",
         "",
         "`signoff sim` judged the rows of benches/trim_spread.toml over every sample:",
         "",
@@ -294,8 +296,9 @@ def bias_notes(table, command, count):
         f"Over {count} fixed-seed mismatch samples at each process, at 1.2 V and 27 C with the passives of "
         "the process's locked corner, the model's trim on the extracted core gives the codes below "
         f"(`{command}`, Trim code spread). The sigma free at each end is the distance from the mean code "
-        "to code 0 or 31 over the sigma, and a clipped sample counts at its clipped code. A failed sample "
-        "is one whose model G3 has no falling zero, so its trim gives no code.",
+        "to code 0 or 31 over the sigma, and a clipped sample, whose model G3 has one sign at every fit code, "
+        "counts at its clipped code. A failed sample is one whose model G3 rises through zero, so its trim "
+        "gives no code.",
         "",
         records.markdown_table(
             ["Process", "Mean code", "Sigma", "Codes", "Clipped", "Failed", "Sigma free to code 0",

@@ -1,10 +1,13 @@
 # Trim spread record tests
 
+import contextlib
+import io
 import shutil
 
 import pytest
 
-from benches import records, trim_spread
+from benches import model_trim, records, trim_spread
+from lna.trim import DEFAULT_CODES, find_code
 
 CASES = records.ROOT / "tests" / "cases" / "trim_spread"
 FAILED_ROWS = {
@@ -93,6 +96,27 @@ def test_failed_trim_stays_in_the_record(failed_case):
             "script says that G3 rises through its zero at code -1.68e+03 (slope 0.000226 A/V^3 per code), but it "
             "must fall from expansion to compression") in text
     assert "| ss | 0 (clipped) | 2 | 0.00 | none | 0 to 0 | 1 | 1 | none | none | 1.88 |" in text
+
+
+def test_one_sign_trim_is_a_clipped_code(tmp_path):
+    shutil.copytree(CASES / "trim", tmp_path / "trim")
+    found = find_code(DEFAULT_CODES, [0.38, 0.383, 0.386])
+    with contextlib.redirect_stdout(io.StringIO()) as printed:
+        model_trim.print_trim(found)
+    (tmp_path / "trim" / "tt_temp_27.0_sample_2" / "command.log").write_text(
+        f"model IM3 at codes (1, 15, 29), 1.2 V, 27 C\n{printed.getvalue()}iip3_dbm = -3.1\n")
+    nominal, samples = trim_spread.read_runs(tmp_path / "trim", ["tt", "ss"], 2)
+    sample = samples[1]
+    print(f"G3 positive at every fit code: code {sample.code}, clipped {sample.clipped}, failed {sample.failed}")
+    assert (sample.code, sample.clipped, sample.failed) == (31, True, False)
+    assert sample.zero == pytest.approx(found.zero, abs=1e-4)
+
+    tt = trim_spread.spreads(samples)[0]
+    assert (tt.samples, tt.trimmed, tt.clipped, tt.failed, tt.high) == (2, 2, 1, 0, 31)
+    assert trim_spread.misses(samples)[0] == (
+        f"tt sample 2: G3 is positive at every fit code, so the code was clipped to 31 (G3 zero at {found.zero:.2f})")
+    assert trim_spread.misses(samples)[1].startswith("ss sample 1: G3 is negative at every fit code, so the code "
+                                                     "was clipped to 0")
 
 
 def test_unexplained_unmeasured_row_fails(runs, row_lines):
