@@ -185,9 +185,11 @@ Run a two-tone test at 2.43 and 2.47 GHz at codes 1, 15 and 29, at 27 C and 1.2 
 −30 dBm a tone, and give `python -m lna.trim FILE` the output phasors of the 2f1-f2
 product and of the f1 fundamental with the input tone phasors. It forms the signed
 in-phase G3 at each code, fits a parabola through the three points and prints the
-rounded zero crossing as `trim_code`, clipped to 0..31 and flagged when clipped. A G3
-that rises with code is reported as a sign error. Hold the code over supply and
-temperature.
+rounded zero crossing as `trim_code`. Where G3 has one sign at all three codes the null
+lies beyond them, so the script prints code 31 for a positive G3 (expansion) or code 0
+for a negative G3 (compression) with `trim_clipped = 1` and `trim_fallback = 1`, and its
+zero and slope are those of the straight line through codes 1 and 29. A G3 that rises
+through zero is reported as a sign error. Hold the code over supply and temperature.
 
 In sign-off the three IM3 values come from the model (see Model), so the twotone bench
 runs transistor two-tones only at the returned code. The model's trim lands on code 21
