@@ -11,8 +11,8 @@ Rload rfout 0 5k
 Ven en_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Ren en_s en 1k
 
-* 2.45 GHz tone, -30 dBm available from 50 Ohm (20 mV EMF)
-Vsrc src 0 dc 0 sin(0 20m 2.45g)
+* 2.45 GHz tone, -30 dBm available from 50 Ohm (20 mV EMF), stepped on at 20 ns
+Vsrc src 0 dc 0 sin(0 20m 2.45g 20n)
 Rsrc src rfin 50
 
 .control
@@ -26,6 +26,12 @@ meas tran out_on pp v(rfout) from=40n to=90n
 meas tran src_pp pp v(src) from=40n to=90n
 let gain = db(2*out_on/src_pp)
 echo "gain_db = $&gain"
+
+* Envelope after the tone steps on, against its settled peak
+meas tran out_step max v(rfout) from=20n to=40n
+meas tran out_settled max v(rfout) from=60n to=90n
+let overshoot = 100*(out_step/out_settled - 1)
+echo "step_overshoot_pct = $&overshoot"
 
 * Output once en is low, as the 2.45 GHz Fourier component over 98 periods
 * The window starts 200 ns after en falls, over ten times the 15 ns of the output

@@ -38,17 +38,20 @@ let off = idd_off*1e6
 echo "idd_off_ua = $&off"
 
 * Input device current at three codes against N*I_u*(K+code), N = 8, I_u = 6.5 uA, K = 28
-* The output pair's current, from its two NMOS devices, must not follow the code
+* The output pair's current, from its five NMOS PCells, must not follow the code
 foreach c 0 16 31
   alterparam code = $c
   reset
-  save all @n.xdut.xout.xmn0.nsg13_lv_nmos[ids] @n.xdut.xout.xmn1.nsg13_lv_nmos[ids]
+  save all @n.xdut.xout.xmn0.nsg13_lv_nmos[ids] @n.xdut.xout.xmn1.nsg13_lv_nmos[ids] @n.xdut.xout.xmn2.nsg13_lv_nmos[ids] @n.xdut.xout.xmn3.nsg13_lv_nmos[ids] @n.xdut.xout.xmn4.nsg13_lv_nmos[ids]
   tran 2n 6u 0 10n
   meas tran im1 avg i(l.xdut.xls.l1) from=5.5u to=6u
   meas tran imn0 avg @n.xdut.xout.xmn0.nsg13_lv_nmos[ids] from=5.5u to=6u
   meas tran imn1 avg @n.xdut.xout.xmn1.nsg13_lv_nmos[ids] from=5.5u to=6u
+  meas tran imn2 avg @n.xdut.xout.xmn2.nsg13_lv_nmos[ids] from=5.5u to=6u
+  meas tran imn3 avg @n.xdut.xout.xmn3.nsg13_lv_nmos[ids] from=5.5u to=6u
+  meas tran imn4 avg @n.xdut.xout.xmn4.nsg13_lv_nmos[ids] from=5.5u to=6u
   meas tran vpair avg v(xdut.xout.out) from=5.5u to=6u
-  let pair_ma = (imn0 + imn1)*1e3
+  let pair_ma = (imn0 + imn1 + imn2 + imn3 + imn4)*1e3
   echo "pair_code{$c}_ma = $&pair_ma"
   echo "pair_out_code{$c}_v = $&vpair"
   let m1_ma = im1*1e3

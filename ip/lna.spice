@@ -27,7 +27,7 @@ Xcore rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb
 * Load coil
 * 1.2 nH resonates with 3.3 pF in lna_out at 2.45 GHz. A small coil and a large
 * capacitor keep rfd's impedance low at the second harmonic.
-Xld rfd vdd lna_coil l=1.2n q=10
+Xld rfd vdd lna_coil l=1.8n q=10
 
 * Output stage
 Xout rfd rfout vbn vdd vss lna_out

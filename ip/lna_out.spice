@@ -2,7 +2,7 @@
 .subckt lna_out rfd rfout vbn vdd vss
 
 * rfd tuning with Ld
-Xct rfd vdd cap_cmim w=43u l=43u
+Xct rfd vdd cap_cmim w=35u l=35u
 
 * couple rfd to each gate
 Xccn rfd gate_n cap_cmim w=37u l=37u
