@@ -61,10 +61,10 @@ let y_load = -i(vload)
 let y_out = y_total - y_fb_out - y_load
 
 * Open-loop gain with the feedback branch and the load on the output, and the loop gain
-* with rfd's impedance from Ld (1.2 nH, Q 10) and the stage's own input. The cascode's
+* with rfd's impedance from Ld (1.8 nH, Q 10) and the stage's own input. The cascode's
 * output resistance, far above both, is left out.
 let omega = 2*pi*2.45e9
-let y_ld = 1/(omega*1.2e-9/10 + j(omega*1.2e-9))
+let y_ld = 1/(omega*1.8e-9/10 + j(omega*1.8e-9))
 let z_rfd = 1/(ac1.y_in + y_ld)
 let z_fb = 1/ac1.y_fb
 let a_ol = ac1.gm/y_total

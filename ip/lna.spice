@@ -25,11 +25,12 @@ Xlws rfs rfsl lna_coil l=0.07n q=10
 Xcore rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_core
 
 * Load coil
-* 1.2 nH resonates with 3.3 pF in lna_out at 2.45 GHz. A small coil and a large
-* capacitor keep rfd's impedance low at the second harmonic.
+* 1.8 nH resonates with Ct and the output pair's gates at 2.45 GHz. Its loss is a noise
+* current on rfd, so a larger coil (a larger parallel resistance) lowers the noise figure,
+* while the feedback through Rfb, not the tank, sets rfd's impedance.
 Xld rfd vdd lna_coil l=1.8n q=10
 
-* Output stage
+* Transimpedance output stage, its feedback resistor returning to rfd
 Xout rfd rfout vbn vdd vss lna_out
 
 * Estimated wire loads, 0.17 fF/um, lengths from the floorplan

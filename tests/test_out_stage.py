@@ -1,6 +1,8 @@
-"""The out_stage bench takes a copy of the stage's rfd shunt and tuning capacitor off the
-stage's admittance, so the copy must carry the sizes of Xrp and Xct in ip/lna_out.spice."""
+"""The out_stage bench takes copies of the stage's feedback branch and output block off the
+stage's admittances, and rfd's coil from the top level, so each copy must carry the sizes
+that ip/lna_out.spice and ip/lna.spice give."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -19,16 +21,27 @@ def device_sizes(text, name):
     raise AssertionError(f"no instance {name}")
 
 
-@pytest.mark.parametrize("stage, copy", [("Xrp", "xrp_ref"), ("Xct", "xct_ref")])
+@pytest.mark.parametrize("stage, copy", [("Xrfb", "xrfb_ref"), ("Xcfb", "xcfb_ref"), ("Xcb", "xcb_ref")])
 def test_reference_copy_matches_the_stage(stage, copy):
+    print(f"bench copy {copy} against {stage} in lna_out")
     stage_text = (ROOT / "ip" / "lna_out.spice").read_text()
     bench_text = (ROOT / "benches" / "out_stage.sp").read_text()
     assert device_sizes(bench_text, copy) == device_sizes(stage_text, stage)
 
 
 def test_a_changed_size_is_seen():
-    # A copy with another length must differ from the stage's
+    print("a copy with another length differs from the stage's")
     stage_text = (ROOT / "ip" / "lna_out.spice").read_text()
-    sizes = device_sizes(stage_text, "Xrp")
-    other = "xrp_ref rfd_ref vdd 0 " + " ".join(sizes).replace("l=", "l=1") + "\n"
-    assert device_sizes(other, "xrp_ref") != sizes
+    sizes = device_sizes(stage_text, "Xrfb")
+    other = "xrfb_ref fb_out fb_mid 0 " + " ".join(sizes).replace("l=", "l=1") + "\n"
+    assert device_sizes(other, "xrfb_ref") != sizes
+
+
+def test_load_coil_matches_the_top_level():
+    print("the bench's Ld against Xld in the top level")
+    top = (ROOT / "ip" / "lna.spice").read_text()
+    bench = (ROOT / "benches" / "out_stage.sp").read_text()
+    inductance = re.search(r"^Xld\s+rfd\s+vdd\s+lna_coil\s+l=([\d.]+)n\s+q=(\d+)", top, flags=re.M)
+    assert inductance, "ip/lna.spice has no Xld line"
+    henry, quality = f"{inductance.group(1)}e-9", inductance.group(2)
+    assert f"let y_ld = 1/(omega*{henry}/{quality} + j(omega*{henry}))" in bench
