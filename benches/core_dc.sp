@@ -27,13 +27,11 @@ Rg vb rfg 10k
 Vrfs rfs 0 0
 Vrfd rfd 0 {vdd}
 
-* Output pair bias into its two replicas
+* Output pair bias into its NMOS replica
 Vvbn vbn vbn_load 0
 Xload_vbn vbn_load vbn_load 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
-Vvbp vbp_load vbp 0
-Xload_vbp vbp_load vbp_load vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1
 
-Xcore rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_core
+Xcore rfg rfs rfd vb vbn iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd 0 lna_core
 
 .options method=gear reltol=1e-4
 
@@ -46,11 +44,9 @@ reset
 op
 let drain = -i(vrfd)*1e3
 let sourced = i(vvbn)*1e6
-let sunk = i(vvbp)*1e6
 set drain0 = "$&drain"
 echo "m1_code0_ma = $&drain"
 echo "vbn_code0_ua = $&sourced"
-echo "vbp_code0_ua = $&sunk"
 
 * code 31
 alterparam code = 31
@@ -58,10 +54,8 @@ reset
 op
 let drain = -i(vrfd)*1e3
 let sourced = i(vvbn)*1e6
-let sunk = i(vvbp)*1e6
 echo "m1_code31_ma = $&drain"
 echo "vbn_code31_ua = $&sourced"
-echo "vbp_code31_ua = $&sunk"
 
 * M1's current from code 0 to 31 against the DAC's step count, K = 28 fixed units
 let k_units = 28

@@ -22,7 +22,7 @@ Xls rfsl vss lna_coil l=0.9n q=10
 Xlws rfs rfsl lna_coil l=0.07n q=10
 
 * Core with replica and DAC
-Xcore rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_core
+Xcore rfg rfs rfd vb vbn iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_core
 
 * Load coil
 * 1.2 nH resonates with 3.3 pF in lna_out at 2.45 GHz. A small coil and a large
@@ -47,9 +47,8 @@ Xwvb vb vss cparasitic c=17f
 Xwrfd rfd vss cparasitic c=25.5f
 * rfout from the DC block to the pin, 50 um
 Xwrfout rfout vss cparasitic c=8.5f
-* vbn and vbp from the DAC to the output replicas, 200 um each
+* vbn from the DAC to the output replica, 200 um
 Xwvbn vbn vss cparasitic c=34f
-Xwvbp vbp vss cparasitic c=34f
 * pd and pdb across the macro, 300 um each
 Xwpd pd vss cparasitic c=51f
 Xwpdb pdb vss cparasitic c=51f

@@ -1,7 +1,7 @@
 * LNA core
 .include lna_dac.spice
 
-.subckt lna_core rfg rfs rfd vb vbn vbp iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
+.subckt lna_core rfg rfs rfd vb vbn iref dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
 
 * Input device and cascode
 * 96 um puts the in-phase G3 null of the degenerated stage near 2.6 mA at
@@ -19,5 +19,5 @@ XMr vbc vb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 XMrc vb vdd vbc vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 
 * Bias current DAC
-Xdac iref vb vbn vbp dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_dac
+Xdac iref vb vbn dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss lna_dac
 .ends lna_core

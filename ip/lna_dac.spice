@@ -1,6 +1,6 @@
 * LNA bias current DAC
 
-.subckt lna_dac iref irep vbn vbp dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
+.subckt lna_dac iref irep vbn dac_bn0 dac_bn1 dac_bn2 dac_bn3 dac_bn4 pd pdb vdd vss
 
 * reference input, 20 uA in from the pin
 xmn_refc iref iref nref vss sg13_lv_nmos w=192u l=1u ng=6 $ self-cascode top, wide and long so the bottom drain sits near 0.23 V
@@ -35,10 +35,5 @@ xmp_i4  irep gref ni4 vdd sg13_lv_pmos w=256u l=4u ng=16 $ weight 16
 * NMOS replica of the output pair, 28 reference units, apart from the code
 xms_bn  nbn pd vdd vdd sg13_lv_pmos w=28u l=0.13u ng=4  $ 1u for each 3.25 uA unit, as in the reference
 xmp_bn  vbn gref nbn vdd sg13_lv_pmos w=224u l=4u ng=28 $ 28 units of the reference, 91 uA
-
-* PMOS replica of the output pair, 14 fingers of the NMOS reference, apart from the code
-xmn_bpsw vbp pdb nbpc vss sg13_lv_nmos w=8u l=0.13u ng=4 $ opens in power-down, a few mV drop at 91 uA
-xmn_bpc nbpc iref nbp vss sg13_lv_nmos w=896u l=1u ng=28 $ self-cascode as in the mirror, holds the sink's drain at the reference drain voltage
-xmn_bp  nbp iref vss vss sg13_lv_nmos w=56u l=4u ng=14 $ 14 fingers of the reference's 6.5 uA, 91 uA
 
 .ends lna_dac
