@@ -27,7 +27,6 @@ ROW_TITLES = {
 BLOCK_FIGURES = (
     ("DAC and mirror cascode", "dac_dc", "dac_irep_code31", "Input replica current at code 31 (uA)"),
     ("DAC and mirror cascode", "dac_dc", "dac_vbn_code31", "Output pair's NMOS bias current at code 31 (uA)"),
-    ("DAC and mirror cascode", "dac_dc", "dac_vbp_code31", "Output pair's PMOS bias current at code 31 (uA)"),
     ("Bias filter and start-up", "startup", "startup", "Start-up (us)"),
     ("Bias filter and start-up", "startup", "m1_ratio_code31", "M1 current at code 31 over the startup bench's DAC formula"),
     ("Core and output stage", "ac", "gain_rfd", "Gain to rfd, worst code (dB)"),
@@ -197,8 +196,8 @@ def document(corners, results, reference, netlist, command="make crossings"):
         "",
         "The DAC's mirror cascode has its least headroom where the supply is low and the thresholds are "
         "high. If it leaves saturation, the reference current falls and every code's current falls with "
-        "it. The dac_dc bench loads irep with two fingers of the input replica, vbn with an NMOS diode and "
-        "vbp with a copy of the pair's PMOS replica, and steps the code.",
+        "it. The dac_dc bench loads irep with two fingers of the input replica and vbn with an NMOS diode, "
+        "and steps the code.",
         "",
         dac_table(names, values),
         "",
