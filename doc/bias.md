@@ -4,9 +4,9 @@ The 20 uA reference at pin iref sets every bias current through the DAC (lna_dac
 ip/lna_dac.spice). The input replica receives I_u x (K + code) with I_u = 6.5 uA and
 K = 36, so the span from code 0 to code 31 is 67/36 = 1.86:1. M1 carries about N = 8
 times the replica current, from about 1.85 mA at code 0 to 3.3 mA at code 31 in the
-macro. The trim code moves only M1. The output pair gets two fixed branches, apart
-from the code: vbn sources 91 uA into the pair's NMOS replica and vbp sinks 91 uA
-from its PMOS replica. Every branch is off while en is low.
+macro. The trim code moves only M1. The output pair gets one fixed branch, apart
+from the code: vbn sources 91 uA into the pair's NMOS replica. Every branch is off
+while en is low.
 
 The input replica (two of M1's fingers) sits under a copy of two of the cascode's
 fingers, and its gate is taken from the copy's drain. Its drain then follows M1's
@@ -73,8 +73,8 @@ each end, are under Mismatch.
 ## Core currents
 
 The core's own row, bias_tracking, runs benches/core_dc.sp on the extracted core, with
-rfs at ground, rfd at vdd, both output branches into copies of the pair's replicas and
-iref at 20 uA. The figures come from `signoff run signoff/lna_core.toml`.
+rfs at ground, rfd at vdd, vbn into a copy of the pair's NMOS replica and iref at
+20 uA. The figures come from `signoff run signoff/lna_core.toml`.
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|
@@ -82,7 +82,6 @@ iref at 20 uA. The figures come from `signoff run signoff/lna_core.toml`.
 | M1 at code 31 (mA) | 3.499 | 3.448 | 3.601 |
 | bias_tracking (%) | -2.55 | -1.10 | -4.81 |
 | vbn at codes 0 and 31 (uA) | 91.7 | 90.9 | 92.5 |
-| vbp at codes 0 and 31 (uA) | 91.6 | 91.3 | 91.9 |
 
 In the macro M1 carries 3 to 5% less than in this bench, because the source coil's
 series resistance (1.5 Ohm in the coil model) degenerates it, more so at the higher
@@ -100,9 +99,9 @@ signoff/lna.toml noise startup --corner tt,ss_hot,ff_cold`, extracted core):
 ## DAC output currents
 
 The figures come from benches/dac_dc.sp, run at the three corners by `make dac`
-(schematic), which loads irep with the replica's two fingers, vbn with an NMOS diode
-and vbp with a copy of the pair's PMOS replica, and steps the code. The ideal irep
-values are 234.0, 338.0 and 435.5 uA, and the ideal vbn and vbp values 91 uA.
+(schematic), which loads irep with the replica's two fingers and vbn with an NMOS
+diode, and steps the code. The ideal irep values are 234.0, 338.0 and 435.5 uA, and
+the ideal vbn value 91 uA.
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|
@@ -110,15 +109,11 @@ values are 234.0, 338.0 and 435.5 uA, and the ideal vbn and vbp values 91 uA.
 | irep at code 16 (uA) | 332.5 | 330.4 | 333.9 |
 | irep at code 31 (uA) | 428.1 | 425.2 | 429.9 |
 | vbn at codes 0 and 31 (uA) | 91.7 | 90.9 | 92.5 |
-| vbp at codes 0 and 31 (uA) | 91.6 | 91.3 | 91.9 |
-| vbp's voltage at code 16 (V) | 0.690 | 0.535 | 0.837 |
 | Supply at code 31 (uA) | 637.7 | 633.4 | 640.6 |
 | Supply with en low (uA) | 0.0032 | 0.0093 | 0.0035 |
 
 irep runs 1.5 to 1.7% under its ideal and vbn 0.8% over it, so a 16 um unit finger
-gives about 2.3% less than two of the reference's 8 um fingers. At the slow and cold
-crossing (ss, 1.08 V, -40 C) vbp still sinks 91.1 uA with its node at 0.47 V
-(`signoff sim benches/crossings.toml dac_dc --corner ss_cold`). The DAC draws 633 to
+gives about 2.3% less than two of the reference's 8 um fingers. The DAC draws 633 to
 641 uA at code 31, against 737 and 748 uA at ss_hot and ff_cold with the first
 release's code-following output branch (same bench), while M1 carries about 0.4 mA
 more at code 31.
@@ -175,14 +170,9 @@ the reference's switch. The K = 36 fixed units and vbn are switched by pd, and b
 by dac_bn[i]. The reference branch carries the same kind of switch, so the switch drop
 cancels.
 
-vbp is a sink of 14 fingers of the NMOS reference's own size (4 um by 4 um, 6.5 uA
-each) under a self-cascode of 28 fingers of 32 um by 1 um, in the ratio of the
-reference's, so the sink's bottom drain sits at the reference's. An NMOS switch on pdb
-sits between the self-cascode and the vbp pin.
-
 While en is low, pdb cuts the NMOS leg of the PMOS reference and pulls the PMOS gate
-line to vdd, pd opens the PMOS switches, and pdb opens the vbp switch, so only leakage
-remains. The iref pin stays sunk by its NMOS diode.
+line to vdd, and pd opens the PMOS switches, so only leakage remains. The iref pin
+stays sunk by its NMOS diode.
 
 The control logic (lna_ctrl, ip/lna_ctrl.spice) is one sg13g2_inv_1, two sg13g2_inv_2
 (for pdb and pd) and five sg13g2_nand2_1 that gate each trim bit with en.

@@ -18,7 +18,7 @@ Every row holds fingers of one finger width and length. From the bottom up:
 |---|---|
 | Input row | M1 split in two halves with the replica's fingers between them, each half drawn as PCells of at most INPUT_ROW_FINGERS fingers, and a dummy finger at each end |
 | Cascode row | M2 split the same way, mirrored over the input row, with any device whose gate is on vdd at its centre |
-| NMOS reference | A common-centroid array for each finger size of the mirror from iref, the vbp sink and their self-cascodes, and a row for the two NMOS switches |
+| NMOS reference | A common-centroid array for each finger size of the mirror from iref and its self-cascodes, and a row for the NMOS switch |
 | PMOS switches | The unit switches in device order, where the fingers of one device share their source and drain stripes |
 | PMOS unit sources | One common-centroid array for each finger size |
 
@@ -26,13 +26,13 @@ The DAC's arrays hold these devices:
 
 | Array | Finger | Devices and fingers | Rows x columns |
 |---|---|---|---|
-| NMOS self-cascodes | 32 um by 1 um | xmn_refc 6, xmn_mirc 8, xmn_bpc 28 | 2 x 21 |
-| NMOS reference | 4 um by 4 um | xmn_ref 3, xmn_mir 4, xmn_bp 14 | 3 x 7 |
+| NMOS self-cascodes | 32 um by 1 um | xmn_refc 6, xmn_mirc 8 | 1 x 14 |
+| NMOS reference | 4 um by 4 um | xmn_ref 3, xmn_mir 4 | 1 x 7 |
 | PMOS reference and vbn | 8 um by 4 um | xmp_ref 8, xmp_bn 28 | 3 x 12 |
-| Input branch | 16 um by 4 um | xmp_i0 to xmp_i4 (1 to 16), xmp_ik 36 | 5 x 15 |
+| Input branch | 16 um by 4 um | xmp_i0 to xmp_i4 (1 to 16), xmp_ik 28 | 5 x 13 |
 
-The vbp sink copies the NMOS reference, so it shares that array's centroid, and vbn
-shares the PMOS reference's.
+The rows and columns are those that `make layout` draws from the schematics as they
+stand. vbn copies the PMOS reference, so it shares that array's centroid.
 
 The script builds one common-centroid array for each finger size. In it each device's
 fingers are placed in pairs that mirror each other about the array's centre, the
@@ -86,7 +86,7 @@ works. rfg, rfs, rfd and casc get 1 um tracks and sit next to their devices. The
 get 0.8 um tracks and every other net 0.4 um.
 
 Every port is labelled on metal in the top cell: on its Metal3 spine, or on its
-Metal2 track when it has no spine (rfg, rfs, rfd and vbp).
+Metal2 track when it has no spine (rfg, rfs, rfd and dac_bn0 to dac_bn4).
 
 ## Building and checking
 
@@ -122,9 +122,13 @@ INPUT_ROW_FINGERS = 4). Its verdict is SIGNOFF PASS.
 |---|---|
 | Size | 119.7 um x 445.9 um, 53,359 um2 |
 | DRC (kit's KLayout deck) | 0 errors |
-| LVS (Magic and netgen) | match, 29 devices and 16 ports |
-| Extraction | capacitance only, 2,854 fF of wiring in total, 282 devices |
+| LVS (Magic and netgen) | match, 26 devices and 15 ports |
+| Extraction | capacitance only, 2,854 fF of wiring in total, 217 devices |
 | Planted fault layout_spine_pitch | caught by LVS (iref, vdd and vss shorted) |
+
+The device and port counts of LVS and extraction come from the same command on commit
+0bff6ca, after the DAC's vbp sink was removed. The other figures of this section are
+from an earlier run.
 
 The core's own row compares M1's current at code 31 over code 0 with the ideal
 (K + 31)/K, with iref at 20 uA, rfs at ground and rfd at vdd.
@@ -146,13 +150,10 @@ net, from the netlist of the same run (build/signoff/lna_core/netlists/lna_core.
 | casc | 49.9 | 3.4 |
 | vb | 273 | 25.5 |
 | vbn | 79.1 | none |
-| vbp | 1.7 | none |
 
 casc carries most of its capacitance to rfd and rfs, from the drops that run beside
 each other between the two rows. The second gate bars and their Metal1 rings add to
-rfg, rfs and casc. vb is the longest spine in the block. vbp reaches only the row of the
-NMOS switches, so it has no spine, and its pin sits on its Metal2 track there. The
-former estimates are the wire loads that the core's schematic carried before it was
+rfg, rfs and casc. vb is the longest spine in the block. The former estimates are the wire loads that the core's schematic carried before it was
 drawn.
 
 ## The macro with the extracted core
@@ -199,12 +200,13 @@ the klayout module (`$PYTHON_EXE`, as the Makefile's KLAYOUT_PYTHON). tests/test
 runs it on a made-up cell in tests/cases/merge_fingers, whose layout tests/merge_layout.py
 draws.
 
-On the layout as it is now the script finds 282 extracted MOS instances in 237 PCells
-and merges 58 fingers into 13 instances: M1 as four PCells of 4 fingers, M2 as two
-PCells of 8, the replica and its cascode, four PMOS switches and the NMOS switch of vbp.
-It keeps the other 224 instances and all 181 capacitors. These counts are the ones that
-`$PYTHON_EXE layout/merge_fingers.py` printed on the extraction of the run in Results,
-and its output is identical to build/extracted/lna_core.merged.spice of `make extracted`.
+On the layout as it is now the script finds 217 extracted MOS instances in 176 PCells
+and merges 53 fingers into 12 instances: M1 as four PCells of 4 fingers, M2 as two
+PCells of 8, the replica and its cascode, and four PMOS switches. It keeps the other
+164 instances and all 159 capacitors. These counts are the ones that
+`$PYTHON_EXE layout/merge_fingers.py` printed on the extraction of
+`signoff run signoff/lna_core.toml` on commit 0bff6ca, and its output is identical to
+build/extracted/lna_core.merged.spice of `make extracted`.
 
 ## Noise figure on the drawn view
 
