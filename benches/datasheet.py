@@ -691,13 +691,14 @@ def write():
         for corner in corners]
     linearity_block = "\n".join([
         records.markdown_table(
-            ["Corner", "Trim code", "Trimmed, 2f1-f2", "Trimmed, 2f2-f1", f"Code {code}, 2f1-f2",
-             f"Code {code}, 2f2-f1", f"Code {code}, model", f"Code {code}, model, lowest of {model_samples} samples",
-             "Input 1 dB compression (dBm)"],
+            ["Corner", "Trim code", "Trimmed, 2f1-f2", "Trimmed, 2f2-f1", f"Untrimmed (code {code}), 2f1-f2",
+             f"Untrimmed (code {code}), 2f2-f1", f"Untrimmed (code {code}), model",
+             f"Untrimmed (code {code}), model, lowest of {model_samples} samples", "Input 1 dB compression (dBm)"],
             linearity),
         "",
         f"All figures but the trim code are in dBm. The trim codes and the trimmed columns come from the twotone "
-        f"bench of `{command_text('rows')}`, at the corner's process and supply and 27 C. The code {code} columns "
+        f"bench of `{command_text('rows')}`, at the corner's process and supply and 27 C. The untrimmed columns "
+        f"hold the typical corner's trim code {code} at every corner, as a part that skipped the trim would, and "
         f"come from `{command_text('held')}` at each corner's process, supply and temperature (at tt the held "
         f"code is the trimmed code, so they repeat the trimmed figures) and from `{command_text('model_held')}` "
         f"(model). The compression points come from `{command_text('compression')}` at each corner's own trim "

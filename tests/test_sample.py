@@ -6,13 +6,13 @@ from test_model import cascade
 from lna import model, sample
 
 PAIR = """* LNA output stage
-.subckt lna_out rfd rfout vbn vbp vdd vss
+.subckt lna_out rfd rfout vbn vdd vss
 Xmn0 out gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 Xmn1 out gate_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 Xmp0 out gate_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=20 rfmode=1
+Xrfb out fb vss rppd w=4u l=7.5u b=0
+Xrdc out gate_p vss rppd w=0.5u l=96u b=0
 Xmrn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
-Xmrp vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 rfmode=1
-Xrl vdd out vss rppd w=8u l=1.5u b=0
 .ends lna_out
 """
 
@@ -26,16 +26,11 @@ X34 vbc vdd vb vss sg13_lv_nmos w=12u l=0.13u ng=2 rfmode=1
 
 @pytest.fixture
 def pair(monkeypatch, tmp_path):
-    """The model's device list on a complementary output pair, with its schematic in a scratch ip/."""
+    """The model's device list on the complementary output pair, with a schematic of it in a scratch ip/."""
     (tmp_path / "ip").mkdir()
     (tmp_path / "ip" / "lna_out.spice").write_text(PAIR)
-    table = (("mn", "Xmn", 1, "gate_n", "out", "vss", "Xmrn"),
-             ("mp", "Xmp", -1, "gate_p", "out", "vdd", "Xmrp"))
-    devices = sample.CORE + tuple(sample.output_device(*row) for row in table)
     monkeypatch.setattr(sample, "ROOT", tmp_path)
-    monkeypatch.setattr(sample, "DEVICES", devices)
-    monkeypatch.setattr(sample, "REPLICAS", tuple(row[6] for row in table))
-    return {device.name: device for device in devices}
+    return {device.name: device for device in sample.DEVICES}
 
 
 def test_lengths():
@@ -59,11 +54,18 @@ def test_missing_replica_fails():
         sample.narrower(CORE.replace("vbc vb vss", "vbx vb vss"), "lna_core", sample.input_replica, "input replica")
 
 
-def test_both_output_replicas_are_narrowed(pair):
+def test_output_replica_is_narrowed_alone(pair):
+    print("the NMOS replica sets the pair's current, and the PMOS has none")
+    assert sample.REPLICAS == ("Xmrn",)
     text = sample.narrower(PAIR, "lna_out", sample.output_replicas, "output replicas")
     assert "Xmrn vbn vbn vss vss sg13_lv_nmos w=3.8e-06 l=0.13u ng=2 rfmode=1" in text
-    assert "Xmrp vbp vbp vdd vdd sg13_lv_pmos w=7.6e-06 l=0.13u ng=4 rfmode=1" in text
     assert "Xmn0 out gate_n vss vss sg13_lv_nmos w=20u" in text
+    assert "Xmp0 out gate_p vdd vdd sg13_lv_pmos w=40u" in text
+
+
+def test_missing_output_replica_fails(pair):
+    with pytest.raises(RuntimeError, match="Xmrn"):
+        sample.narrower(PAIR.replace("Xmrn vbn", "Xbias vbn"), "lna_out", sample.output_replicas, "output replica Xmrn")
 
 
 def test_pair_devices_take_their_own_supplies(pair):
@@ -84,7 +86,7 @@ def test_pair_sense_and_copies(pair):
     assert "Xmp0 out gate_p mp_source vdd sg13_lv_pmos w=40u l=0.13u ng=20 rfmode=1" in lines
     assert "Vsense_mn mn_source vss 0" in lines
     assert "Vsense_mp mp_source vdd 0" in lines
-    assert "Xmrp vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 rfmode=1" in lines
+    assert "Xmrn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1" in lines
 
     # The PMOS copy keeps its bulk on a supply of its own, the NMOS copy on ground
     copy = sample.copy_lines(pair["mp"])
@@ -96,7 +98,7 @@ def test_pair_sense_and_copies(pair):
 
 def test_output_device_off_its_supply_fails(pair):
     with pytest.raises(RuntimeError, match="Xmp"):
-        sample.sense_output_stage(PAIR.replace("Xmp0 out gate_p vdd vdd", "Xmp0 out gate_p vbp vdd"))
+        sample.sense_output_stage(PAIR.replace("Xmp0 out gate_p vdd vdd", "Xmp0 out gate_p vbn vdd"))
 
 
 def test_evaluation_holds_devices_linear():
