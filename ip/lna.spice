@@ -44,7 +44,7 @@ Xwrfg rfg vss cparasitic c=25.5f
 Xwrfs rfs vss cparasitic c=17f
 * the core to Rf, 100 um
 Xwvb vb vss cparasitic c=17f
-* the core to Ld, Ct and Cc, 150 um
+* the core to Ld, Ct, Cfb and the coupling capacitors, 150 um
 Xwrfd rfd vss cparasitic c=25.5f
 * rfout from the DC block to the pin, 50 um
 Xwrfout rfout vss cparasitic c=8.5f
