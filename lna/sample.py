@@ -35,6 +35,9 @@ CHARGES = ("g",)
 
 SUPPLY_NODES = {"vss": "0", "vdd": "vdd"}
 
+# Longest .ac sweep that the transfer impedances may take, to catch tones off a common step
+MAX_SWEEP_POINTS = 1001
+
 
 @dataclass(frozen=True)
 class ModelDevice:
@@ -282,6 +285,29 @@ def copies_text(header):
     return "\n".join([COPIES_TITLE, header] + copies + [".end", ""])
 
 
+def product_frequencies():
+    """The positive frequency of every mixing product whose transfer impedance the model reads."""
+    found = {}
+    for key in model.FIRST + model.SECOND + model.THIRD:
+        positive = key if model.frequency(key) > 0 else (-key[0], -key[1])
+        found[positive] = abs(model.frequency(key))
+    return found
+
+
+def product_sweep(frequencies):
+    """A linear .ac sweep with a point on each frequency, and the index of each frequency's point."""
+    hertz = {key: round(value) for key, value in frequencies.items()}
+    low, high = min(hertz.values()), max(hertz.values())
+    step = math.gcd(*(value - low for value in hertz.values()))
+    if step == 0:
+        return f"ac lin 1 {low} {low}", {key: 0 for key in hertz}
+    points = (high - low) // step + 1
+    if points > MAX_SWEEP_POINTS:
+        raise RuntimeError(f"the products from {low} to {high} Hz share a step of {step} Hz, "
+                           f"{points} .ac points")
+    return f"ac lin {points} {low} {high}", {key: (value - low) // step for key, value in hertz.items()}
+
+
 @dataclass
 class Evaluation:
     """Device expansions and transfer impedances of the macro at one code and condition."""
@@ -467,11 +493,8 @@ class Sample:
         nodes = sorted({node for device in DEVICES for node in self.model_nodes(device).values() if node}
                        | {OUTPUT, RFD})
         vectors = [f"v({node})" for node in nodes]
-        analyses = {
-            "band": ("ac lin 7 2.39g 2.51g", {(2, -1): 2.39e9, (1, 0): 2.43e9, (0, 1): 2.47e9, (-1, 2): 2.51e9}),
-            "second": ("ac lin 5 4.86g 4.94g", {(2, 0): 4.86e9, (0, 2): 4.94e9}),
-            "beat": ("ac lin 1 40meg 40meg", {(-1, 1): 40e6}),
-        }
+        frequencies = product_frequencies()
+        analysis, indices = product_sweep(frequencies)
         sources = {"input": "@vsrc[acmag]"}
         for device in DEVICES:
             block = f"xdut.x{'core' if device.inject[0] == 'lna_core' else 'out'}"
@@ -479,18 +502,18 @@ class Sample:
             for terminal in terminal_nodes(device):
                 sources[f"{device.name}.{terminal}"] = f"@i.{block}.iinj_{device.name}_{terminal}[acmag]"
         self.use(self.main)
+
+        # One .ac for each source, since each one repeats the operating point
         z = {}
         for source, parameter in sources.items():
             self.session.run([f"alter {other} = {1 if other == parameter else 0}"
                               for other in sources.values()])
-            for part, (analysis, keys) in analyses.items():
-                data = self.session.table(analysis, vectors, f"{label}_{source}_{part}")
-                for key, value in keys.items():
-                    index = int(np.argmin(np.abs(data["scale"] - value)))
-                    if abs(data["scale"][index] - value) > 1.0:
-                        raise RuntimeError(f"no .ac point at {value:.6g} Hz")
-                    for node, vector in zip(nodes, vectors):
-                        z.setdefault((node, source), {})[key] = complex(data[vector][index])
+            data = self.session.table(analysis, vectors, f"{label}_{source}")
+            for key, index in indices.items():
+                if index >= len(data["scale"]) or abs(data["scale"][index] - frequencies[key]) > 1.0:
+                    raise RuntimeError(f"no .ac point at {frequencies[key]:.6g} Hz")
+                for node, vector in zip(nodes, vectors):
+                    z.setdefault((node, source), {})[key] = complex(data[vector][index])
         self.session.run([f"alter {parameter} = {1 if source == 'input' else 0}"
                           for source, parameter in sources.items()])
         return model.Network(z)

@@ -1,5 +1,6 @@
 # Model deck assembly
 
+import numpy as np
 import pytest
 from test_model import cascade
 
@@ -129,3 +130,80 @@ def test_internal_nodes_of_each_first_instance(pair):
 def test_core_device_missing_from_the_netlist_fails(pair):
     with pytest.raises(RuntimeError, match="no instance of m2"):
         sample.internal_nodes(CORE + PAIR)
+
+
+def test_one_sweep_holds_every_product():
+    frequencies = sample.product_frequencies()
+    assert set(frequencies) == {(1, 0), (0, 1), (2, -1), (-1, 2), (2, 0), (0, 2), (-1, 1)}
+    analysis, indices = sample.product_sweep(frequencies)
+    print(analysis)
+    words = analysis.split()
+    points, low, high = int(words[2]), float(words[3]), float(words[4])
+    step = (high - low) / (points - 1)
+    assert (points, low, high) == (491, 40e6, 4.94e9)
+    for key, index in indices.items():
+        assert low + index * step == pytest.approx(frequencies[key], abs=1.0), key
+
+
+def test_tones_without_a_common_step_fail():
+    with pytest.raises(RuntimeError, match="points"):
+        sample.product_sweep({(1, 0): 2.43e9, (0, 1): 2.470000001e9, (-1, 1): 40.000001e6})
+
+
+class NetworkSession:
+    """Stands in for ngspice on the whole macro: each node's response names its node, source and frequency."""
+
+    def __init__(self):
+        self.drives = {}
+        self.sweeps = []
+
+    @staticmethod
+    def response(node, parameter, frequency):
+        return complex(len(node) + frequency / 1e9, sum(map(ord, parameter)) % 97)
+
+    def run(self, commands):
+        for command in commands:
+            words = command.split()
+            self.drives[words[1]] = float(words[3])
+        return ""
+
+    def table(self, analysis, vectors, name):
+        words = analysis.split()
+        points, low, high = int(words[2]), float(words[3]), float(words[4])
+        self.sweeps.append(analysis)
+        scale = np.linspace(low, high, points)
+        (parameter,) = [name for name, value in self.drives.items() if value == 1]
+        columns = {vector: np.array([self.response(vector[2:-1], parameter, f) for f in scale]) for vector in vectors}
+        columns["scale"] = scale
+        return columns
+
+
+def copy_sample(session):
+    """A Sample on a stub session, with the copies already the current circuit."""
+    stub = sample.Sample.__new__(sample.Sample)
+    stub.session = session
+    stub.circuit = sample.COPIES_TITLE
+    stub.main = sample.MAIN_TITLE
+    stub.internal = {}
+    return stub
+
+
+def test_network_reads_each_product_from_one_sweep(pair):
+    print("transfer impedances of every source from one .ac each")
+    session = NetworkSession()
+    stub = copy_sample(session)
+    stub.circuit = sample.MAIN_TITLE
+    network = stub.network("stub")
+
+    # One sweep for the input, each device's channel and each carried gate charge
+    sources = ["input"] + [device.name for device in sample.DEVICES] + \
+        [f"{device.name}.g" for device in sample.DEVICES if sample.terminal_nodes(device)]
+    assert len(session.sweeps) == len(sources)
+    parameters = {"input": "@vsrc[acmag]", "m1": "@i.xdut.xcore.iinj_m1[acmag]",
+                  "mn.g": "@i.xdut.xout.iinj_mn_g[acmag]"}
+    for source, parameter in parameters.items():
+        for key in [(1, 0), (0, 1), (2, -1), (-1, 2), (2, 0), (0, 2), (-1, 1)]:
+            expected = NetworkSession.response("rfout", parameter, model.frequency(key))
+            assert network("rfout", source, key) == pytest.approx(expected, rel=1e-12), (source, key)
+        assert network("xdut.rfd", source, (1, -1)) == pytest.approx(
+            np.conj(NetworkSession.response("xdut.rfd", parameter, 40e6)), rel=1e-12)
