@@ -285,6 +285,19 @@ def copies_text(header):
     return "\n".join([COPIES_TITLE, header] + copies + [".end", ""])
 
 
+def copy_currents(output, prefix, count, name):
+    """Imaginary parts of a copy's g, d and s source currents, in the order that ngspice printed them."""
+    found = re.findall(rf"^i\(v{re.escape(prefix)}_([gds])\)\s*=\s*\S+,\s*(\S+)", output, flags=re.M | re.I)
+    terminals = "".join(terminal.lower() for terminal, _ in found)
+    if len(found) != len(model.TERMINALS) * count or terminals != "".join(model.TERMINALS) * count:
+        raise RuntimeError(f"{name}: ngspice printed {len(found)} of {len(model.TERMINALS) * count} "
+                           "copy currents in the order g, d, s")
+    values = np.array([float(value) for _, value in found])
+    if not np.all(np.isfinite(values)):
+        raise RuntimeError(f"{name}: a copy current is not finite")
+    return values
+
+
 def product_frequencies():
     """The positive frequency of every mixing product whose transfer impedance the model reads."""
     found = {}
@@ -428,37 +441,51 @@ class Sample:
         rows = np.vstack(rows)
         return rows[:, :3], rows[:, 3]
 
-    def capacitances(self, device, point, bulk, name):
-        """Capacitances of the nominal copy on a grid about (vg, vd, vs), from a low-frequency .ac."""
-        prefix = f"c_{device.name}"
+    def capacitances(self, centres, name):
+        """Capacitances of nominal copies on a grid about each one's (vg, vd, vs), from low-frequency .ac.
+
+        centres maps each device to its (vg, vd, vs) and bulk voltage. The copies sit on sources of
+        their own, so every copy steps through its own grid in the same .ac runs.
+        """
         swept = range(len(model.TERMINALS))
-        axes = [point[index] + CHARGE_GRID[terminal][0] * np.linspace(-1, 1, CHARGE_GRID[terminal][1])
-                for index, terminal in enumerate(model.TERMINALS)]
-        grid = np.array(list(product(*axes)))
-        sources = [f"v{prefix}_{terminal}" for terminal in model.TERMINALS]
-        vectors = " ".join(f"i({source})" for source in sources)
-        self.use(COPIES_TITLE)
-        if SUPPLY_NODES[device.bulk] != "0":
-            self.session.run([f"alter v{prefix}_b = {bulk:.6f}"])
-        commands = []
-        for voltages in grid:
-            commands += [f"alter {source} = {value:.6f}" for source, value in zip(sources, voltages)]
+        grids, sources = {}, {}
+        setup = []
+        for device, (point, bulk) in centres.items():
+            prefix = f"c_{device.name}"
+            axes = [point[index] + CHARGE_GRID[terminal][0] * np.linspace(-1, 1, CHARGE_GRID[terminal][1])
+                    for index, terminal in enumerate(model.TERMINALS)]
+            grids[device] = np.array(list(product(*axes)))
+            sources[device] = [f"v{prefix}_{terminal}" for terminal in model.TERMINALS]
+            if SUPPLY_NODES[device.bulk] != "0":
+                setup.append(f"alter v{prefix}_b = {bulk:.6f}")
+        count = len(next(iter(grids.values())))
+        vectors = " ".join(f"i({source})" for names in sources.values() for source in names)
+
+        # Step every copy to its grid point, then drive each terminal in turn
+        commands = list(setup)
+        for row in range(count):
+            for device, names in sources.items():
+                commands += [f"alter {source} = {value:.6f}" for source, value in zip(names, grids[device][row])]
             for index in swept:
-                commands += [f"alter @{source}[acmag] = {int(number == index)}" for number, source in enumerate(sources)]
+                for names in sources.values():
+                    commands += [f"alter @{source}[acmag] = {int(number == index)}" for number, source in enumerate(names)]
                 commands += [f"ac lin 1 {CHARGE_FREQUENCY:g} {CHARGE_FREQUENCY:g}", f"print {vectors}", "destroy all"]
-        output = self.session.run(commands + [f"alter @{source}[acmag] = 0" for source in sources])
-        values = re.findall(rf"^i\(v{re.escape(prefix)}_([gds])\)\s*=\s*\S+,\s*(\S+)", output, flags=re.M | re.I)
-        if len(values) != 3 * len(swept) * len(grid):
-            raise RuntimeError(f"{name}: ngspice printed {len(values)} of {3 * len(swept) * len(grid)} "
-                               "copy currents")
+        commands += [f"alter @{source}[acmag] = 0" for names in sources.values() for source in names]
+        self.use(COPIES_TITLE)
+        output = self.session.run(commands)
+
         omega = 2 * math.pi * CHARGE_FREQUENCY
-        imaginary = np.array([float(value) for _, value in values]).reshape(len(grid), len(swept), 3)
-        capacitances = {}
-        for column, index in enumerate(swept):
-            for charge in swept:
-                # The source's current flows into its positive node, out of the copy's terminal
-                capacitances[(charge, index)] = -imaginary[:, column, charge] / omega
-        return grid, capacitances
+        found = {}
+        for device in centres:
+            imaginary = copy_currents(output, f"c_{device.name}", count * len(swept), f"{name}_{device.name}")
+            imaginary = imaginary.reshape(count, len(swept), len(model.TERMINALS))
+            capacitances = {}
+            for column, index in enumerate(swept):
+                for charge in swept:
+                    # The source's current flows into its positive node, out of the copy's terminal
+                    capacitances[(charge, index)] = -imaginary[:, column, charge] / omega
+            found[device] = (grids[device], capacitances)
+        return found
 
     def devices(self, op, label):
         """Taylor coefficients of each device at the circuit's operating point."""
@@ -467,23 +494,31 @@ class Sample:
             node = self.model_nodes(device)[terminal]
             return op[f"v({node})"] if node is not None else self.supply_voltage(op, device.supply(terminal))
 
-        devices = []
+        # Fit each copy's current about its operating point
+        fits = {}
         for device in DEVICES:
             point = tuple(voltage(device, terminal) for terminal in model.TERMINALS)
             bulk = self.supply_voltage(op, device.bulk)
-            current = op[device.sense]
             points, currents = self.sweep(device, point, bulk, f"{label}_{device.name}")
-            coefficients, offset = model.taylor_at_current(points, currents, point, current,
+            coefficients, offset = model.taylor_at_current(points, currents, point, op[device.sense],
                                                            polarity=device.polarity)
+            fits[device] = (point, bulk, coefficients, offset)
+
+        # Measure the capacitances of the copies whose charge is carried, all in the same runs
+        centres = {device: ((point[0] + offset, point[1], point[2]), bulk)
+                   for device, (point, bulk, _, offset) in fits.items() if terminal_nodes(device)}
+        grids = self.capacitances(centres, label) if centres else {}
+
+        devices = []
+        for device, (point, bulk, coefficients, offset) in fits.items():
             charges = {}
-            if CHARGES:
-                centre = (point[0] + offset, point[1], point[2])
-                grid, capacitances = self.capacitances(device, centre, bulk, f"{label}_{device.name}")
-                charges = model.fit_charges(grid, capacitances, centre)
+            if device in grids:
+                grid, capacitances = grids[device]
+                charges = model.fit_charges(grid, capacitances, centres[device][0])
                 charges = {terminal: value for terminal, value in charges.items()
                            if terminal in terminal_nodes(device)}
             devices.append(model.Device(device.name, self.model_nodes(device), coefficients, charges))
-            log(f"{label} {device.name}: {current * 1e3:.3f} mA, vds {point[1] - point[2]:.3f} V, "
+            log(f"{label} {device.name}: {op[device.sense] * 1e3:.3f} mA, vds {point[1] - point[2]:.3f} V, "
                 f"copy gate {offset * 1e3:+.2f} mV from the circuit's, "
                 f"gm {coefficients[(1, 0, 0)] * 1e3:.2f} mS")
         return devices

@@ -1,5 +1,7 @@
 # Model deck assembly
 
+import math
+
 import numpy as np
 import pytest
 from test_model import cascade
@@ -132,6 +134,94 @@ def test_core_device_missing_from_the_netlist_fails(pair):
         sample.internal_nodes(CORE + PAIR)
 
 
+class CopySession:
+    """Stands in for ngspice on the copies: each copy's capacitances follow its own source voltages."""
+
+    def __init__(self, garble=None):
+        self.voltages = {}
+        self.drives = {}
+        self.garble = garble
+
+    @staticmethod
+    def capacitance(prefix, voltages, charge, terminal):
+        vg, vd, vs = voltages
+        scale = 1e-15 * (1 + len(prefix) + 3 * charge + terminal)
+        return scale * (1 + 2 * vg - vd + 0.5 * vs + vg * vd + 3 * vs ** 2)
+
+    def run(self, commands):
+        lines = []
+        for command in commands:
+            words = command.split()
+            if words[0] == "alter":
+                name, value = words[1].lower(), float(words[3])
+                if name.endswith("[acmag]"):
+                    self.drives[name[1:-len("[acmag]")]] = value
+                else:
+                    self.voltages[name] = value
+            elif words[0] == "print":
+                lines += self.prints(words[1:])
+        if self.garble == "missing":
+            lines.pop(7)
+        elif self.garble == "order":
+            lines[0], lines[1] = lines[1], lines[0]
+        elif self.garble == "nan":
+            lines[4] = lines[4].split(",")[0] + ",nan"
+        return "\n".join(lines) + "\n"
+
+    def prints(self, vectors):
+        omega = 2 * math.pi * sample.CHARGE_FREQUENCY
+        lines = []
+        for vector in vectors:
+            source = vector[2:-1]
+            prefix, charge_name = source[1:].rsplit("_", 1)
+            charge = model.TERMINALS.index(charge_name)
+            names = [f"v{prefix}_{terminal}" for terminal in model.TERMINALS]
+            voltages = [self.voltages[name] for name in names]
+            current = sum(self.capacitance(prefix, voltages, charge, terminal) * self.drives.get(name, 0)
+                          for terminal, name in enumerate(names))
+            lines.append(f"{vector} = 0.000000e+00,{-omega * current:.9e}")
+        return lines
+
+
+def copy_sample(session):
+    """A Sample on a stub session, with the copies already the current circuit."""
+    stub = sample.Sample.__new__(sample.Sample)
+    stub.session = session
+    stub.circuit = sample.COPIES_TITLE
+    stub.main = sample.MAIN_TITLE
+    stub.internal = {}
+    return stub
+
+
+CENTRES = {"m1": ((0.62, 0.55, 0.03), 0.0), "mn": ((0.48, 0.66, 0.0), 0.0), "mp": ((0.71, 0.65, 1.2), 1.2)}
+
+
+def test_batched_capacitances_equal_each_copy_alone(pair):
+    print("capacitance grids of three copies in the same .ac runs and of each copy alone")
+    centres = {pair[name]: centre for name, centre in CENTRES.items()}
+    batched = copy_sample(CopySession()).capacitances(centres, "batched")
+    for device, centre in centres.items():
+        grid, alone = copy_sample(CopySession()).capacitances({device: centre}, "alone")[device]
+        assert np.array_equal(batched[device][0], grid)
+        assert len(grid) == 5 * 3 * 3
+        for key, values in alone.items():
+            assert np.array_equal(batched[device][1][key], values), (device.name, key)
+
+        # Each value is the stub's own capacitance at that grid point
+        prefix = f"c_{device.name}"
+        for (charge, terminal), values in alone.items():
+            expected = [CopySession.capacitance(prefix, point, charge, terminal) for point in grid]
+            assert values == pytest.approx(expected, rel=1e-8)
+
+
+@pytest.mark.parametrize("garble", ["missing", "order", "nan"])
+def test_garbled_copy_prints_fail(pair, garble):
+    print(f"a batched capacitance print with a {garble} value")
+    centres = {pair[name]: centre for name, centre in CENTRES.items()}
+    with pytest.raises(RuntimeError, match="copy current"):
+        copy_sample(CopySession(garble)).capacitances(centres, "garbled")
+
+
 def test_one_sweep_holds_every_product():
     frequencies = sample.product_frequencies()
     assert set(frequencies) == {(1, 0), (0, 1), (2, -1), (-1, 2), (2, 0), (0, 2), (-1, 1)}
@@ -176,16 +266,6 @@ class NetworkSession:
         columns = {vector: np.array([self.response(vector[2:-1], parameter, f) for f in scale]) for vector in vectors}
         columns["scale"] = scale
         return columns
-
-
-def copy_sample(session):
-    """A Sample on a stub session, with the copies already the current circuit."""
-    stub = sample.Sample.__new__(sample.Sample)
-    stub.session = session
-    stub.circuit = sample.COPIES_TITLE
-    stub.main = sample.MAIN_TITLE
-    stub.internal = {}
-    return stub
 
 
 def test_network_reads_each_product_from_one_sweep(pair):
