@@ -2,6 +2,7 @@
 
 import math
 import re
+import time
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
@@ -555,9 +556,16 @@ class Sample:
 
     def evaluate(self, code, vdd, temp, variant=None):
         label = f"code{code}_{vdd:g}V_{temp:g}C" + (f"_{variant}" if variant else "")
+        start = time.monotonic()
         self.set_conditions(code, vdd, temp, variant)
         op = self.operating_point()
-        return Evaluation(self.devices(op, label), self.network(label))
+        op_done = time.monotonic()
+        devices = self.devices(op, label)
+        fits_done = time.monotonic()
+        network = self.network(label)
+        log(f"{label}: operating point {op_done - start:.1f} s, device fits {fits_done - op_done:.1f} s, "
+            f"transfer impedances {time.monotonic() - fits_done:.1f} s")
+        return Evaluation(devices, network)
 
 
 def trim_code(sample, codes, variant=None):
