@@ -10,10 +10,28 @@ MAIN_BENCHES := ac noise stability startup function twotone
 	datasheet datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-compression \
 	datasheet-write model-check
 
-# Run the main benches at the typical corner and print the table
+# Run the main benches at the typical corner and print their table, with signoff's lines for
+# the missed rows beneath it. signoff sim exits 1 for a missed row and for a bench that gave
+# no value alike, so its log tells them apart, and the missed rows are left to make check.
+TT_LOG := build/tt/signoff.log
+TT_STATUS := build/tt/signoff.status
+MISSED := '^row [^ ]*, missed'
+UNMEASURED := '^row [^ ]*, not measured'
+
 tt: venv extracted
-	signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --out build/tt
-	@cat build/tt/spec/table.md
+	@rm -rf build/tt build/tt.log build/tt.status && mkdir -p build
+	@{ signoff sim $(CONFIG) $(MAIN_BENCHES) --corner tt --out build/tt; echo $$? > build/tt.status; } 2>&1 | tee build/tt.log
+	@mkdir -p build/tt && mv build/tt.log $(TT_LOG) && mv build/tt.status $(TT_STATUS)
+	@if [ -f build/tt/spec/table.md ]; then echo; cat build/tt/spec/table.md; fi
+	@if grep -q $(MISSED) $(TT_LOG); then echo; echo "Missed rows, as signoff sim printed them:"; grep $(MISSED) $(TT_LOG); fi
+	@if grep -q $(UNMEASURED) $(TT_LOG); then echo; echo "Rows without a value:"; grep $(UNMEASURED) $(TT_LOG); exit 1; fi
+	@[ -f build/tt/spec/table.md ] || { echo "signoff sim wrote no table; see $(TT_LOG)"; exit 1; }
+	@status=$$(cat $(TT_STATUS)); \
+	case "$$status" in \
+	  0) ;; \
+	  1) grep -q $(MISSED) $(TT_LOG) || { echo "signoff sim exited with 1 and missed no row; see $(TT_LOG)"; exit 1; } ;; \
+	  *) echo "signoff sim exited with $${status:-no status}; see $(TT_LOG)"; exit 1 ;; \
+	esac
 
 # Run the tests, then every sign-off configuration
 check: test signoff
