@@ -63,14 +63,16 @@ the sign. A nominal copy of a PMOS keeps its bulk on a source at the supply's vo
 3. **Gate charge.** At 5 gate, 3 drain and 3 source values about the same point, an
    `.ac` of the copy at 10 MHz with a unit AC source on each swept terminal in turn
    gives the gate's capacitances C_gj = ∂Q_g/∂v_j = −Im(I_g)/ω (I_g into the source that
-   drives the gate). One polynomial charge of total order 4 is fitted to all of them at
-   once, which gives
+   drives the gate). The copies sit on sources of their own, so every copy whose gate
+   charge is carried steps through its own grid in the same `.ac` runs. One polynomial
+   charge of total order 4 is fitted to all of them at once, which gives
 
    Q_g(vg, vd, vs) = Σ q_abc · vg^a · vd^b · vs^c, 1 ≤ a+b+c ≤ 3
 4. **Transfer impedances.** `.ac` of the whole macro, once with the tone source, once
    with a unit test current across each device's channel and once with a unit current
    drawn from each device's gate, gives every terminal voltage, rfd and rfout at 2.39,
-   2.43, 2.47 and 2.51 GHz, at 4.86 and 4.94 GHz, and at 40 MHz. These carry the
+   2.43, 2.47 and 2.51 GHz, at 4.86 and 4.94 GHz, and at 40 MHz, all from one linear
+   sweep for each source from 40 MHz to 4.94 GHz in 10 MHz steps. These carry the
    reactive 2f and Δf terminations of both stages, and the linear part of every device.
    The gate and bulk voltages are read at the internal nodes that the kit's RF model
    (rfmode = 1) adds inside each device, behind its gate resistance (node GP) and its
@@ -151,10 +153,14 @@ codes from 0 to 31 (0, the fit codes, the trimmed code and 31) and the error ove
 fit codes 1, 15 and 29.
 
 A nominal run of the trim bench evaluates ten codes (the three fit codes, the trimmed
-code and the two variants' fit codes), each with one `op`, three `.ac` runs for the tone
-source, for each device's channel and for each signal gate (24 with the complementary
-pair), the copies' sweeps and their capacitance grids, and a mismatch sample four codes. Most of the time
-goes to the `.ac` runs, since each solves the operating point again.
+code and the two variants' fit codes), and a mismatch sample four codes. Each evaluation
+runs one `op`, one `.ac` sweep of 491 points for the tone source, for each device's
+channel and for each signal gate (8 with the complementary pair), the copies' DC sweeps
+and one capacitance grid of 135 `.ac` runs for all the copies. Every `.ac` solves the
+operating point again, which costs more than the sweep's 491 points, so one sweep takes
+the place of three runs for each source. Each evaluation logs the time of its operating
+point, device fits and transfer impedances. On the nominal sample at tt, one evaluation
+takes about 9 s, of which the transfer impedances take 5 s.
 
 ## On the complementary pair
 
@@ -563,8 +569,13 @@ trim_found must fail.
 With the complementary pair, the model's internal nodes and gate charge, the trim bench
 on a patched copy with the layout drawn again (`make extracted`, then `signoff sim
 signoff/lna.toml trim --corner tt --samples 0`, extracted core) put the parabola's zero
-at code 34.9, clipped the trim to code 31 and printed trim_failed = 1, so row
-trim_found fails, in a run of 4 minutes 55 s on a loaded machine.
+at code 34.9, clipped the trim to code 31 and printed trim_failed = 1, so row trim_found
+fails, in a run of 4 minutes 55 s on a loaded machine. Run again on the present
+netlists, the same run put the zero at code 33.84 and printed trim_failed = 1 in 86 s,
+against 170 s with three `.ac` runs a source and a capacitance grid for each copy, both
+on a machine shared with other runs. The faulted run still evaluates the clipped code
+and the two variants, ten evaluations in all, because the same bench feeds the other
+rows.
 
 On the first release a version of the fault that switched off only the input replica's
 fixed units still met row iip3_mismatch, because the output branch, not M1, placed the
