@@ -1,5 +1,8 @@
 # Model deck assembly
 
+import math
+
+import numpy as np
 import pytest
 from test_model import cascade
 
@@ -131,3 +134,158 @@ def test_internal_nodes_of_each_first_instance(pair):
 def test_core_device_missing_from_the_netlist_fails(pair):
     with pytest.raises(RuntimeError, match="no instance of m2"):
         sample.internal_nodes(CORE + PAIR)
+
+
+class CopySession:
+    """Stands in for ngspice on the copies: each copy's capacitances follow its own source voltages."""
+
+    def __init__(self, garble=None):
+        self.voltages = {}
+        self.drives = {}
+        self.garble = garble
+
+    @staticmethod
+    def capacitance(prefix, voltages, charge, terminal):
+        vg, vd, vs = voltages
+        scale = 1e-15 * (1 + len(prefix) + 3 * charge + terminal)
+        return scale * (1 + 2 * vg - vd + 0.5 * vs + vg * vd + 3 * vs ** 2)
+
+    def run(self, commands):
+        lines = []
+        for command in commands:
+            words = command.split()
+            if words[0] == "alter":
+                name, value = words[1].lower(), float(words[3])
+                if name.endswith("[acmag]"):
+                    self.drives[name[1:-len("[acmag]")]] = value
+                else:
+                    self.voltages[name] = value
+            elif words[0] == "print":
+                lines += self.prints(words[1:])
+        if self.garble == "missing":
+            lines.pop(7)
+        elif self.garble == "order":
+            lines[0], lines[1] = lines[1], lines[0]
+        elif self.garble == "nan":
+            lines[4] = lines[4].split(",")[0] + ",nan"
+        return "\n".join(lines) + "\n"
+
+    def prints(self, vectors):
+        omega = 2 * math.pi * sample.CHARGE_FREQUENCY
+        lines = []
+        for vector in vectors:
+            source = vector[2:-1]
+            prefix, charge_name = source[1:].rsplit("_", 1)
+            charge = model.TERMINALS.index(charge_name)
+            names = [f"v{prefix}_{terminal}" for terminal in model.TERMINALS]
+            voltages = [self.voltages[name] for name in names]
+            current = sum(self.capacitance(prefix, voltages, charge, terminal) * self.drives.get(name, 0)
+                          for terminal, name in enumerate(names))
+            lines.append(f"{vector} = 0.000000e+00,{-omega * current:.9e}")
+        return lines
+
+
+def copy_sample(session):
+    """A Sample on a stub session, with the copies already the current circuit."""
+    stub = sample.Sample.__new__(sample.Sample)
+    stub.session = session
+    stub.circuit = sample.COPIES_TITLE
+    stub.main = sample.MAIN_TITLE
+    stub.internal = {}
+    return stub
+
+
+CENTRES = {"m1": ((0.62, 0.55, 0.03), 0.0), "mn": ((0.48, 0.66, 0.0), 0.0), "mp": ((0.71, 0.65, 1.2), 1.2)}
+
+
+def test_batched_capacitances_equal_each_copy_alone(pair):
+    print("capacitance grids of three copies in the same .ac runs and of each copy alone")
+    centres = {pair[name]: centre for name, centre in CENTRES.items()}
+    batched = copy_sample(CopySession()).capacitances(centres, "batched")
+    for device, centre in centres.items():
+        grid, alone = copy_sample(CopySession()).capacitances({device: centre}, "alone")[device]
+        assert np.array_equal(batched[device][0], grid)
+        assert len(grid) == 5 * 3 * 3
+        for key, values in alone.items():
+            assert np.array_equal(batched[device][1][key], values), (device.name, key)
+
+        # Each value is the stub's own capacitance at that grid point
+        prefix = f"c_{device.name}"
+        for (charge, terminal), values in alone.items():
+            expected = [CopySession.capacitance(prefix, point, charge, terminal) for point in grid]
+            assert values == pytest.approx(expected, rel=1e-8)
+
+
+@pytest.mark.parametrize("garble", ["missing", "order", "nan"])
+def test_garbled_copy_prints_fail(pair, garble):
+    print(f"a batched capacitance print with a {garble} value")
+    centres = {pair[name]: centre for name, centre in CENTRES.items()}
+    with pytest.raises(RuntimeError, match="copy current"):
+        copy_sample(CopySession(garble)).capacitances(centres, "garbled")
+
+
+def test_one_sweep_holds_every_product():
+    frequencies = sample.product_frequencies()
+    assert set(frequencies) == {(1, 0), (0, 1), (2, -1), (-1, 2), (2, 0), (0, 2), (-1, 1)}
+    analysis, indices = sample.product_sweep(frequencies)
+    print(analysis)
+    words = analysis.split()
+    points, low, high = int(words[2]), float(words[3]), float(words[4])
+    step = (high - low) / (points - 1)
+    assert (points, low, high) == (491, 40e6, 4.94e9)
+    for key, index in indices.items():
+        assert low + index * step == pytest.approx(frequencies[key], abs=1.0), key
+
+
+def test_tones_without_a_common_step_fail():
+    with pytest.raises(RuntimeError, match="points"):
+        sample.product_sweep({(1, 0): 2.43e9, (0, 1): 2.470000001e9, (-1, 1): 40.000001e6})
+
+
+class NetworkSession:
+    """Stands in for ngspice on the whole macro: each node's response names its node, source and frequency."""
+
+    def __init__(self):
+        self.drives = {}
+        self.sweeps = []
+
+    @staticmethod
+    def response(node, parameter, frequency):
+        return complex(len(node) + frequency / 1e9, sum(map(ord, parameter)) % 97)
+
+    def run(self, commands):
+        for command in commands:
+            words = command.split()
+            self.drives[words[1]] = float(words[3])
+        return ""
+
+    def table(self, analysis, vectors, name):
+        words = analysis.split()
+        points, low, high = int(words[2]), float(words[3]), float(words[4])
+        self.sweeps.append(analysis)
+        scale = np.linspace(low, high, points)
+        (parameter,) = [name for name, value in self.drives.items() if value == 1]
+        columns = {vector: np.array([self.response(vector[2:-1], parameter, f) for f in scale]) for vector in vectors}
+        columns["scale"] = scale
+        return columns
+
+
+def test_network_reads_each_product_from_one_sweep(pair):
+    print("transfer impedances of every source from one .ac each")
+    session = NetworkSession()
+    stub = copy_sample(session)
+    stub.circuit = sample.MAIN_TITLE
+    network = stub.network("stub")
+
+    # One sweep for the input, each device's channel and each carried gate charge
+    sources = ["input"] + [device.name for device in sample.DEVICES] + \
+        [f"{device.name}.g" for device in sample.DEVICES if sample.terminal_nodes(device)]
+    assert len(session.sweeps) == len(sources)
+    parameters = {"input": "@vsrc[acmag]", "m1": "@i.xdut.xcore.iinj_m1[acmag]",
+                  "mn.g": "@i.xdut.xout.iinj_mn_g[acmag]"}
+    for source, parameter in parameters.items():
+        for key in [(1, 0), (0, 1), (2, -1), (-1, 2), (2, 0), (0, 2), (-1, 1)]:
+            expected = NetworkSession.response("rfout", parameter, model.frequency(key))
+            assert network("rfout", source, key) == pytest.approx(expected, rel=1e-12), (source, key)
+        assert network("xdut.rfd", source, (1, -1)) == pytest.approx(
+            np.conj(NetworkSession.response("xdut.rfd", parameter, 40e6)), rel=1e-12)
