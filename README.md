@@ -264,8 +264,7 @@ Run the macro's main benches at the typical corner and print their table:
     make
 
 The table gives each row that these benches feed with its status at tt. Beneath it, make
-repeats signoff's own line for every missed row, such as row iip3_budget, which stands
-in signoff/pending. A missed row does not stop make, which ends with status 0 once the
+repeats signoff's own line for every missed row. A missed row does not stop make, which ends with status 0 once the
 benches have run, because `signoff sim` is not a sign-off and `make check` judges the
 rows. make fails when a bench gave no value (a simulation error, a missing tool or a
 crash, which signoff reports as "not measured"), when signoff wrote no table, or when it
