@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 
 from lna import loop
 from lna.decks import log, strip_includes, subckt_span, write_spiceinit
+from lna.transistor import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -67,15 +67,10 @@ def main():
     # Assemble the macro with the probe, as the benches' fixture drives it
     top = strip_includes((ROOT / "ip" / "lna.spice").read_text())
     fixture = strip_includes((ROOT / "benches" / "fixture.spice").read_text())
-    deck = folder / "loop.sp"
-    deck.write_text("\n".join(["LNA output bias loop", header, cells, top, fixture, BODY]))
     log("ac of the output bias loop, 1 kHz to 3 GHz")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, flags=re.M | re.I):
-        raise RuntimeError(f"ngspice failed on {deck}; see loop.log")
+    path = run_deck(folder, "loop", "\n".join(["LNA output bias loop", header, cells, top, fixture, BODY]))
 
-    frequency, v_drive, v_load = read_loop(folder / "loop.txt")
+    frequency, v_drive, v_load = read_loop(path)
     figures = loop.margins(frequency, loop.injected_loop_gain(v_drive, v_load))
     print(f"dc_loop_gain_db = {figures['gain_db']:.4f}")
     print(f"dc_loop_unity_mhz = {figures['unity_hz'] / 1e6:.4f}")

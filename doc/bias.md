@@ -2,11 +2,11 @@
 
 The 20 uA reference at pin iref sets every bias current through the DAC (lna_dac in
 ip/lna_dac.spice). The input replica receives I_u x (K + code) with I_u = 6.5 uA and
-K = 36, so the span from code 0 to code 31 is 67/36 = 1.86:1. M1 carries about N = 8
-times the replica current, from about 1.85 mA at code 0 to 3.3 mA at code 31 in the
-macro. The trim code moves only M1. The output pair gets one fixed branch, apart
-from the code: vbn sources 91 uA into the pair's NMOS replica. Every branch is off
-while en is low.
+K = 28, so the span from code 0 to code 31 is 59/28 = 2.11:1. M1 carries about N = 8
+times the replica current, from about 1.49 mA at code 0 to 2.96 mA at code 31 in the
+macro at tt. The trim code moves only M1. The output stage gets one fixed branch, apart
+from the code: vbn sources 91 uA into its NMOS replica, and the PMOS carries the NMOS's
+current. Every branch is off while en is low.
 
 The input replica (two of M1's fingers) sits under a copy of two of the cascode's
 fingers, and its gate is taken from the copy's drain. Its drain then follows M1's
@@ -14,6 +14,10 @@ drain, vdd less a cascode V_GS, at 1.08 V as well (see Design failures, "Replica
 at the low supply").
 
 ## M1's null and the trim range
+
+The figures of this section come from the second version (K = 36) and locate M1's own
+null, which the DAC's range must reach with 3 sigma of mismatch at every process. The
+third version's null is under the next heading.
 
 The trim must land on the in-phase G3 null of the degenerated core, M1 with its
 cascode. You find that null on transistors from the core's own drain current, so that
@@ -70,6 +74,20 @@ null on transistors. The whole circuit's null follows the output pair, and the c
 that the model's trim gives over mismatch at each process, with the sigma left free at
 each end, are under Mismatch.
 
+## The whole circuit's null on the third version
+
+The trim lands on the whole circuit's in-phase G3 null, which on the third version
+lies below M1's own: the transimpedance stage loads rfd with about 100 Ohm, and the
+cascode's G3 is no longer small against M1's. With K = 36 the model's trim put the
+zero at -0.38, 6.69 and 7.06 at ss, tt and ff on the nominal sample (Design failures,
+"Whole circuit's null low with the first transimpedance stage"). K = 28 moves it up by
+about 8 codes at the same unit, to 7.84, 13.68 and 13.81 (trim bench of `make
+trim-spread`, nominal samples, 1.2 V and 27 C, extracted core). 5% more M1 current moves
+the zero by about -2.2 to -2.6 codes, and 5% more output-stage current by only -0.12 to
+-0.14 codes (row null_follows_m1, trim bench of `signoff sim signoff/lna.toml trim`), so
+the trim now follows M1. The fit codes stay at 1, 15 and 29, and bracket the zero at
+every process with the mismatch spread below.
+
 ## Core currents
 
 The core's own row, bias_tracking, runs benches/core_dc.sp on the extracted core, with
@@ -98,25 +116,22 @@ signoff/lna.toml noise startup --corner tt,ss_hot,ff_cold`, extracted core):
 
 ## DAC output currents
 
-The figures come from benches/dac_dc.sp, run at the three corners by `make dac`
-(schematic), which loads irep with the replica's two fingers and vbn with an NMOS
-diode, and steps the code. The ideal irep values are 234.0, 338.0 and 435.5 uA, and
-the ideal vbn value 91 uA.
+The figures come from benches/dac_dc.sp (`signoff sim signoff/lna.toml dac_dc --corner
+tt,ss_hot,ff_cold` on commit 41e42d4, extracted core, also `make dac`), which loads irep
+with the replica's two fingers and vbn with an NMOS diode, and steps the code. The ideal
+irep values are 182.0, 286.0 and 383.5 uA, and the ideal vbn value 91 uA.
 
 | Figure | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
 |---|---|---|---|
-| irep at code 0 (uA) | 230.4 | 229.0 | 231.3 |
-| irep at code 16 (uA) | 332.5 | 330.4 | 333.9 |
-| irep at code 31 (uA) | 428.1 | 425.2 | 429.9 |
+| irep at code 0 (uA) | 179.3 | 178.3 | 180.0 |
+| irep at code 16 (uA) | 281.5 | 279.7 | 282.7 |
+| irep at code 31 (uA) | 377.2 | 374.7 | 378.8 |
 | vbn at codes 0 and 31 (uA) | 91.7 | 90.9 | 92.5 |
-| Supply at code 31 (uA) | 637.7 | 633.4 | 640.6 |
-| Supply with en low (uA) | 0.0032 | 0.0093 | 0.0035 |
+| Supply at code 31 (uA) | 495.1 | 491.6 | 497.6 |
+| Supply with en low (uA) | 0.0027 | 0.0082 | 0.0032 |
 
-irep runs 1.5 to 1.7% under its ideal and vbn 0.8% over it, so a 16 um unit finger
-gives about 2.3% less than two of the reference's 8 um fingers. The DAC draws 633 to
-641 uA at code 31, against 737 and 748 uA at ss_hot and ff_cold with the first
-release's code-following output branch (same bench), while M1 carries about 0.4 mA
-more at code 31.
+irep runs 1.5 to 2.1% under its ideal and vbn 0.8% over it, so a 16 um unit finger
+gives about 2% less than two of the reference's 8 um fingers.
 
 ## Noise at the bottom code
 
@@ -166,7 +181,7 @@ makes up for the current that the source's 1 MOhm takes from the pin. The input 
 is built of 16 um by 4 um fingers of 6.5 uA, and vbn of 28 fingers of the reference's
 own size, all from the same gate line. Each weight is one PMOS device of several
 fingers with its own PMOS switch on the vdd side, at the same width per microamp as
-the reference's switch. The K = 36 fixed units and vbn are switched by pd, and bit i
+the reference's switch. The K = 28 fixed units and vbn are switched by pd, and bit i
 by dac_bn[i]. The reference branch carries the same kind of switch, so the switch drop
 cancels.
 
