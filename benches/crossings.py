@@ -10,10 +10,10 @@ from benches import records
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-BENCHES = ("dac_dc", "out_stage", "startup", "ac", "noise", "stability", "function")
+BENCHES = ("dac_dc", "out_stage", "dc_loop", "startup", "ac", "noise", "stability", "function")
 REFERENCE = ("tt", "ss_hot", "ff_cold")
 REFERENCE_BENCHES = ("dac_dc", "out_stage", "startup", "ac")
-JUDGED = ("gain", "s11", "nf", "stability", "startup", "function")
+JUDGED = ("gain", "s11", "nf", "stability", "startup", "function", "power_down", "dc_loop_margin")
 TYPICAL_ONLY = ("power",)
 ROW_TITLES = {
     "gain": "Gain from the matched input (dB)",
@@ -22,11 +22,13 @@ ROW_TITLES = {
     "stability": "Smallest mu, 0.1 to 10 GHz",
     "startup": "Start-up (us)",
     "function": "Function, gain in a transient at code 14 (dB)",
+    "power_down": "Isolation 200 ns after en falls (dB)",
+    "dc_loop_margin": "Phase margin of the output bias loop (deg)",
     "power": "Supply power at code 31 (mW)",
 }
 BLOCK_FIGURES = (
     ("DAC and mirror cascode", "dac_dc", "dac_irep_code31", "Input replica current at code 31 (uA)"),
-    ("DAC and mirror cascode", "dac_dc", "dac_vbn_code31", "Output pair's NMOS bias current at code 31 (uA)"),
+    ("DAC and mirror cascode", "dac_dc", "dac_vbn_code31", "Output stage's NMOS feed vbn at code 31 (uA)"),
     ("Bias filter and start-up", "startup", "startup", "Start-up (us)"),
     ("Bias filter and start-up", "startup", "m1_ratio_code31", "M1 current at code 31 over the startup bench's DAC formula"),
     ("Core and output stage", "ac", "gain_rfd", "Gain to rfd, worst code (dB)"),
@@ -35,7 +37,9 @@ BLOCK_FIGURES = (
     ("Control logic in the macro", "startup", "idd_off", "Supply current with en low (uA)"),
 )
 DAC_LOW, DAC_HIGH = "dac_irep_code0", "dac_irep_code31"
-PAIR_ROWS = ("pair_code0_ma", "pair_code31_ma", "pair_stage_gain", "pair_alone_ma", "pair_alone_gain")
+MACRO_ROWS = ("pair_code0_ma", "pair_code31_ma", "pair_out_code0", "pair_stage_gain")
+ALONE_ROWS = ("pair_alone_ma", "pair_alone_out", "pair_alone_gm", "pair_alone_open_loop", "pair_alone_loop_gain")
+PAIR_ROWS = (*MACRO_ROWS, *ALONE_ROWS)
 REFERENCE_ROWS = (DAC_LOW, DAC_HIGH, *PAIR_ROWS)
 
 
@@ -112,17 +116,27 @@ def dac_table(names, values):
 
 
 def pair_table(names, values):
-    """The output pair's current and gain in the macro and alone, at the reference corners and each crossing."""
+    """The output stage's current, output voltage and gain in the macro, at the reference corners and each crossing."""
     typical = values[("pair_code0_ma", "tt")]
     rows = []
     for name in (*REFERENCE, *names):
         low, high = values[("pair_code0_ma", name)], values[("pair_code31_ma", name)]
         rows.append((name, f"{low:.3f}", f"{high:.3f}", f"{100 * low / typical:.1f}",
-                     f"{values[('pair_stage_gain', name)]:.2f}", f"{values[('pair_alone_ma', name)]:.3f}",
-                     f"{values[('pair_alone_gain', name)]:.2f}"))
+                     f"{values[('pair_out_code0', name)]:.3f}", f"{values[('pair_stage_gain', name)]:.2f}"))
     return records.markdown_table(
-        ["Corner", "In the macro, code 0 (mA)", "In the macro, code 31 (mA)", "Code 0 against tt (%)",
-         "Stage gain in the macro, code 16 (dB)", "Alone (mA)", "Gain alone (dB)"], rows)
+        ["Corner", "Code 0 (mA)", "Code 31 (mA)", "Code 0 against tt (%)", "Output at code 0 (V)",
+         "Stage gain, code 16 (dB)"], rows)
+
+
+def alone_table(names, values):
+    """The output stage alone on its ideal feed, at the reference corners and each crossing."""
+    rows = []
+    for name in (*REFERENCE, *names):
+        rows.append((name, f"{values[('pair_alone_ma', name)]:.3f}", f"{values[('pair_alone_out', name)]:.3f}",
+                     f"{values[('pair_alone_gm', name)]:.1f}", f"{values[('pair_alone_open_loop', name)]:.2f}",
+                     f"{values[('pair_alone_loop_gain', name)]:.2f}"))
+    return records.markdown_table(
+        ["Corner", "Current (mA)", "Output (V)", "gm (mS)", "Open-loop gain", "Loop gain"], rows)
 
 
 def pair_summary(names, values):
@@ -133,6 +147,14 @@ def pair_summary(names, values):
     return (f"The pair's current in the macro is lowest at {lowest}, {values[('pair_code0_ma', lowest)]:.3f} mA, "
             f"{100 * values[('pair_code0_ma', lowest)] / typical:.1f}% of its {typical:.3f} mA at tt, and the "
             f"stage's gain runs from {min(gains):.2f} to {max(gains):.2f} dB over these corners.")
+
+
+def alone_summary(names, values):
+    corners = (*REFERENCE, *names)
+    outputs = [values[("pair_alone_out", name)] for name in corners]
+    loops = [values[("pair_alone_loop_gain", name)] for name in corners]
+    return (f"Alone, the stage's output sits between {min(outputs):.3f} and {max(outputs):.3f} V, and its loop "
+            f"gain runs from {min(loops):.2f} to {max(loops):.2f} over these corners.")
 
 
 def document(corners, results, reference, netlist, command="make crossings"):
@@ -158,15 +180,19 @@ def document(corners, results, reference, netlist, command="make crossings"):
         f"This file is generated by `{command}` (benches/crossings.py), so edit the generator and not "
         f"this file. Every figure comes from transistor simulations in ngspice on the {netlist}, run with "
         "`signoff sim` on benches/crossings.toml, which adds these corners to the sign-off configuration. "
-        "The dac_dc and out_stage benches hold the DAC and the output pair alone, and the other benches the "
-        "whole macro. The benches run once at each crossing, and the DAC, output pair, startup and ac benches "
+        "The dac_dc and out_stage benches hold the DAC and the output stage alone, and the other benches the "
+        "whole macro. The benches run once at each crossing, and the DAC, output stage, startup and ac benches "
         f"once more at {', '.join(REFERENCE)} for reference.",
         "",
-        "## Specification rows",
+        "## Judged rows",
         "",
-        "Each row is judged by `signoff sim` against the specification's limit at each crossing. Gain, noise figure and "
-        "S11 are the worst of codes 0, 16 and 31. The specification holds supply power at tt only, so "
-        "power is shown and not judged here.",
+        "Each row is judged by `signoff sim` against its limit at each crossing. The isolation after "
+        "power-down (row power_down) and the output bias loop's phase margin (row dc_loop_margin) are the "
+        "project's own rows in signoff/lna.toml, and the others are the specification's. Gain, noise figure "
+        "and S11 are the worst of codes 0, 16 and 31. The start-up time follows the supply current, which "
+        "carries the output stage's current, so it includes the settling of the output bias loop. The "
+        "dc_loop bench opens that loop between the output and Xrdc in the whole macro. The specification "
+        "holds supply power at tt only, so power is shown and not judged here.",
         "",
         spec_table(names, results),
         "",
@@ -180,17 +206,26 @@ def document(corners, results, reference, netlist, command="make crossings"):
         "",
         block_table(names, results),
         "",
-        "## Output pair",
+        "## Output stage",
         "",
-        "The output pair's two replicas are fed from the DAC's fixed branches, vbn and vbp, apart from "
-        "the code. The startup bench reads the pair's current in the macro from its two NMOS devices at "
-        "codes 0 and 31, and the ac bench gives the stage's gain as the gain to rfout less the gain to rfd. "
-        "The out_stage bench runs the pair alone, with its replicas fed 91 uA each from ideal sources, rfd "
-        "at vdd and the mixer load on rfout.",
+        "The stage's current is set by the NMOS replica Xmrn, which the DAC's fixed branch vbn feeds apart "
+        "from the code. The PMOS gate follows the output at DC through Xrdc, so the output settles at vdd "
+        "less the PMOS's source-gate voltage. In the macro the startup bench reads the current of the five "
+        "NMOS PCells and the output voltage at codes 0 and 31, and the ac bench gives the stage's gain as "
+        "the gain to rfout less the gain to rfd.",
         "",
         pair_table(names, values),
         "",
         pair_summary(names, values),
+        "",
+        "The out_stage bench runs the stage alone, with its NMOS replica fed 91 uA from an ideal source, rfd "
+        "at vdd and the mixer load on rfout. Its gm is the current from rfd into the shorted output at "
+        "2.45 GHz. The open-loop gain carries the feedback branch and the mixer load on the output, and the "
+        "loop gain of the shunt feedback through Rfb adds rfd's impedance from Ld and the stage's own input.",
+        "",
+        alone_table(names, values),
+        "",
+        alone_summary(names, values),
         "",
         "## DAC mirror cascode",
         "",
@@ -274,8 +309,8 @@ def main(argv=None):
             results[name] = values, row_lines
             every += read
 
-        # Run the DAC and output pair benches at the locked corners for reference
-        print(f"crossings: DAC and output pair reference at {', '.join(REFERENCE)}", flush=True)
+        # Run the DAC and output stage benches at the locked corners for reference
+        print(f"crossings: DAC and output stage reference at {', '.join(REFERENCE)}", flush=True)
         reference, row_lines, read, text = run_corner(
             [CONFIG, *REFERENCE_BENCHES, "--corner", ",".join(REFERENCE), "-j", args.jobs], out / "reference",
             out / "reference.log", args.reuse)
@@ -295,7 +330,9 @@ def main(argv=None):
     for name in names:
         for row in JUDGED:
             print(f"{name} {row}: {results[name][1][row].status}")
-    print(pair_summary(names, every_corner(names, results, reference)))
+    values = every_corner(names, results, reference)
+    print(pair_summary(names, values))
+    print(alone_summary(names, values))
     return 0
 
 
