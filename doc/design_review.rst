@@ -7,9 +7,11 @@ reading added two cases (Q1 and Q2). After the first whole circuit was built, a
 review of its netlists, benches and CI logs added S1 to S5. After the first release
 signed off, a review of its netlists, benches, layout script, model and CI logs added
 T1 to T8. A review of the plan for the second version added V1 to V5, and a review of
-the signed view W1 to W4; their fixes are the second version, whose figures come from
-CI's ``signoff run signoff/lna.toml`` on the extracted core unless a row says
-otherwise. Each finding is listed with its fix as built
+the signed view W1 to W4; their fixes are the second version. A review of the second
+version added X1 to X8, and a review of the plan for the third version, which ran
+scratch copies of CI's decks with a transimpedance stage, added Y1 to Y6; their fixes
+are the third version, whose figures come from CI's ``signoff run signoff/lna.toml`` on
+the extracted core unless a row says otherwise. Each finding is listed with its fix as built
 and the bench, test or later part that covers it. Where a fix differs from the
 plan, the reason is given.
 
@@ -316,9 +318,10 @@ plan, the reason is given.
        shunt on rfd"). The model puts A_rfd at 15.3 dB at the trimmed code and
        the stage's own IIP3 at rfd at +14.0 dBm (-1.3 dBm referred to the
        input), trim bench at tt in CI's ``signoff run signoff/lna.toml``, extracted core.
-     - project rows rfd_shunt (pending, out of reach) and output_cost
-       (pending, out of reach), and the trim bench's a_rfd_db, stage_gain_db
-       and iip3_stage_rfd_dbm.
+     - project row output_cost and the trim bench's a_rfd_db, stage_gain_db and
+       iip3_stage_rfd_dbm. Row rfd_shunt belonged to the open-loop stage and went
+       with it in the third version, where a transimpedance stage loads rfd by
+       design, and rows nf_budget and iip3_budget hold what it protected.
    * - V3
      - Once the output stage stops placing the null, the DAC misses M1's null,
        and the trim lacks authority over the model's error.
@@ -417,3 +420,150 @@ plan, the reason is given.
        records.py. The datasheet and record scripts still share helpers in
        benches/ (records.py, datasheet_table.py).
      - reading the tree.
+   * - X1
+     - The trim nulled the in-phase G3, and quadrature IM3 on rfd, which no code
+       moves, set the IIP3: at tt and code 21, 0.012 + 0.146j A/V³ on 2f1-f2 and
+       0.020 + 0.315j on 2f2-f1 at -40 dBm a tone, with A_rfd = 15.3 dB into
+       three nonlinear loads.
+     - serious
+     - lna_out is a transimpedance stage: a complementary pair with Rfb (about
+       500 Ohm behind 2 pF) from its output back to rfd. A_rfd is 5.90 dB and the
+       stage's gain 11.28 dB at tt, worst code, against 13.41 and 4.65 dB before.
+       At the trimmed code 14 the transistor two-tone gives +9.41 dBm, the worse
+       of -40 and -30 dBm a tone, with G3 of -0.011 + 0.028j and -0.021 - 0.002j
+       A/V³ on the two products at -30 dBm (twotone bench of CI's ``signoff run
+       signoff/lna.toml`` on commit 00b0f44, extracted core).
+     - rows iip3, iip3_stretch and iip3_budget, and the twotone bench's in-phase
+       and quadrature G3 of both products at the trimmed code, at each power.
+   * - X2
+     - The trim clipped at ss and ff, because the pair placed the whole circuit's
+       null: 5% more pair current moved it 11.9 codes, 5% more M1 current 3.1
+       codes. 16 of 20 samples clipped at ss, 15 at ff and 3 more gave no code.
+     - serious
+     - The transimpedance stage (X1), the output's own DC path (X4) and the DAC's
+       fixed part re-centred at K = 28 (Y4). 5% more M1 current moves the zero
+       by -2.30 codes and 5% more stage current by -0.14 codes (null_follows_m1
+       16.0), and the trim lands on codes 8, 14 and 14 at ss_hot, tt and ff_cold
+       (trim bench, same run).
+     - rows trim_inside and null_follows_m1, and ``make trim-spread SAMPLES=20
+       PROCESSES='tt ss ff'`` (doc/trim_spread.md): no sample clipped or failed
+       at any process, codes 4 to 16 over the 60 samples.
+   * - X3
+     - A well-formed sweep whose G3 had one sign at all three fit codes got a sign
+       error from lna/trim.py where the part needs code 31.
+     - serious
+     - Where the three G3 values share one sign, the trim returns the end toward
+       the zero, 31 for expansion and 0 for compression, flagged as clipped, with
+       the zero and slope of the straight line through the outer fit codes. A
+       sweep that rises through zero is still a sign error, and garbled input
+       still fails.
+     - pytest cases in tests/test_trim.py for each outcome (all positive gives
+       31, all negative gives 0, a rising crossing is a sign error, a zero at a
+       fit code is a crossing, and the same through the command line), and the
+       trim spread's count of failed samples. The planted sign-flip fault is
+       caught by a sweep that crosses zero.
+   * - X4
+     - The pair's joined drain had no DC path but the two devices, so its voltage
+       sat wherever two separately mirrored currents agreed (0.58, 0.66 and
+       0.74 V over the corners).
+     - serious
+     - The NMOS replica sets the current, and the PMOS gate follows the output
+       through 50 kOhm at DC, a slow loop that holds the output at vdd less the
+       PMOS's V_SG: 0.687, 0.539 and 0.830 V at tt, ss_hot and ff_cold (startup
+       bench, same run). The PMOS replica and the DAC's vbp branch are gone.
+     - row dc_loop_margin (91.3, 91.9 and 90.8 degrees, dc_loop bench, same run),
+       the startup bench's output voltage at every code, and ``make crossings``,
+       where the loop's margin is 91.1 to 92.0 degrees.
+   * - X5
+     - The gain ran 14.7 to 20.5 dB against a 10 dB row, with 3.6 mW of the
+       power budget unused, while the output stage held 0.653 of F - 1 at
+       ss_hot and code 0.
+     - serious
+     - Rfb was taken from the noise figure at ss_hot and code 0, which is now
+       3.38 dB with the stage holding 0.316 of F - 1 = 1.178. The gain is 16.03
+       to 18.09 dB at the worst code. Spending the unused power on 3.3 mA in the
+       stage lowered the gain and raised the noise figure at ss_hot to 3.46 dB
+       in a scratch copy, so it is not spent (Design failures, "Output stage
+       cost at ss_hot"), and the macro draws 7.01 mW at code 31 at tt.
+     - rows nf_budget, gain_budget and power_budget, and the ac bench's gain to
+       rfd and to rfout at every corner.
+   * - X6
+     - CI took 1747 s, inside its 30-minute limit by 53 s.
+     - minor
+     - Each source's transfer impedances come from one .ac sweep that holds every
+       mixing product, and the carried copies share one capacitance grid, which
+       halves a model evaluation's time and prints the same figures to the last
+       digit. CI took 1254 s on 8 cores on commit 00b0f44.
+     - CI's duration, printed by .ci/run.
+   * - X7
+     - The datasheet gave the untrimmed IIP3 only as "code 21" columns.
+     - minor
+     - The datasheet's generator names the held-code columns as the untrimmed
+       IIP3, with the typical corner's trim code held as a part that skipped the
+       trim would. The datasheet itself has not been run on the third version
+       and says so.
+     - reading the generator (benches/datasheet.py) and the datasheet.
+   * - X8
+     - The README's first command, ``make``, exited 2 on a fresh clone when a
+       pending row was missed, before printing the table.
+     - serious
+     - ``make`` prints the table and beneath it signoff's own lines for any
+       missed row, and ends with exit 0 once the benches have run. It fails when
+       a bench gave no value, when no table was written, or when signoff ended
+       with a status other than 0 or 1. The judgement stays with ``make check``.
+     - ``make`` on a fresh clone of commit 00b0f44 with an empty HOME.
+   * - Y1
+     - An open-loop gain of 4 to 6 cannot be reached, because the pair's output
+       admittance is about as large as Rfb's.
+     - serious
+     - The stage is budgeted from its measured figures. Alone it has 48.8 mS of
+       gm against 5.37 + 7.13j mS of output admittance at tt, an open-loop gain
+       of 4.03 and a loop gain of 1.13 (0.78 to 1.50 over the corners). No shunt
+       coil is taken, because the budgets are met without it.
+     - the out_stage bench (``make out-stage``), which prints the stage's current,
+       output voltage, gm, output admittance, open-loop gain and loop gain at
+       each corner, and ``make crossings``.
+   * - Y2
+     - The plan's noise formula for Rfb dropped a factor of 4, and with a loop
+       gain near 1 the part injected at the output is hardly suppressed.
+     - serious
+     - Rfb is about 500 Ohm, chosen from the noise figure at ss_hot and code 0,
+       which is 3.38 dB, and 2.56 dB at tt (noise bench, same run). Ld went from
+       1.2 to 1.8 nH, whose larger parallel loss resistance took 0.19 dB off the
+       noise figure at tt (Design failures, "Noise figure at tt with the
+       re-centred DAC").
+     - rows nf, nf_budget and nf_budget_typ.
+   * - Y3
+     - rfd's swing falls by the rise of the stage's rfd-to-rfout gain, not by the
+       loop gain.
+     - minor
+     - The stage's gain rose from 4.65 to 11.28 dB at tt and A_rfd fell by 7.5 dB,
+       and the IIP3 at tt rose from -1.10 to +9.41 dBm (ac and twotone benches,
+       same run).
+     - rows iip3_stretch, output_cost and null_follows_m1.
+   * - Y4
+     - The whole circuit's null does not return to M1's: with the new stage it
+       lay 5 to 9 codes below M1's own, so samples at ss would clip.
+     - serious
+     - With K = 36 the model's trim put the zero at -0.38, 6.69 and 7.06 at ss,
+       tt and ff. K = 28 moves it to 7.84, 13.68 and 13.81, and the trim spread
+       leaves 5.1 sigma free to code 0 at ss and 10.9 sigma to code 31 at ff. The
+       core was drawn again (26 devices, 106.2 x 356.6 um).
+     - row trim_inside, the trim spread, and ``signoff run
+       signoff/lna_core.toml`` (SIGNOFF PASS in the same CI).
+   * - Y5
+     - The slow loop that sets the output's DC voltage works below 0.1 GHz,
+       where the stability row does not look.
+     - minor
+     - The dc_loop bench opens the loop between the output and its feed resistor
+       in the whole macro with a series voltage injection and finds one
+       crossing at 3.7 to 5.5 MHz with a phase margin of 90.8 to 91.9 degrees.
+       The start-up row, which follows the supply current and so the stage's,
+       gives 1.53 to 2.20 us, 1.08 V included.
+     - rows dc_loop_margin, startup and power_down, and ``make crossings`` at
+       slow and cold, fast and hot at 1.08 V and the passives crossings.
+   * - Y6
+     - The name Rf already belongs to the gate-bias filter resistor.
+     - minor
+     - The feedback resistor is Rfb (Xrfb in ip/lna_out.spice).
+     - reading the netlists.

@@ -1,48 +1,53 @@
 # 2.45 GHz sweet-spot LNA
 
 This is a low-noise amplifier hard macro for a 2.45 GHz low-power receiver on IHP
-SG13G2. It is an inductively degenerated cascode followed by a complementary
-common-source output pair that drives a mixer gate. Its input device is biased by a
-replica mirror whose current comes from a 5-bit DAC. You trim the DAC code once in
-production, at 27 C and 1.2 V, onto the intermodulation sweet spot: the code where the
-in-phase third-order coefficient G3 of the whole amplifier crosses zero. The trim script
-finds that code from the complex IM3 at three codes.
+SG13G2. It is an inductively degenerated cascode followed by a transimpedance output
+stage that drives a mixer gate. Its input device is biased by a replica mirror whose
+current comes from a 5-bit DAC. You trim the DAC code once in production, at 27 C and
+1.2 V, onto the intermodulation sweet spot: the code where the in-phase third-order
+coefficient G3 of the whole amplifier crosses zero. The trim script finds that code from
+the complex IM3 at three codes.
 
-This is the second version. Its output stage, an NMOS and a PMOS that share one current,
-cancels its own even-order products and is biased apart from the code, and the DAC's
-input branch is wide enough for M1's own null at every process. The pair still places
-the whole circuit's null and sets the trimmed IIP3, so the trim does not yet find M1's
-sweet spot: see Results and signoff/pending.
+This is the third version. Its output stage is a complementary NMOS and PMOS pair with
+shunt feedback Rfb from its output back to rfd, so rfd swings about 7.5 dB less than
+with the open-loop pair of the second version, at nearly the same overall gain. The
+products of the nonlinear loads on rfd fall with the square of that swing, the trim
+now follows M1 rather than the output stage, and the DAC's fixed part is re-centred on
+the whole circuit's null at every process.
 
 ```
- rfin ─ Cdc ─ Lg 9.4n ─┬─ rfg ─┐                          ┌─ Ld 1.2n ─ vdd
+ rfin ─ Cdc ─ Lg 9.4n ─┬─ rfg ─┐                          ┌─ Ld 1.8n ─ vdd
         (Q 15)         │       │   lna_core               │   (Q 10)
-            lna_bias   Cex     └─ M1 ─ casc ─ M2 ─ rfd ───┴─ lna_out ─ rfout ─► 150 fF ∥ 5 kΩ
-     (Cdc, Cex, Rf, Cf, │      ┌─ rfs                      NMOS/PMOS pair, gain 1.7
-      Rg, pull-down)    └──────┤                                ▲ vbn, vbp: 91 µA each,
-                               └─ Ls 0.9n (Q 10) ─ vss          │ apart from the code
+            lna_bias   Cex     └─ M1 ─ casc ─ M2 ─ rfd ───┼─ lna_out ─┬─ rfout ─► 150 fF ∥ 5 kΩ
+     (Cdc, Cex, Rf, Cf, │      ┌─ rfs                      │  NMOS/PMOS │
+      Rg, pull-down)    └──────┤                           └─ Cfb ─ Rfb ┘ about 500 Ω
+                               └─ Ls 0.9n (Q 10) ─ vss        ▲ vbn: 91 µA, apart from the code;
             Rg ◄─ Rf·Cf ◄─ vb ◄─ replica Mr (1/8 of M1)  ◄─ lna_dac ◄─ iref 20 µA
-                                  6.5 µA × (36 + code) ──────┘
+                                  6.5 µA × (28 + code) ──────┘   the PMOS gate follows
+                                                                 the output at DC
  en, trim[4:0] ─► lna_ctrl (kit standard cells) ─► dac_bn[4:0], pd, pdb
 ```
 
-M1 is drawn as four PCells of four fingers. In lna_out the pair is two NMOS PCells of
-10 fingers (40 um) and ten PMOS PCells of 10 fingers (200 um) with their drains joined,
-both gates AC-coupled from rfd, an rppd drain load that holds the stage's gain at 1.7,
-and one replica for each device, fed from the DAC's fixed source (vbn) and sink (vbp)
-(doc/lna_out.md). Every RF device has the kit's RF model (rfmode=1), the replicas
-included. The rfs lead carries a 0.07 nH wire inductance (Xlws) in series with Ls, and
-every net between the blocks carries the wire load of its length in the floorplan
-(doc/floorplan.md).
+M1 is drawn as four PCells of four fingers. In lna_out the pair is five NMOS PCells of
+10 fingers (100 um) and ten PMOS PCells of 25 fingers (500 um) with their drains joined
+and both gates AC-coupled from rfd. The NMOS current is set by its replica from the
+DAC's fixed branch vbn. The PMOS gate follows the output through 50 kOhm at DC, a slow
+loop that holds the output at vdd less the PMOS's V_SG and carries the NMOS's current
+through the PMOS (doc/lna_out.md). Every RF device has the kit's RF model (rfmode=1),
+the replica included. The rfs lead carries a 0.07 nH wire inductance (Xlws) in series
+with Ls, and every net between the blocks carries the wire load of its length in the
+floorplan (doc/floorplan.md).
 
 ## Results
 
-The figures come from CI's `signoff run signoff/lna.toml` (`make check` in .ci/run), on
-the drawn core extracted (capacitance only, the fingers of each drawn PCell merged into
-one instance) and the other blocks as transistors. Its verdict is SIGNOFF OPEN: every row
-of the specification but the stretch IIP3 is met at the corners that it names, and the
-project's rows that are missed stand in signoff/pending with their three recorded
-attempts and best figures (doc/failures.md).
+The figures come from CI's `signoff run signoff/lna.toml` (`make check` in .ci/run on a
+clean clone of commit 00b0f44 with an empty HOME, 1254 s on 8 cores), on the drawn core
+extracted (capacitance only, the fingers of each drawn PCell merged into one instance)
+and the other blocks as transistors. Its verdict is SIGNOFF OPEN: every row of the
+specification is met at the corners that it names, the stretch rows included, and one
+project row, output_cost, is missed at ss_hot and stands in signoff/pending with its
+three recorded attempts and best figure (doc/failures.md, "Output stage cost at
+ss_hot"). signoff/lna_core.toml ends SIGNOFF PASS in the same run.
 Gain, noise figure and S11 are the worst of codes 0, 16 and 31. IIP3 is measured by
 transistor two-tones at −40 and −30 dBm a tone at the code that the trim returns from the
 model's IM3 at the corner's process with 1.2 V and 27 C, and then at the corner's supply,
@@ -50,17 +55,17 @@ and the row takes the worse power.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Gain from the matched input voltage (dB) | at least 10 | 18.07 | 14.70 | 20.47 |
-| Noise figure (dB) | at most 4.5 | 2.75 | 3.99 | 2.00 |
-| S11, 2.40 to 2.50 GHz (dB) | at most -8 | -19.5 | -12.9 | -13.3 |
-| IIP3 after trim, worse of −40 and −30 dBm (dBm) | at least -3 tt, -5 corners | -1.10 | +1.52 | -2.77 |
-| Trim code | | 21 | 0 (clipped) | 31 (clipped) |
-| Supply power at code 31 (mW) | at most 10, tt | 5.90 | | |
-| Function, gain in a transient at code 14 (dB) | at least 10 | 19.1 | 15.7 | 21.5 |
-| Smallest mu, 0.1 to 10 GHz | at least 1 | 1.037 | 1.041 | 1.034 |
-| Start-up (us) | at most 10 | 1.88 | 2.24 | 1.56 |
-| Noise figure, stretch (dB) | at most 3, tt | 2.75 (met) | | |
-| IIP3 after trim, stretch (dBm) | at least +3, tt | -1.10 (missed) | | |
+| Gain from the matched input voltage (dB) | at least 10 | 17.18 | 16.03 | 18.09 |
+| Noise figure (dB) | at most 4.5 | 2.56 | 3.38 | 1.88 |
+| S11, 2.40 to 2.50 GHz (dB) | at most -8 | -16.9 | -11.5 | -13.8 |
+| IIP3 after trim, worse of −40 and −30 dBm (dBm) | at least -3 tt, -5 corners | +9.41 | +3.65 | +4.93 |
+| Trim code | | 14 | 8 | 14 |
+| Supply power at code 31 (mW) | at most 10, tt | 7.01 | | |
+| Function, gain in a transient at code 14 (dB) | at least 10 | 18.6 | 17.5 | 19.4 |
+| Smallest mu, 0.1 to 10 GHz | at least 1 | 1.050 | 1.062 | 1.038 |
+| Start-up (us) | at most 10 | 1.84 | 2.20 | 1.53 |
+| Noise figure, stretch (dB) | at most 3, tt | 2.56 (met) | | |
+| IIP3 after trim, stretch (dBm) | at least +3, tt | +9.41 (met) | | |
 
 The model's rows run at tt in the same run, the mismatch rows on 20 fixed-seed samples
 (see Model). They take the operating points and transfer impedances from the same
@@ -68,38 +73,40 @@ netlists.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Model IIP3 after trim on the nominal sample, 27 C (dBm), iip3_model_typ | at least -5 | -0.86 |
-| Model IIP3 after trim over 20 samples, 27 C (dBm) | at least -5 | -1.67 worst |
-| Model IIP3 with the 27 C code held at -40 and 85 C (dBm) | at least -8 | -2.73 worst |
-| Model against transistors at code 0 (dB) | at most 2 | 0.20 |
-| Model against transistors at code 31 (dB) | at most 2 | 0.26 |
-| Model against transistors at the trimmed code (dB), model_trimmed_code | at most 2 | 1.12 |
+| Model IIP3 after trim on the nominal sample, 27 C (dBm), iip3_model_typ | at least -5 | +9.01 |
+| Model IIP3 after trim over 20 samples, 27 C (dBm) | at least -5 | +8.54 worst |
+| Model IIP3 with the 27 C code held at -40 and 85 C (dBm) | at least -8 | +6.92 worst |
+| Model against transistors at code 0 (dB) | at most 2 | 0.08 |
+| Model against transistors at code 31 (dB) | at most 2 | 0.47 |
+| Model against transistors at the trimmed code (dB), model_trimmed_code | at most 2 | 1.61 |
 | Model trim on the nominal sample finds a falling G3 zero, trim_found | at most 0 | 0 |
 
 The project adds rows of its own in the same run (bias_tracking in the same CI's
 `signoff run signoff/lna_core.toml`, on the extracted core alone). The budgets are the
-second version's (doc/design_review.rst), tighter than the specification's rows.
+third version's (doc/design_review.rst), tighter than the specification's rows.
 
 | Row | What | Limit | tt | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | missing_noise | Noise sources that the device models leave out | at most 0 | 0 | 0 | 0 | met |
-| power_down | Isolation 200 ns after en falls (dB) | at least 30 | 66.8 | 65.7 | 69.7 | met |
-| bias_tracking | M1's current at code 31 over code 0 against (K + 31)/K (%) | -10 to 10 | -2.55 | -1.10 | -4.81 | met |
-| model_rfd | Model IIP3 to rfd against the transistors' at the trimmed code (dB) | at most 2 | 0.49 | | | met |
-| nf_budget_typ, nf_budget | Noise figure (dB) | at most 2.8 tt, 4.2 | 2.75 | 3.99 | 2.00 | met |
-| s11_budget | S11 (dB) | at most -10 | -19.5 | -12.9 | -13.3 | met |
-| gain_budget | Gain (dB) | at least 12 | 18.07 | 14.70 | 20.47 | met |
-| power_budget | Power at code 31 (mW) | at most 9.5 | 5.90 | | | met |
-| iip3_budget | IIP3 after trim, worse power (dBm) | at least 0 | -1.10 | +1.52 | -2.77 | pending |
-| trim_inside | The trim clips (1) or finds its zero (0) | at most 0 | 0 | 1 | 1 | pending |
-| output_cost | Model IIP3 with the pair held linear, less the whole (dB) | at most 1 | 8.74 | 11.75 | 12.38 | pending |
-| null_follows_m1 | Trim's zero shift for 5% more M1 current over that for 5% more pair current | at least 2 | 0.26 | | | pending |
-| trim_authority | Model G3 swing over codes 0 to 31 over its largest in-phase error at the fit codes | at least 5 | 2.36 | | | pending |
-| rfd_shunt | Parallel resistance of the pair alone on rfd (Ohm) | at least 1000 | 489 | 498 | 477 | pending |
+| power_down | Isolation 200 ns after en falls (dB) | at least 30 | 56.1 | 58.1 | 55.1 | met |
+| rf_step | Output envelope's overshoot after a tone steps on (%) | at most 5 | 1.55 | 3.58 | 0.73 | met |
+| dc_loop_margin | Phase margin of the output stage's DC bias loop (deg) | at least 45 | 91.3 | 91.9 | 90.8 | met |
+| bias_tracking | M1's current at code 31 over code 0 against (K + 31)/K (%) | -10 to 10 | -3.95 | -1.52 | -6.52 | met |
+| model_rfd | Model IIP3 to rfd against the transistors' at the trimmed code (dB) | at most 2 | 0.82 | | | met |
+| trim_authority | Model G3 swing over codes 0 to 31 over its largest in-phase error at the fit codes | at least 5 | 26.6 | | | met |
+| null_follows_m1 | Trim's zero shift for 5% more M1 current over that for 5% more output-stage current | at least 2 | 16.0 | | | met |
+| output_cost | Model IIP3 with the output stage held linear, less the whole (dB) | at most 1 | -4.30 | 10.11 | -1.83 | pending |
+| iip3_budget | IIP3 after trim, worse power (dBm) | at least 0 | +9.41 | +3.65 | +4.93 | met |
+| trim_inside | The trim clips (1) or finds its zero (0) | at most 0 | 0 | 0 | 0 | met |
+| nf_budget_typ, nf_budget | Noise figure (dB) | at most 2.8 tt, 4.2 | 2.56 | 3.38 | 1.88 | met |
+| s11_budget | S11 (dB) | at most -10 | -16.9 | -11.5 | -13.8 | met |
+| gain_budget | Gain (dB) | at least 12 | 17.18 | 16.03 | 18.09 | met |
+| power_budget | Power at code 31 (mW) | at most 9.5 | 7.01 | | | met |
 
 The control logic's rows are met too (see Control logic): no failure and no unknown
 output in Icarus on the RTL, the flow's netlist and the SPICE netlist's cells, and the
 routed logic has 4.70 ns of setup slack, 4.26 ns of hold slack and no route violation.
+The run's eight planted faults are each caught.
 
 `signoff sim` and `signoff run` print each transistor row as "met on the schematic",
 because the configuration of kind models labels every value so and the other four
@@ -112,32 +119,35 @@ bench writes ngspice's expanded listing of the simulated netlist, and lna/noise.
 counts every RF transistor without non-zero gate, bulk and well resistance noise, and
 every resistor of the macro without thermal noise. A transistor is an RF transistor
 when a terminal is on rfg, rfs, casc, rfd or the output stage's gates or drain, whatever
-its rfmode. The noise bench finds 18 RF transistors and 18 macro resistors, and none
+its rfmode. The noise bench finds 21 RF transistors and 17 macro resistors, and none
 lacks a source.
 
 ### Gain split
 
 | Figure (ac bench, worst code) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| A_rfd, gain from the matched input to rfd (dB) | 13.41 | 10.39 | 15.47 |
-| Output stage's gain, rfout over rfd (dB) | 4.65 | 4.30 | 5.00 |
-| Pair current at codes 0 to 31, startup bench (mA) | 0.941 | 0.883 | 0.996 |
+| A_rfd, gain from the matched input to rfd (dB) | 5.90 | 5.45 | 6.29 |
+| Output stage's gain, rfout over rfd (dB) | 11.28 | 10.59 | 11.79 |
+| Output stage's current at codes 0 to 31, startup bench (mA) | 2.390 | 2.154 | 2.585 |
+| Output's DC voltage, startup bench (V) | 0.687 | 0.539 | 0.830 |
 
-At the trimmed code at tt the model puts A_rfd at 15.32 dB and the stage's own IIP3 at
-rfd at +14.03 dBm (−1.29 dBm referred to the input, every other device held linear),
-against −0.86 dBm for the whole (trim bench, same run).
+Against the second version's CI (A_rfd 13.41 dB and a stage gain of 4.65 dB at tt), rfd
+swings 7.5 dB less for 0.9 dB less overall gain. The stage alone (`make crossings`,
+reference corners, out_stage bench) has 48.8, 43.2 and 55.0 mS of gm, an open-loop gain
+of 4.03, 3.73 and 4.28 and a loop gain of 1.13, 0.78 and 1.50 at tt, ss_hot and ff_cold
+(doc/lna_out.md).
 
 ### Noise
 
-The noise figure is worst at ss_hot and code 0, where F-1 is 1.506. Of that, the noise
+The noise figure is worst at ss_hot and code 0, where F-1 is 1.178. Of that, the noise
 bench of the same run gives each block's share:
 
 | Source | Share of F-1 at ss_hot, code 0 |
 |---|---|
-| lna_out | 0.653 (PMOS 0.271, NMOS 0.163, drain load Rd 0.123, rfd shunt Rp 0.079, the rest 0.017) |
-| lna_core | 0.327 (M1's four PCells 0.296, M2 0.031) |
+| lna_core | 0.373 (M1's four PCells 0.335, M2 0.038) |
+| lna_out | 0.316 (Rfb 0.126, PMOS 0.118, NMOS 0.062, the rest 0.010) |
 | Lg | 0.240 |
-| Ld | 0.235 |
+| Ld | 0.197 |
 | lna_bias | 0.027 |
 | Ls | 0.024 |
 | rfs wire inductance | 0.002 |
@@ -146,27 +156,25 @@ bench of the same run gives each block's share:
 
 The transistor two-tone at the trimmed code runs at −40 and −30 dBm a tone and reads
 its products through a Hann window, and the IIP3 rows take the worse power (twotone
-bench, same run). The upper product, 2f2−f1, is the worse at every corner.
+bench, same run). The products of each power and their G3 at the trimmed code come from
+that bench's waveforms, read with lna/twotone.py.
 
-| Corner | Code | IIP3 at −40 dBm (dBm) | IIP3 at −30 dBm (dBm) | IM3 slope | IIP3, worse power (dBm) | IIP3 to rfd, worse power (dBm) |
+| Corner | Code | 2f1−f2 at −40 / −30 dBm (dBm) | 2f2−f1 at −40 / −30 dBm (dBm) | IM3 slope | IIP3, worse power (dBm) | G3 of 2f1−f2 / 2f2−f1 at −30 dBm (A/V³) |
 |---|---|---|---|---|---|---|
-| tt | 21 | −0.40 | −1.10 | 3.14 | −1.10 | +5.79 |
-| ss_hot | 0 (clipped) | +1.93 | +1.52 | 3.08 | +1.52 | +6.57 |
-| ff_cold | 31 (clipped) | −2.57 | −2.77 | 3.04 | −2.77 | +4.88 |
+| tt | 14 | +10.28 / +9.41 | +12.99 / +11.02 | 3.17 | +9.41 | −0.011 + 0.028j / −0.021 − 0.002j |
+| ss_hot | 8 | +5.01 / +4.89 | +4.10 / +3.65 | 3.09 | +3.65 | −0.071 − 0.026j / −0.097 − 0.025j |
+| ff_cold | 14 | +5.45 / +4.93 | +9.91 / +9.30 | 3.10 | +4.93 | −0.004 + 0.090j / −0.006 + 0.033j |
 
-The pair's quadrature IM3, which the trim cannot null, sets the IIP3, and the pair
-places the whole circuit's in-phase null, which moves about 30 codes from ss to ff at a
-fixed pair current, so the trim clips at ss_hot and ff_cold (doc/failures.md, "Trim
-clips at ss_hot and ff_cold"). With the pair held linear the model's IIP3 at the
-trimmed code rises from −0.86 to +7.88 dBm at tt.
+At tt the trim leaves both products' G3 under 0.03 A/V³. At ss_hot the code chosen at
+1.2 V and 27 C meets 1.08 V and 85 C, and an in-phase residual of the null's shift with
+supply and temperature sets the IIP3. At ff_cold quadrature IM3 on the lower product
+sets it. The model puts the output stage alone at +4.86 dBm and M1 alone at +8.39 dBm at
+tt, and holding the stage linear lowers the whole from +9.01 to +4.71 dBm, because the
+stage's in-phase part cancels some of the core's (trim bench, same run).
 
-The datasheet (doc/datasheet.md, `make datasheet`) gives IIP3 against input power from
-−40 to −20 dBm a tone at every corner at its own trim code, the input 1 dB compression
-point (−17.7, −12.5 and −23.0 dBm at tt, ss_hot and ff_cold, coarse at tt and ff_cold,
-see doc/datasheet.md), gain, NF and S11 against frequency and IIP3 against code. The trim
-spread (doc/trim_spread.md) and the crossings (doc/crossings.md) are the second
-version's runs too. Every crossing meets the specification's rows, and the pair carries
-0.847 to 0.996 mA with a stage gain of 3.08 to 6.23 dB over the corners and crossings.
+The datasheet (doc/datasheet.md, `make datasheet`) is still the second version's record,
+with IIP3 against input power, the untrimmed IIP3 at the held tt code and IIP3 against
+code on the open-loop pair. It has not been run on the third version.
 
 ## Pins
 
@@ -192,28 +200,28 @@ zero and slope are those of the straight line through codes 1 and 29. A G3 that 
 through zero is reported as a sign error. Hold the code over supply and temperature.
 
 In sign-off the three IM3 values come from the model (see Model), so the twotone bench
-runs transistor two-tones only at the returned code. The model's trim lands on code 21
-at tt and clips to code 0 at ss_hot and to code 31 at ff_cold (trim bench of CI's run).
+runs transistor two-tones only at the returned code. The model's trim lands on codes 14, 8 and 14 at tt, ss_hot and
+ff_cold, with its zero at 13.68, 7.84 and 13.81, and on codes 10 to 15 over the 20
+mismatch samples at tt (trim bench of CI's run).
 
-The DAC gives the input replica 6.5 uA x (36 + code), a span of 67/36 = 1.86:1, so a
-step is 2.8% of the replica's current at code 0 and 1.5% at code 31. M1 carries about
-eight times the replica's current, 1.87 to 3.33 mA from code 0 to 31 at tt (startup
-bench). The output pair's replicas get 91 uA each from fixed branches, apart from the
-code. The fit codes bracket M1's own null at ss, tt and ff with 3 sigma of the replica's
-mismatch (doc/bias.md), but the whole circuit's null follows the pair.
+The DAC gives the input replica 6.5 uA x (28 + code), a span of 59/28 = 2.11:1, so a
+step is 3.6% of the replica's current at code 0 and 1.7% at code 31. M1 carries about
+eight times the replica's current, 1.49 to 2.96 mA from code 0 to 31 at tt (startup bench). The
+output stage's replica gets 91 uA from a fixed branch, apart from the code. The whole
+circuit's null lies below M1's own on this version, and K = 28 places it near code 8 at
+ss and 14 at tt and ff (doc/bias.md).
 
-On the 20 mismatch samples at tt in the same run the model's trim gave codes 5 to 31,
-with a mean of 14.75 and a sigma of 7.66, and one sample clipped at 31, because the
-pair's replica mismatch moves the null too. `make trim-spread` runs the same model trim
-on 20 samples at each of tt, ss and ff (doc/trim_spread.md). At ss 16 samples clip to
-code 0, and at ff 15 clip to code 31 and 3 find no falling zero, so the DAC's range does
-not hold the whole circuit's null over process (doc/bias.md, Mismatch).
+`make trim-spread` runs the model's trim on 20 mismatch samples at each of tt, ss and ff
+(doc/trim_spread.md). No sample clips or fails: the codes run from 10 to 15 at tt
+(sigma 1.50), 4 to 9 at ss (sigma 1.47) and 10 to 16 at ff (sigma 1.61), which leaves
+5.1 sigma free to code 0 at ss and 10.9 sigma free to code 31 at ff, and the lowest
+model IIP3 of the 60 samples is +5.38 dBm (ff).
 
 ## Model
 
 lna/model.py forms the cascade's third-order Volterra IM3 by the method of nonlinear
 currents, at rfout and at rfd. It fits the cubic Taylor expansion of Ids(vg, vd, vs),
-cross terms included, of M1, the cascode and each device of the pair to DC sweeps of
+cross terms included, of M1, the cascode and each device of the output pair to DC sweeps of
 nominal copies at each device's operating point in the whole circuit, and the cubic
 expansion of each signal gate's charge to the copies' capacitances from a low-frequency
 `.ac`. It drives the expansions with the voltages at the internal gate and bulk nodes of
@@ -223,23 +231,22 @@ circuit. lna/sample.py holds the device list, with the output stage as one table
 runs each mismatch sample in one ngspice session. The trim bench also prints each
 device's IIP3 alone, the whole IIP3 with each device held linear, the cost of the output
 stage, A_rfd, the stage's gain and its IIP3 at rfd and, on the nominal sample, the trim's
-shift for 5% more current in M1 and in the pair.
+shift for 5% more current in M1 and in the output stage.
 
-At tt and the trimmed code 21 the model is within 0.20 and 0.26 dB of the transistor
-two-tones at codes 0 and 31, 1.12 dB at the trimmed code and 0.49 dB at rfd (agreement
-bench of CI's run). It puts M1 alone at +4.17 dBm, the cascode alone at −0.53 dBm, the
-pair's NMOS and PMOS alone at −2.88 and −9.00 dBm, and the whole with the pair held
-linear at +7.88 dBm, against −0.86 dBm for the whole; 5% more current moves the trim's
-zero by −3.07 codes in M1 and −11.94 codes in the pair (trim bench, same run). Its
-in-phase G3 swings by only 2.36 times its largest error at the fit codes, because the
-transistors' products at −30 dBm carry a fifth-order part that a third-order model
-cannot follow (doc/failures.md, "Trim authority at -30 dBm"). doc/model.md gives the
-runs, the equations, the cause found for the first release's offset at the trimmed code
-and what the model leaves out. `make model-check` compares the model with transistor
-two-tones at the model's trimmed code on four mismatch samples of two draws and at −40
-and 85 C with the 27 C code held. Every case is within 2 dB at rfout on both products,
-the largest difference 1.86 dB on 2f1−f2 (sample 1, code 23), and within 1.88 dB at rfd
-(doc/model.md, "Model check on mismatch samples and held temperatures").
+At tt and the trimmed code 14 the model is within 0.08 and 0.47 dB of the transistor
+two-tones at codes 0 and 31, 1.61 dB at the trimmed code and 0.82 dB at rfd (agreement
+bench of CI's run). Its in-phase G3 swings by 26.6 times its largest error at the fit
+codes (0.014 A/V³), so the trim has authority over the model's error. It puts M1 alone at
++8.39 dBm, the cascode alone at −2.17 dBm, the output stage's NMOS and PMOS alone at
++5.54 and +0.55 dBm, and the whole with the stage held linear at +4.71 dBm, against
++9.01 dBm for the whole. 5% more current moves the trim's zero by −2.30 codes in M1 and
+−0.14 codes in the output stage (trim bench, same run), so the trim follows M1. doc/model.md
+gives the runs, the equations, the cause found for the first release's offset at the
+trimmed code and what the model leaves out.
+
+`make model-check`, which compares the model with transistor two-tones on mismatch
+samples and at held temperatures (doc/model.md), has not been run on the third version,
+so its record is the second version's.
 
 Noise shares (lna/noise.py) come from `.noise`, and S-parameters (lna/sparam.py) from
 `.sp` through scikit-rf, which writes a Touchstone file of each code.
@@ -287,12 +294,16 @@ Longer runs are make targets whose results are committed beside the command:
 | Target | What it runs | Record |
 |---|---|---|
 | `make trim-spread` | The model's trim and its IIP3 at the returned code on 20 mismatch samples and the nominal sample at each of tt, ss and ff, 1.2 V and 27 C, on the extracted core | doc/trim_spread.md |
-| `make crossings` | Each block's shortest bench, with the output pair's current and gain, at slow and cold, fast and hot at 1.08 V, and passives against transistors | doc/crossings.md |
-| `make dac`, `make out-stage` | The DAC's currents, and the output pair's current, gain and shunt on rfd, at the three corners | doc/bias.md, doc/lna_out.md |
+| `make crossings` | Each block's shortest bench, with the output stage's current, output voltage, gm, open-loop and loop gain and its bias loop's phase margin, at slow and cold, fast and hot at 1.08 V, and passives against transistors | doc/crossings.md |
+| `make dac`, `make out-stage` | The DAC's currents, and the output stage's current, output voltage, gm, output admittance, open-loop and loop gain, at the three corners | doc/bias.md, doc/lna_out.md |
 | `make layout-png` | The picture of the drawn core | doc/lna_core_layout.png |
 | `make datasheet` | The row benches at the three corners, gain, NF and S11 against frequency at the three corners, IIP3 against code from transistors and model, the untrimmed IIP3 at the held tt code, and IIP3 and gain against input power at each corner's own trim code, with the plots | doc/datasheet.md, doc/datasheet/ |
 | `make logic`, `make flow` | The control logic's Icarus benches and its OpenROAD flow | doc/logic.md |
 | `make model-check` | The model against transistor two-tones at the trimmed code on two mismatch samples of two draws, and on the nominal sample at −40 and 85 C with the 27 C code held, on the extracted core | doc/model.md |
+
+The records of `make trim-spread` and `make crossings` are the third version's. Those of
+`make datasheet` and `make model-check` are still the second version's and have not
+been run on this one, so their figures do not describe the macro as built.
 
 ## Files
 

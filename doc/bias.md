@@ -91,28 +91,22 @@ every process with the mismatch spread below.
 ## Core currents
 
 The core's own row, bias_tracking, runs benches/core_dc.sp on the extracted core, with
-rfs at ground, rfd at vdd, vbn into a copy of the pair's NMOS replica and iref at
-20 uA. The figures come from `signoff run signoff/lna_core.toml`.
+rfs at ground, rfd at vdd, vbn into a copy of the output stage's NMOS replica and iref at
+20 uA. It gives -3.95, -1.52 and -6.52% at tt, ss_hot and ff_cold (CI's `signoff run
+signoff/lna_core.toml` on commit 00b0f44).
 
-| Figure | tt, 1.2 V, 27 C | ss, 1.08 V, 85 C | ff, 1.32 V, -40 C |
-|---|---|---|---|
-| M1 at code 0 (mA) | 1.930 | 1.873 | 2.032 |
-| M1 at code 31 (mA) | 3.499 | 3.448 | 3.601 |
-| bias_tracking (%) | -2.55 | -1.10 | -4.81 |
-| vbn at codes 0 and 31 (uA) | 91.7 | 90.9 | 92.5 |
-
-In the macro M1 carries 3 to 5% less than in this bench, because the source coil's
-series resistance (1.5 Ohm in the coil model) degenerates it, more so at the higher
-codes. The startup bench gives M1's current at codes 0, 16 and 31 against
-N x I_u x (K + code), of which 1.6% is the DAC's own error (below), and the output
-pair's current, which stays within 0.01% of its code-0 value (`signoff sim
-signoff/lna.toml noise startup --corner tt,ss_hot,ff_cold`, extracted core):
+In the macro M1 carries a few per cent less than N x I_u x (K + code) at the higher
+codes, because the source coil's series resistance degenerates it and the DAC's unit
+finger gives about 2% less than its ideal (below). The startup bench gives M1's current
+at codes 0, 16 and 31 against that formula, and the output stage's current, which stays
+within 0.02% of its code-0 value (startup bench of CI's `signoff run signoff/lna.toml`
+on commit 00b0f44, extracted core):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| M1 at codes 0, 16, 31 (mA) | 1.867, 2.626, 3.334 | 1.817, 2.586, 3.299 | 1.960, 2.718, 3.417 |
-| Against the formula | 0.997, 0.971, 0.957 | 0.970, 0.956, 0.947 | 1.047, 1.005, 0.981 |
-| Output pair at every code (mA) | 0.941 | 0.883 | 0.996 |
+| M1 at codes 0, 16, 31 (mA) | 1.486, 2.247, 2.957 | 1.428, 2.202, 2.919 | 1.574, 2.341, 3.045 |
+| Against the formula | 1.020, 0.982, 0.964 | 0.981, 0.963, 0.952 | 1.081, 1.023, 0.993 |
+| Output stage at every code (mA) | 2.390 | 2.154 | 2.585 |
 
 ## DAC output currents
 
@@ -136,42 +130,36 @@ gives about 2% less than two of the reference's 8 um fingers.
 ## Noise at the bottom code
 
 Less current at code 0 raises the noise figure at ss_hot and code 0, the binding row.
-A scratch copy of the noise bench at ss_hot, with the first release's output stage on
-its former bias, gave 3.93 dB with the new core (M1 at 1.817 mA) against 3.81 dB with
-the first release's core (M1 at 1.963 mA), so the wider span costs 0.12 dB there. With
-the output pair and the rfd shunt at about 500 Ohm the noise bench gives 3.99 dB at
-ss_hot and code 0 against the specification's 4.5 dB and the second version's budget
-of 4.2 dB, and 2.75 and 2.00 dB at tt and ff_cold, each the worst of codes 0, 16 and
-31 (CI's `signoff run signoff/lna.toml`, extracted core).
+K = 28 takes M1 from 1.87 to 1.49 mA at code 0 at tt, which cost 0.25 dB at tt and
+0.35 dB at ss_hot on the first transimpedance stage, and the larger load coil won most
+of it back (Design failures, "Noise figure at tt with the re-centred DAC"). The noise
+bench gives 3.38 dB at ss_hot and code 0 against the specification's 4.5 dB and the
+budget of 4.2 dB, and 2.56 and 1.88 dB at tt and ff_cold, each the worst of codes 0, 16
+and 31 (CI's `signoff run signoff/lna.toml` on commit 00b0f44, extracted core).
 
 ## Mismatch
 
-The trim's fit codes are 1, 15 and 29 (lna/trim.py), which bracket M1's own null codes
-above and their 3 sigma spread at ss, tt and ff. The whole circuit's null, though,
-follows the output pair, so the model's trim lands on code 21 at tt and clips to code 0
-at ss_hot and to code 31 at ff_cold, and over the 20 mismatch samples at tt it lands on
-codes 5 to 31 (mean 14.75, sigma 7.66), with one sample clipped at 31 (trim bench of
-CI's `signoff run signoff/lna.toml`, extracted core; Design failures, "Trim clips at
-ss_hot and ff_cold").
+The trim's fit codes are 1, 15 and 29 (lna/trim.py). Over the 20 mismatch samples at tt
+in CI's run the model's trim lands on codes 10 to 15, with none clipped (trim bench of
+CI's `signoff run signoff/lna.toml` on commit 00b0f44, extracted core).
 
 Over 20 fixed-seed mismatch samples at each process, at 1.2 V and 27 C with the passives
 of the process's locked corner, the model's trim on the extracted core gives the codes
-below (`make trim-spread SAMPLES=20 PROCESSES='tt ss ff'`, recorded in Trim code spread).
-The sigma free at each end is the distance from the mean code to code 0 or 31 over the
-sigma, and a clipped sample counts at its clipped code. A failed sample is one whose
-model G3 has no falling zero, so its trim gives no code.
+below (`make trim-spread SAMPLES=20 PROCESSES='tt ss ff'` on commit 46b9c56, recorded in
+Trim code spread). The sigma free at each end is the distance from the mean code to code
+0 or 31 over the sigma. A clipped sample is one whose model G3 has one sign at every fit
+code, and a failed one is one whose G3 rises through zero.
 
 | Process | Mean code | Sigma | Codes | Clipped | Failed | Sigma free to code 0 | Sigma free to code 31 |
 |---|---|---|---|---|---|---|---|
-| tt | 14.75 | 7.66 | 5 to 31 | 1 | 0 | 1.9 | 2.1 |
-| ss | 0.05 | 0.22 | 0 to 1 | 16 | 0 | 0.2 | 138.4 |
-| ff | 29.41 | 4.57 | 15 to 31 | 15 | 3 | 6.4 | 0.3 |
+| tt | 13.40 | 1.50 | 10 to 15 | 0 | 0 | 8.9 | 11.7 |
+| ss | 7.55 | 1.47 | 4 to 9 | 0 | 0 | 5.1 | 16.0 |
+| ff | 13.50 | 1.61 | 10 to 16 | 0 | 0 | 8.4 | 10.9 |
 
-The spread misses its aim of no clipped sample at every process. 16 of the 20 samples at
-ss clip to code 0, 15 at ff clip to code 31 and 3 more find no falling zero, and one
-sample at tt clips to 31. The tt spread is the pair's replica mismatch, since 5% more
-pair current moves the zero by about 12 codes (trim bench, nominal sample). Row
-trim_inside stands in signoff/pending for the same cause.
+No sample clips or fails, and the narrowest end, 5.1 sigma to code 0 at ss, holds more
+than the 3 sigma that the range was set for. The spread of about 1.5 codes is the input
+replica's mismatch, since the output stage moves the zero by only about 0.14 codes for
+5% of its current.
 
 ## DAC structure
 

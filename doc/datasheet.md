@@ -1,5 +1,11 @@
 # 2.45 GHz sweet-spot LNA
 
+This datasheet is the second version's record (`make datasheet` on commit cac437b), with the
+open-loop output pair, Ld = 1.2 nH and K = 36. It has not been run on the third version,
+whose transimpedance output stage and re-centred DAC change every figure below, and whose
+sign-off figures are in the README. Its generator now names the held-code columns as the
+untrimmed IIP3.
+
 The LNA is a hard macro on IHP SG13G2 for the front end of a low-power 2.45 GHz
 receiver. It takes RF from a 50 Ohm source and drives a mixer gate. The amplifier is an
 inductively degenerated cascode (M1 under M2) followed by a complementary NMOS and PMOS

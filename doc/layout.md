@@ -114,30 +114,26 @@ it again from the script as it then stands.
 
 ## Results
 
-The figures below come from `signoff run signoff/lna_core.toml` on the second version's
-core as drawn now (extracted with capacitance only, the netlists as they stand in ip/,
-INPUT_ROW_FINGERS = 4). Its verdict is SIGNOFF PASS.
+The figures below come from CI's `signoff run signoff/lna_core.toml` on commit 00b0f44,
+the third version's core (extracted with capacitance only, INPUT_ROW_FINGERS = 4). Its
+verdict is SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
-| Size | 119.7 um x 445.9 um, 53,359 um2 |
+| Size | 106.2 um x 356.6 um, 38,036 um2 |
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (Magic and netgen) | match, 26 devices and 15 ports |
-| Extraction | capacitance only, 2,854 fF of wiring in total, 217 devices |
+| Extraction | capacitance only, 2,043 fF of wiring in total, 217 devices |
 | Planted fault layout_spine_pitch | caught by LVS (iref, vdd and vss shorted) |
-
-The device and port counts of LVS and extraction come from the same command on commit
-0bff6ca, after the DAC's vbp sink was removed. The other figures of this section are
-from an earlier run.
 
 The core's own row compares M1's current at code 31 over code 0 with the ideal
 (K + 31)/K, with iref at 20 uA, rfs at ground and rfd at vdd.
 
 | Corner | Limit (%) | Extracted (%) |
 |---|---|---|
-| tt | -10 to 10 | -2.55 |
-| ss_hot | -10 to 10 | -1.10 |
-| ff_cold | -10 to 10 | -4.81 |
+| tt | -10 to 10 | -3.95 |
+| ss_hot | -10 to 10 | -1.52 |
+| ff_cold | -10 to 10 | -6.52 |
 
 The extracted capacitance on the RF and bias nets, summed over every capacitor on the
 net, from the netlist of the same run (build/signoff/lna_core/netlists/lna_core.spice):
@@ -148,8 +144,8 @@ net, from the netlist of the same run (build/signoff/lna_core/netlists/lna_core.
 | rfs | 31.4 | 10.2 |
 | rfd | 20.7 | 13.6 |
 | casc | 49.9 | 3.4 |
-| vb | 273 | 25.5 |
-| vbn | 79.1 | none |
+| vb | 236.5 | 25.5 |
+| vbn | 74.1 | none |
 
 casc carries most of its capacitance to rfd and rfs, from the drops that run beside
 each other between the two rows. The second gate bars and their Metal1 rings add to
@@ -216,26 +212,25 @@ merged into one ng = 16 instance (see Design review, T6), so the finger split ma
 difference and the extracted capacitance no more than 0.02 dB. Every figure of the
 macro is therefore taken on the merged netlist.
 
-On the second version's core the macro reads as follows, with the merged netlist of the
+On the third version's core the macro reads as follows, with the merged netlist of the
 core and the other blocks as transistors. The figures come from CI's
-`signoff run signoff/lna.toml` on commit d78658d (verdict SIGNOFF OPEN, with the misses
+`signoff run signoff/lna.toml` on commit 00b0f44 (verdict SIGNOFF OPEN, with the miss
 listed in signoff/pending), and each is the worst of codes 0, 16 and 31.
 
 | Corner | Gain (dB) | S11 (dB) | NF (dB) |
 |---|---|---|---|
-| tt | 18.07 | -19.5 | 2.75 |
-| ss_hot | 14.70 | -12.9 | 3.99 |
-| ff_cold | 20.47 | -13.3 | 2.00 |
+| tt | 17.18 | -16.9 | 2.56 |
+| ss_hot | 16.03 | -11.5 | 3.38 |
+| ff_cold | 18.09 | -13.8 | 1.88 |
 
 M1 is drawn as four PCells, which carry the 40 Ohm gate offset four times in parallel,
 so the drawn view is quieter than a schematic with M1 as one PCell of 16 fingers. The
 first release measured 2.75 dB on the drawn view against 3.27 dB on such a schematic at
-tt, with its own DAC and output stage. That comparison has not been rerun on the second
-version.
+tt, with its own DAC and output stage. That comparison has not been rerun since.
 
 The DAC's switches and NMOS mirror have a few wide fingers each, and the transient
 benches solve with KLU. The startup bench sets abstol=1e-10, because the extracted
 cascode fingers' RF model otherwise stopped it with "Timestep too small" while en was
 low. That was seen on the finger-by-finger netlist. On the merged netlist the startup
 and function benches run through at the three corners in the same CI run (start-up
-1.88, 2.24 and 1.56 us at tt, ss_hot and ff_cold).
+1.84, 2.20 and 1.53 us at tt, ss_hot and ff_cold).

@@ -28,14 +28,19 @@ The model carries M1, the cascode M2 and every device of the output stage. M1 an
 are fixed. The output stage is one table in lna/sample.py (`OUTPUT_STAGE`), a row per
 device, so that a new lna_out needs only new rows:
 
-| Column | Complementary pair (now) | First release |
-|---|---|---|
-| Model name | mn, mp | mo |
-| Instance stem in ip/lna_out.spice | Xmn (Xmn0, Xmn1), Xmp (Xmp0 to Xmp9) | Xmo (Xmo0 to Xmo3) |
-| Polarity | 1, −1 | 1 |
-| Gate, drain net | gate_n, out and gate_p, out | gate, drain |
-| Source and bulk net | vss, vdd | vss |
-| Replica stem | Xmrn, Xmrp | Xmr |
+| Column | Transimpedance pair (now) | Open-loop pair (second version) | First release |
+|---|---|---|---|
+| Model name | mn, mp | mn, mp | mo |
+| Instance stem in ip/lna_out.spice | Xmn (Xmn0 to Xmn4), Xmp (Xmp0 to Xmp9) | Xmn (Xmn0, Xmn1), Xmp (Xmp0 to Xmp9) | Xmo (Xmo0 to Xmo3) |
+| Polarity | 1, −1 | 1, −1 | 1 |
+| Gate, drain net | gate_n, out and gate_p, out | gate_n, out and gate_p, out | gate, drain |
+| Source and bulk net | vss, vdd | vss, vdd | vss |
+| Replica stem | Xmrn, and none for the PMOS | Xmrn, Xmrp | Xmr |
+
+The feedback resistor Rfb with its DC block, and the PMOS gate feed, are linear and
+enter through the transfer impedances of the whole circuit's `.ac`, like every other
+passive. The netlist variant for 5% more output-stage current narrows the NMOS replica
+alone, since the PMOS carries the NMOS's current.
 
 Each output device's source lead gets a 0 V sense on its supply, which gives its
 drain-to-source current with its sign. A PMOS current is negative and, like an NMOS
@@ -162,13 +167,51 @@ the place of three runs for each source. Each evaluation logs the time of its op
 point, device fits and transfer impedances. On the nominal sample at tt, one evaluation
 takes about 9 s, of which the transfer impedances take 5 s.
 
-## On the complementary pair
+## On the transimpedance stage
 
-With the output stage of ip/lna_out.spice as a complementary NMOS and PMOS pair (rfd
+With the third version's output stage, a complementary pair with Rfb from its output
+back to rfd, the trim bench on the nominal sample gives these figures (trim bench of CI's
+`signoff run signoff/lna.toml` on commit 00b0f44, extracted core; the trim at the
+corner's process with 1.2 V and 27 C, the figures at the corner's supply and
+temperature):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| G3 of 2f1−f2 at codes 1, 15 and 29 (A/V³) | +0.206, −0.017, −0.133 | +0.106, −0.087, −0.184 | +0.210, −0.015, −0.134 |
+| trim_code (trim_zero) | 14 (13.68) | 8 (7.84) | 14 (13.81) |
+| iip3_dbm (2f1−f2 / 2f2−f1) | +9.01 (+9.01 / +12.63) | +3.89 (+4.80 / +3.89) | +5.10 (+5.10 / +7.40) |
+| iip3_rfd_dbm | +0.61 | +3.40 | −1.08 |
+| M1, M2, NMOS, PMOS alone (dBm) | +8.39, −2.17, +5.54, +0.55 | +2.86, −2.39, +4.15, +0.63 | +11.89, −2.49, +6.90, +1.63 |
+| Whole with M1, M2, NMOS, PMOS held linear (dBm) | −2.58, +2.84, +2.22, +9.32 | −2.97, +0.27, +1.03, +3.49 | −2.49, +5.00, +4.00, +5.21 |
+| Whole with the stage held linear (dBm) | +4.71 | +14.00 | +3.27 |
+| A_rfd, stage gain (dB) | 7.49, 11.32 | 6.61, 10.63 | 7.69, 11.83 |
+| Zero shift for 5% more M1 / stage current (codes) | −2.30 / −0.14 | −2.17 / −0.12 | −2.31 / −0.14 |
+
+Every device alone gives a lower IIP3 than the whole, because the trim nulls the sum of
+their in-phase parts, and the cascode alone is now the largest term. The output stage's
+G3 cancels some of the core's at tt and ff_cold, so holding it linear lowers the whole.
+At ss_hot the code chosen at 1.2 V and 27 C leaves the core near its own null at 1.08 V
+and 85 C, and the stage's part is what remains (row output_cost, Design failures,
+"Output stage cost at ss_hot").
+
+The agreement bench of the same run compares the model with the transistor two-tones at
+tt: within 0.08 dB at code 0, 0.47 dB at code 31, 1.61 dB at the trimmed code 14 on
+2f2−f1 (0.40 dB on 2f1−f2) and 0.82 dB at rfd. The model's in-phase G3 of 2f1−f2 at the
+fit codes 1, 15 and 29 is +0.206, −0.017 and −0.133 A/V³ against the transistors'
++0.205, −0.022 and −0.147 at −30 dBm a tone, so its largest error is 0.014 A/V³ and row
+trim_authority reads 26.6. With rfd swinging 7.5 dB less than on the open-loop pair, the
+fifth-order part of the transistors' products at −30 dBm that kept the row at 2.36 on
+the second version is small. `make model-check` has not been run on the third version,
+so the section "Model check on mismatch samples and held temperatures" below holds the
+second version's figures.
+
+## On the open-loop pair
+
+With the second version's output stage, an open-loop complementary NMOS and PMOS pair (rfd
 shunt about 500 Ohm) and the fit codes 1, 15 and 29, the trim bench on the nominal
-sample gave these figures at each corner (trim bench of CI's `signoff run
-signoff/lna.toml`, extracted core; the trim at the corner's process with 1.2 V and
-27 C, the figures at the corner's supply and temperature):
+sample gave these figures at each corner (trim bench of the second version's CI,
+`signoff run signoff/lna.toml`, extracted core; the trim at the corner's process with
+1.2 V and 27 C, the figures at the corner's supply and temperature):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -561,10 +604,16 @@ Touchstone file of each code into its run folder and computes μ.
 
 ## Planted fault
 
-tests/faults/fixed_units_off.patch wires the gate of the switch above the K = 36 fixed
+tests/faults/fixed_units_off.patch wires the gate of the switch above the K = 28 fixed
 units of the input replica to pdb instead of pd, so the replica carries only the
 code-weighted units. The layout is drawn again from the patched schematic, and row
 trim_found must fail.
+
+On the third version the trim bench on a patched copy with the layout drawn again
+(`make extracted`, then `signoff sim signoff/lna.toml trim --corner tt --samples 0` on
+commit a49b66e, extracted core) found G3 positive at all three fit codes, returned code
+31 clipped with the straight line's zero at 32.09, and printed trim_failed = 1, so row
+trim_found fails.
 
 With the complementary pair, the model's internal nodes and gate charge, the trim bench
 on a patched copy with the layout drawn again (`make extracted`, then `signoff sim
