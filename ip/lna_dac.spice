@@ -25,7 +25,7 @@ xms_i1  ni1 dac_bn1 vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ same density as 
 xms_i2  ni2 dac_bn2 vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=1  $ same density as the fixed switch
 xms_i3  ni3 dac_bn3 vdd vdd sg13_lv_pmos w=16u  l=0.13u ng=2  $ same density as the fixed switch
 xms_i4  ni4 dac_bn4 vdd vdd sg13_lv_pmos w=32u  l=0.13u ng=4  $ same density as the fixed switch
-xmp_ik  irep gref nik vdd sg13_lv_pmos w=448u l=4u ng=28 $ K = 28 puts the whole circuit's null near code 8 at ss and 15 at tt and ff, with 3 sigma of mismatch inside codes 0 to 31
+xmp_ik  irep gref nik vdd sg13_lv_pmos w=448u l=4u ng=28 $ K = 28 puts the whole circuit's null near code 8 at ss and 14 at tt and ff, with 3 sigma of mismatch inside codes 0 to 31
 xmp_i0  irep gref ni0 vdd sg13_lv_pmos w=16u  l=4u ng=1  $ weight 1
 xmp_i1  irep gref ni1 vdd sg13_lv_pmos w=32u  l=4u ng=2  $ weight 2
 xmp_i2  irep gref ni2 vdd sg13_lv_pmos w=64u  l=4u ng=4  $ weight 4
