@@ -45,3 +45,16 @@ def test_load_coil_matches_the_top_level():
     assert inductance, "ip/lna.spice has no Xld line"
     henry, quality = f"{inductance.group(1)}e-9", inductance.group(2)
     assert f"let y_ld = 1/(omega*{henry}/{quality} + j(omega*{henry}))" in bench
+
+
+def test_startup_bench_sums_every_nmos():
+    print("the startup bench's stage current covers every NMOS PCell of lna_out")
+    stage = (ROOT / "ip" / "lna_out.spice").read_text()
+    bench = (ROOT / "benches" / "startup.sp").read_text()
+    instances = sorted(int(number) for number in re.findall(r"^Xmn(\d+)\s", stage, flags=re.M))
+    assert instances == list(range(len(instances))) and instances
+    summed = re.search(r"let pair_ma = \(([^)]*)\)\*1e3", bench)
+    assert summed, "the startup bench has no pair_ma sum"
+    assert summed.group(1).replace(" ", "").split("+") == [f"imn{number}" for number in instances]
+    for number in instances:
+        assert f"@n.xdut.xout.xmn{number}.nsg13_lv_nmos[ids]" in bench
