@@ -6,7 +6,7 @@ CONFIG := signoff/lna.toml
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 MAIN_BENCHES := ac noise stability startup function twotone
 
-.PHONY: tt check test signoff venv dac out-stage logic flow trim-spread crossings layout extracted layout-png clean \
+.PHONY: tt check test signoff venv dac out-stage logic flow trim-spread crossings layout latchup extracted layout-png clean \
 	datasheet datasheet-rows datasheet-sweeps datasheet-iip3 datasheet-held datasheet-model datasheet-compression \
 	datasheet-write model-check
 
@@ -114,6 +114,10 @@ layout:
 extracted: layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(KLAYOUT_PYTHON) layout/merge_fingers.py
+
+# Check that every part of N+Activ in the substrate lies within 20 um of a substrate tie
+latchup: layout
+	$(KLAYOUT_PYTHON) layout/latchup.py build/layout/lna_core.gds
 
 layout-png: layout
 	$(KLAYOUT) -r layout/lna_core_png.py

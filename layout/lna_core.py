@@ -38,6 +38,9 @@ VIA_SPACE = 0.22
 TRACK_SPACE = 0.4
 CHANNEL_MARGIN = 0.5
 BANK_WIDTH = 90.0
+LATCHUP_REACH = 19.5
+COLUMN_WIDTH = 0.6
+COLUMN_GAP = 0.6
 
 
 def fail(message):
@@ -454,6 +457,36 @@ if first_pmos is not None and first_pmos > 0:
 height = y
 
 
+# Ring an NMOS row with tap columns where its middle lies too far from the tap strips.
+# LU.b allows 20 um from any part of N+Activ to a substrate tie, less half a micron here.
+ptap_bands = [b for b in bands if b["type"] == "tap" and b["kind"] == "nmos"]
+for band in bands:
+    if band["type"] != "row" or band["row"]["kind"] != "nmos":
+        continue
+    row = band["row"]
+    bottom, top_edge = band["base"], band["base"] + row["w"]
+    below = max((t["y"] + t["height"] for t in ptap_bands if t["y"] + t["height"] <= bottom), default=None)
+    above = min((t["y"] for t in ptap_bands if t["y"] >= top_edge), default=None)
+    if below is None:
+        fail(f"the NMOS row at y = {bottom:.2f} um has no tap strip below it")
+    if above is None:
+        farthest = top_edge - below
+    else:
+        middle = min(max((below + above) / 2, bottom), top_edge)
+        farthest = min(middle - below, above - middle)
+    if farthest <= LATCHUP_REACH:
+        continue
+    if row is lower or row is upper:
+        fail(f"the input rows lie {farthest:.2f} um from their tap strips")
+    span = row["width"] + 2 * COLUMN_GAP
+    if span / 2 > LATCHUP_REACH:
+        fail(f"the NMOS row at y = {bottom:.2f} um is {row['width']:.1f} um wide, too wide for tap columns at its ends")
+    for segment in row["placed"]:
+        segment["x"] += COLUMN_WIDTH + COLUMN_GAP
+    row["width"] += 2 * (COLUMN_WIDTH + COLUMN_GAP)
+    row["columns"] = (below, above if above is not None else top_edge, [below] + ([above] if above is not None else []))
+
+
 # Draw the rows: PCells, gate bars and drops into the channels
 
 connections = {}   # net -> list of (channel id, x0, x1)
@@ -509,6 +542,16 @@ for index, band in enumerate(bands):
 
     def at(local):
         return base + row["w"] - local if flipped else base + local
+
+    # draw the tap columns, joined to the strips' Metal1 at each end
+    if row.get("columns"):
+        y0, y1, strips = row["columns"]
+        column = tap("nmos", COLUMN_WIDTH, y1 - y0)
+        strap = column.bbox_per_layer(layer["metal1"])
+        for x0 in (0.0, row["width"] - COLUMN_WIDTH):
+            top.insert(db.DCellInstArray(column.cell_index(), db.DTrans(x0, y0)))
+            for end in strips:
+                box("metal1", x0 + strap.left * layout.dbu, end - 0.3, x0 + strap.right * layout.dbu, end + 0.3)
 
     # cover the row with one pSD, since the PCells' own implants sit closer than their spacing rule
     if row["kind"] == "pmos":

@@ -1,5 +1,7 @@
 # Shared test fixtures
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -46,3 +48,12 @@ def coarse_time_points():
 @pytest.fixture(scope="session")
 def write_wrdata():
     return _write_wrdata
+
+
+@pytest.fixture(scope="session")
+def klayout_python():
+    python = os.environ.get("PYTHON_EXE") or "python3"
+    found = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
+    if found.returncode:
+        pytest.fail(f"{python} has no klayout module, which the layout scripts need: set PYTHON_EXE")
+    return python

@@ -18,15 +18,6 @@ MERGED_B = "X0 out in mid vss sg13_lv_nmos ad=1.35p pd=8.6u as=0.85p ps=5.7u w=4
 KEPT = ("X2 ", "X4 ", "X7 ", "Cw0 ", "Cw1 ", "Cw2 ", ".subckt ", ".ends")
 
 
-@pytest.fixture(scope="session")
-def klayout_python():
-    python = os.environ.get("PYTHON_EXE") or "python3"
-    found = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
-    if found.returncode:
-        pytest.fail(f"{python} has no klayout module, which the merge needs: set PYTHON_EXE")
-    return python
-
-
 def case_text(name):
     with open(os.path.join(CASE, name)) as handle:
         return handle.read()

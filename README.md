@@ -296,6 +296,7 @@ Longer runs are make targets whose results are committed beside the command:
 | `make trim-spread` | The model's trim and its IIP3 at the returned code on 20 mismatch samples and the nominal sample at each of tt, ss and ff, 1.2 V and 27 C, on the extracted core | doc/trim_spread.md |
 | `make crossings` | Each block's shortest bench, with the output stage's current, output voltage, gm, open-loop and loop gain and its bias loop's phase margin, at slow and cold, fast and hot at 1.08 V, and passives against transistors | doc/crossings.md |
 | `make dac`, `make out-stage` | The DAC's currents, and the output stage's current, output voltage, gm, output admittance, open-loop and loop gain, at the three corners | doc/bias.md, doc/lna_out.md |
+| `make latchup` | Every part of N+Activ in the drawn core against the 20 um reach of rule LU.b, which signoff's DRC judges on whole shapes only (doc/layout.md) | printed |
 | `make layout-png` | The picture of the drawn core | doc/lna_core_layout.png |
 | `make datasheet` | The row benches at the three corners, gain, NF and S11 against frequency at the three corners, IIP3 against code from transistors and model, the untrimmed IIP3 at the held tt code, and IIP3 and gain against input power at each corner's own trim code, with the plots | doc/datasheet.md, doc/datasheet/ |
 | `make logic`, `make flow` | The control logic's Icarus benches and its OpenROAD flow | doc/logic.md |
@@ -310,7 +311,7 @@ been run on this one, so their figures do not describe the macro as built.
 | Folder | Contents |
 |---|---|
 | ip/ | Block subcircuits and the top level `lna` |
-| layout/ | The klayout.db script that draws lna_core, its picture script and the finger merge of its extracted netlist |
+| layout/ | The klayout.db script that draws lna_core, its picture script, its latch-up reach check and the finger merge of its extracted netlist |
 | benches/ | ngspice decks, the two-tone, model trim, agreement and logic bench commands, and the spread and crossings runs |
 | lna/ | Volterra model with its ngspice session and decks, trim, two-tone decks and measurement, noise shares and S-parameter stability |
 | rtl/, flow/ | The control logic in SystemVerilog with its testbench, and its OpenROAD flow |

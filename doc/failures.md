@@ -597,3 +597,15 @@ cost 2 dB of the typical IIP3 and most of null_follows_m1 (ac, noise and startup
 benches of the same copies). None reaches 1 dB, and every variant already meets the
 IIP3 rows at ss_hot with about 4 dB to spare. The stage is built as in the first row,
 and row output_cost stands in signoff/pending with 4.60 dB as its best figure.
+
+## Latch-up reach of the self-cascode array
+
+The NMOS self-cascode array (xmn_refc and xmn_mirc, fingers 32 um by 1 um) had a tap
+strip only below it and the next row's strip above it, 41.2 um apart, so a band 1.2 um
+high across the middle of all 16 fingers lay more than 20 um from any substrate tie
+(rule LU.b, layout/latchup.py on `make layout`). signoff's DRC passed it, because the
+kit's deck judges the rule on whole shapes of N+Activ and every finger reaches a strip
+at its ends. The script now rings such a row with a ptap1 column at each end, joined to
+both strips, and layout/latchup.py finds no part out of reach. The extraction of
+`signoff run signoff/lna_core.toml` changed by less than 0.4 fF on iref and the DAC's
+mirror nets, and bias_tracking is unchanged (-3.95, -1.52 and -6.52 %).

@@ -79,6 +79,14 @@ of the rows, and its tracks run out to it. vdd and vss have 2 um spines. A subst
 tap strip (ptap1) under every NMOS row and a well tap strip (ntap1) under every PMOS
 row reach their rail's spine on Metal1. One NWell covers all PMOS rows.
 
+The kit's rule LU.b allows at most 20 um from any part of N+Activ in the substrate to a
+substrate tie. An NMOS row whose middle lies more than 19.5 um from the strips below and
+above it also gets a ptap1 column at each end, which spans from the strip below to the
+strip above and joins their Metal1, so the row sits in a ring of substrate ties. Only the
+NMOS self-cascode array, whose fingers are 32 um long, needs the columns. The script
+stops with an error where a row would still be out of reach, either an input row or a
+row so wide that its middle lies more than 19.5 um from both columns.
+
 The input and cascode rows share one channel, so casc runs straight from M1's drains to
 M2's sources on a 1 um track. The script orders that channel's tracks so that no drop
 from the input row meets one from the cascode row, and stops with an error if no order
@@ -105,6 +113,18 @@ picture. Run DRC, LVS, extraction, the core's own row and its planted fault:
 The whole run takes about 30 s, most of it DRC and the core's own bench. While you change the script,
 `signoff extract signoff/lna_core.toml lna_core` runs LVS and writes the extracted
 netlist in a few seconds.
+
+The kit's deck, as signoff runs it, judges LU.b on whole shapes of N+Activ, so a long
+finger that touches the reach in one place passes even where its far end is out of
+reach. layout/latchup.py applies the kit's own derivation of the substrate, its ties and
+its N+Activ to every part of each shape instead, and lists each part that lies more than
+20 um from every tie:
+
+    make latchup
+
+tests/test_latchup.py runs it on the drawn core, on a copy of the script with a planted
+fault that drops the right column (tests/faults/latchup_one_column.patch) and on made-up
+shapes.
 
 After a resize in ip/, run `make layout` and `signoff run signoff/lna_core.toml`
 again. The deck benches/core_dc.sp holds K, the fixed unit count of the replica's
