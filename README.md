@@ -48,6 +48,15 @@ specification is met at the corners that it names, the stretch rows included, an
 project row, output_cost, is missed at ss_hot and stands in signoff/pending with its
 three recorded attempts and best figure (doc/failures.md, "Output stage cost at
 ss_hot"). signoff/lna_core.toml ends SIGNOFF PASS in the same run.
+
+The drawn core has since gained a substrate tap column at each end of the DAC's
+self-cascode array (doc/layout.md). CI on a clean clone of commit 5a8886f, which has
+the columns (1291 s on 8 cores, the same verdicts), gives every figure of the three
+tables below the same at the digits shown, but for the two model rows on mismatch
+samples, which the model table takes from that run. Magic lists the extracted devices
+in another order on the new layout, which is the likely reason why the fixed-seed
+samples moved while the nominal figures did not. That cause has not been checked
+further.
 Gain, noise figure and S11 are the worst of codes 0, 16 and 31. IIP3 is measured by
 transistor two-tones at −40 and −30 dBm a tone at the code that the trim returns from the
 model's IM3 at the corner's process with 1.2 V and 27 C, and then at the corner's supply,
@@ -74,8 +83,8 @@ netlists.
 | Row | Limit | Figure |
 |---|---|---|
 | Model IIP3 after trim on the nominal sample, 27 C (dBm), iip3_model_typ | at least -5 | +9.01 |
-| Model IIP3 after trim over 20 samples, 27 C (dBm) | at least -5 | +8.54 worst |
-| Model IIP3 with the 27 C code held at -40 and 85 C (dBm) | at least -8 | +6.92 worst |
+| Model IIP3 after trim over 20 samples, 27 C (dBm), CI on 5a8886f | at least -5 | +8.55 worst |
+| Model IIP3 with the 27 C code held at -40 and 85 C (dBm), CI on 5a8886f | at least -8 | +6.88 worst |
 | Model against transistors at code 0 (dB) | at most 2 | 0.08 |
 | Model against transistors at code 31 (dB) | at most 2 | 0.47 |
 | Model against transistors at the trimmed code (dB), model_trimmed_code | at most 2 | 1.61 |
@@ -201,8 +210,9 @@ through zero is reported as a sign error. Hold the code over supply and temperat
 
 In sign-off the three IM3 values come from the model (see Model), so the twotone bench
 runs transistor two-tones only at the returned code. The model's trim lands on codes 14, 8 and 14 at tt, ss_hot and
-ff_cold, with its zero at 13.68, 7.84 and 13.81, and on codes 10 to 15 over the 20
-mismatch samples at tt (trim bench of CI's run).
+ff_cold, with its zero at 13.68, 7.84 and 13.81 (trim bench of CI's run on 00b0f44
+and again on 5a8886f), and on codes 11 to 16 over the 20 mismatch samples at tt (trim
+bench of CI's run on 5a8886f).
 
 The DAC gives the input replica 6.5 uA x (28 + code), a span of 59/28 = 2.11:1, so a
 step is 3.6% of the replica's current at code 0 and 1.7% at code 31. M1 carries about

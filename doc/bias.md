@@ -140,8 +140,8 @@ and 31 (CI's `signoff run signoff/lna.toml` on commit 00b0f44, extracted core).
 ## Mismatch
 
 The trim's fit codes are 1, 15 and 29 (lna/trim.py). Over the 20 mismatch samples at tt
-in CI's run the model's trim lands on codes 10 to 15, with none clipped (trim bench of
-CI's `signoff run signoff/lna.toml` on commit 00b0f44, extracted core).
+in CI's run the model's trim lands on codes 11 to 16, with none clipped (trim bench of
+CI's `signoff run signoff/lna.toml` on commit 5a8886f, extracted core).
 
 Over 20 fixed-seed mismatch samples at each process, at 1.2 V and 27 C with the passives
 of the process's locked corner, the model's trim on the extracted core gives the codes

@@ -606,6 +606,7 @@ high across the middle of all 16 fingers lay more than 20 um from any substrate 
 (rule LU.b, layout/latchup.py on `make layout`). signoff's DRC passed it, because the
 kit's deck judges the rule on whole shapes of N+Activ and every finger reaches a strip
 at its ends. The script now rings such a row with a ptap1 column at each end, joined to
-both strips, and layout/latchup.py finds no part out of reach. The extraction of
-`signoff run signoff/lna_core.toml` changed by less than 0.4 fF on iref and the DAC's
-mirror nets, and bias_tracking is unchanged (-3.95, -1.52 and -6.52 %).
+both strips, and layout/latchup.py finds no part out of reach. Between
+`signoff run signoff/lna_core.toml` on commits 77919b6 and 5a8886f the extraction
+changed by less than 0.4 fF on iref and the DAC's mirror nets, and bias_tracking stayed
+at -3.95, -1.52 and -6.52 %.

@@ -134,16 +134,18 @@ it again from the script as it then stands.
 
 ## Results
 
-The figures below come from CI's `signoff run signoff/lna_core.toml` on commit 00b0f44,
-the third version's core (extracted with capacitance only, INPUT_ROW_FINGERS = 4). Its
-verdict is SIGNOFF PASS.
+The figures below come from CI's `signoff run signoff/lna_core.toml` on commit 5a8886f,
+the third version's core with the tap columns of the self-cascode array (extracted with
+capacitance only, INPUT_ROW_FINGERS = 4), and from tests/test_latchup.py in the same CI.
+The verdict is SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | Size | 106.2 um x 356.6 um, 38,036 um2 |
 | DRC (kit's KLayout deck) | 0 errors |
+| Latch-up reach (layout/latchup.py) | every part of N+Activ within 20 um of a substrate tie |
 | LVS (Magic and netgen) | match, 26 devices and 15 ports |
-| Extraction | capacitance only, 2,043 fF of wiring in total, 217 devices |
+| Extraction | capacitance only, 2,042 fF of wiring in total, 217 devices |
 | Planted fault layout_spine_pitch | caught by LVS (iref, vdd and vss shorted) |
 
 The core's own row compares M1's current at code 31 over code 0 with the ideal

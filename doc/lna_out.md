@@ -128,5 +128,6 @@ The stage no longer places the null. 5% more stage current moves the trim's zero
 -0.14 codes at tt, against -2.30 codes for 5% more M1 current (row null_follows_m1,
 16.0, same run), and the model's trim lands on codes 8, 14 and 14 at ss_hot, tt and
 ff_cold. The transistor two-tone gives +9.41, +3.65 and +4.93 dBm there, the worse of
--40 and -30 dBm a tone, and +6.92 dBm at worst over the model's 20 mismatch samples with
-the code held at -40 and 85 C (twotone and trim benches, same run).
+-40 and -30 dBm a tone (twotone bench, same run). Over the model's 20 mismatch samples
+with the code held at -40 and 85 C the worst is +6.88 dBm (trim bench of CI's run on
+commit 5a8886f, whose drawn core adds substrate tap columns to the DAC).
