@@ -484,7 +484,7 @@ for band in bands:
     for segment in row["placed"]:
         segment["x"] += COLUMN_WIDTH + COLUMN_GAP
     row["width"] += 2 * (COLUMN_WIDTH + COLUMN_GAP)
-    row["columns"] = (below, above if above is not None else top_edge, [below] + ([above] if above is not None else []))
+    row["columns"] = (below, above)
 
 
 # Draw the rows: PCells, gate bars and drops into the channels
@@ -543,14 +543,14 @@ for index, band in enumerate(bands):
     def at(local):
         return base + row["w"] - local if flipped else base + local
 
-    # draw the tap columns, joined to the strips' Metal1 at each end
+    # draw the tap columns up to the strip above, or to the row's top, joined to the strips' Metal1
     if row.get("columns"):
-        y0, y1, strips = row["columns"]
-        column = tap("nmos", COLUMN_WIDTH, y1 - y0)
+        y0, y1 = row["columns"]
+        column = tap("nmos", COLUMN_WIDTH, (base + row["w"] if y1 is None else y1) - y0)
         strap = column.bbox_per_layer(layer["metal1"])
         for x0 in (0.0, row["width"] - COLUMN_WIDTH):
             top.insert(db.DCellInstArray(column.cell_index(), db.DTrans(x0, y0)))
-            for end in strips:
+            for end in (y0, y1) if y1 is not None else (y0,):
                 box("metal1", x0 + strap.left * layout.dbu, end - 0.3, x0 + strap.right * layout.dbu, end + 0.3)
 
     # cover the row with one pSD, since the PCells' own implants sit closer than their spacing rule

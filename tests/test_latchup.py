@@ -34,18 +34,12 @@ layout.write(sys.argv[1])
 """
 
 
-def klayout_environment():
-    environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-    return environment
-
-
 def draw_core(script, gds):
     """Draw the core with the given layout script, from the project's root."""
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
-    environment = klayout_environment()
-    environment["LNA_CORE_GDS"] = str(gds)
+    environment = dict(os.environ, LNA_CORE_GDS=str(gds),
+                       KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout"))
     result = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=environment)
     print(result.stdout + result.stderr)
     assert result.returncode == 0, "the layout script failed"
